@@ -1,0 +1,127 @@
+Whole monitor and test chip run by the sequencer in Icarus
+
+.include testchip.spice
+.include package.spice
+.include ../circuits/monitor.spice
+
+.param lb=0.2n
+.param period=2.3n
+.param tclk=10n
+.csparam half_vdd={vdd/2}
+
+* SUPPLIES
+* vdd feeds the logic and, through its package pins, the monitor
+vlogic vdd 0 {vdd}
+vio vddb 0 {vddb}
+xpin_vddc vdd vddc 0 package lb=0.2n
+xpin_gndc 0 gndc 0 package lb=0.2n
+
+* CLOCK, RESET AND START
+* 100 ps edges through 50 ohm into kit buffers, as from an input pad
+vclk clk_source 0 pulse(0 {vdd} 5n 100p 100p {tclk/2-100p} {tclk})
+rclk clk_source clk_pin 50
+xclk_buffer clk_pin 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_1
+vrst rst_source 0 pwl(0 0 40n 0 40.1n {vdd})
+rrst rst_source rst_pin 50
+xrst_buffer rst_pin 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_1
+vstart start_source 0 pwl(0 0 62n 0 62.1n {vdd} 102n {vdd} 102.1n 0)
+rstart start_source start_pin 50
+xstart_buffer start_pin 0 0 vdd vdd start sky130_fd_sc_hd__buf_1
+
+* SEQUENCER
+* d_cosim's delay stands for the clock to Q of a sky130_fd_sc_hd__dfrtp_1 at
+* tt (about 350 ps). The limits are the wrapper's defaults.
+acosim [clk_d rst_n_d start_d q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d]
++ [slew_en_d ground_en_d run_d preset_d toggle_monitored_d toggle_all_d done_d invalid_d fail_slew_d fail_ground_d]
++ sequencer
+.model sequencer d_cosim simulation="ivlng" delay=350p
++ sim_args=["$ROOT/build/cosim/sequencer_cosim.vvp"]
+
+* BRIDGES
+* The adc bridges are bare thresholds at VDD/2. The dac bridges ramp in 60 ps,
+* the output transition of a small sky130_fd_sc_hd flip-flop into one gate.
+* The kit buffers behind them give the monitor its real edges and drive.
+aclock_in [clk rst_n start] [clk_d rst_n_d start_d] logic_in
+acount_in [count9_buffer count8_buffer count7_buffer count6_buffer count5_buffer
++ count4_buffer count3_buffer count2_buffer count1_buffer count0_buffer]
++ [q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d] logic_in
+.model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+
+acontrol_out [slew_en_d ground_en_d run_d preset_d toggle_monitored_d toggle_all_d]
++ [slew_en_flop ground_en_flop run_flop preset_flop toggle_monitored_flop toggle_all_flop] flop_out
+.model flop_out dac_bridge out_low=0 out_high={vdd} t_rise=60p t_fall=60p
+
+* CONTROL BUFFERS
+xslew_en_buffer slew_en_flop 0 0 vdd vdd slew_en sky130_fd_sc_hd__buf_2
+xground_en_buffer ground_en_flop 0 0 vdd vdd ground_en sky130_fd_sc_hd__buf_2
+xrun_buffer run_flop 0 0 vdd vdd run sky130_fd_sc_hd__buf_2
+xpreset_buffer preset_flop 0 0 vdd vdd preset sky130_fd_sc_hd__buf_2
+
+* STIMULUS GATING
+* a_mon toggles in the slew and ground windows, a_agg in the ground window.
+* and2_2 drives the nine aggressor inputs.
+vstimulus stimulus_source 0 pulse(0 {vdd} 0 100p 100p {period/2-100p} {period})
+rstimulus stimulus_source stimulus 50
+xgate_mon toggle_monitored_flop toggle_all_flop stimulus 0 0 vdd vdd a_mon sky130_fd_sc_hd__o21a_1
+xgate_agg toggle_all_flop stimulus 0 0 vdd vdd a_agg sky130_fd_sc_hd__and2_2
+
+* TEST CHIP AND MONITOR
+xchip a_mon a_agg pad vddi gndi vddb 0 testchip lb={lb} cpad=5p
+xmonitor pad gndi slew_en ground_en run preset count0 count1 count2 count3 count4
++ count5 count6 count7 count8 count9 vddc gndc monitor
+
+* COUNT READ-BACK
+xcount0_buffer count0 0 0 vdd vdd count0_buffer sky130_fd_sc_hd__buf_1
+xcount1_buffer count1 0 0 vdd vdd count1_buffer sky130_fd_sc_hd__buf_1
+xcount2_buffer count2 0 0 vdd vdd count2_buffer sky130_fd_sc_hd__buf_1
+xcount3_buffer count3 0 0 vdd vdd count3_buffer sky130_fd_sc_hd__buf_1
+xcount4_buffer count4 0 0 vdd vdd count4_buffer sky130_fd_sc_hd__buf_1
+xcount5_buffer count5 0 0 vdd vdd count5_buffer sky130_fd_sc_hd__buf_1
+xcount6_buffer count6 0 0 vdd vdd count6_buffer sky130_fd_sc_hd__buf_1
+xcount7_buffer count7 0 0 vdd vdd count7_buffer sky130_fd_sc_hd__buf_1
+xcount8_buffer count8 0 0 vdd vdd count8_buffer sky130_fd_sc_hd__buf_1
+xcount9_buffer count9 0 0 vdd vdd count9_buffer sky130_fd_sc_hd__buf_1
+
+.control
+set num_threads=1
+save v(clk) v(slew_en) v(ground_en) v(run) v(preset) v(a_mon) v(a_agg) v(gndi)
++ v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8) v(count9)
+tran 10p 2u
+
+* BIT READ-OUT
+* Bits are read 15 ns after run falls, once the ripple has settled and
+* before the sequencer captures them 20 ns after the same edge.
+let idle_end = -1
+meas tran idle_end when v(run)=$&half_vdd fall=1
+if idle_end > 0
+  let read_time = idle_end + 15n
+  foreach bit 0 1 2 3 4 5 6 7 8 9
+    meas tran idle_q$bit find v(count$bit) at=$&read_time
+  end
+else
+  echo "Error: run never falls in the idle window"
+end
+
+let slew_end = -1
+meas tran slew_end when v(run)=$&half_vdd fall=2
+if slew_end > 0
+  let read_time = slew_end + 15n
+  foreach bit 0 1 2 3 4 5 6 7 8 9
+    meas tran slew_q$bit find v(count$bit) at=$&read_time
+  end
+else
+  echo "Error: run never falls in the slew window"
+end
+
+let ground_end = -1
+meas tran ground_end when v(run)=$&half_vdd fall=3
+if ground_end > 0
+  let read_time = ground_end + 15n
+  foreach bit 0 1 2 3 4 5 6 7 8 9
+    meas tran ground_q$bit find v(count$bit) at=$&read_time
+  end
+else
+  echo "Error: run never falls in the ground window"
+end
+.endc
+.end

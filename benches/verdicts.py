@@ -1,0 +1,152 @@
+import argparse
+import os
+import re
+import sys
+
+IDLE_MIN = 120
+IDLE_MAX = 700
+WINDOWS = ("idle", "slew", "ground")
+
+# Verdicts (invalid, fail_slew, fail_ground) expected for each package inductance.
+EXPECTED = {
+    "0.2n": (0, 0, 0),
+    "1n": (0, 0, 1),
+}
+
+RESULT = re.compile(
+    r"sequencer: idle=(\d+) slew=(\d+) ground=(\d+) "
+    r"invalid=([01]) fail_slew=([01]) fail_ground=([01])\s*$"
+)
+BIT = re.compile(r"^\s*(idle|slew|ground)_q(\d)\s*=\s*(\S+)\s*$")
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+class InputError(Exception):
+    pass
+
+
+def parse_inductance(text):
+    match = re.fullmatch(r"\s*([0-9.]+(?:e[-+]?\d+)?)\s*([fpnum]?)h?\s*", text.lower())
+    if not match:
+        raise InputError(f"unreadable inductance {text!r}")
+    value = float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+    for name in EXPECTED:
+        if abs(value - parse_name(name)) < 1e-3 * parse_name(name):
+            return name
+    raise InputError(f"no expected verdicts for lb {text!r}")
+
+
+def parse_name(name):
+    return float(name[:-1]) * SUFFIXES[name[-1]]
+
+
+def read_log(path):
+    try:
+        with open(path, errors="replace") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise InputError(f"cannot read {path}: {error.strerror}")
+
+    # ngspice writes its progress with carriage returns, and Icarus output
+    # can land on the same line, so both are treated as line ends.
+    lines = re.split(r"[\r\n]+", text)
+
+    results = []
+    bits = {}
+    for line in lines:
+        if "sequencer: idle=" in line:
+            match = RESULT.search(line)
+            if not match:
+                raise InputError(f"garbled sequencer line: {line.strip()!r}")
+            results.append(tuple(int(group) for group in match.groups()))
+            continue
+        match = BIT.match(line)
+        if match:
+            try:
+                bits[(match.group(1), int(match.group(2)))] = float(match.group(3))
+            except ValueError:
+                raise InputError(f"garbled bit line: {line.strip()!r}")
+
+    if not results:
+        raise InputError("no sequencer result line in the log")
+    if len(results) > 1:
+        raise InputError(f"{len(results)} sequencer result lines in the log, expected one")
+    return results[0], bits
+
+
+def decode(bits, window, vdd):
+    """Returns the cycle count 1023 - Q from the printed bits, or None if any is missing."""
+    state = 0
+    for index in range(10):
+        volts = bits.get((window, index))
+        if volts is None:
+            return None
+        if volts > vdd / 2:
+            state |= 1 << index
+    return 1023 - state
+
+
+def judge(result, bits, lb, vdd):
+    counts = dict(zip(WINDOWS, result[:3]))
+    verdicts = result[3:]
+    reasons = []
+
+    if not IDLE_MIN <= counts["idle"] <= IDLE_MAX:
+        reasons.append(f"idle count {counts['idle']} outside {IDLE_MIN} to {IDLE_MAX}")
+
+    expected = EXPECTED[lb]
+    for name, seen, wanted in zip(("invalid", "fail_slew", "fail_ground"), verdicts, expected):
+        if seen != wanted:
+            reasons.append(f"{name} is {seen}, expected {wanted} with lb {lb}")
+
+    for window in WINDOWS:
+        decoded = decode(bits, window, vdd)
+        if decoded is None:
+            reasons.append(f"{window} bits missing from the log")
+        elif decoded != counts[window]:
+            reasons.append(f"{window} count {counts[window]} captured, bits read {decoded}")
+
+    return counts, reasons
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Judges the function bench from its run log.")
+    parser.add_argument("--log", help="run log (default: $SIGNOFF_DIR/run.log)")
+    parser.add_argument("--lb", help="package inductance (default: $SIGNOFF_LB, else 0.2n)")
+    parser.add_argument("--vdd", type=float, help="supply in volts (default: $SIGNOFF_VDD)")
+    arguments = parser.parse_args(argv)
+
+    try:
+        log = arguments.log
+        if log is None:
+            if "SIGNOFF_DIR" not in os.environ:
+                raise InputError("no --log and no SIGNOFF_DIR")
+            log = os.path.join(os.environ["SIGNOFF_DIR"], "run.log")
+
+        # A run that does not set lb keeps the deck's own .param lb=0.2n.
+        lb_text = arguments.lb if arguments.lb is not None else os.environ.get("SIGNOFF_LB", "0.2n")
+        lb = parse_inductance(lb_text)
+
+        vdd = arguments.vdd
+        if vdd is None:
+            try:
+                vdd = float(os.environ["SIGNOFF_VDD"])
+            except (KeyError, ValueError):
+                raise InputError("no --vdd and no readable SIGNOFF_VDD")
+
+        result, bits = read_log(log)
+    except InputError as error:
+        print(f"verdicts: {error}", file=sys.stderr)
+        return 2
+
+    counts, reasons = judge(result, bits, lb, vdd)
+    for window in WINDOWS:
+        print(f"{window} = {counts[window]}")
+    print(f"correct = {0 if reasons else 1}")
+    for reason in reasons:
+        print(f"verdicts: {reason}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,16 @@
+.subckt counter clk preset count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 vdd gnd
+
+* RIPPLE CHAIN
+* Each stage is clocked by the true output of the stage below, which makes the chain count down.
+xbit0 clk    bit0n preset count0 bit0n vdd gnd dff
+xbit1 count0 bit1n preset count1 bit1n vdd gnd dff
+xbit2 count1 bit2n preset count2 bit2n vdd gnd dff
+xbit3 count2 bit3n preset count3 bit3n vdd gnd dff
+xbit4 count3 bit4n preset count4 bit4n vdd gnd dff
+xbit5 count4 bit5n preset count5 bit5n vdd gnd dff
+xbit6 count5 bit6n preset count6 bit6n vdd gnd dff
+xbit7 count6 bit7n preset count7 bit7n vdd gnd dff
+xbit8 count7 bit8n preset count8 bit8n vdd gnd dff
+xbit9 count8 bit9n preset count9 bit9n vdd gnd dff
+
+.ends counter

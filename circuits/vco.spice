@@ -1,0 +1,53 @@
+* Fifteen-stage starved ring with run gate and clock tap
+.subckt vco run vsn vsp vgn vgp clk vdd gnd
+* STAGE 1, RUN GATE
+* run low opens the series nMOS, so the running wavefront finishes and the ring parks with n1 high
+xmpi n1 n15 pv vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98
+xmni n1 n15 nr gnd sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
+* twice the inverter nMOS, so the extra series device costs little speed
+xmnr nr run nv gnd sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98
+xmps pv vsp vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.04 as=1.04 pd=7.78 ps=7.78
+xmns nv vsn gnd gnd sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.52 as=0.52 pd=4.18 ps=4.18
+xmpg pv vgp vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.04 as=1.04 pd=7.78 ps=7.78
+xmng nv vgn gnd gnd sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.52 as=0.52 pd=4.18 ps=4.18
+* keeper holds the parked n1 high; long and narrow, so it cannot lift a low n1 within half a period
+xmk n1 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* STAGES 2 TO 15
+x2 n1 n2 vsn vsp vgn vgp vdd gnd vco_stage
+x3 n2 n3 vsn vsp vgn vgp vdd gnd vco_stage
+x4 n3 n4 vsn vsp vgn vgp vdd gnd vco_stage
+x5 n4 n5 vsn vsp vgn vgp vdd gnd vco_stage
+x6 n5 n6 vsn vsp vgn vgp vdd gnd vco_stage
+x7 n6 n7 vsn vsp vgn vgp vdd gnd vco_stage
+x8 n7 n8 vsn vsp vgn vgp vdd gnd vco_stage
+x9 n8 n9 vsn vsp vgn vgp vdd gnd vco_stage
+x10 n9 n10 vsn vsp vgn vgp vdd gnd vco_stage
+x11 n10 n11 vsn vsp vgn vgp vdd gnd vco_stage
+x12 n11 n12 vsn vsp vgn vgp vdd gnd vco_stage
+x13 n12 n13 vsn vsp vgn vgp vdd gnd vco_stage
+x14 n13 n14 vsn vsp vgn vgp vdd gnd vco_stage
+x15 n14 n15 vsn vsp vgn vgp vdd gnd vco_stage
+
+* CLOCK TAP
+* the Schmitt keeps a node frozen near a threshold from clocking the counter twice
+xtap n15 clk vdd gnd schmitt
+
+* ESTIMATED WIRE LOADS
+* each stage output runs at most two stage pitches, about 12 um of met1
+cwn1 n1 gnd 1.5f
+cwn2 n2 gnd 1.5f
+cwn3 n3 gnd 1.5f
+cwn4 n4 gnd 1.5f
+cwn5 n5 gnd 1.5f
+cwn6 n6 gnd 1.5f
+cwn7 n7 gnd 1.5f
+cwn8 n8 gnd 1.5f
+cwn9 n9 gnd 1.5f
+cwn10 n10 gnd 1.5f
+cwn11 n11 gnd 1.5f
+cwn12 n12 gnd 1.5f
+cwn13 n13 gnd 1.5f
+cwn14 n14 gnd 1.5f
+cwn15 n15 gnd 1.5f
+.ends vco

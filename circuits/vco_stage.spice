@@ -1,0 +1,13 @@
+* Starved VCO stage with a slew pair and a ground pair
+.subckt vco_stage in out vsn vsp vgn vgp vdd gnd
+* INVERTER
+xmpi out in pv vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98
+xmni out in nv gnd sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
+
+* STARVING PAIRS
+* three times the inverter devices keeps the stack fast; both pairs drawn alike
+xmps pv vsp vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.04 as=1.04 pd=7.78 ps=7.78
+xmns nv vsn gnd gnd sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.52 as=0.52 pd=4.18 ps=4.18
+xmpg pv vgp vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.04 as=1.04 pd=7.78 ps=7.78
+xmng nv vgn gnd gnd sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.52 as=0.52 pd=4.18 ps=4.18
+.ends vco_stage
