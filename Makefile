@@ -38,3 +38,21 @@ function: build
 
 clean:
 	rm -rf build
+
+# CORNER CROSSINGS
+# Slow and cold at the high supply, fast and hot at the low supply, outside CI.
+# The figures are copied from the runs' logs into doc/crossings.txt.
+CROSSINGS := ss_cold:1.98 ff_hot:1.62
+crossings: build
+	@rm -f doc/crossings.txt.new
+	@for pair in $(CROSSINGS); do \
+	  corner=$${pair%%:*}; volts=$${pair##*:}; \
+	  for bench in pulses slew; do \
+	    out=build/crossings/$$bench-$$corner-$$volts; \
+	    supplies="--at vdd=$$volts"; [ $$bench = pulses ] || supplies="$$supplies --at vddb=$$volts"; \
+	    command="signoff sim signoff/suislew.toml $$bench --corner $$corner $$supplies --samples 0 --out $$out"; \
+	    $$command > $$out.txt 2>&1; \
+	    { echo "# $$command"; grep -h -E '^(count_[a-z0-9]+|idle|drop|step|spread|shift_low|shift_high) = ' $$out/spec/$$bench/*/post.log; } >> doc/crossings.txt.new || exit 1; \
+	  done; \
+	done
+	mv doc/crossings.txt.new doc/crossings.txt

@@ -8,6 +8,7 @@ Whole monitor and test chip run by the sequencer in Icarus
 .param period=2.3n
 .param tclk=10n
 .csparam half_vdd={vdd/2}
+.option klu
 
 * SUPPLIES
 * vdd feeds the logic and, through its package pins, the monitor
@@ -21,10 +22,10 @@ xpin_gndc 0 gndc 0 package lb=0.2n
 vclk clk_source 0 pulse(0 {vdd} 5n 100p 100p {tclk/2-100p} {tclk})
 rclk clk_source clk_pin 50
 xclk_buffer clk_pin 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_1
-vrst rst_source 0 pwl(0 0 40n 0 40.1n {vdd})
+vrst rst_source 0 pwl(0 0 20n 0 20.1n {vdd})
 rrst rst_source rst_pin 50
 xrst_buffer rst_pin 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_1
-vstart start_source 0 pwl(0 0 62n 0 62.1n {vdd} 102n {vdd} 102.1n 0)
+vstart start_source 0 pwl(0 0 32n 0 32.1n {vdd} 72n {vdd} 72.1n 0)
 rstart start_source start_pin 50
 xstart_buffer start_pin 0 0 vdd vdd start sky130_fd_sc_hd__buf_1
 
@@ -84,9 +85,14 @@ xcount9_buffer count9 0 0 vdd vdd count9_buffer sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
+
+* ngspice drops trtol from 7 to 1 whenever an XSPICE device is present,
+* which doubles the run time here. The bridges and d_cosim are event
+* driven, so the analog part keeps the step control of the other benches.
+set xtrtol=7
 save v(clk) v(slew_en) v(ground_en) v(run) v(preset) v(a_mon) v(a_agg) v(gndi)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8) v(count9)
-tran 10p 2u
+tran 10p 1.92u
 
 * BIT READ-OUT
 * Bits are read 15 ns after run falls, once the ripple has settled and

@@ -207,8 +207,8 @@ module sequencer (
                 // Terms 0 to 3 load the products of slew_min, slew_max,
                 // ground_min and ground_max with the idle count. Terms 1 to 4
                 // compare the product loaded one cycle earlier. A range with
-                // min above max needs no test of its own, because no value
-                // lies between its two products.
+                // min above max is failed outright, because with an idle count
+                // of 0 both products are 0 and a difference of 0 would pass.
                 JUDGE: begin
                     term    <= term + 3'd1;
                     product <= limit * idle_value;
@@ -220,6 +220,10 @@ module sequencer (
                                 fail_slew   <= 1'b1;
                                 fail_ground <= 1'b1;
                             end
+                            if (slew_min > slew_max)
+                                fail_slew <= 1'b1;
+                            if (ground_min > ground_max)
+                                fail_ground <= 1'b1;
                         end
                         3'd1: if (below_min) fail_slew <= 1'b1;
                         3'd2: if (above_max) fail_slew <= 1'b1;

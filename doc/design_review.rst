@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan of suislew was reviewed before any design work by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases through it by hand and reported only faults they could show, each with its failing case. The plan was fixed as the table says. A second reading of the plan and the specification, also by hand, added the cases S1 to S3. Nothing in either review was simulated. The last column names the run or test that covers each finding. Runs are listed by name in doc/runs.md, and a sweep that has not been run yet is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A stall that cuts only the pull-downs parks the running edge at a stage boundary, so the ring restarts from a fixed phase and locks to the stimulus. At tt, 400 MHz against a 600 MHz ring gives the same count at 100 % and 110 % slew.
+     - high
+     - Each sensor event turns off both devices of its pair at once (vsn with vsp, vgn with vgp), so every stage freezes where it is and keeps its phase.
+     - slew rows at every corner and five seeds (runs slew-corners, slew-seeds): steps of 6 to 10 counts. The 1 % sweep from 86 to 114 % is not run yet.
+   * - R2
+     - A long-L pull-up on the ground NOR restores vgn more slowly than the 1.25 ns between pulses, so 0.3 V pulses leave a standing droop on the MNG gates and move the count by 1.5 to 7 at ff_hot.
+     - high
+     - The ratioed NOR drives only a small restoring inverter, and full-swing drivers give vgn and vgp, so a droop that stays above the restoring threshold never reaches the ring.
+     - pulses_low at every corner (run pulses-corners) and at both crossings (run crossings): shift 0 everywhere. The pulse-amplitude sweep is not run yet.
+   * - R3
+     - With equal-width pairs the stacked ring gives 95 to 115 idle counts at ss_cold, below 120.
+     - high
+     - The ring is budgeted from its slow end, with starving pairs three times the inverter devices.
+     - idle_slew and idle_ground: 218 at ss_cold, 327 at tt, 420 at ff_hot on the schematic (runs slew-corners, pulses-corners). The extracted core is not drawn yet.
+   * - R4
+     - The drop scales with the idle count, so one range of differences cannot pass nominal buffers at every corner and still fail a 10 % slew change.
+     - high
+     - The sequencer judges (idle − count) · 1024 against ranges given in 1/1024 of the idle count.
+     - sequencer testbench (one relative drop at idle counts 150, 300 and 450 gives one verdict); function rows.
+   * - R5
+     - A parallel pMOS that forces stage 1 high when run falls starts a second wavefront, so stage 15 can carry a runt shorter than the flip-flop's minimum pulse and the count can be off by 2.
+     - medium
+     - Run opens a series nMOS in stage 1 only, the running wavefront completes, and a keeper of 0.42/1.0 holds the parked node.
+     - The sweep of the run-fall moment at ss_cold and ff_hot is not run yet.
+   * - R6
+     - A dead ring, an empty window or a stuck counter gives idle = ground = 0, which passes the ground check, and a window over 73 cycles can wrap the counter.
+     - low
+     - invalid (and both fails) outside [idle_min, idle_max], window_cycles clamped to 1..73, signed differences.
+     - sequencer testbench: window 0 and 100, idle 0, idle 119 and 701, reversed ranges.
+   * - R7
+     - Both straps of the active pair switch on every edge, which the first current budget left out.
+     - low
+     - Straps budgeted at 0.15 mA, starving pairs no wider than three times the inverter devices.
+     - monitor_current: 0.385 mA at tt (run current-tt).
+   * - R8
+     - The CPU budget left out the planted faults, the 1.0 nH and fine runs and the ff_hot weighting.
+     - medium
+     - Run time of every bench measured and kept, minutes = 40 on the slew and function benches.
+     - doc/runtime.md, and the wall time printed by make test.
+   * - R9
+     - Ten clock-to-Q delays and the ring running down after run falls exceed a 5 ns settle budget at ss_cold.
+     - low
+     - Settle budget 8 ns, with the sequencer's 20 ns wait kept.
+     - counter bench: settles in 4.99 ns at ss_cold (run counter-corners); function row at ss_cold.
+   * - R10
+     - The step and spread budgets assumed that the whole freeze scales with the edge time.
+     - low
+     - Freeze written as pad travel plus a fixed delay; step budgets from the travel part alone.
+     - slew_order and slew_spread at every corner (run slew-corners).
+   * - S1
+     - The fixed gate delay of the slew sensor is a larger share of the freeze on a slow die, so one relative slew range cannot pass nominal buffers over process and catch a 10 % slower edge. No row shows it, because the slew rows compare counts within one corner.
+     - high
+     - The sequencer subtracts a programmable count (slew_offset) from idle − slew before comparing. The transistor runs also show that the driver's own edge moves by far more than 10 % between corners (travel 0.25 ns at tt, 0.38 ns at ss_cold), so a range that catches a 10 % slip must be set for the part's nominal.
+     - sequencer testbench (a difference that passes only after slew_offset is subtracted). The whole-circuit case with a 10 % slower edge is not built yet.
+   * - S2
+     - The plan ran no corner crossings. At ss, −40 C and 1.98 V the ratioed NOR's trip rises with the supply and may reach the 0.9 V pulse.
+     - high
+     - Pulses and slew benches run at ss_cold with 1.98 V and at ff_hot with 1.62 V by the make target crossings.
+     - run crossings: 0.9 V pulses move the count by 132 at both crossings and 0.3 V pulses by 0; every slew row holds there. The trip margin was not the limit at these crossings.
+   * - S3
+     - Limits read as unsigned make the lowest ground setting 0, so a ground count one above idle raises fail_ground on a good part, and one unsigned operand makes a SystemVerilog comparison unsigned.
+     - medium
+     - slew_min, slew_max, ground_min and ground_max are signed 12-bit inputs, and the whole comparison is signed.
+     - sequencer testbench: a difference of −1 passes with ground_min = −4 and fails with ground_min = 0.

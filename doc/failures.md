@@ -1,0 +1,32 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix. Figures name the run that showed them.
+
+## Sensors and ring
+
+- **Slew freeze far too long.** With a ramped pad at nominal slew the ring ran at 332 MHz against 656 MHz idle at tt, a drop of half the count (scratch run of the core with an ideal ramp). The Schmitt-side pMOS of the rise NAND and nMOS of the fall NOR had the same long, narrow sizes as the threshold-setting devices, so each window ended about 0.4 ns late. These devices are off while their window is open and set no threshold, so they were made strong (1.0/0.15). The drop fell to 18 % of idle, and the slew bench then gave steps of 6 to 10 counts at every corner.
+- **Ground trip above 0.9 V.** The first ratioed NOR (pull-up 2/0.15 in series with 2/0.15, pull-down 1/0.15) did not freeze the ring for 0.9 V pulses at tt or ff_hot. The pull-up was made weak (1.0/0.15 and 1.0/0.3) and the gndi nMOS wide (10/0.15), which puts the trip of 200 ps pulses near 0.70 V at tt, 0.62 V at ff_hot and 0.76 V at ss_cold.
+- **Ground sensor stuck at ss_cold.** With the gndi pMOS at 1.0/0.5 the sense node did not recover between pulses at ss_cold, so 0.9 V pulses froze the ring for the whole window and the count carried no information. The pMOS went back to 1.0/0.3.
+
+## Counter
+
+- **Counter bench kept one clock rate.** `alterparam fclk = $rate.0e6` was skipped, because ngspice read `rate.0e6` as the variable's name, so every window ran at 450 MHz and the read-out times fell past the end of the run. The value is now written `{$rate}e6`, and the count decoder refuses a log in which a requested window has no bits.
+- **Counter bench too slow at a 10 ps step.** `tran 10p` limits the step to 10 ps. `tran 20p` gives the same bits and moves the settling time by under 0.1 ns.
+
+## Driver and stimulus
+
+- **Output stage short of 16 mA.** The first widths (nMOS 32 um, pMOS 80 um) gave 14.5 mA and 12.0 mA at tt. They were scaled to 35.3 um and 106.5 um, which give 16.0 mA each (driver bench, tt).
+- **Figure printed twice.** A `meas` that writes straight into a figure's name prints it once in amperes, and the scaled value then prints again under the same name. Measures now use internal names.
+- **Comparison read as redirection.** In `let reach = top > limit` ngspice takes `>` as output redirection. The period bench uses `gt` and `lt`.
+- **1.0 nH bounce fell at the real period.** At a 3 ns stimulus the bounce on 1.0 nH was 0.80 V at tt, but at 2.2 ns it fell to 0.57 V, because the package ringing put the turn-on of the output nMOS at another phase. Narrowing the last pre-driver pull-down (8 um to 4 um) sharpened that turn-on and gives 0.34 V on 0.2 nH at ff_hot and 1.05 V on 1.0 nH at tt at the 2.3 ns period. The 1.0 nH bounce still depends on the period (1.57 V at 2.1 ns, 0.51 V at 2.5 ns), so every deck uses the recorded 2.3 ns.
+
+## Sequencer and cosimulation
+
+- **Reset never acted in the testbench.** `rst_n` started at 0, which makes no falling edge, so the asynchronous reset did not fire. The testbench now drives it from unknown to low at 1 ns.
+- **Every output looked unknown.** Icarus 13 returns 1 for `$isunknown` of a concatenation even when every bit is known. The outputs are gathered into one vector first.
+- **vvp exits 0 when checks fail.** The `logic` target judges the run by its last line (`N passed, 0 failed`) as well as by the exit status.
+- **d_cosim ports wider than 32 bits.** The Icarus shim keeps each port in one 32-bit word, so a wider port is corrupted. The wrapper has a 13-bit input vector and a 10-bit output vector, and the counts leave through its result line.
+
+## Benches
+
+- **Post command broken by a parenthesis.** `abs(low-idle)` in a bench's `post` line is a syntax error for bash, so the pulses bench gave no figures. The expression is quoted.
