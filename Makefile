@@ -3,7 +3,7 @@ SHELL := /bin/bash
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build unit test signoff function crossings clean
+.PHONY: all build unit test signoff function crossings crossings-record clean
 
 all: build
 
@@ -41,18 +41,30 @@ clean:
 
 # CORNER CROSSINGS
 # Slow and cold at the high supply, fast and hot at the low supply, outside CI.
-# The figures are copied from the runs' logs into doc/crossings.txt.
+# crossings-record copies the figures from the runs' logs into doc/crossings.txt.
 CROSSINGS := ss_cold:1.98 ff_hot:1.62
+CROSSING_BENCHES := pulses slew
+
 crossings: build
+	@for pair in $(CROSSINGS); do \
+	  corner=$${pair%%:*}; volts=$${pair##*:}; \
+	  for bench in $(CROSSING_BENCHES); do \
+	    supplies="--at vdd=$$volts"; [ $$bench = pulses ] || supplies="$$supplies --at vddb=$$volts"; \
+	    signoff sim signoff/suislew.toml $$bench --corner $$corner $$supplies --samples 0 \
+	      --out build/crossings/$$bench-$$corner-$$volts > build/crossings/$$bench-$$corner-$$volts.txt 2>&1; \
+	  done; \
+	done
+	$(MAKE) --no-print-directory crossings-record
+
+crossings-record:
 	@rm -f doc/crossings.txt.new
 	@for pair in $(CROSSINGS); do \
 	  corner=$${pair%%:*}; volts=$${pair##*:}; \
-	  for bench in pulses slew; do \
-	    out=build/crossings/$$bench-$$corner-$$volts; \
-	    supplies="--at vdd=$$volts"; [ $$bench = pulses ] || supplies="$$supplies --at vddb=$$volts"; \
-	    command="signoff sim signoff/suislew.toml $$bench --corner $$corner $$supplies --samples 0 --out $$out"; \
-	    $$command > $$out.txt 2>&1; \
-	    { echo "# $$command"; grep -h -E '^(count_[a-z0-9]+|idle|drop|step|spread|shift_low|shift_high) = ' $$out/spec/$$bench/*/post.log; } >> doc/crossings.txt.new || exit 1; \
+	  for bench in $(CROSSING_BENCHES); do \
+	    run=build/crossings/$$bench-$$corner-$$volts; \
+	    { echo "# $$bench at $$corner with every supply at $$volts V, schematic, run $$run (written by make crossings-record)"; \
+	      grep -h -E '^(count_[a-z0-9]+|idle|drop|step|spread|shift_low|shift_high) = ' $$run/spec/$$bench/*/post.log; \
+	    } >> doc/crossings.txt.new || exit 1; \
 	  done; \
 	done
 	mv doc/crossings.txt.new doc/crossings.txt

@@ -60,11 +60,26 @@ xpreset_buffer preset_flop 0 0 vdd vdd preset sky130_fd_sc_hd__buf_2
 
 * STIMULUS GATING
 * a_mon toggles in the slew and ground windows, a_agg in the ground window.
-* and2_2 drives the nine aggressor inputs.
+* The square wave passes through transmission gates, not logic gates: the
+* 1.0 nH bounce swings from 0.53 V to 1.58 V as the duty cycle moves by 50 ps,
+* and a kit AND gate stretched the high phase by 35 ps. Kit cells drive the
+* gates' controls.
+.subckt stimulus_gate in out on onb vdd gnd
+* 200 ohm or less, so nine driver inputs see the source's own edge
+xpass_n in on out gnd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpass_p in onb out vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* holds the driver inputs low while the gate is off
+xhold out onb gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends stimulus_gate
+
 vstimulus stimulus_source 0 pulse(0 {vdd} 0 100p 100p {period/2-100p} {period})
 rstimulus stimulus_source stimulus 50
-xgate_mon toggle_monitored_flop toggle_all_flop stimulus 0 0 vdd vdd a_mon sky130_fd_sc_hd__o21a_1
-xgate_agg toggle_all_flop stimulus 0 0 vdd vdd a_agg sky130_fd_sc_hd__and2_2
+xon_mon toggle_monitored_flop toggle_all_flop 0 0 vdd vdd on_mon sky130_fd_sc_hd__or2_1
+xoff_mon toggle_monitored_flop toggle_all_flop 0 0 vdd vdd off_mon sky130_fd_sc_hd__nor2_1
+xon_agg toggle_all_flop 0 0 vdd vdd on_agg sky130_fd_sc_hd__buf_1
+xoff_agg toggle_all_flop 0 0 vdd vdd off_agg sky130_fd_sc_hd__inv_1
+xgate_mon stimulus a_mon on_mon off_mon vdd 0 stimulus_gate
+xgate_agg stimulus a_agg on_agg off_agg vdd 0 stimulus_gate
 
 * TEST CHIP AND MONITOR
 xchip a_mon a_agg pad vddi gndi vddb 0 testchip lb={lb} cpad=5p

@@ -7,14 +7,17 @@
 module sequencer_cosim #(
     // PROGRAMMED LIMITS
     // Each can be overridden from the deck's sim_args (+slew_max=300).
+    // The slew range holds the nominal drop less the offset at every corner
+    // of the slew bench (about 200, 240 and 220 of 1024 at tt, ss_cold and
+    // ff_hot). The ground range admits one count of quantisation at ss_cold.
     parameter int WINDOW_CYCLES = 50,
     parameter int IDLE_MIN      = 120,
     parameter int IDLE_MAX      = 700,
-    parameter int SLEW_MIN      = 20,     // 1/1024 of the idle count
-    parameter int SLEW_MAX      = 614,
-    parameter int GROUND_MIN    = -8,
-    parameter int GROUND_MAX    = 8,
-    parameter int SLEW_OFFSET   = 0       // counts
+    parameter int SLEW_MIN      = 120,    // 1/1024 of the idle count
+    parameter int SLEW_MAX      = 360,
+    parameter int GROUND_MIN    = -16,
+    parameter int GROUND_MAX    = 16,
+    parameter int SLEW_OFFSET   = 16      // counts, the sensor's fixed delay
 ) (
     input  logic [12:0] digital_in,   // clk rst_n start count9 .. count0
     output logic [9:0]  digital_out   // slew_en ground_en run preset toggle_monitored toggle_all done invalid fail_slew fail_ground
