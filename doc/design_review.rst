@@ -16,7 +16,7 @@ The plan of suislew was reviewed before any design work by reviewers who had no 
      - A stall that cuts only the pull-downs parks the running edge at a stage boundary, so the ring restarts from a fixed phase and locks to the stimulus. At tt, 400 MHz against a 600 MHz ring gives the same count at 100 % and 110 % slew.
      - high
      - Each sensor event turns off both devices of its pair at once (vsn with vsp, vgn with vgp), so every stage freezes where it is and keeps its phase.
-     - slew rows at every corner and five seeds (runs slew-corners, slew-seeds): steps of 6 to 10 counts. The 1 % sweep from 86 to 114 % is not run yet.
+     - slew rows at every corner and five seeds (run slew-corners, and the five seeds of the sign-off run): steps of 6 to 10 counts at the corners. The 1 % sweep from 86 to 114 % is not run yet.
    * - R2
      - A long-L pull-up on the ground NOR restores vgn more slowly than the 1.25 ns between pulses, so 0.3 V pulses leave a standing droop on the MNG gates and move the count by 1.5 to 7 at ff_hot.
      - high

@@ -32,7 +32,20 @@ suislew is an on-die slew-rate and ground-bounce monitor for the output-buffer r
 
 ## Results
 
-RESULTS_TABLE
+Schematic figures of the design runs listed in doc/runs.md (commit cdbb9c8 circuits). The figures of the sign-off run are in doc/runtime.md and in the run's spec/table.md.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| idle count, 500 ns | 120 to 700 | 327 | 218 | 420 |
+| drop at nominal slew | at least 20 | 80 | 67 | 107 |
+| steps 90 to 100 and 100 to 110 % | at least 1 | 7, 7 | 6, 7 | 10, 7 |
+| spread 90 to 110 % | at least 3 | 14 | 13 | 17 |
+| count moved by 0.3 V pulses | at most 1 | 0 | 0 | 0 |
+| count moved by 0.9 V pulses | at least 3 | 138 | 169 | 130 |
+| count moved by ten drivers on 0.2 nH | at most 1 | | | 0 |
+| count moved by ten drivers on 1.0 nH | at least 3 | 72 | | |
+| monitor current | at most 0.5 mA | 0.385 mA | | |
+| 5 % slew step in 300 ns (stretch) | at least 1 | 1, 3 | | |
 
 ## Use
 

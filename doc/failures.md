@@ -27,6 +27,11 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **vvp exits 0 when checks fail.** The `logic` target judges the run by its last line (`N passed, 0 failed`) as well as by the exit status.
 - **d_cosim ports wider than 32 bits.** The Icarus shim keeps each port in one 32-bit word, so a wider port is corrupted. The wrapper has a 13-bit input vector and a 10-bit output vector, and the counts leave through its result line.
 
+## Function bench
+
+- **1.0 nH bounce not flagged.** The first function bench gated the stimulus with a kit AND gate (nine driver inputs) and an O21A gate, and at tt on 1.0 nH the ground count equalled the idle count (328 and 328, `correct = 0`). gndi peaked at only 0.52 V there, against 1.05 V in the gndi bench. The cause is the test chip, not the sensor: with the package ringing from one edge still alive at the next, the 1.0 nH bounce swings from 0.53 V to 1.58 V as the high phase of the driver input moves by 50 ps (scratch run at tt), and the AND gate stretched it by 35 ps. The stimulus now passes through transmission gates whose controls come from kit cells, which keep the duty cycle (1.150 ns high in 2.3 ns) and give 1.09 V of bounce. The function bench then flagged the 1.0 nH bounce at tt (ground count 264 against idle 328).
+- **Function bench four times slower than the other benches.** ngspice cuts trtol from 7 to 1 as soon as an XSPICE device is present. The bench sets `xtrtol=7`, since the bridges and d_cosim are event driven, and uses KLU.
+
 ## Benches
 
 - **Post command broken by a parenthesis.** `abs(low-idle)` in a bench's `post` line is a syntax error for bash, so the pulses bench gave no figures. The expression is quoted.
