@@ -31,6 +31,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **1.0 nH bounce not flagged.** The first function bench gated the stimulus with a kit AND gate (nine driver inputs) and an O21A gate, and at tt on 1.0 nH the ground count equalled the idle count (328 and 328, `correct = 0`). gndi peaked at only 0.52 V there, against 1.05 V in the gndi bench. The cause is the test chip, not the sensor: with the package ringing from one edge still alive at the next, the 1.0 nH bounce swings from 0.53 V to 1.58 V as the high phase of the driver input moves by 50 ps (scratch run at tt), and the AND gate stretched it by 35 ps. The stimulus now passes through transmission gates whose controls come from kit cells, which keep the duty cycle (1.150 ns high in 2.3 ns) and give 1.09 V of bounce. The function bench then flagged the 1.0 nH bounce at tt (ground count 264 against idle 328).
 - **Function bench four times slower than the other benches.** ngspice cuts trtol from 7 to 1 as soon as an XSPICE device is present. The bench sets `xtrtol=7`, since the bridges and d_cosim are event driven, and uses KLU.
+- **Function bench stops at ss_cold and ff_hot (open).** ngspice reports 'timestep too small' at 655.4 ns, 425 to 475 ps after a clock edge on which the d_cosim outputs switch, and names an ordinary source branch as the trouble node. At tt the bench runs through. With the sequencer clock moved by 0.13 ns the stop moves to another output event (615.6 ns), and with 50 ns windows cut to 5 cycles the run gets through at ss_cold. KLU or its absence, gear integration, the default trtol, 200 ohm after each dac bridge and a 300 ps cosim delay all left the stop in place. The cause is not found yet, so the function row at those two corners is listed as open.
 
 ## Benches
 

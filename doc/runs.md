@@ -16,3 +16,4 @@ Every figure quoted in the documents names one of these runs. The design runs we
 | fine-tt | `signoff sim signoff/suislew.toml fine --corner tt` | 5 % slew steps of 1 and 3 counts in 300 ns |
 | crossings | `make crossings` commands, recorded by `make crossings-record` | doc/crossings.txt: every slew and pulses figure holds at ss_cold with 1.98 V and at ff_hot with 1.62 V |
 | function-corners | `signoff sim signoff/suislew.toml function` (benches of commit 91868a2) | tt: idle 328, slew 249, ground 328 on 0.2 nH and idle 328, slew 245, ground 264 on 1.0 nH, every verdict as expected; ss_cold and ff_hot: 'timestep too small' at 655 ns |
+| sign-off | `.ci/run` (`make test`) in a clean clone of commit f6f5edb | SIGNOFF OPEN, 16 of 23 spec items met and the rest on signoff/pending; slew rows over five seeds at tt: drop at least 78, steps at least 3, spread at least 14; 0.9 V pulses over five seeds move the count by at least 134 (README, doc/runtime.md) |
