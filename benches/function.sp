@@ -1,14 +1,16 @@
 Whole monitor and test chip run by the sequencer in Icarus
 
 .include testchip.spice
-.include package.spice
 .include ../circuits/monitor.spice
 
 .param lb=0.2n
 .param period=2.3n
+.param slew_scale=1
+.param slew_range=0
 .param tclk=10n
 .csparam half_vdd={vdd/2}
-.option klu
+* Bypass leaves every count and verdict unchanged (doc/runs.md, function-speed) and saves a sixth.
+.option klu bypass=1
 
 * SUPPLIES
 * vdd feeds the logic and, through its package pins, the monitor
@@ -29,20 +31,30 @@ vstart start_source 0 pwl(0 0 32n 0 32.1n {vdd} 72n {vdd} 72.1n 0)
 rstart start_source start_pin 50
 xstart_buffer start_pin 0 0 vdd vdd start sky130_fd_sc_hd__buf_1
 
+* SLEW RANGE SELECT
+* A static register setting: high selects the slew range set for the nominal part at tt
+* (the nominal_slew_min and nominal_slew_max arguments below), low the wide default range.
+vrange nominal_range 0 {slew_range*vdd}
+
 * SEQUENCER
 * d_cosim's delay stands for the clock to Q of a sky130_fd_sc_hd__dfrtp_1 at
-* tt (about 350 ps). The limits are the wrapper's defaults.
-acosim [clk_d rst_n_d start_d q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d]
+* tt (about 350 ps). It is 352.5 ps on purpose: in quiet stretches every time
+* point, breakpoint and bridge event lies on whole picoseconds, and an output
+* event that lands on one of those time points is missed by a few units of
+* rounding, which ngspice cannot step across ('timestep too small'). Half a
+* picosecond keeps every output event clear of that grid. The limits are the
+* wrapper's defaults.
+acosim [clk_d rst_n_d start_d nominal_range_d q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d]
 + [slew_en_d ground_en_d run_d preset_d toggle_monitored_d toggle_all_d done_d invalid_d fail_slew_d fail_ground_d]
 + sequencer
-.model sequencer d_cosim simulation="ivlng" delay=350p
-+ sim_args=["$ROOT/build/cosim/sequencer_cosim.vvp"]
+.model sequencer d_cosim simulation="ivlng" delay=352.5p
++ sim_args=["$ROOT/build/cosim/sequencer_cosim.vvp" "+nominal_slew_min=187" "+nominal_slew_max=209"]
 
 * BRIDGES
 * The adc bridges are bare thresholds at VDD/2. The dac bridges ramp in 60 ps,
 * the output transition of a small sky130_fd_sc_hd flip-flop into one gate.
 * The kit buffers behind them give the monitor its real edges and drive.
-aclock_in [clk rst_n start] [clk_d rst_n_d start_d] logic_in
+aclock_in [clk rst_n start nominal_range] [clk_d rst_n_d start_d nominal_range_d] logic_in
 acount_in [count9_buffer count8_buffer count7_buffer count6_buffer count5_buffer
 + count4_buffer count3_buffer count2_buffer count1_buffer count0_buffer]
 + [q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d] logic_in
@@ -82,7 +94,8 @@ xgate_mon stimulus a_mon on_mon off_mon vdd 0 stimulus_gate
 xgate_agg stimulus a_agg on_agg off_agg vdd 0 stimulus_gate
 
 * TEST CHIP AND MONITOR
-xchip a_mon a_agg pad vddi gndi vddb 0 testchip lb={lb} cpad=5p
+* slew_scale 0.9 loads the monitored pad for a 10 % slower edge
+xchip a_mon a_agg pad vddi gndi vddb 0 testchip lb={lb} cpad={5p/slew_scale}
 xmonitor pad gndi slew_en ground_en run preset count0 count1 count2 count3 count4
 + count5 count6 count7 count8 count9 vddc gndc monitor
 
@@ -107,7 +120,7 @@ set num_threads=1
 set xtrtol=7
 save v(clk) v(slew_en) v(ground_en) v(run) v(preset) v(a_mon) v(a_agg) v(gndi)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8) v(count9)
-tran 10p 1.92u
+tran 20p 1.85u
 
 * BIT READ-OUT
 * Bits are read 15 ns after run falls, once the ripple has settled and

@@ -17,9 +17,12 @@ module sequencer_cosim #(
     parameter int SLEW_MAX      = 360,
     parameter int GROUND_MIN    = -16,
     parameter int GROUND_MAX    = 16,
-    parameter int SLEW_OFFSET   = 16      // counts, the sensor's fixed delay
+    parameter int SLEW_OFFSET   = 16,     // counts, the sensor's fixed delay
+    // Slew range for the nominal part at one corner, taken while nominal_range is high.
+    parameter int NOMINAL_SLEW_MIN = 120,
+    parameter int NOMINAL_SLEW_MAX = 360
 ) (
-    input  logic [12:0] digital_in,   // clk rst_n start count9 .. count0
+    input  logic [13:0] digital_in,   // clk rst_n start nominal_range count9 .. count0
     output logic [9:0]  digital_out   // slew_en ground_en run preset toggle_monitored toggle_all done invalid fail_slew fail_ground
 );
 
@@ -27,6 +30,7 @@ module sequencer_cosim #(
     logic        rst_n;
     logic        start;
     logic [9:0]  count;
+    logic        nominal_range;
 
     logic        slew_en;
     logic        ground_en;
@@ -45,13 +49,19 @@ module sequencer_cosim #(
     logic [6:0]        window_cycles = 7'(WINDOW_CYCLES);
     logic [9:0]        idle_min      = 10'(IDLE_MIN);
     logic [9:0]        idle_max      = 10'(IDLE_MAX);
-    logic signed [11:0] slew_min     = 12'(SLEW_MIN);
-    logic signed [11:0] slew_max     = 12'(SLEW_MAX);
+    logic signed [11:0] wide_slew_min    = 12'(SLEW_MIN);
+    logic signed [11:0] wide_slew_max    = 12'(SLEW_MAX);
+    logic signed [11:0] nominal_slew_min = 12'(NOMINAL_SLEW_MIN);
+    logic signed [11:0] nominal_slew_max = 12'(NOMINAL_SLEW_MAX);
+    logic signed [11:0] slew_min;
+    logic signed [11:0] slew_max;
     logic signed [11:0] ground_min   = 12'(GROUND_MIN);
     logic signed [11:0] ground_max   = 12'(GROUND_MAX);
     logic [7:0]        slew_offset   = 8'(SLEW_OFFSET);
 
-    assign {clk, rst_n, start, count} = digital_in;
+    assign {clk, rst_n, start, nominal_range, count} = digital_in;
+    assign slew_min = nominal_range ? nominal_slew_min : wide_slew_min;
+    assign slew_max = nominal_range ? nominal_slew_max : wide_slew_max;
     assign digital_out = {slew_en, ground_en, run, preset, toggle_monitored, toggle_all,
                           done, invalid, fail_slew, fail_ground};
 
@@ -61,21 +71,23 @@ module sequencer_cosim #(
         if ($value$plusargs("window_cycles=%d", value)) window_cycles = 7'(value);
         if ($value$plusargs("idle_min=%d", value))      idle_min      = 10'(value);
         if ($value$plusargs("idle_max=%d", value))      idle_max      = 10'(value);
-        if ($value$plusargs("slew_min=%d", value))      slew_min      = 12'(value);
-        if ($value$plusargs("slew_max=%d", value))      slew_max      = 12'(value);
+        if ($value$plusargs("slew_min=%d", value))      wide_slew_min = 12'(value);
+        if ($value$plusargs("slew_max=%d", value))      wide_slew_max = 12'(value);
+        if ($value$plusargs("nominal_slew_min=%d", value)) nominal_slew_min = 12'(value);
+        if ($value$plusargs("nominal_slew_max=%d", value)) nominal_slew_max = 12'(value);
         if ($value$plusargs("ground_min=%d", value))    ground_min    = 12'(value);
         if ($value$plusargs("ground_max=%d", value))    ground_max    = 12'(value);
         if ($value$plusargs("slew_offset=%d", value))   slew_offset   = 8'(value);
-        $display("sequencer: limits window_cycles=%0d idle_min=%0d idle_max=%0d slew_min=%0d slew_max=%0d ground_min=%0d ground_max=%0d slew_offset=%0d",
-                 window_cycles, idle_min, idle_max, slew_min, slew_max,
-                 ground_min, ground_max, slew_offset);
+        $display("sequencer: limits window_cycles=%0d idle_min=%0d idle_max=%0d slew_min=%0d slew_max=%0d nominal_slew_min=%0d nominal_slew_max=%0d ground_min=%0d ground_max=%0d slew_offset=%0d",
+                 window_cycles, idle_min, idle_max, wide_slew_min, wide_slew_max,
+                 nominal_slew_min, nominal_slew_max, ground_min, ground_max, slew_offset);
     end
 
     sequencer sequencer (.*);
 
     // RESULT LINE
     always @(posedge done)
-        $display("sequencer: idle=%0d slew=%0d ground=%0d invalid=%0d fail_slew=%0d fail_ground=%0d",
-                 idle_count, slew_count, ground_count, invalid, fail_slew, fail_ground);
+        $display("sequencer: idle=%0d slew=%0d ground=%0d invalid=%0d fail_slew=%0d fail_ground=%0d nominal_range=%0d",
+                 idle_count, slew_count, ground_count, invalid, fail_slew, fail_ground, nominal_range);
 
 endmodule

@@ -7,15 +7,20 @@ IDLE_MIN = 120
 IDLE_MAX = 700
 WINDOWS = ("idle", "slew", "ground")
 
-# Verdicts (invalid, fail_slew, fail_ground) expected for each package inductance.
+# Verdicts (invalid, fail_slew, fail_ground) expected for each package inductance and
+# monitored edge (slew scale 1 is the nominal part, 0.9 a 10 % slower edge). The slower
+# edge is judged against the slew range set for the nominal part (nominal_range = 1).
 EXPECTED = {
-    "0.2n": (0, 0, 0),
-    "1n": (0, 0, 1),
+    ("0.2n", "1"): (0, 0, 0),
+    ("1n", "1"): (0, 0, 1),
+    ("0.2n", "0.9"): (0, 1, 0),
 }
+NOMINAL_RANGE = {"0.9": 1}
+SCALES = ("1", "0.9")
 
 RESULT = re.compile(
     r"sequencer: idle=(\d+) slew=(\d+) ground=(\d+) "
-    r"invalid=([01]) fail_slew=([01]) fail_ground=([01])\s*$"
+    r"invalid=([01]) fail_slew=([01]) fail_ground=([01]) nominal_range=([01])\s*$"
 )
 BIT = re.compile(r"^\s*(idle|slew|ground)_q(\d)\s*=\s*(\S+)\s*$")
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -30,10 +35,21 @@ def parse_inductance(text):
     if not match:
         raise InputError(f"unreadable inductance {text!r}")
     value = float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
-    for name in EXPECTED:
+    for name in {lb for lb, _ in EXPECTED}:
         if abs(value - parse_name(name)) < 1e-3 * parse_name(name):
             return name
     raise InputError(f"no expected verdicts for lb {text!r}")
+
+
+def parse_scale(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise InputError(f"unreadable slew scale {text!r}")
+    for name in SCALES:
+        if abs(value - float(name)) < 1e-6:
+            return name
+    raise InputError(f"no expected verdicts for slew scale {text!r}")
 
 
 def parse_name(name):
@@ -86,18 +102,23 @@ def decode(bits, window, vdd):
     return 1023 - state
 
 
-def judge(result, bits, lb, vdd):
+def judge(result, bits, lb, vdd, scale="1"):
     counts = dict(zip(WINDOWS, result[:3]))
-    verdicts = result[3:]
+    verdicts = result[3:6]
     reasons = []
 
     if not IDLE_MIN <= counts["idle"] <= IDLE_MAX:
         reasons.append(f"idle count {counts['idle']} outside {IDLE_MIN} to {IDLE_MAX}")
 
-    expected = EXPECTED[lb]
+    expected = EXPECTED.get((lb, scale))
+    if expected is None:
+        raise InputError(f"no expected verdicts for lb {lb} with slew scale {scale}")
     for name, seen, wanted in zip(("invalid", "fail_slew", "fail_ground"), verdicts, expected):
         if seen != wanted:
-            reasons.append(f"{name} is {seen}, expected {wanted} with lb {lb}")
+            reasons.append(f"{name} is {seen}, expected {wanted} with lb {lb}, slew scale {scale}")
+    wanted_range = NOMINAL_RANGE.get(scale)
+    if wanted_range is not None and result[6] != wanted_range:
+        reasons.append(f"nominal_range is {result[6]}, expected {wanted_range} with slew scale {scale}")
 
     for window in WINDOWS:
         decoded = decode(bits, window, vdd)
@@ -113,6 +134,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Judges the function bench from its run log.")
     parser.add_argument("--log", help="run log (default: $SIGNOFF_DIR/run.log)")
     parser.add_argument("--lb", help="package inductance (default: $SIGNOFF_LB, else 0.2n)")
+    parser.add_argument("--slew-scale", help="monitored edge (default: $SIGNOFF_SLEW_SCALE, else 1)")
     parser.add_argument("--vdd", type=float, help="supply in volts (default: $SIGNOFF_VDD)")
     arguments = parser.parse_args(argv)
 
@@ -126,6 +148,10 @@ def main(argv=None):
         # A run that does not set lb keeps the deck's own .param lb=0.2n.
         lb_text = arguments.lb if arguments.lb is not None else os.environ.get("SIGNOFF_LB", "0.2n")
         lb = parse_inductance(lb_text)
+        scale_text = arguments.slew_scale
+        if scale_text is None:
+            scale_text = os.environ.get("SIGNOFF_SLEW_SCALE", "1")
+        scale = parse_scale(scale_text)
 
         vdd = arguments.vdd
         if vdd is None:
@@ -135,11 +161,11 @@ def main(argv=None):
                 raise InputError("no --vdd and no readable SIGNOFF_VDD")
 
         result, bits = read_log(log)
+        counts, reasons = judge(result, bits, lb, vdd, scale)
     except InputError as error:
         print(f"verdicts: {error}", file=sys.stderr)
         return 2
 
-    counts, reasons = judge(result, bits, lb, vdd)
     for window in WINDOWS:
         print(f"{window} = {counts[window]}")
     print(f"correct = {0 if reasons else 1}")

@@ -8,11 +8,13 @@ SCRIPT = os.path.join(ROOT, "benches", "verdicts.py")
 CASES = os.path.join(ROOT, "tests", "cases")
 
 
-def run(case, lb="0.2n", vdd="1.8", extra=()):
+def run(case, lb="0.2n", vdd="1.8", extra=(), scale=None):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     arguments = [sys.executable, SCRIPT, "--log", os.path.join(CASES, f"verdicts_{case}.log")]
     if lb is not None:
         arguments += ["--lb", lb]
+    if scale is not None:
+        arguments += ["--slew-scale", scale]
     if vdd is not None:
         environment["SIGNOFF_VDD"] = vdd
     completed = subprocess.run(arguments + list(extra), capture_output=True, text=True,
@@ -77,6 +79,44 @@ class FlippedVerdicts(unittest.TestCase):
                 self.assertEqual(completed.returncode, 0, completed.stderr)
                 self.assertEqual(figures(completed.stdout)["correct"], 0)
                 self.assertIn(reason, completed.stdout)
+
+
+class SlowEdge(unittest.TestCase):
+
+    def test_slow_edge_flagged(self):
+        completed = run("slow_edge", lb="0.2n", scale="0.9")
+        self.assertEqual(completed.returncode, 0, completed.stderr)
+        self.assertEqual(figures(completed.stdout)["correct"], 1)
+
+    def test_slow_edge_needs_nominal_range(self):
+        # A fail_slew raised under the wide range proves nothing about the nominal part's range.
+        completed = run("flip_slew", lb="0.2n", scale="0.9")
+        self.assertEqual(figures(completed.stdout)["correct"], 0)
+        self.assertIn("nominal_range is 0, expected 1", completed.stdout)
+
+    def test_slow_edge_missed(self):
+        completed = run("pass_short", lb="0.2n", scale="0.9")
+        self.assertEqual(figures(completed.stdout)["correct"], 0)
+        self.assertIn("fail_slew is 0, expected 1", completed.stdout)
+
+    def test_nominal_edge_default(self):
+        # Without a scale the nominal part is expected, so a raised fail_slew is a miss.
+        self.assertEqual(figures(run("flip_slew", lb="0.2n").stdout)["correct"], 0)
+        self.assertEqual(figures(run("flip_slew", lb="0.2n", scale="1.0").stdout)["correct"], 0)
+
+    def test_environment_scale(self):
+        environment = dict(os.environ, SIGNOFF_VDD="1.8", SIGNOFF_LB="0.2n", SIGNOFF_SLEW_SCALE="0.9")
+        completed = subprocess.run(
+            [sys.executable, SCRIPT, "--log", os.path.join(CASES, "verdicts_slow_edge.log")],
+            capture_output=True, text=True, env=environment, check=False)
+        self.assertEqual(figures(completed.stdout)["correct"], 1)
+
+    def test_no_expectation_refused(self):
+        for lb, scale in (("0.2n", "0.8"), ("1n", "0.9"), ("0.2n", "slow")):
+            with self.subTest(lb=lb, scale=scale):
+                completed = run("flip_slew", lb=lb, scale=scale)
+                self.assertNotEqual(completed.returncode, 0)
+                self.assertNotIn("correct = 1", completed.stdout)
 
 
 class Counts(unittest.TestCase):

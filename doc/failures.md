@@ -31,7 +31,9 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **1.0 nH bounce not flagged.** The first function bench gated the stimulus with a kit AND gate (nine driver inputs) and an O21A gate, and at tt on 1.0 nH the ground count equalled the idle count (328 and 328, `correct = 0`). gndi peaked at only 0.52 V there, against 1.05 V in the gndi bench. The cause is the test chip, not the sensor: with the package ringing from one edge still alive at the next, the 1.0 nH bounce swings from 0.53 V to 1.58 V as the high phase of the driver input moves by 50 ps (scratch run at tt), and the AND gate stretched it by 35 ps. The stimulus now passes through transmission gates whose controls come from kit cells, which keep the duty cycle (1.150 ns high in 2.3 ns) and give 1.09 V of bounce. The function bench then flagged the 1.0 nH bounce at tt (ground count 264 against idle 328).
 - **Function bench four times slower than the other benches.** ngspice cuts trtol from 7 to 1 as soon as an XSPICE device is present. The bench sets `xtrtol=7`, since the bridges and d_cosim are event driven, and uses KLU.
-- **Function bench stops at ss_cold and ff_hot (open).** ngspice reports 'timestep too small' at 655.4 ns, 425 to 475 ps after a clock edge on which the d_cosim outputs switch, and names an ordinary source branch as the trouble node. At tt the bench runs through. With the sequencer clock moved by 0.13 ns the stop moves to another output event (615.6 ns), and with 50 ns windows cut to 5 cycles the run gets through at ss_cold. KLU or its absence, gear integration, the default trtol, 200 ohm after each dac bridge and a 300 ps cosim delay all left the stop in place. The cause is not found yet, so the function row at those two corners is listed as open.
+- **Function bench stops at ss_cold and ff_hot.** ngspice reported 'timestep too small' at 655.4 ns, 425 to 475 ps after a clock edge on which the d_cosim outputs switch, and named an ordinary source branch as the trouble node. At tt the bench ran through. KLU or its absence, gear integration, the default trtol, 200 ohm after each dac bridge and a 300 ps cosim delay all left the stop in place (runs of commit 91868a2).
+  The cause was found with the sequencer alone (benches/cosim_stop.sp, the test chip and monitor replaced by 20 fF loads, 700 ns). Its last time points before the stop were 615.354999999999, 615.364999999999 ... 615.474999999998 ns, 10 ps apart and about 1.6e-21 s short of the decimal grid, while the output event was due at 615.475 ns exactly (the clock input event at 615.125 ns plus 350 ps). In quiet stretches ngspice steps at the maximum step (10 ps) after a 1, 2, 4, 8 ps restart from each breakpoint, the source corners and bridge delays are whole picoseconds, and Icarus hands back its time in whole picoseconds. An output event at a whole number of picoseconds therefore lands on a time point that rounding has left a few units of the last place behind, and the solver cannot take the step of about 1e-21 s to reach it.
+  Attempt 1 (delay 355 ps, half the maximum step off the grid seen at ss_cold) ran through at ss_cold and ff_hot but stopped at tt at 615.465 ns, where the clock edge was detected on the breakpoint itself rather than on the 10 ps lattice. Attempt 2 (a 20 ps maximum step with 340 and 350 ps) ran through at ss_cold, although 350 ps puts the output on that lattice too, so it passed only by the side on which rounding fell and was not kept. Attempt 3 (a delay of a whole number of picoseconds plus a half, 347.5, 352.5 and 357.5 ps) ran through at all three corners, as predicted, while 340, 345, 350 and 355 ps each stopped at one corner or more (make cosim-stop, doc/cosim_stop.txt). The function bench now uses 352.5 ps.
 
 ## Benches
 
