@@ -41,16 +41,18 @@ clean:
 
 # CORNER CROSSINGS
 # Slow and cold at the high supply, fast and hot at the low supply, outside CI.
-# crossings-record copies the figures from the runs' logs into doc/crossings.txt.
+# crossings-record copies the figures from the runs' post-script logs (cycles.py, ring cycles at
+# the first flip-flop's clock pin) into doc/crossings.txt.
 CROSSINGS := ss_cold:1.98 ff_hot:1.62
 CROSSING_BENCHES := pulses slew
 
 crossings: build
+	@mkdir -p build/crossings
 	@for pair in $(CROSSINGS); do \
 	  corner=$${pair%%:*}; volts=$${pair##*:}; \
 	  for bench in $(CROSSING_BENCHES); do \
 	    supplies="--at vdd=$$volts"; [ $$bench = pulses ] || supplies="$$supplies --at vddb=$$volts"; \
-	    signoff sim signoff/suislew.toml $$bench --corner $$corner $$supplies --samples 0 \
+	    signoff sim signoff/suislew.toml $$bench --corner $$corner $$supplies --samples 0 -j 1 \
 	      --out build/crossings/$$bench-$$corner-$$volts > build/crossings/$$bench-$$corner-$$volts.txt 2>&1; \
 	  done; \
 	done

@@ -1,6 +1,13 @@
 Bounce bench: ground-mode count with ten drivers switching together
-.include ../circuits/monitor.spice
+.include ../circuits/schmitt.spice
+.include ../circuits/slew_sensor.spice
+.include ../circuits/ground_sensor.spice
+.include ../circuits/vco_stage.spice
+.include ../circuits/vco.spice
+.include ../circuits/core.spice
+.include ../circuits/dff.spice
 .include testchip.spice
+.option klu
 
 .param lb=0.2n
 .param period=2.3n
@@ -31,39 +38,32 @@ rpreset preset_src preset 100
 vrun run_src 0 pwl(0 0 {trun} 0 {trun+100p} {vdd} {trun+window} {vdd} {trun+window+100p} 0)
 rrun run_src run 100
 
-* MONITOR
-xmon pad gndi slew_en ground_en run preset count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 vddc gndc monitor
-* next stage, the sequencer's capture flops
+* CORE AND FIRST COUNTER STAGE
+* The counter's first flip-flop is the clock load. Its q sees the next stage's clock inverter
+* and a capture flop, as in the counter.
+xcore pad gndi slew_en ground_en run clk vddc gndc core
+xbit0 clk bit0n preset count0 bit0n vddc gndc dff
+xnext_p next count0 vddc vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnext_n next count0 gndc gndc sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cq0 count0 0 2f
-cq1 count1 0 2f
-cq2 count2 0 2f
-cq3 count3 0 2f
-cq4 count4 0 2f
-cq5 count5 0 2f
-cq6 count6 0 2f
-cq7 count7 0 2f
-cq8 count8 0 2f
-cq9 count9 0 2f
 
 .control
 set num_threads=1
-save count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 gndi
+set wr_singlescale
+set wr_vecnames
+save clk gndc gndi
 
 * IDLE WINDOW, buffers quiet
 alterparam active=0
 reset
 tran 20p 534n
-foreach bit 0 1 2 3 4 5 6 7 8 9
-  meas tran idle_q$bit find v(count$bit) at=532n
-end
+wrdata idle.txt v(clk,gndc)
 
 * ALL TEN DRIVERS SWITCHING
 alterparam active=1
 reset
 tran 20p 534n
-foreach bit 0 1 2 3 4 5 6 7 8 9
-  meas tran bounce_q$bit find v(count$bit) at=532n
-end
+wrdata bounce.txt v(clk,gndc)
 meas tran gndi_peak max v(gndi) from=100n to=500n
 .endc
 .end

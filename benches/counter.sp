@@ -1,9 +1,12 @@
-Ten-bit ripple down counter at three clock rates
+Counter bench: 512 clock pulses at 1.5 times the fastest idle ring rate, counted exactly
 
 .include ../circuits/dff.spice
 .include ../circuits/counter.spice
 
-.param fclk=450e6
+* The fastest idle ring is the ff_hot one, about 420 cycles in 500 ns (840 MHz) for the core
+* with its estimated wire loads, and 1.5 times that is 1.26 GHz, rounded up to 1.3 GHz. Every
+* corner runs at this one rate, so the ss_cold counter must keep up with the fastest ring.
+.param fclk=1.3e9
 
 * BUFFERS
 * minimum inverter, the drive of the clock and preset stimulus and the load of a read-out pin
@@ -44,61 +47,62 @@ xload7 count7 load7 bench 0 bench_inverter
 xload8 count8 load8 bench 0 bench_inverter
 xload9 count9 load9 bench 0 bench_inverter
 
+.option klu
+
 .control
 set num_threads=1
-save v(supply) v(clk) i(vcounter) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8) v(count9)
-let settle_worst = -1
+save v(supply) v(clk) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8) v(count9)
+let clock = @vclock[pulse]
+let period = clock[6]
+let pulses = clock[7]
+let stop_time = 10e-9 + pulses * period + 12e-9
+tran 20p $&stop_time
 
-foreach rate 450 1000 1600
-  alterparam fclk = {$rate}e6
-  reset
-  let period = 1e-9 * 1000 / $rate
-  let stop_time = 10e-9 + 512 * period + 12e-9
-  tran 20p $&stop_time
+let level = v(supply)[0]
+let half = level / 2
+meas tran last_edge when v(clk)=$&half rise=last
 
-  let half = v(supply)[0] / 2
-  let first_edge = -1
-  let last_edge = -1
-  meas tran first_edge when v(clk)=$&half rise=1
-  meas tran last_edge when v(clk)=$&half rise=last
-  if last_edge < 0
-    echo "Error: no clock edge in window c$rate"
+* READ-OUT, 8 ns after the last clock edge
+* The counter counts down from all ones, so the count is the weight of the bits read low.
+* A bit within 10 % of neither rail clears exact.
+let read_time = last_edge + 8e-9
+let exact = 1
+let count = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5 6 7 8 9
+  meas tran bit_volts find v(count$bit) at=$&read_time
+  if bit_volts < 0.1 * level
+    if bit_volts > -0.1 * level
+      let count = count + weight
+    else
+      let exact = 0
+    end
   else
-    * BIT READ-OUT
-    let read_time = last_edge + 8e-9
-    foreach bit 0 1 2 3 4 5 6 7 8 9
-      meas tran c{$rate}_q$bit find v(count$bit) at=$&read_time
+    if bit_volts < 0.9 * level
+      let exact = 0
     end
-
-    * SETTLING
-    foreach bit 0 1 2 3 4 5 6 7 8 9
-      let switch_time = -1
-      meas tran switch_time when v(count$bit)=$&half cross=last
-      if switch_time - last_edge > settle_worst
-        let settle_worst = switch_time - last_edge
-      end
-    end
-
-    * SUPPLY CURRENT
-    if $rate = 1000
-      let supply_average = 1
-      meas tran supply_average avg i(vcounter) from=$&first_edge to=$&last_edge
-      if supply_average < 0
-        let idd_counter = -1000 * supply_average
-        echo "idd_counter = $&idd_counter"
-      else
-        echo "idd_counter = failed"
-      end
+    if bit_volts > 1.1 * level
+      let exact = 0
     end
   end
+  let weight = 2 * weight
+end
+echo "count = $&count"
+if count <> pulses
+  let exact = 0
 end
 
-if settle_worst > 0
-  let settle = settle_worst * 1e9
-  echo "settle = $&settle"
-else
-  echo "settle = failed"
+* SETTLING, last bit change after the last clock edge
+let settle_worst = 0
+foreach bit 0 1 2 3 4 5 6 7 8 9
+  meas tran switch_time when v(count$bit)=$&half cross=last
+  if switch_time - last_edge > settle_worst
+    let settle_worst = switch_time - last_edge
+  end
 end
+let settle = settle_worst * 1e9
+echo "settle = $&settle"
+echo "exact = $&exact"
 .endc
 
 .end

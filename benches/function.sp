@@ -34,6 +34,9 @@ xstart_buffer start_pin 0 0 vdd vdd start sky130_fd_sc_hd__buf_1
 * SLEW RANGE SELECT
 * A static register setting: high selects the slew range set for the nominal part at tt
 * (the nominal_slew_min and nominal_slew_max arguments below), low the wide default range.
+* The nominal range lies midway between the nominal drop and the drops at 90 and 110 %
+* slew of the slew bench at tt on the extracted core (idle 218, counts 139, 145 and 149),
+* in 1/1024 of the idle count after the 16-count offset: 249, 268 and 296.
 vrange nominal_range 0 {slew_range*vdd}
 
 * SEQUENCER
@@ -48,7 +51,7 @@ acosim [clk_d rst_n_d start_d nominal_range_d q9_d q8_d q7_d q6_d q5_d q4_d q3_d
 + [slew_en_d ground_en_d run_d preset_d toggle_monitored_d toggle_all_d done_d invalid_d fail_slew_d fail_ground_d]
 + sequencer
 .model sequencer d_cosim simulation="ivlng" delay=352.5p
-+ sim_args=["$ROOT/build/cosim/sequencer_cosim.vvp" "+nominal_slew_min=187" "+nominal_slew_max=209"]
++ sim_args=["$ROOT/build/cosim/sequencer_cosim.vvp" "+nominal_slew_min=258" "+nominal_slew_max=282"]
 
 * BRIDGES
 * The adc bridges are bare thresholds at VDD/2. The dac bridges ramp in 60 ps,

@@ -32,22 +32,4 @@ x15 n14 n15 vsn vsp vgn vgp vdd gnd vco_stage
 * CLOCK TAP
 * the Schmitt keeps a node frozen near a threshold from clocking the counter twice
 xtap n15 clk vdd gnd schmitt
-
-* ESTIMATED WIRE LOADS
-* each stage output runs at most two stage pitches, about 12 um of met1
-cwn1 n1 gnd 1.5f
-cwn2 n2 gnd 1.5f
-cwn3 n3 gnd 1.5f
-cwn4 n4 gnd 1.5f
-cwn5 n5 gnd 1.5f
-cwn6 n6 gnd 1.5f
-cwn7 n7 gnd 1.5f
-cwn8 n8 gnd 1.5f
-cwn9 n9 gnd 1.5f
-cwn10 n10 gnd 1.5f
-cwn11 n11 gnd 1.5f
-cwn12 n12 gnd 1.5f
-cwn13 n13 gnd 1.5f
-cwn14 n14 gnd 1.5f
-cwn15 n15 gnd 1.5f
 .ends vco

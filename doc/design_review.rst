@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of suislew was reviewed before any design work by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases through it by hand and reported only faults they could show, each with its failing case. The plan was fixed as the table says. A second reading of the plan and the specification, also by hand, added the cases S1 to S3. Nothing in either review was simulated. The last column names the run or test that covers each finding. Runs are listed by name in doc/runs.md, and a sweep that has not been run yet is listed in signoff/pending.
+The plan of suislew was reviewed before any design work by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases through it by hand and reported only faults they could show, each with its failing case. The plan was fixed as the table says. A second reading of the plan and the specification, also by hand, added the cases S1 to S3. After the first landing the revised bench plan, layout, model and CPU budget were read the same way, which gave R11 to R14. Nothing in either review was simulated. The last column names the run or test that covers each finding. Runs are listed by name in doc/runs.md, and a sweep that has not been run yet is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -66,7 +66,7 @@ The plan of suislew was reviewed before any design work by reviewers who had no 
      - The fixed gate delay of the slew sensor is a larger share of the freeze on a slow die, so one relative slew range cannot pass nominal buffers over process and catch a 10 % slower edge. No row shows it, because the slew rows compare counts within one corner.
      - high
      - The sequencer subtracts a programmable count (slew_offset) from idle − slew before comparing. The transistor runs also show that the driver's own edge moves by far more than 10 % between corners (travel 0.25 ns at tt, 0.38 ns at ss_cold), so a range that catches a 10 % slip must be set for the part's nominal.
-     - sequencer testbench (a difference that passes only after slew_offset is subtracted). The whole-circuit case with a 10 % slower edge is not built yet.
+     - sequencer testbench (a difference that passes only after slew_offset is subtracted); function_slow_edge at tt, where the whole circuit with a 10 % slower monitored edge raises fail_slew against the slew range set for the nominal part (258 to 282 of 1024, midway between the extracted slew bench's 90, 100 and 110 % drops at tt).
    * - S2
      - The plan ran no corner crossings. At ss, −40 C and 1.98 V the ratioed NOR's trip rises with the supply and may reach the 0.9 V pulse.
      - high
@@ -77,3 +77,23 @@ The plan of suislew was reviewed before any design work by reviewers who had no 
      - medium
      - slew_min, slew_max, ground_min and ground_max are signed 12-bit inputs, and the whole comparison is signed.
      - sequencer testbench: a difference of −1 passes with ground_min = −4 and fails with ground_min = 0.
+   * - R11
+     - With the counter out of the sensitivity benches, no CI run at ss_cold or ff_hot lets the real clock tap drive the real counter across a window boundary. A run that falls during stage 1's fall can leave a clock pulse as short as one transition, which the pin count takes and bit 0 may miss.
+     - high
+     - A readout bench on the whole monitor at every corner, and the function rows met at every corner.
+     - readout_exact and run_fall (own rows, every corner): one nominal slew window and six run-fall moments across stage 1's falling edge; function at every corner; the run-fall sweep of 30 phases at ss_cold and ff_hot (make sweep-run-fall, doc/sweep_run_fall.txt).
+   * - R12
+     - A layout that places vco_stage fifteen times leaves out stage 1's run nMOS and keeper, so LVS fails, and a schematic matched to it never parks.
+     - medium
+     - A stage-1 cell at the same pitch as the fourteen vco_stage instances.
+     - LVS of the core in signoff/core.toml (unique match); ring_cycles 217, 142 and 284 at tt, ss_cold and ff_hot on the extracted core.
+   * - R13
+     - Fitting the ground sensor's trip from two pulse amplitudes is ill-conditioned, because one count moves the fitted trip by about 0.5 V.
+     - medium
+     - The trip is found by bisecting the amplitude at which the ground sensor alone drives vgn across VDD/2.
+     - The model bench is not built yet (signoff/pending).
+   * - R14
+     - The CPU budget did not follow from the listed runs: 260 to 318 CPU minutes before the counter, flow and layout checks.
+     - medium
+     - The budget is a CPU sum of at most 240 minutes, itemised per run, with the sensitivity benches on the core and one flip-flop, and faults aimed at short benches.
+     - doc/runtime.md, from the CPU time of every run of the sign-off.

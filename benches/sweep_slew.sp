@@ -1,0 +1,69 @@
+Slew sweep: core counts from 86 to 114 percent slew in 1 percent steps
+.include ../circuits/schmitt.spice
+.include ../circuits/slew_sensor.spice
+.include ../circuits/ground_sensor.spice
+.include ../circuits/vco_stage.spice
+.include ../circuits/vco.spice
+.include ../circuits/core.spice
+.include ../circuits/dff.spice
+.include package.spice
+.include ../circuits/io_driver.spice
+
+.option klu
+
+.param lb=0.2n
+.param period=2.3n
+.param edge=50p
+.param scale=1
+.param trun=20n
+.param window=500n
+
+* MONITOR SUPPLY, its own pins on 0.2 nH
+vboardc vddcb 0 {vdd}
+xpinc_vdd vddcb vddc 0 package lb=0.2n
+xpinc_gnd 0 gndc 0 package lb=0.2n
+
+* MONITORED DRIVER
+* slew is set by the pad load, 5 pF / scale
+vboardb vddbb 0 {vddb}
+xpinb_vdd vddbb vddi 0 package lb={lb}
+xpinb_gnd 0 gndi 0 package lb={lb}
+vstim stim 0 pulse(0 {vddb} {period/4} {edge} {edge} {period/2-edge} {period})
+rstim stim a 50
+xdriver a pad vddi gndi io_driver
+cpad pad 0 {5p/scale}
+
+* CONTROLS, 100 ohm sources with 100 ps edges
+vslew slew_src 0 pwl(0 0 1n 0 1.1n {vdd})
+rslew slew_src slew_en 100
+vground ground_src 0 0
+rground ground_src ground_en 100
+vpreset preset_src 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
+rpreset preset_src preset 100
+vrun run_src 0 pwl(0 0 {trun} 0 {trun+100p} {vdd} {trun+window} {vdd} {trun+window+100p} 0)
+rrun run_src run 100
+
+* CORE AND FIRST COUNTER STAGE
+* q carries the next stage's clock inverter and a capture flop, as in the counter
+xcore pad gndi slew_en ground_en run clk vddc gndc core
+xbit0 clk bit0n preset count0 bit0n vddc gndc dff
+xnext_p next count0 vddc vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnext_n next count0 gndc gndc sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cq0 count0 0 2f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save clk gndc
+
+foreach level 086 087 088 089 090 091 092 093 094 095 096 097 098 099 100 101 102 103 104 105 106 107 108 109 110 111 112 113 114
+  let s = $level/100
+  alterparam scale=$&s
+  reset
+  tran 20p 534n
+  wrdata s{$level}.txt v(clk,gndc)
+  echo "window s$level 10e-9 532e-9"
+end
+.endc
+.end
