@@ -1,6 +1,7 @@
 Output driver: saturated currents, edge rate and travel times
 .include ../circuits/io_driver.spice
 .include package.spice
+.option klu
 
 .param period=2.3n
 .param edge=100p

@@ -1,5 +1,6 @@
 Ground bounce of ten drivers switching together
 .include testchip.spice
+.option klu
 
 .param lb=0.2n
 .param period=2.3n

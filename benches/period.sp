@@ -1,5 +1,6 @@
 Stimulus period: fastest square wave reaching both rails on 5 pF
 .include testchip.spice
+.option klu
 
 .param period=3n
 .param edge=100p

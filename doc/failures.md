@@ -38,3 +38,17 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 ## Benches
 
 - **Post command broken by a parenthesis.** `abs(low-idle)` in a bench's `post` line is a syntax error for bash, so the pulses bench gave no figures. The expression is quoted.
+- **Layout key appeared in the middle of a queue of runs.** The core's layout key was added to signoff/suislew.toml while a queue of bench runs was going, so the runs before it simulated the schematic and those after it the extracted core, and their counts could not be compared. Runs now name their core in the record (`* core, extracted by Magic` in cells.spice), and comparisons are made only within one netlist.
+- **Bypass compared against the wrong baseline.** The first comparison of `bypass=1` against no bypass on the sensitivity benches set runs of two different core netlists side by side. Repeated on one netlist, bypass moved one pulses count by 1, so the sensitivity benches run KLU without bypass.
+- **Current bench lost its windows.** The current bench kept each window's average in a `let` vector, and `reset` before the next window cleared it. The averages are now kept in shell variables (`set`), which survive `reset`.
+- **First sensor fault not caught.** The first planted ground-sensor fault, the gndi nMOS at a tenth of its width, still froze the ring under 0.9 V pulses and passed pulses_high, because the trip only moved up and stayed below 0.9 V at tt. A slip that the pulses bench must catch was chosen instead: the gndi nMOS's gate typed as gnd.
+
+## Layout
+
+- **Stale cells painted over.** Magic loads a cell of the same name from the working folder before generating it, so a second run of layout/core.tcl painted over the cells of the first. The script deletes the .mag files and the GDS it left in build/layout before drawing.
+- **Shared gnd rail broke met1 spacing (m1.2).** The two folded rows share one gnd rail, and the met1 pads of their gnd vias came closer than the spacing rule. Each row now lands its gnd vias on its own half of the rail.
+- **Notches in met2 (m2.2).** via2 pads wider than the met2 tracks left notches narrower than the rule. The tracks are as tall as a via2 pad (0.28 um).
+- **First ring row too slow.** The first drawn ring gave 110 cycles in 500 ns at ss_cold, below the 120 of idle_slew, from the wiring load of its first placement. The ring is now a folded row: stages 1 to 8 run along one side of the shared gnd rail and 9 to 15 come back along the other, with stage 9's input under stage 8's output, so the fold and the return to stage 1 cross little more than the rail. ring_cycles is 217, 142 and 284 at tt, ss_cold and ff_hot (run core-signoff).
+- **Ring fault caught for the wrong reason.** The first planted ring fault made a short besides the slip it was meant to plant, so ring_cycles failed for that short. The ring fault now planted is an inverter nMOS of vco_stage at l=1.5 in place of 0.15, which slows every falling edge and shorts nothing; the layout script follows the size, and ring_cycles catches it.
+- **Ring frozen under every ground pulse.** With the extracted wiring the ground sensor's `sense` node carried about 30 fF, so it recovered too slowly between pulses and 0.9 V pulses stopped the ring for the whole window. The sense wiring was shortened to 9.1 fF; 0.9 V pulses at tt now take away about two thirds of the count.
+- **Complementary straps side by side.** vsn and vsp (and vgn and vgp) ran on adjacent met2 tracks, 14 fF of coupling between two lines that switch in opposite directions on every sensor event. The gate channel's track order is now vsn, vgn, n2, vsp, vgp, two lines between the two of each pair, which took the coupling to 5.3 fF.
