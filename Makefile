@@ -24,10 +24,20 @@ signoff: build
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
+# The CPU time of every ngspice run is sampled while the sign-off runs and tabled in
+# build/runtime.md (scripts/runtime.py); a missing sample fails the test.
 test: build unit logic
-	@start=$$(date +%s); \
+	@start=$$(date +%s); mkdir -p build/signoff; \
+	python3 scripts/runtime.py watch build/signoff --out build/cpu.tsv & watcher=$$!; \
 	$(MAKE) --no-print-directory signoff; status=$$?; \
+	kill $$watcher; wait $$watcher; \
 	echo "== signoff/pending"; cat signoff/pending; \
+	echo "== CPU time of every run"; \
+	{ for config in $(SIGNOFF_CONFIGS); do \
+	    name=$$(basename $$config .toml); echo "### $$name"; echo; \
+	    python3 scripts/runtime.py table build/signoff/$$name --cpu build/cpu.tsv || exit 1; echo; \
+	  done; } > build/runtime.md || status=1; \
+	cat build/runtime.md; \
 	echo "== sign-off wall time: $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 

@@ -1,38 +1,107 @@
 #!/usr/bin/env python3
-"""Print the wall time of every bench run in a signoff output folder, as a Markdown table.
+"""CPU time of every bench run of a sign-off, as a Markdown table.
 
-Each run writes run.log.cmd when it starts and run.log until it ends, so the difference of their
-modification times is the run's wall time. signoff runs one ngspice per core, each on one thread,
-so on an unloaded machine the wall time of a run is its CPU time.
+signoff starts each run as `ngspice -b run.sp` in the run's own folder, so a run is known by the
+working folder of its processes. `watch` samples, twice a second, the user and system time of
+every process whose working folder lies under a given folder, and keeps the last sample of each;
+d_cosim's Icarus runs inside ngspice, so its time is counted with the run. A process loses the
+time between its last sample and its end, at most half a second, and one that lives less than
+half a second may not be seen at all. `table` prints one row per bench run and per fault run,
+then the time of the other processes (Magic, Netgen, post scripts) and the sum; it fails when a
+finished run has no sample.
 """
 import argparse
+import os
 import pathlib
+import signal
 import sys
+import time
+
+TICK = os.sysconf("SC_CLK_TCK")
 
 
-def runs(folder):
-    for command in sorted(folder.glob("spec/*/*/run.log.cmd")):
-        log = command.with_name("run.log")
-        if not log.is_file():
-            raise SystemExit(f"runtime: {log} is missing, so the run did not finish")
-        post = command.with_name("post.log")
-        end = max(log.stat().st_mtime, post.stat().st_mtime if post.is_file() else 0)
-        yield command.parent.parent.name, command.parent.name, end - command.stat().st_mtime
+def sample(root, seen):
+    for entry in pathlib.Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            folder = os.readlink(entry / "cwd")
+            fields = (entry / "stat").read_text().rsplit(")", 1)[1].split()
+        except OSError:
+            continue  # the process ended while it was read
+        if not folder.startswith(root):
+            continue
+        # fields[11] and fields[12] are utime and stime (fields 14 and 15 of proc(5))
+        seconds = (int(fields[11]) + int(fields[12])) / TICK
+        key = (folder, entry.name)
+        seen[key] = max(seen.get(key, 0.0), seconds)
+
+
+def write(seen, out):
+    totals = {}
+    for (folder, _), seconds in seen.items():
+        totals[folder] = totals.get(folder, 0.0) + seconds
+    out.write_text("".join(f"{seconds:.1f}\t{folder}\n" for folder, seconds in sorted(totals.items())))
+
+
+def watch(args):
+    root = str(args.folder.resolve())
+    seen = {}
+    stop = []
+    signal.signal(signal.SIGTERM, lambda *_: stop.append(1))
+    signal.signal(signal.SIGINT, lambda *_: stop.append(1))
+    while not stop:
+        sample(root, seen)
+        write(seen, args.out)
+        time.sleep(0.5)
+    write(seen, args.out)
+
+
+def table(args):
+    cpu = {}
+    for line in args.cpu.read_text().splitlines():
+        seconds, folder = line.split("\t")
+        cpu[folder] = float(seconds)
+    rows = []
+    root = args.folder.resolve()
+    commands = sorted(root.glob("spec/*/*/run.log.cmd")) + sorted(root.glob("faults/*/run/spec/*/*/run.log.cmd"))
+    for command in commands:
+        run = command.parent
+        fault = run.relative_to(root).parts[1] if run.relative_to(root).parts[0] == "faults" else ""
+        bench = f"{run.parent.name}, fault {fault}" if fault else run.parent.name
+        if fault and not (run / "run.log").is_file():
+            # signoff stops a fault's other runs once one has caught it
+            rows.append((bench, run.name + " (stopped once the fault was caught)", cpu.pop(str(run), 0.0)))
+            continue
+        if not (run / "run.log").is_file():
+            raise SystemExit(f"runtime: {run}/run.log is missing, so the run did not finish")
+        if str(run) not in cpu:
+            raise SystemExit(f"runtime: no CPU sample for {run}")
+        rows.append((bench, run.name, cpu.pop(str(run))))
+    if not rows:
+        raise SystemExit(f"runtime: no bench run in {args.folder}")
+    others = sum(seconds for folder, seconds in cpu.items() if folder.startswith(str(root) + "/"))
+    print("| Bench | Point | CPU time (min) |")
+    print("|---|---|---|")
+    for bench, point, seconds in rows:
+        print(f"| {bench} | {point} | {seconds / 60:.1f} |")
+    total = sum(s for _, _, s in rows) + others
+    print(f"\nLongest run: {max(s for _, _, s in rows) / 60:.1f} CPU min. "
+          f"Other processes (Magic, Netgen, post scripts): {others / 60:.1f} CPU min. "
+          f"Sum: {total / 60:.0f} CPU min over {len(rows)} runs.")
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("folder", type=pathlib.Path, help="a signoff output folder, e.g. build/signoff/suislew")
+    commands = parser.add_subparsers(dest="command", required=True)
+    one = commands.add_parser("watch", help="sample ngspice runs under FOLDER until stopped")
+    one.add_argument("folder", type=pathlib.Path)
+    one.add_argument("--out", type=pathlib.Path, required=True)
+    two = commands.add_parser("table", help="print the CPU time of every run of a signoff folder")
+    two.add_argument("folder", type=pathlib.Path, help="a signoff output folder, e.g. build/signoff/suislew")
+    two.add_argument("--cpu", type=pathlib.Path, required=True, help="the file that watch wrote")
     args = parser.parse_args()
-    found = list(runs(args.folder))
-    if not found:
-        raise SystemExit(f"runtime: no bench run in {args.folder}")
-    print("| Bench | Point | Wall time (min) |")
-    print("|---|---|---|")
-    for bench, point, seconds in found:
-        print(f"| {bench} | {point} | {seconds / 60:.1f} |")
-    print(f"\nLongest run: {max(seconds for _, _, seconds in found) / 60:.1f} min. "
-          f"Sum of all runs: {sum(seconds for _, _, seconds in found) / 60:.0f} min.")
+    return watch(args) if args.command == "watch" else table(args)
 
 
 if __name__ == "__main__":

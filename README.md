@@ -24,7 +24,7 @@ suislew is an on-die slew-rate and ground-bounce monitor for the output-buffer r
 | ground_sensor | circuits/ground_sensor.spice | ratioed NOR on gndi, restoring inverter, strap drivers |
 | vco_stage | circuits/vco_stage.spice | starved inverter with a slew pair and a ground pair |
 | vco | circuits/vco.spice | run-gated first stage with keeper, 14 stages, clock tap |
-| core | circuits/core.spice | sensors and VCO with estimated wire loads; the block to be drawn |
+| core | circuits/core.spice, layout/core.tcl | sensors and VCO; drawn in Magic by layout/core.tcl (folded ring row, met2 control straps), checked by signoff/core.toml and simulated extracted in every sensitivity bench |
 | dff, counter | circuits/dff.spice, circuits/counter.spice | ten-bit ripple down counter, preset to all ones |
 | monitor | circuits/monitor.spice | the IP: core and counter |
 | io_driver | circuits/io_driver.spice | 16 mA output driver for the test chip |
@@ -71,11 +71,11 @@ The project's own tests and the whole sign-off, as CI runs them:
 
     make test
 
-`make test` builds the cosimulation object and the logic testbench from source, runs the unit tests of the count decoders, the sequencer's Icarus test, and then `signoff run` on every configuration in signoff/. It ends by printing the open items in signoff/pending and the wall time.
+`make test` draws the core with Magic, builds the cosimulation object and the logic testbench from source, runs the unit tests of the count decoders, the sequencer's Icarus test, and then `signoff run` on every configuration in signoff/: signoff/suislew.toml for the monitor's rows and signoff/core.toml for the drawn core (DRC, LVS, extraction and its own ring row). It ends by printing the open items in signoff/pending, the CPU time of every ngspice run (also written to build/runtime.md) and the wall time.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45 (XSPICE, d_cosim and ivlng), Icarus Verilog, Python 3 and the SKY130 PDK under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason.
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45 (XSPICE, d_cosim and ivlng), Icarus Verilog, Magic (which draws the core), Netgen, KLayout's Python module (for the layout picture only), Python 3 and the SKY130 PDK under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason.
 
 ## Documents
 
@@ -83,3 +83,7 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 - doc/failures.md: design failures met, with cause and fix
 - doc/runtime.md: run time of every bench
 - doc/period.txt, doc/crossings.txt: recorded runs of the make targets `period` and `crossings`
+- doc/sweep_slew.txt, doc/sweep_pulses.txt, doc/sweep_run_fall.txt: the review's sweeps, recorded by the make targets `sweep-slew`, `sweep-pulses` and `sweep-run-fall`
+- doc/cosim_stop.txt: the cosimulation delays tried on the sequencer alone at every corner (make target `cosim-stop`)
+- doc/core_layout.png: the drawn core, from build/layout/core.gds by layout/png.py (make target `layout-png`)
+- doc/runs.md: every run that a figure in the documents names
