@@ -123,13 +123,17 @@ set num_threads=1
 set xtrtol=7
 save v(clk) v(slew_en) v(ground_en) v(run) v(preset) v(a_mon) v(a_agg) v(gndi)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8) v(count9)
-tran 20p 1.85u
+* Three windows of 59 sequencer cycles from about 35 ns, and done 8 cycles after the
+* ground window's run falls (about 1.876 us): the run goes on to 1.9 us.
+tran 20p 1.9u
 
 * BIT READ-OUT
+* run leaves the operating point near VDD/2 at some corners, so its falls are counted
+* from 50 ns, after reset and start and before the idle window's run rises.
 * Bits are read 15 ns after run falls, once the ripple has settled and
 * before the sequencer captures them 20 ns after the same edge.
 let idle_end = -1
-meas tran idle_end when v(run)=$&half_vdd fall=1
+meas tran idle_end when v(run)=$&half_vdd fall=1 td=50n
 if idle_end > 0
   let read_time = idle_end + 15n
   foreach bit 0 1 2 3 4 5 6 7 8 9
@@ -140,7 +144,7 @@ else
 end
 
 let slew_end = -1
-meas tran slew_end when v(run)=$&half_vdd fall=2
+meas tran slew_end when v(run)=$&half_vdd fall=2 td=50n
 if slew_end > 0
   let read_time = slew_end + 15n
   foreach bit 0 1 2 3 4 5 6 7 8 9
@@ -151,7 +155,7 @@ else
 end
 
 let ground_end = -1
-meas tran ground_end when v(run)=$&half_vdd fall=3
+meas tran ground_end when v(run)=$&half_vdd fall=3 td=50n
 if ground_end > 0
   let read_time = ground_end + 15n
   foreach bit 0 1 2 3 4 5 6 7 8 9

@@ -35,6 +35,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   The cause was found with the sequencer alone (benches/cosim_stop.sp, the test chip and monitor replaced by 20 fF loads, 700 ns). Its last time points before the stop were 615.354999999999, 615.364999999999 ... 615.474999999998 ns, 10 ps apart and about 1.6e-21 s short of the decimal grid, while the output event was due at 615.475 ns exactly (the clock input event at 615.125 ns plus 350 ps). In quiet stretches ngspice steps at the maximum step (10 ps) after a 1, 2, 4, 8 ps restart from each breakpoint, the source corners and bridge delays are whole picoseconds, and Icarus hands back its time in whole picoseconds. An output event at a whole number of picoseconds therefore lands on a time point that rounding has left a few units of the last place behind, and the solver cannot take the step of about 1e-21 s to reach it.
   Attempt 1 (delay 355 ps, half the maximum step off the grid seen at ss_cold) ran through at ss_cold and ff_hot but stopped at tt at 615.465 ns, where the clock edge was detected on the breakpoint itself rather than on the 10 ps lattice. Attempt 2 (a 20 ps maximum step with 340 and 350 ps) ran through at ss_cold, although 350 ps puts the output on that lattice too, so it passed only by the side on which rounding fell and was not kept. Attempt 3 (a delay of a whole number of picoseconds plus a half, 347.5, 352.5 and 357.5 ps) ran through at all three corners, as predicted, while 340, 345, 350 and 355 ps each stopped at one corner or more (make cosim-stop, doc/cosim_stop.txt). The function bench now uses 352.5 ps.
 
+- **No result line at ss_cold and ff_hot once the run went through.** With the cosimulation stop gone, the function bench at ss_cold and ff_hot still gave no verdict (runs fn_ss and fn_ff in the run list). The run ended at 1.85 us, but the sequencer raises done 80 ns after the ground window's run falls, at about 1.876 us, so the result line was never printed. Besides, run leaves the operating point just above VDD/2 at these corners and crosses it 20 ps into the run, so the bit read-out took that crossing for the idle window's end and read every window one window early (idle 0, slew 142, ground 67 at ss_cold, which are the idle and slew counts). The run now goes to 1.9 us, and the falls of run are counted from 50 ns.
+
 ## Benches
 
 - **Post command broken by a parenthesis.** `abs(low-idle)` in a bench's `post` line is a syntax error for bash, so the pulses bench gave no figures. The expression is quoted.
