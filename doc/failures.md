@@ -54,3 +54,11 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Ring fault caught for the wrong reason.** The first planted ring fault made a short besides the slip it was meant to plant, so ring_cycles failed for that short. The ring fault now planted is an inverter nMOS of vco_stage at l=1.5 in place of 0.15, which slows every falling edge and shorts nothing; the layout script follows the size, and ring_cycles catches it.
 - **Ring frozen under every ground pulse.** With the extracted wiring the ground sensor's `sense` node carried about 30 fF, so it recovered too slowly between pulses and 0.9 V pulses stopped the ring for the whole window. The sense wiring was shortened to 9.1 fF; 0.9 V pulses at tt now take away about two thirds of the count.
 - **Complementary straps side by side.** vsn and vsp (and vgn and vgp) ran on adjacent met2 tracks, 14 fF of coupling between two lines that switch in opposite directions on every sensor event. The gate channel's track order is now vsn, vgn, n2, vsp, vgp, two lines between the two of each pair, which took the coupling to 5.3 fF.
+
+## Run time
+
+- **Sign-off over its CPU budget.** With the core extracted, one 534 ns window of a sensitivity bench costs 3 to 6 CPU minutes while eight runs share the machine, against 1.5 minutes planned from the schematic, and one function run about 30 minutes against 15 (runs fn_ss, fn_ff, fnnb_ss and fnnb_ff). The cause, found on one 100 ns window of the slew bench at ff_hot (run cost-probe): the monitor's own supply pins, 0.2 nH with 0.1 pF on the die side, ring at every ring edge, and the step control follows that ringing. The window took 22,000 time points with the package pins, 12,200 with 20 pF across the die supply and 5,500 with an ideal supply. Three attempts to cut the cost per window without changing the circuit, none kept for the counting benches:
+  1. `bypass=1`. On the function bench it left every count unchanged at tt, ss_cold and ff_hot (run function-speed) and saves about 12 %, so the function bench keeps it. On the sensitivity benches it moved one pulses count by 1, so they run without it.
+  2. Gear integration. It took 2.7 times fewer iterations on the probe window and halved the slew bench at ss_cold (400 against 777 CPU s), and it moved the 1.0 nH bounce on gndi by under 1 % (1.036 against 1.045 V at tt; 0.347 against 0.340 V on 0.2 nH at ff_hot, run gear-check). But it moved the slew counts at ss_cold (idle 141 against 142, 90 % slew 60 against 63), so it was not kept. On the function bench it saved nothing.
+  3. A larger maximum step on the function bench (50 and 100 ps against 20 ps). It cut the time points of a 400 ns stretch from 24,300 to 18,900 and 17,200, but not the CPU time (251 and 234 against 250 s): the cost there is device evaluation, with the counter's 300 transistors taking most of it.
+  The sign-off stays over 240 CPU minutes and is listed in signoff/pending with its figure. Decoupling on the die side of the monitor's supply is a change of the circuit and is the next step.

@@ -1,12 +1,14 @@
 # Runs
 
-Every figure quoted in the documents names one of these runs. The design runs were made with `signoff sim` on the schematic, on the circuits of commit cdbb9c8 unless the row says otherwise, and their folders under build/ are not kept in the repository.
+Every figure quoted in the documents names one of these runs. Their folders under build/ are not kept in the repository. The runs in the first table were made on the schematic, before the core was drawn, on the circuits of commit cdbb9c8 unless the row says otherwise, and counted with the whole counter. The runs in the second table simulate the core as Magic extracts it from layout/core.tcl (capacitance only), and the sensitivity benches among them count ring cycles at the counter's first flip-flop. CPU times were measured with `/usr/bin/time` while six to ten other ngspice runs shared the 8-core machine, which makes each run slower than it is alone.
+
+## On the schematic
 
 | Run | Command | Result |
 |---|---|---|
-| period | `make period` (period bench at ss_cold) | fastest square wave reaching within 5 % of each rail on 5 pF: 2.3 ns (doc/period.txt) |
-| driver-corners | `signoff sim signoff/suislew.toml driver --corner C`, C = tt, ss_cold, ff_hot | saturated output current 16.0 mA (n) and 16.0 mA (p) at tt; pad travel across the rise window 0.248 ns at tt, 0.378 ns at ss_cold, 0.208 ns at ff_hot |
-| gndi | `signoff sim signoff/suislew.toml gndi --corner ff_hot`, and `--corner tt --at lb=1n` | bounce 0.34 V on 0.2 nH at ff_hot, 1.05 V on 1.0 nH at tt |
+| period | `make period` (period bench at ss_cold) | fastest square wave reaching within 5 % of each rail on 5 pF: 2.3 ns (doc/period.txt); repeated with KLU at commit e5e1e95, the same record |
+| driver-corners | `signoff sim signoff/suislew.toml driver --corner C`, C = tt, ss_cold, ff_hot | saturated output current 16.0 mA (n) and 16.0 mA (p) at tt; pad travel across the rise window 0.248 ns at tt, 0.378 ns at ss_cold, 0.208 ns at ff_hot; repeated at tt with KLU at commit ff1e565 (run driver_tt): the same figures |
+| gndi | `signoff sim signoff/suislew.toml gndi --corner ff_hot`, and `--corner tt --at lb=1n` | bounce 0.34 V on 0.2 nH at ff_hot, 1.05 V on 1.0 nH at tt; repeated with KLU at commit e5e1e95 (runs gndi_ff_trap and gndi_tt1n_trap): 0.340 V and 1.045 V |
 | counter-corners | `signoff sim signoff/suislew.toml counter --corner C` at each corner | 512 pulses counted exactly at 450 MHz, 1.0 GHz and 1.6 GHz; settled 2.84, 4.99 and 1.88 ns after the last edge at tt, ss_cold, ff_hot |
 | slew-corners | `signoff sim signoff/suislew.toml slew --corner ss_cold,ff_hot,tt --samples 0` | idle 327, 218, 420; drop 80, 67, 107; steps 7 and 7, 6 and 7, 10 and 7; spread 14, 13, 17 (tt, ss_cold, ff_hot) |
 | pulses-corners | `signoff sim signoff/suislew.toml pulses --corner tt,ss_cold,ff_hot --samples 0` | idle 327, 218, 420; 0.3 V pulses move the count by 0; 0.9 V pulses by 138, 169, 130 |
@@ -16,4 +18,17 @@ Every figure quoted in the documents names one of these runs. The design runs we
 | fine-tt | `signoff sim signoff/suislew.toml fine --corner tt` | 5 % slew steps of 1 and 3 counts in 300 ns |
 | crossings | `make crossings` commands, recorded by `make crossings-record` | doc/crossings.txt: every slew and pulses figure holds at ss_cold with 1.98 V and at ff_hot with 1.62 V |
 | function-corners | `signoff sim signoff/suislew.toml function` (benches of commit 91868a2) | tt: idle 328, slew 249, ground 328 on 0.2 nH and idle 328, slew 245, ground 264 on 1.0 nH, every verdict as expected; ss_cold and ff_hot: 'timestep too small' at 655 ns |
-| sign-off | `.ci/run` (`make test`) in a clean clone of commit f6f5edb | SIGNOFF OPEN, 16 of 23 spec items met and the rest on signoff/pending; slew rows over five seeds at tt: drop at least 78, steps at least 3, spread at least 14; 0.9 V pulses over five seeds move the count by at least 134 (README, doc/runtime.md) |
+| sign-off-f6f5edb | `.ci/run` (`make test`) in a clean clone of commit f6f5edb | SIGNOFF OPEN, 16 of 23 spec items met and the rest on signoff/pending; 336 minutes of runs in all |
+| cosim-stop | `make cosim-stop` at commit bfbd447 (the sequencer alone, 700 ns) | doc/cosim_stop.txt: delays of a whole number of picoseconds plus a half (347.5, 352.5, 357.5 ps) run through at every corner; 340, 345, 350 and 355 ps each stop at one corner or more |
+| gear-check | `signoff sim signoff/suislew.toml gndi` at tt with `--at lb=1n` and at ff_hot, once as committed and once with `method=gear` added (commit e5e1e95, runs gndi_tt1n_trap, gndi_tt1n_gear, gndi_ff_trap, gndi_ff_gear) | bounce 1.045 and 1.036 V on 1.0 nH at tt; 0.340 and 0.347 V on 0.2 nH at ff_hot |
+
+## On the extracted core
+
+| Run | Command | Result |
+|---|---|---|
+| core-signoff | `signoff run -j 2 signoff/core.toml` at commit ff1e565 | SIGNOFF PASS: DRC clean, LVS unique match, ring_cycles 217, 142 and 284 at tt, ss_cold and ff_hot, area 4674.9 um2 (119.44 by 39.14 um), both faults caught; 632 CPU s |
+| slew_ss | `signoff sim signoff/suislew.toml slew --corner ss_cold --samples 0 -j 1` at commit 9b0054a | idle 142; counts 63, 67 and 73 at 90, 100 and 110 % slew: drop 75, steps 4 and 6, spread 10; 777 CPU s |
+| cost-probe | the deck of run slew_ss, at ff_hot, cut to 100 ns with `rusage`: as it is, with 20 pF across the monitor's die supply, with an ideal monitor supply, and with `method=gear`, `reltol=2e-3`, `bypass=1`; the function deck of run fn_ff cut to 150 and 400 ns, with 20, 50 and 100 ps maximum steps and with gear | slew probe: 21,971, 12,227 and 5,506 time points (69,723, 42,148 and 20,117 iterations); gear 26,310 iterations, reltol 48,270, bypass 80,426. Function, 400 ns: 24,314, 18,861 and 17,157 time points in 250, 251 and 234 CPU s; gear 25,081 points in 250 s |
+| gslew_ss | run slew_ss with `method=gear` on the slew and pulses decks | idle 141; counts 60, 67 and 73; 400 CPU s |
+| function-speed | `signoff sim signoff/suislew.toml function --corner C --at lb=0.2n --at slew_scale=1 --at slew_range=0 -j 1`, once as committed (`bypass=1`) and once without bypass, at tt (commit dd5be31), ss_cold and ff_hot (commit 9b0054a; runs fn_ss, fn_ff, fnnb_ss, fnnb_ff) | tt: idle 217, slew 145, ground 217 both ways, 15.0 against 17.7 CPU min; ss_cold: idle 142, slew 67 both ways, 29.5 against 33.0 CPU min; ff_hot: idle 285, slew 192 both ways, 29.1 against 32.0 CPU min. The runs at ss_cold and ff_hot ended at 1.85 us, before the sequencer's result line (doc/failures.md, Function bench), so their ground counts come from the runs without bypass only: 142 and 285 |
+| readout_tt | `signoff sim signoff/suislew.toml readout --corner tt --samples 0 -j 1` at commit e5e1e95 | readout_exact 0, run_fall 1; 799 CPU s |
