@@ -7,14 +7,16 @@
 module sequencer_cosim #(
     // PROGRAMMED LIMITS
     // Each can be overridden from the deck's sim_args (+slew_max=300).
-    // The slew range holds the nominal drop less the offset at every corner
-    // of the slew bench (about 200, 240 and 220 of 1024 at tt, ss_cold and
-    // ff_hot). The ground range admits one count of quantisation at ss_cold.
+    // The wide slew range holds the nominal drop less the offset at every
+    // corner on the extracted core: 268 of 1024 at tt (slew bench), 425 at
+    // ss_cold and 277 at ff_hot (function bench, runs fn2_ss and fn2_ff), with
+    // about a fifth of margin above ss_cold. The ground range admits one count
+    // of quantisation at ss_cold.
     parameter int WINDOW_CYCLES = 50,
     parameter int IDLE_MIN      = 120,
     parameter int IDLE_MAX      = 700,
     parameter int SLEW_MIN      = 120,    // 1/1024 of the idle count
-    parameter int SLEW_MAX      = 360,
+    parameter int SLEW_MAX      = 520,
     parameter int GROUND_MIN    = -16,
     parameter int GROUND_MAX    = 16,
     parameter int SLEW_OFFSET   = 16,     // counts, the sensor's fixed delay

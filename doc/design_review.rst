@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of suislew was reviewed before any design work by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases through it by hand and reported only faults they could show, each with its failing case. The plan was fixed as the table says. A second reading of the plan and the specification, also by hand, added the cases S1 to S3. After the first landing the revised bench plan, layout, model and CPU budget were read the same way, which gave R11 to R14. Nothing in either review was simulated. The last column names the run or test that covers each finding. Runs are listed by name in doc/runs.md, and a sweep that has not been run yet is listed in signoff/pending.
+The plan of suislew was reviewed before any design work by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases through it by hand and reported only faults they could show, each with its failing case. The plan was fixed as the table says. A second reading of the plan and the specification, also by hand, added the cases S1 to S3. After the first landing the revised bench plan, layout, model and CPU budget were read the same way, which gave R11 to R14. Nothing in either review was simulated. The last column names the run or test that covers each finding. Runs are listed by name in doc/runs.md; the sign-off run is the one that the README's results table comes from.
 
 .. list-table::
    :header-rows: 1
@@ -16,17 +16,17 @@ The plan of suislew was reviewed before any design work by reviewers who had no 
      - A stall that cuts only the pull-downs parks the running edge at a stage boundary, so the ring restarts from a fixed phase and locks to the stimulus. At tt, 400 MHz against a 600 MHz ring gives the same count at 100 % and 110 % slew.
      - high
      - Each sensor event turns off both devices of its pair at once (vsn with vsp, vgn with vgp), so every stage freezes where it is and keeps its phase.
-     - slew rows at every corner and five seeds (run slew-corners, and the five seeds of the sign-off run): steps of 6 to 10 counts at the corners. The 1 % sweep from 86 to 114 % is not run yet.
+     - slew rows at every corner and five seeds on the extracted core (the sign-off run); the 1 % sweep from 86 to 114 % at tt and ss_cold (run sweep-slew, doc/sweep_slew.txt): SWEEP_SLEW_RESULT
    * - R2
      - A long-L pull-up on the ground NOR restores vgn more slowly than the 1.25 ns between pulses, so 0.3 V pulses leave a standing droop on the MNG gates and move the count by 1.5 to 7 at ff_hot.
      - high
      - The ratioed NOR drives only a small restoring inverter, and full-swing drivers give vgn and vgp, so a droop that stays above the restoring threshold never reaches the ring.
-     - pulses_low at every corner (run pulses-corners) and at both crossings (run crossings): shift 0 everywhere. The pulse-amplitude sweep is not run yet.
+     - pulses_low at every corner on the extracted core (the sign-off run) and at both crossings on the schematic (run crossings); the pulse-amplitude sweep from 0.2 to 1.0 V at every corner (run sweep-pulses, doc/sweep_pulses.txt): SWEEP_PULSES_RESULT
    * - R3
      - With equal-width pairs the stacked ring gives 95 to 115 idle counts at ss_cold, below 120.
      - high
      - The ring is budgeted from its slow end, with starving pairs three times the inverter devices.
-     - idle_slew and idle_ground: 218 at ss_cold, 327 at tt, 420 at ff_hot on the schematic (runs slew-corners, pulses-corners). The extracted core is not drawn yet.
+     - idle_slew and idle_ground at every corner on the extracted core (the sign-off run); the core alone gives 142 ring cycles in 500 ns at ss_cold, 217 at tt and 284 at ff_hot (ring_cycles, run core-signoff).
    * - R4
      - The drop scales with the idle count, so one range of differences cannot pass nominal buffers at every corner and still fail a 10 % slew change.
      - high
@@ -36,7 +36,7 @@ The plan of suislew was reviewed before any design work by reviewers who had no 
      - A parallel pMOS that forces stage 1 high when run falls starts a second wavefront, so stage 15 can carry a runt shorter than the flip-flop's minimum pulse and the count can be off by 2.
      - medium
      - Run opens a series nMOS in stage 1 only, the running wavefront completes, and a keeper of 0.42/1.0 holds the parked node.
-     - The sweep of the run-fall moment at ss_cold and ff_hot is not run yet.
+     - run_fall at every corner (the sign-off run); the run-fall sweep of 30 moments across one ring period at ss_cold and ff_hot (run sweep-run-fall, doc/sweep_run_fall.txt): every read N or N + 1 and equal to its clock pin count, 15 reads of 3 and 15 of 4 at ss_cold, 15 of 6 and 15 of 7 at ff_hot.
    * - R6
      - A dead ring, an empty window or a stuck counter gives idle = ground = 0, which passes the ground check, and a window over 73 cycles can wrap the counter.
      - low
@@ -50,7 +50,7 @@ The plan of suislew was reviewed before any design work by reviewers who had no 
    * - R8
      - The CPU budget left out the planted faults, the 1.0 nH and fine runs and the ff_hot weighting.
      - medium
-     - Run time of every bench measured and kept, minutes = 40 on the slew and function benches.
+     - CPU time of every run sampled by make test and kept in doc/runtime.md; minutes = 60 on the slew, pulses, bounce and function benches.
      - doc/runtime.md, and the wall time printed by make test.
    * - R9
      - Ten clock-to-Q delays and the ring running down after run falls exceed a 5 ns settle budget at ss_cold.
@@ -66,12 +66,12 @@ The plan of suislew was reviewed before any design work by reviewers who had no 
      - The fixed gate delay of the slew sensor is a larger share of the freeze on a slow die, so one relative slew range cannot pass nominal buffers over process and catch a 10 % slower edge. No row shows it, because the slew rows compare counts within one corner.
      - high
      - The sequencer subtracts a programmable count (slew_offset) from idle − slew before comparing. The transistor runs also show that the driver's own edge moves by far more than 10 % between corners (travel 0.25 ns at tt, 0.38 ns at ss_cold), so a range that catches a 10 % slip must be set for the part's nominal.
-     - sequencer testbench (a difference that passes only after slew_offset is subtracted); function_slow_edge at tt, where the whole circuit with a 10 % slower monitored edge raises fail_slew against the slew range set for the nominal part (258 to 282 of 1024, midway between the extracted slew bench's 90, 100 and 110 % drops at tt).
+     - sequencer testbench (a difference that passes only after slew_offset is subtracted); function_slow_edge at tt, where the whole circuit with a 10 % slower monitored edge raises fail_slew against the slew range set for the nominal part (258 to 282 of 1024, midway between the extracted slew bench's 90, 100 and 110 % drops at tt), in the sign-off run.
    * - S2
      - The plan ran no corner crossings. At ss, −40 C and 1.98 V the ratioed NOR's trip rises with the supply and may reach the 0.9 V pulse.
      - high
      - Pulses and slew benches run at ss_cold with 1.98 V and at ff_hot with 1.62 V by the make target crossings.
-     - run crossings: 0.9 V pulses move the count by 132 at both crossings and 0.3 V pulses by 0; every slew row holds there. The trip margin was not the limit at these crossings.
+     - run crossings, on the schematic before the core was drawn: 0.9 V pulses move the count by 132 at both crossings and 0.3 V pulses by 0; every slew row holds there. The trip margin was not the limit at these crossings. The crossings have not been run on the extracted core.
    * - S3
      - Limits read as unsigned make the lowest ground setting 0, so a ground count one above idle raises fail_ground on a good part, and one unsigned operand makes a SystemVerilog comparison unsigned.
      - medium
@@ -81,12 +81,12 @@ The plan of suislew was reviewed before any design work by reviewers who had no 
      - With the counter out of the sensitivity benches, no CI run at ss_cold or ff_hot lets the real clock tap drive the real counter across a window boundary. A run that falls during stage 1's fall can leave a clock pulse as short as one transition, which the pin count takes and bit 0 may miss.
      - high
      - A readout bench on the whole monitor at every corner, and the function rows met at every corner.
-     - readout_exact and run_fall (own rows, every corner): one nominal slew window and six run-fall moments across stage 1's falling edge; function at every corner; the run-fall sweep of 30 phases at ss_cold and ff_hot (make sweep-run-fall, doc/sweep_run_fall.txt).
+     - readout_exact and run_fall (own rows, every corner; 0 and 1 at tt in run readout_tt): one nominal slew window and six run-fall moments across stage 1's falling edge; function at every corner (the sign-off run); the run-fall sweep of 30 phases at ss_cold and ff_hot (run sweep-run-fall, doc/sweep_run_fall.txt): difference 0 and spread 1 at both.
    * - R12
      - A layout that places vco_stage fifteen times leaves out stage 1's run nMOS and keeper, so LVS fails, and a schematic matched to it never parks.
      - medium
      - A stage-1 cell at the same pitch as the fourteen vco_stage instances.
-     - LVS of the core in signoff/core.toml (unique match); ring_cycles 217, 142 and 284 at tt, ss_cold and ff_hot on the extracted core.
+     - LVS of the core in signoff/core.toml (unique match); ring_cycles 217, 142 and 284 at tt, ss_cold and ff_hot on the extracted core (run core-signoff).
    * - R13
      - Fitting the ground sensor's trip from two pulse amplitudes is ill-conditioned, because one count moves the fitted trip by about 0.5 V.
      - medium
@@ -96,4 +96,4 @@ The plan of suislew was reviewed before any design work by reviewers who had no 
      - The CPU budget did not follow from the listed runs: 260 to 318 CPU minutes before the counter, flow and layout checks.
      - medium
      - The budget is a CPU sum of at most 240 minutes, itemised per run, with the sensitivity benches on the core and one flip-flop, and faults aimed at short benches.
-     - doc/runtime.md, from the CPU time of every run of the sign-off.
+     - doc/runtime.md, from the CPU time of every run of the sign-off. The budget is not met: the sum and the function runs stand in signoff/pending with their figures, and doc/failures.md (Run time) keeps the three attempts and the cause.

@@ -37,6 +37,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **No result line at ss_cold and ff_hot once the run went through.** With the cosimulation stop gone, the function bench at ss_cold and ff_hot still gave no verdict (runs fn_ss and fn_ff in the run list). The run ended at 1.85 us, but the sequencer raises done 80 ns after the ground window's run falls, at about 1.876 us, so the result line was never printed. Besides, run leaves the operating point just above VDD/2 at these corners and crosses it 20 ps into the run, so the bit read-out took that crossing for the idle window's end and read every window one window early (idle 0, slew 142, ground 67 at ss_cold, which are the idle and slew counts). The run now goes to 1.9 us, and the falls of run are counted from 50 ns.
 
+- **Nominal part failed the wide slew range at ss_cold.** Once the function bench ran through, ss_cold gave idle 142, slew 67 and ground 142 and raised fail_slew on nominal buffers (run fn2_ss): the drop less the 16-count offset is 425 of 1024 of the idle count, above the wide range's 360. That range was set from the schematic (about 200, 240 and 220 at tt, ss_cold and ff_hot), and on the extracted core the ring at ss_cold runs at two thirds of the schematic's rate while the freeze per edge stays, so the relative drop grew. The wide range now spans the extracted core's nominal drops, 268 at tt, 425 at ss_cold and 277 at ff_hot, with 120 to 520; catching a 10 % slower edge stays the task of the range set for the nominal part (function_slow_edge).
+
 ## Benches
 
 - **Post command broken by a parenthesis.** `abs(low-idle)` in a bench's `post` line is a syntax error for bash, so the pulses bench gave no figures. The expression is quoted.
