@@ -50,7 +50,7 @@ The plan of suislew was reviewed before any design work by reviewers who had no 
    * - R8
      - The CPU budget left out the planted faults, the 1.0 nH and fine runs and the ff_hot weighting.
      - medium
-     - CPU time of every run sampled by make test and kept in doc/runtime.md; minutes = 60 on the slew, pulses, bounce and function benches.
+     - CPU time of every run sampled by make test and kept in doc/runtime.md; minutes = 90 on the slew, pulses, bounce and function benches.
      - doc/runtime.md, and the wall time printed by make test.
    * - R9
      - Ten clock-to-Q delays and the ring running down after run falls exceed a 5 ns settle budget at ss_cold.
