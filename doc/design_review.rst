@@ -21,7 +21,7 @@ The plan of suislew was reviewed before any design work by reviewers who had no 
      - A long-L pull-up on the ground NOR restores vgn more slowly than the 1.25 ns between pulses, so 0.3 V pulses leave a standing droop on the MNG gates and move the count by 1.5 to 7 at ff_hot.
      - high
      - The ratioed NOR drives only a small restoring inverter, and full-swing drivers give vgn and vgp, so a droop that stays above the restoring threshold never reaches the ring.
-     - pulses_low at every corner on the extracted core (the sign-off run) and at both crossings on the schematic (run crossings); the pulse-amplitude sweep from 0.2 to 1.0 V at every corner (run sweep-pulses, doc/sweep_pulses.txt): SWEEP_PULSES_RESULT
+     - pulses_low at every corner on the extracted core (the sign-off run) and at both crossings on the schematic (run crossings); the pulse-amplitude sweep from 0.2 to 1.0 V at every corner (run sweep-pulses, doc/sweep_pulses.txt): no shift from 0.2 to 0.7 V at any corner, the 0.4 V case included; the trip lies between 0.7 and 0.8 V at tt and ff_hot and between 0.8 and 0.9 V at ss_cold, where 0.9 and 1.0 V pulses hold the ring for the whole window (count 0).
    * - R3
      - With equal-width pairs the stacked ring gives 95 to 115 idle counts at ss_cold, below 120.
      - high
@@ -46,7 +46,7 @@ The plan of suislew was reviewed before any design work by reviewers who had no 
      - Both straps of the active pair switch on every edge, which the first current budget left out.
      - low
      - Straps budgeted at 0.15 mA, starving pairs no wider than three times the inverter devices.
-     - monitor_current: 0.385 mA at tt (run current-tt).
+     - monitor_current: 0.385 mA at tt on the schematic, idle window only (run current-tt); on the extracted core the largest of the idle, slew and ground windows is the slew window's 0.507 mA (run current_tt), over the 0.5 mA limit, because the straps take more than the 0.15 mA budgeted. The row stands in signoff/pending.
    * - R8
      - The CPU budget left out the planted faults, the 1.0 nH and fine runs and the ff_hot weighting.
      - medium

@@ -32,34 +32,9 @@ suislew is an on-die slew-rate and ground-bounce monitor for the output-buffer r
 
 ## Results
 
-The table comes from spec/table.md of the sign-off run of commit f6f5edb (`make test` in a clean clone, doc/runtime.md). Every figure is from the schematic, with estimated wire loads, because the core is not drawn yet. The worst value is taken over tt, ss_cold and ff_hot, and over five mismatch seeds at tt for the mismatch rows. Rows that are not measured yet are listed with their reasons in signoff/pending. The 0.2 nH function row is not measured because its ss_cold and ff_hot runs stop early, although its tt run gives every verdict as expected.
+The table comes from spec/table.md of the sign-off run of commit 1c28b91 (run sign-off-1c28b91 in doc/runs.md: `.ci/run`, which runs `make test`, in a clean clone with an empty HOME). The core is simulated as Magic extracts it from layout/core.tcl (capacitance only) in every row; the counter, the drivers and the package stay schematic, and so does the counter alone in counter_exact. The worst value is taken over tt, ss_cold and ff_hot, and over five mismatch seeds at tt for the mismatch rows. Rows that are not met or not measured are listed with their reasons in signoff/pending.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| idle count in 500 ns, slew mode | at least 120, at most 700 | 218 | counts | ss_cold | 218 | 420 | met on the schematic |
-| idle count in 500 ns, ground mode | at least 120, at most 700 | 218 | counts | ss_cold | 218 | 420 | met on the schematic |
-| idle count less the count at nominal slew | at least 20 | 67 | counts | ss_cold | 67 | 107 | met on the schematic |
-| count at 100 % slew less count at 90 %, and at 110 % less at 100 % | at least 1 | 6 | counts | ss_cold | 6 | 10 | met on the schematic |
-| count at 110 % slew less count at 90 % | at least 3 | 13 | counts | ss_cold | 13 | 17 | met on the schematic |
-| count moved by 200 ps ground pulses of 0.3 V, one per stimulus edge | at most 1 | 0 | counts | tt | 0 | 0 | met on the schematic |
-| idle count less the count under 200 ps ground pulses of 0.9 V | at least 3 | 130 | counts | ff_hot | 130 | 169 | met on the schematic |
-| count moved by ten drivers switching on 0.2 nH | at most 1 | 0 | counts | tt lb=0.2n | 0 | 0 | met on the schematic |
-| idle count less the count with ten drivers switching on 1.0 nH | at least 3 | 72 | counts | tt lb=1n | 72 | 72 | met on the schematic |
-| average monitor supply current during a slew count, drivers excluded | at most 0.5 | 0.3853 | mA | tt | 0.3853 | 0.3853 | met on the schematic |
-| model count less transistor count at nominal slew, over the larger of 3 % of the transistor count and 2 counts | at most 1 |  |  |  |  |  | not measured |
-| count moved by a 5 % slew change in a 300 ns window | at least 1 | 1 | counts | tt | 1 | 3 | met on the schematic (stretch) |
-| whole circuit with the sequencer: counts captured and verdicts as expected, 1.0 nH | at least 1 | 1 |  | tt lb=1n | 1 | 1 | met on the schematic |
-| whole circuit with the sequencer: counts captured and verdicts as expected, 0.2 nH | at least 1 |  |  |  |  |  | not measured |
-| slew_drop_mismatch | at least 20 | 78 | counts | tt sample 4 | 78 | 82 | met on the schematic |
-| slew_order_mismatch | at least 1 | 3 | counts | tt sample 3 | 3 | 11 | met on the schematic |
-| slew_spread_mismatch | at least 3 | 14 | counts | tt sample 2 | 14 | 16 | met on the schematic |
-| pulses_low_mismatch | at most 1 | 0 | counts | tt sample 1 | 0 | 0 | met on the schematic |
-| pulses_high_mismatch | at least 3 | 134 | counts | tt sample 2 | 134 | 141 | met on the schematic |
-| failed checks of the self-checking sequencer bench | at most 0 |  |  |  |  |  | not measured |
-| outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| routing violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
+RESULTS_TABLE
 
 ## Use
 
@@ -72,6 +47,17 @@ The project's own tests and the whole sign-off, as CI runs them:
     make test
 
 `make test` draws the core with Magic, builds the cosimulation object and the logic testbench from source, runs the unit tests of the count decoders, the sequencer's Icarus test, and then `signoff run` on every configuration in signoff/: signoff/suislew.toml for the monitor's rows and signoff/core.toml for the drawn core (DRC, LVS, extraction and its own ring row). It ends by printing the open items in signoff/pending, the CPU time of every ngspice run (also written to build/runtime.md) and the wall time.
+
+The core drawn by Magic into build/layout/core.gds, and its picture in doc/:
+
+    make layout
+    make layout-png
+
+The review's sweeps, outside CI; each corner is its own target, so `make -j` runs corners at once, and each record in doc/ names its commit and CPU time:
+
+    make -j2 sweep-slew
+    make -j3 sweep-pulses
+    make -j2 sweep-run-fall
 
 ## Tools
 

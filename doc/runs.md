@@ -30,12 +30,13 @@ Every figure quoted in the documents names one of these runs. Their folders unde
 | slew_ss | `signoff sim signoff/suislew.toml slew --corner ss_cold --samples 0 -j 1` at commit 9b0054a | idle 142; counts 63, 67 and 73 at 90, 100 and 110 % slew: drop 75, steps 4 and 6, spread 10; 777 CPU s |
 | cost-probe | the deck of run slew_ss, at ff_hot, cut to 100 ns with `rusage`: as it is, with 20 pF across the monitor's die supply, with an ideal monitor supply, and with `method=gear`, `reltol=2e-3`, `bypass=1`; the function deck of run fn_ff cut to 150 and 400 ns, with 20, 50 and 100 ps maximum steps and with gear | slew probe: 21,971, 12,227 and 5,506 time points (69,723, 42,148 and 20,117 iterations); gear 26,310 iterations, reltol 48,270, bypass 80,426. Function, 400 ns: 24,314, 18,861 and 17,157 time points in 250, 251 and 234 CPU s; gear 25,081 points in 250 s |
 | gslew_ss | run slew_ss with `method=gear` on the slew and pulses decks | idle 141; counts 60, 67 and 73; 400 CPU s |
-| function-speed | `signoff sim signoff/suislew.toml function --corner C --at lb=0.2n --at slew_scale=1 --at slew_range=0 -j 1`, once as committed (`bypass=1`) and once without bypass, at tt (commit dd5be31), ss_cold and ff_hot (commit 9b0054a; runs fn_ss, fn_ff, fnnb_ss, fnnb_ff) | tt: idle 217, slew 145, ground 217 both ways, 15.0 against 17.7 CPU min; ss_cold: idle 142, slew 67 both ways, 29.5 against 33.0 CPU min; ff_hot: idle 285, slew 192 both ways, 29.1 against 32.0 CPU min. The runs at ss_cold and ff_hot ended at 1.85 us, before the sequencer's result line (doc/failures.md, Function bench), so their ground counts come from the runs without bypass only: 142 and 285 |
+| function-speed | `signoff sim signoff/suislew.toml function --corner C --at lb=0.2n --at slew_scale=1 --at slew_range=0 -j 1`, once as committed (`bypass=1`) and once without bypass, at tt (commit dd5be31), ss_cold and ff_hot (commit 9b0054a; runs fn_ss, fn_ff, fnnb_ss, fnnb_ff) | tt: idle 217, slew 145, ground 217 both ways, 15.0 against 17.7 CPU min; ss_cold: idle 142, slew 67 both ways, 29.5 against 33.0 CPU min; ff_hot: idle 285, slew 192 both ways, 29.1 against 32.0 CPU min. The runs at ss_cold and ff_hot ended at 1.85 us, before the sequencer's result line (doc/failures.md, Function bench); the ground counts without bypass, 142 and 285, equal those of runs fn3_ss and fn2_ff, which use bypass |
 | readout_tt | `signoff sim signoff/suislew.toml readout --corner tt --samples 0 -j 1` at commit e5e1e95 | readout_exact 0, run_fall 1; 799 CPU s |
 | fn2_ss, fn2_ff, fn2_tt | `signoff sim signoff/suislew.toml function --corner C --at lb=0.2n --at slew_scale=1 --at slew_range=0 -j 1` at commit e5e1e95 (the run to 1.9 us) | ss_cold: idle 142, slew 67, ground 142, fail_slew raised on nominal buffers against the wide range's 360 (doc/failures.md, Function bench), 1969 CPU s; ff_hot: idle 285, slew 192, ground 285, every verdict as expected, 1977 CPU s; tt: stopped by its 40-minute time-out after 2107 CPU s |
-| fn3_ss | as fn2_ss, at commit b13954f (wide slew range 120 to 520) | FN3_SS_RESULT |
+| fn3_ss | as fn2_ss, at commit b13954f (wide slew range 120 to 520) | idle 142, slew 67, ground 142, every verdict as expected; 1658 CPU s |
 | current_tt | `signoff sim signoff/suislew.toml current --corner tt -j 1` at commit e5e1e95 | monitor supply current 0.157 mA idle, 0.507 mA in the slew window, 0.248 mA in the ground window; 556 CPU s |
 | fine_tt | `signoff sim signoff/suislew.toml fine --corner tt -j 1` at commit e5e1e95 | 87 counts in 300 ns at 95, 100 and 105 % slew: steps 0 and 0; 507 CPU s |
 | bounce_tt1n | `signoff sim signoff/suislew.toml bounce --corner tt --at lb=1n -j 1` at commit e5e1e95 | gndi peak 1.086 V; idle 218, 150 with ten drivers: shift 68; 847 CPU s |
 | bounce_ff | `signoff sim signoff/suislew.toml bounce --corner ff_hot --at lb=0.2n -j 1` at commit e5e1e95 | gndi peak 0.345 V; idle 287, 287 with ten drivers: deviation 0; 1382 CPU s |
 | sweep-run-fall | `make sweep-run-fall` (both corners at once) at commit e5e1e95 | doc/sweep_run_fall.txt: every read N or N + 1 and equal to its pin count, difference 0 and spread 1 at ss_cold and ff_hot; 872 and 1155 CPU s |
+| sweep-pulses | `make -j3 sweep-pulses-tt sweep-pulses-ss_cold` at commit e5e1e95 and `make sweep-pulses-ff_hot` at commit 203d88e, recorded by `make sweep-pulses-record` | doc/sweep_pulses.txt: no shift from 0.2 to 0.7 V at any corner; trip 0.8 V at tt and ff_hot, 0.9 V at ss_cold; 0.9 V pulses move the count by 145, 142 and 124 at tt, ss_cold and ff_hot; 2505, 1598 and 4363 CPU s |
