@@ -40,3 +40,4 @@ Every figure quoted in the documents names one of these runs. Their folders unde
 | bounce_ff | `signoff sim signoff/suislew.toml bounce --corner ff_hot --at lb=0.2n -j 1` at commit e5e1e95 | gndi peak 0.345 V; idle 287, 287 with ten drivers: deviation 0; 1382 CPU s |
 | sweep-run-fall | `make sweep-run-fall` (both corners at once) at commit e5e1e95 | doc/sweep_run_fall.txt: every read N or N + 1 and equal to its pin count, difference 0 and spread 1 at ss_cold and ff_hot; 872 and 1155 CPU s |
 | sweep-pulses | `make -j3 sweep-pulses-tt sweep-pulses-ss_cold` at commit e5e1e95 and `make sweep-pulses-ff_hot` at commit 203d88e, recorded by `make sweep-pulses-record` | doc/sweep_pulses.txt: no shift from 0.2 to 0.7 V at any corner; trip 0.8 V at tt and ff_hot, 0.9 V at ss_cold; 0.9 V pulses move the count by 145, 142 and 124 at tt, ss_cold and ff_hot; 2505, 1598 and 4363 CPU s |
+| sweep-slew | `make -j2 sweep-slew-tt sweep-slew-ss_cold` at commit e5e1e95, recorded by `make sweep-slew-record` | doc/sweep_slew.txt: tt flat at 145 from 95 to 109 %, ss_cold flat at 73 from 105 to 114 % and 0 at 86 %; 7546 and 5879 CPU s |
