@@ -40,6 +40,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **Nominal part failed the wide slew range at ss_cold.** Once the function bench ran through, ss_cold gave idle 142, slew 67 and ground 142 and raised fail_slew on nominal buffers (run fn2_ss): the drop less the 16-count offset is 425 of 1024 of the idle count, above the wide range's 360. That range was set from the schematic (about 200, 240 and 220 at tt, ss_cold and ff_hot), and on the extracted core the ring at ss_cold runs at two thirds of the schematic's rate while the freeze per edge stays, so the relative drop grew. The wide range now spans the extracted core's nominal drops, 268 at tt, 425 at ss_cold and 277 at ff_hot, with 120 to 520; catching a 10 % slower edge stays the task of the range set for the nominal part (function_slow_edge).
 
+- **1.0 nH bounce not flagged on the extracted core (open).** In the sign-off run of commit 1c28b91 the function bench at tt on 1.0 nH counted idle 217, slew 145 and ground 217: the ten drivers' bounce raised no fail_ground, and function_typical was missed. The bounce bench on the same extracted core moves the count by 68 (run bounce_tt1n), and on the schematic the function bench flagged it (ground 264 against idle 328, run function-corners). The function bench saves no gndi waveform, and the cause has not been looked for yet; the row stands in signoff/pending.
+
 ## Benches
 
 - **Post command broken by a parenthesis.** `abs(low-idle)` in a bench's `post` line is a syntax error for bash, so the pulses bench gave no figures. The expression is quoted.
@@ -47,6 +49,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Bypass compared against the wrong baseline.** The first comparison of `bypass=1` against no bypass on the sensitivity benches set runs of two different core netlists side by side. Repeated on one netlist, bypass moved one pulses count by 1, so the sensitivity benches run KLU without bypass.
 - **Current bench lost its windows.** The current bench kept each window's average in a `let` vector, and `reset` before the next window cleared it. The averages are now kept in shell variables (`set`), which survive `reset`.
 - **First sensor fault not caught.** The first planted ground-sensor fault, the gndi nMOS at a tenth of its width, still froze the ring under 0.9 V pulses and passed pulses_high, because the trip only moved up and stayed below 0.9 V at tt. A slip that the pulses bench must catch was chosen instead: the gndi nMOS's gate typed as gnd.
+
+- **Sensor fault lost once the core was drawn.** The planted fault that types the gate of the ground NOR's gndi nMOS as gnd was caught by pulses_high on the schematic, but in the sign-off run of commit 1c28b91 no pulses figure moved: every bench now simulates the core extracted from layout/core.tcl, which reads device sizes from circuits/ but draws its own connections, so a connection slip in the schematic never reaches the simulated netlist. That slip is now aimed at LVS of the core in signoff/core.toml, and the sensor fault aimed at the pulses bench is a size slip that the layout follows: the NOR's upper pull-up typed w=10.0 in place of w=1.0. That slip is not caught either: 0.9 V pulses still move the count by 109 at tt (run fault_pullup_tt), because the trip stays below 0.9 V. It stays in as a listed miss in signoff/pending.
 
 ## Layout
 
