@@ -69,9 +69,12 @@ def table(args):
         run = command.parent
         fault = run.relative_to(root).parts[1] if run.relative_to(root).parts[0] == "faults" else ""
         bench = f"{run.parent.name}, fault {fault}" if fault else run.parent.name
-        if fault and (not (run / "run.log").is_file() or str(run) not in cpu):
-            # signoff stops a fault's other runs once one has caught it, some before their first sample
+        if fault and not (run / "run.log").is_file():
+            # signoff stops a fault's other runs once one has caught it
             rows.append((bench, run.name + " (stopped once the fault was caught)", cpu.pop(str(run), 0.0)))
+            continue
+        if fault and str(run) not in cpu:
+            rows.append((bench, run.name + " (ended before its first sample)", 0.0))
             continue
         if not (run / "run.log").is_file():
             raise SystemExit(f"runtime: {run}/run.log is missing, so the run did not finish")
