@@ -8,6 +8,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Ground trip above 0.9 V.** The first ratioed NOR (pull-up 2/0.15 in series with 2/0.15, pull-down 1/0.15) did not freeze the ring for 0.9 V pulses at tt or ff_hot. The pull-up was made weak (1.0/0.15 and 1.0/0.3) and the gndi nMOS wide (10/0.15), which puts the trip of 200 ps pulses near 0.70 V at tt, 0.62 V at ff_hot and 0.76 V at ss_cold.
 - **Ground sensor stuck at ss_cold.** With the gndi pMOS at 1.0/0.5 the sense node did not recover between pulses at ss_cold, so 0.9 V pulses froze the ring for the whole window and the count carried no information. The pMOS went back to 1.0/0.3.
 - **Ring locks to the stimulus (open).** The 1 % slew sweep on the extracted core (run sweep-slew, doc/sweep_slew.txt) gives a flat count of 145 from 95 to 109 % slew at tt, and of 73 from 105 to 114 % and 63 from 89 to 93 % at ss_cold, against at most 3 % of slew for one count. 145 is two thirds and 73 one third of the 217.4 stimulus periods in the window, so the ring settles at a fixed ratio to the stimulus, the locking that R1's freeze of both devices of each pair was meant to prevent. The slew rows pass only because 90 and 110 % lie outside the tt lock, and the 5 % stretch row (fine_step) reads 0 for the same reason; so the state of some stage must move while the ring is frozen, or the sensor's freeze must depend on the ring's phase; which has not been found. At 86 % slew the count is 0: with 5.8 pF the pad no longer reaches the Schmitt thresholds within the 2.3 ns period, so the windows stay open and the ring stays frozen, which flags the buffer as it should. No fix has been tried yet, and the sweep's miss stands in signoff/pending.
+- **Monitor current over its limit on the extracted core (open).** The current bench, now taking the largest of an idle, a slew and a ground window, gives 0.507 mA in the slew window at tt against at most 0.5 (run current_tt, and the sign-off run of commit 1c28b91), with 0.157 mA idle and 0.248 mA in the ground window. The straps vsn and vsp, each with fifteen starving-pair gates and its met2 track, switch at every monitored edge, and take more than the 0.15 mA the plan budgeted. No fix has been tried yet; the row stands in signoff/pending.
 
 ## Counter
 
