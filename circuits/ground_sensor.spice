@@ -4,15 +4,18 @@ xmpe enb ground_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24
 xmne enb ground_en gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * RATIOED NOR, its pull-up against the gndi nMOS sets the trip
+* The gndi nMOS is 16 um so that a bounce spike of 0.9 V lasting 60 ps (ten drivers on
+* 1.0 nH at tt) pulls sense below the restoring stage's threshold.
 xmp1 p1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp2 sense gndi p1 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn1 sense gndi gnd gnd sky130_fd_pr__nfet_01v8 w=10.0 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmn1 sense gndi gnd gnd sky130_fd_pr__nfet_01v8 w=16.0 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmn2 sense enb gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * RESTORING STAGE
-* a droop of sense that stays above this threshold never reaches the ring
-xmpr trip sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmnr trip sense gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* a droop of sense that stays above this threshold never reaches the ring; the strong pMOS
+* and long nMOS raise it by about 0.1 V at tt, so that a short spike need not pull sense as far
+xmpr trip sense vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnr trip sense gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * STRAP DRIVERS
 * vgn drives 15 MNG gates and its strap, vgp 15 MPG gates

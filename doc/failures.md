@@ -41,7 +41,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **Nominal part failed the wide slew range at ss_cold.** Once the function bench ran through, ss_cold gave idle 142, slew 67 and ground 142 and raised fail_slew on nominal buffers (run fn2_ss): the drop less the 16-count offset is 425 of 1024 of the idle count, above the wide range's 360. That range was set from the schematic (about 200, 240 and 220 at tt, ss_cold and ff_hot), and on the extracted core the ring at ss_cold runs at two thirds of the schematic's rate while the freeze per edge stays, so the relative drop grew. The wide range now spans the extracted core's nominal drops, 268 at tt, 425 at ss_cold and 277 at ff_hot, with 120 to 520; catching a 10 % slower edge stays the task of the range set for the nominal part (function_slow_edge).
 
-- **1.0 nH bounce not flagged on the extracted core (open).** In the sign-off run of commit 1c28b91 the function bench at tt on 1.0 nH counted idle 217, slew 145 and ground 217: the ten drivers' bounce raised no fail_ground, and function_typical was missed. The bounce bench on the same extracted core moves the count by 68 (run bounce_tt1n), and on the schematic the function bench flagged it (ground 264 against idle 328, run function-corners). The function bench saves no gndi waveform, and the cause has not been looked for yet; the row stands in signoff/pending.
+- **1.0 nH bounce not flagged on the extracted core.** In the sign-off run of commit 1c28b91 the function bench at tt on 1.0 nH counted idle 217, slew 145 and ground 217: the ten drivers' bounce raised no fail_ground, and function_typical was missed, while the bounce bench on the same extracted core moved the count by 68 (run bounce_tt1n). A scratch deck of the function bench's test chip, stimulus gates and extracted core, without the sequencer, showed the cause (run gndi-drive): the function bench's stimulus gives one bounce spike of 0.91 V per period, about 60 ps above 0.6 V, against 1.03 V from the bounce bench's stimulus. The sensor's sense node fell only to 0.88 V under the 0.91 V spike, just above the restoring stage's threshold (0.89 V at tt), so the ring never froze; under 1.03 V spikes sense fell to 0.15 V. The extracted core's trip for 200 ps pulses lay between 0.7 and 0.8 V at tt, above the plan's 0.62 V. Widening the gndi nMOS alone (10 to 16 um) or raising the restoring stage's threshold alone (pMOS 0.84 to 4.0 um, nMOS length 0.15 to 0.3 um, which puts it at 0.98 V at tt) left the function stimulus's count unchanged; both together froze the ring (41 against 52 rising edges in 120 ns, run gndi-drive). With both, the whole function bench at tt on 1.0 nH counts idle 217, slew 145 and ground 163 and raises fail_ground (run fnx_tt). 0.3 V pulses and the 0.2 nH bounce still move no count at any corner, and 0.9 V pulses now stop the ring for the whole window at tt and ss_cold (runs b_pulses_*, b_bounce_*).
 
 ## Benches
 
@@ -69,4 +69,5 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   1. `bypass=1`. On the function bench it left every count unchanged at tt, ss_cold and ff_hot (run function-speed) and saves about 12 %, so the function bench keeps it. On the sensitivity benches it moved one pulses count by 1, so they run without it.
   2. Gear integration. It took 2.7 times fewer iterations on the probe window and halved the slew bench at ss_cold (400 against 777 CPU s), and it moved the 1.0 nH bounce on gndi by under 1 % (1.036 against 1.045 V at tt; 0.347 against 0.340 V on 0.2 nH at ff_hot, run gear-check). But it moved the slew counts at ss_cold (idle 141 against 142, 90 % slew 60 against 63), so it was not kept. On the function bench it saved nothing.
   3. A larger maximum step on the function bench (50 and 100 ps against 20 ps). It cut the time points of a 400 ns stretch from 24,300 to 18,900 and 17,200, but not the CPU time (251 and 234 against 250 s): the cost there is device evaluation, with the counter's 300 transistors taking most of it.
-  The sign-off stays over 240 CPU minutes and is listed in signoff/pending with its figure. Decoupling on the die side of the monitor's supply is a change of the circuit and is the next step.
+  4. Damped trapezoidal integration, `xmu=0.45`. The decoupling that was to be the next step was tried first on the probe window (run xmu-probe): 20 pF across the die supply, with or without 2 to 5 ohm in series, left 42,000 to 45,000 iterations, and so did 1 nF, while 5 pF from each die rail to board ground brought the window down to the ideal supply's 5,500 time points. The cost therefore comes from the pins' common mode, 0.2 nH against 0.1 pF (35 GHz, Q near 450), which no capacitor between the monitor's own rails reaches, and which moving its excitation paths (controls, pad, gndi and the clock load) onto the monitor's ground did not quiet either: under the pure trapezoidal rule a mode that stiff keeps a numerical oscillation that never decays, and the step control follows it. With `xmu=0.45` the probe window took 6,574 time points and 14.8 CPU s against 21,971 and 61 s, and the function bench's 400 ns stretch 233 against 250 CPU s (its cost is device evaluation). On the extracted core with the present ground sensor, every window of the slew, pulses, bounce, fine and readout benches was run both ways at every corner (runs b_* without and x_* with `xmu`, compared by counting each window's clock edges). Of the 27 windows of the slew, pulses, fine and readout benches 21 are equal. At ff_hot the ring runs 0.13 % slower with `xmu`, which takes one count from the idle, 0.3 V and 0.9 V pulse windows and the idle slew window (287 to 286, 29 to 28), moves the 110 % slew window from 201 to 202 and the nominal readout window from 192 to 194 (the counter's read equals the pin count either way); at tt the 110 % slew window goes from 149 to 150. Against a reference with `reltol=1e-4` and a 5 ps maximum step on the probe window, the ring period at ff_hot is 0.09 % long with the default settings and 0.20 % long with `xmu=0.45`, so one count at ff_hot is within the numerical resolution of either setting. The 1.0 nH bounce is not (the bounce bench's 12 windows: the four at ff_hot move by one, the 1.0 nH windows by 7 at tt and 2 at ss_cold): `xmu` damps the package's own ringing and lowered the gndi peak at tt from 1.083 to 1.047 V and the bounce count shift from 109 to 102. So the slew, pulses, fine, readout and current benches and the slew, pulse and run-fall sweeps use `xmu=0.45`, and the bounce bench, whose quantity is that ringing, and the function bench, where it saves nothing, do not. Every row's verdict is the same both ways.
+  The sign-off stays over 240 CPU minutes and is listed in signoff/pending with its figure: the five function runs alone take about 150 of them.
