@@ -44,3 +44,12 @@ Every figure quoted in the documents names one of these runs. Their folders unde
 | sign-off-1c28b91 | `.ci/run` (`make test`) in a clean clone of commit 1c28b91 with an empty HOME | signoff/core.toml: SIGNOFF PASS. signoff/suislew.toml: SIGNOFF FAIL, because function_typical was missed (tt, 1.0 nH: idle 217, slew 145, ground 217, no fail_ground) and was not on signoff/pending, and the planted fault ground_nor_gate_on_gnd was not caught (the layout script does not draw a connection slip of the schematic); every other row as in the README's table, monitor_current missed with 0.507 mA as listed. Function at ss_cold, ff_hot and tt: idle 142, 285 and 217, slew 67, 192 and 145, ground equal to idle, every verdict as expected; slow edge at tt: slew 139, fail_slew raised. 576 CPU minutes, 7745 s of sign-off (doc/runtime.md) |
 | fault_pullup_tt | `signoff sim signoff/suislew.toml pulses --corner tt --samples 0 -j 1` in a copy of commit fdcb6af with tests/faults/ground_nor_pullup_wide.patch applied and the core drawn again | idle 218; 0.3 V pulses move the count by 0 and 0.9 V pulses by 109: pulses_high still met, so the fault is not caught; 714 CPU s |
 | core-signoff-2 | `signoff run signoff/core.toml` with the connection slip ground_nor_gate_on_gnd added as a fault aimed at LVS | SIGNOFF PASS, ring_cycles as in core-signoff, three of three faults caught |
+| gndi-drive | a scratch deck at tt on 1.0 nH: the function bench's test chip, stimulus gates and the extracted core of run fn2_tt's netlist, with the sequencer replaced by the controls held in the ground window, 160 ns with `xmu=0.45`; then the same with the bounce bench's stimulus, and with the ground sensor's sizes edited in the extracted netlist | function stimulus: gndi spikes of 0.91 V once a period, sense falls to 0.88 V, 52 ring edges from 40 to 160 ns, as with no bounce; bounce bench stimulus: 1.03 V, sense 0.15 V, 40 edges. Sensing nMOS at 16 um: 53 and 33 edges; restoring stage raised alone (4.0/0.15 pMOS, 0.42/0.3 nMOS): 52; both: 41 edges with the function stimulus |
+| threshold-dc | a DC sweep of the restoring stage alone at tt, ss_cold and ff_hot | switching threshold 0.98, 0.77 and 1.28 V with 4.0/0.15 pMOS and 0.42/0.3 nMOS, against 0.89, 0.77 and 1.00 V with 0.84/0.15 and 0.42/0.15 |
+| core-signoff-3 | `signoff run signoff/core.toml` with the ground sensor of commit bf3e57d | DRC clean and LVS matched with the wider sensing nMOS and restoring stage; the fault patch ground_nor_gate_on_gnd no longer applied to the changed file and was written again |
+| b_* | `signoff sim signoff/suislew.toml BENCH --corner C --samples 0 -j 1` for slew, pulses and readout at tt, ss_cold and ff_hot, bounce at tt, ss_cold and ff_hot (0.2 and 1.0 nH each), fine and current at tt, in a copy of commit bf3e57d with the slew, pulses, fine, readout and current benches of commit 305e214 (no `xmu`), eight runs at a time | slew: idle 218, 142, 287; counts at 90, 100, 110 %: 139, 145, 149 at tt, 63, 67, 73 at ss_cold, 189, 194, 201 at ff_hot. pulses: idle 218, 142, 287; 0.3 V pulses move no count; 0.9 V pulses leave 0, 0 and 29. bounce on 0.2 nH moves no count at any corner; on 1.0 nH at tt 218 to 109, gndi peak 1.083 V. readout difference 0 and spread 1 at every corner. current 0.507 mA. fine_step 0. 477 to 2727 CPU s a run |
+| x_* | the same runs at commit bf3e57d as committed (`xmu=0.45`), the bounce bench with `xmu=0.45` added for the comparison only | window counts as in b_* but for: ff_hot idle, 0.3 V and 0.9 V pulse windows 286, 286, 28; ff_hot slew idle 286 and 110 % 202; tt 110 % 150; ff_hot readout window 194 (difference 0); bounce at ff_hot 286 in all four windows, on 1.0 nH 116 at tt (gndi peak 1.047 V) and 15 at ss_cold against 13. current 0.506 mA. 212 to 766 CPU s a run |
+| xmu-probe | the 100 ns idle window of run cost-probe's slew deck at ff_hot (commit 305e214's core), with `rusage` and the clock written out: 20 pF, 100 pF and 1 nF across the die supply, 20 pF with 2 ohm in series, 20 pF with 5 pF from each die rail to board ground, 20 pF with the controls, pad, gndi and the clock load moved onto the monitor's ground, 20 pF with an ideal buffer supply; `xmu` of 0.40, 0.45, 0.48 and 0.49; a reference with `reltol=1e-4` and a 5 ps maximum step; and the function deck's 400 ns stretch with `xmu=0.45` | time points and iterations: as it is 21,971 and 69,723; 20 pF 12,227 and 42,148; 100 pF 12,694 and 43,289; 1 nF 13,314 and 45,228; 20 pF with 2 ohm 12,801 and 43,537; with 5 pF to ground 5,506 and 20,387; moved excitation 12,331 to 12,773; ideal buffer supply 12,555; `xmu=0.45` 6,574 and 23,645 (14.8 against 61 CPU s); `xmu=0.40` 6,036 and 22,012. Ring period over 60 edges: reference 1.7476 ns, default 1.7492, `xmu` 0.45, 0.48 and 0.49: 1.7510, 1.7553, 1.7555. Function stretch 233 against 250 CPU s |
+| fnx_tt | `signoff sim signoff/suislew.toml function --corner tt --at lb=1n -j 1` at commit bf3e57d | function_typical met: idle 217, slew 145, ground 163, fail_ground raised; 3532 CPU s while eight other runs shared the machine |
+| sweep-pulses-2 | `make -j3 sweep-pulses-tt sweep-pulses-ss_cold sweep-pulses-ff_hot` at commit bf3e57d, recorded by `make sweep-pulses-record` | doc/sweep_pulses.txt: trip 0.8, 0.9 and 0.7 V at tt, ss_cold and ff_hot; 0.4 V pulses move no count at any corner; 1079, 962 and 925 CPU s |
+| fpw_tt, fpw_ss_cold, fpw_ff_hot | `signoff sim signoff/suislew.toml pulses --corner C --samples 0 -j 1` in a copy of commit bf3e57d with tests/faults/ground_nor_pullup_wide.patch applied and the core drawn again | 0.9 V pulses still move the count by 218, 142 and 177 at tt, ss_cold and ff_hot (258 at ff_hot without the slip): pulses_high met, the fault not caught |
