@@ -32,7 +32,7 @@ suislew is an on-die slew-rate and ground-bounce monitor for the output-buffer r
 
 ## Results
 
-The table comes from spec/table.md of the sign-off run of commit 1c28b91 (run sign-off-1c28b91 in doc/runs.md: `.ci/run`, which runs `make test`, in a clean clone with an empty HOME). The core is simulated as Magic extracts it from layout/core.tcl (capacitance only) in every row; the counter, the drivers and the package stay schematic, and so does the counter alone in counter_exact. The worst value is taken over tt, ss_cold and ff_hot, and over five mismatch seeds at tt for the mismatch rows. In that run signoff/core.toml ended SIGNOFF PASS and signoff/suislew.toml SIGNOFF FAIL, for two items that were not on signoff/pending: function_typical was missed, and the ground sensor's planted fault was not caught. Both are listed there now, with every other row not met or not measured, the fault moved to the core's LVS and a new sensor fault kept as a listed miss; the whole sign-off has not been run again since.
+The table comes from spec/table.md of the sign-off run of commit 1c28b91 (run sign-off-1c28b91 in doc/runs.md: `.ci/run`, which runs `make test`, in a clean clone with an empty HOME). The core is simulated as Magic extracts it from layout/core.tcl (capacitance only) in every row; the counter, the drivers and the package stay schematic, and so does the counter alone in counter_exact. The worst value is taken over tt, ss_cold and ff_hot, and over five mismatch seeds at tt for the mismatch rows. In that run signoff/core.toml ended SIGNOFF PASS and signoff/suislew.toml SIGNOFF FAIL, for two items that were not on signoff/pending: function_typical was missed, and the ground sensor's planted fault was not caught. The fault was then moved to the core's LVS, and a new sensor fault is kept as a listed miss. Since that run the ground sensor has changed: its sensing nMOS is wider and its restoring stage's threshold higher, and the function bench now meets function_typical at tt (run fnx_tt in doc/runs.md). The slew, pulses, fine, readout and current benches also use damped trapezoidal integration now (Design failures, Run time). The pulses and bounce figures of the table therefore predate the present sensor, and no whole sign-off has run on it yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
