@@ -1,11 +1,7 @@
 Current bench: monitor supply current in idle, slew and ground activity
 .include ../circuits/monitor.spice
 .include testchip.spice
-* xmu=0.45 damps the trapezoidal rule a little. Each supply pin's 0.2 nH and 0.1 pF form a
-* tank near 35 GHz with a Q near 450; under the pure trapezoidal rule its numerical ringing
-* never decays, and the step control then holds every step near 4 ps. Damped, the step
-* follows the ring's edges (Design failures, Run time).
-.option klu xmu=0.45
+.include solver.spice
 
 .param lb=0.2n
 .param period=2.3n
