@@ -71,4 +71,4 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   2. Gear integration. It took 2.7 times fewer iterations on the probe window and halved the slew bench at ss_cold (400 against 777 CPU s), and it moved the 1.0 nH bounce on gndi by under 1 % (1.036 against 1.045 V at tt; 0.347 against 0.340 V on 0.2 nH at ff_hot, run gear-check). But it moved the slew counts at ss_cold (idle 141 against 142, 90 % slew 60 against 63), so it was not kept. On the function bench it saved nothing.
   3. A larger maximum step on the function bench (50 and 100 ps against 20 ps). It cut the time points of a 400 ns stretch from 24,300 to 18,900 and 17,200, but not the CPU time (251 and 234 against 250 s): the cost there is device evaluation, with the counter's 300 transistors taking most of it.
   4. Damped trapezoidal integration, `xmu=0.45`. The decoupling that was to be the next step was tried first on the probe window (run xmu-probe): 20 pF across the die supply, with or without 2 to 5 ohm in series, left 42,000 to 45,000 iterations, and so did 1 nF, while 5 pF from each die rail to board ground brought the window down to the ideal supply's 5,500 time points. The cost therefore comes from the pins' common mode, 0.2 nH against 0.1 pF (35 GHz, Q near 450), which no capacitor between the monitor's own rails reaches, and which moving its excitation paths (controls, pad, gndi and the clock load) onto the monitor's ground did not quiet either: under the pure trapezoidal rule a mode that stiff keeps a numerical oscillation that never decays, and the step control follows it. With `xmu=0.45` the probe window took 6,574 time points and 14.8 CPU s against 21,971 and 61 s, and the function bench's 400 ns stretch 233 against 250 CPU s (its cost is device evaluation). On the extracted core with the present ground sensor, every window of the slew, pulses, bounce, fine and readout benches was run both ways at every corner (runs b_* without and x_* with `xmu`, compared by counting each window's clock edges). Of the 27 windows of the slew, pulses, fine and readout benches 21 are equal. At ff_hot the ring runs 0.13 % slower with `xmu`, which takes one count from the idle, 0.3 V and 0.9 V pulse windows and the idle slew window (287 to 286, 29 to 28), moves the 110 % slew window from 201 to 202 and the nominal readout window from 192 to 194 (the counter's read equals the pin count either way); at tt the 110 % slew window goes from 149 to 150. Against a reference with `reltol=1e-4` and a 5 ps maximum step on the probe window, the ring period at ff_hot is 0.09 % long with the default settings and 0.20 % long with `xmu=0.45`, so one count at ff_hot is within the numerical resolution of either setting. The 1.0 nH bounce is not (the bounce bench's 12 windows: the four at ff_hot move by one, the 1.0 nH windows by 7 at tt and 2 at ss_cold): `xmu` damps the package's own ringing and lowered the gndi peak at tt from 1.083 to 1.047 V and the bounce count shift from 109 to 102. So the slew, pulses, fine, readout and current benches and the slew, pulse and run-fall sweeps use `xmu=0.45`, and the bounce bench, whose quantity is that ringing, and the function bench, where it saves nothing, do not. Every row's verdict is the same both ways.
-  The sign-off stays over 240 CPU minutes and is listed in signoff/pending with its figure: the five function runs alone take about 150 of them.
+  The sign-off stays over 240 CPU minutes and is listed in signoff/pending with its figure: the five function runs alone took 172 of the 475 CPU minutes of run sign-off-354099e.
