@@ -57,6 +57,7 @@ Every figure quoted in the documents names one of these runs. Their folders unde
 | lock-waveforms | the ideal-supply deck of run lock-diagnostics at 100 % slew with the slew sensor's inner nodes written out (pad, rise, fall, fallb, freeze, sch, vsn, vsp), and its vsn widths of 95, 100 and 105 % read again at 0.3, 0.9 and 1.5 V (commit 92e7df3) | freeze takes 300 to 400 ps to swing; in each falling-edge window vsn falls only to 0.39 V while vsp reaches about 1.1 V; in each rising-edge window vsp crosses mid-rail 100 ps after vsn on the way in and 70 ps after it on the way out; vsn widths at 0.9 V 532 to 534 ps and 236 to 240 ps at 100 %, within 3 ps from period to period |
 | sensor-candidate | scratch decks at tt, ss_cold and ff_hot on the test chip of run lock-diagnostics (ideal monitor supply, 300 ns windows, `xmu=0.45`) with a changed slew sensor and ring (the Schmitt output buffered, wider window gates, a merge gate of 2.0 and 3.0 um, a pass gate in the vsn path, strap drivers of 6/3 and 9/4.5 um, starving pairs twice the inverter devices): first the schematic sensor on the extracted ring, then the core drawn with it, DRC and LVS clean in `signoff run signoff/core.toml --only drc,lvs,pex`, and extracted; the same deck with the core of commit 92e7df3 for the current | on the extracted candidate at tt: vsn's low and vsp's high time differ by 7 to 9 ps, vsp turns off 7 to 9 ps after vsn and back on within 1 ps, and both widths repeat within 1.2 ps from period to period; counts in 300 ns 70, 71, 72, 72, 72, 72, 72, 72, 73, 73, 73 and 74 at 90, 93, 96, 98, 99, 100, 101, 102, 103, 104, 105 and 110 % slew, the 40th clock edge at 164.1 to 164.0 ns from 99 to 102 % against 0.5 to 1.1 ns earlier per 1 % elsewhere; the mean rate of clock edges from 30 to 315 ns, fitted over every edge and scaled to 500 ns, is 120.771 from 99 to 102 % (5/9 of the 217.4 stimulus periods) and 122.283 at 104 and 105 % (9/16), and moves by 0.46 to 1.32 between the other neighbouring points up to 105 %; supply current of the core and the counter's first flip-flop 0.66 mA against 0.50 mA for the core of commit 92e7df3 in the same deck (87 counts at 100 %); ring cycles of the drawn ring alone 128 at ss_cold (its first drawn version, `signoff run signoff/core.toml`) |
 | ideal-straps | the ring of commit 92e7df3 as extracted, its straps cut from the slew sensor and driven by ideal complementary pulses twice per 2.3 ns period (0.26 and 0.36 ns flat tops divided by the slew scale s), the test chip and 300 ns window of run sensor-candidate at tt; edges of 80 ps at s = 0.96 to 1.03 in steps of 0.01, of 40 ps at 0.96 and 0.97, of 20 ps at 0.95 to 0.98 in steps of 0.005 | mean rate of clock edges scaled to 500 ns, fitted as in run sensor-candidate: with 80 ps edges 144.985 and 144.961 at 0.96 and 0.97 (2/3 of the stimulus periods), then 146.126 to 149.465 in steps of 0.5 to 1.2; with 40 ps edges 155.198 and 155.472; with 20 ps edges 159.421, 159.745, 160.203, 160.659, 160.993 and 161.304 |
-| ring-freeze-schematic | scratch decks at tt on the schematic ring of commit 92e7df3 with an ideal supply and a 3 fF clock load, its straps driven by ideal complementary pulses twice per 2.3 ns period (0.26 and 0.36 ns flat tops divided by s), 300 ns, s from 0.85 to 1.15 in steps of 0.01: with 100 ps edges straight onto the straps, with 100 ps edges through one local inverter pair per stage (1.0/0.5 and 2.0/1.0 um), and with 20 ps edges straight onto the straps; also a ring with each pair between its inverter device and the output | mean rate of clock edges scaled to 500 ns, fitted as in run sensor-candidate; flat stretches: 100 ps edges, 271.71 and 271.76 at 0.90 and 0.91, 289.85 to 290.11 from 1.04 to 1.07 (4/3 of the 217.4 stimulus periods); local inverters, 298.93 and 298.88 at 1.07 and 1.08, 304.35 from 1.12 to 1.14 (7/5); 20 ps edges, 326.09 to 326.11 from 1.03 to 1.05 (3/2), 335.97 at 1.13 and 1.14; elsewhere the rate moves by 0.6 to 2.4 a step; the ring with the pairs next to the output ran four times slower (63 to 81) and also had flat stretches |
+| ring-freeze-schematic | scratch decks at tt on the schematic ring of commit 92e7df3 with an ideal supply and a 3 fF clock load, its straps driven by ideal complementary pulses twice per 2.3 ns period (0.26 and 0.36 ns flat tops divided by s), 300 ns, s from 0.85 to 1.15 in steps of 0.01: with 100 ps edges straight onto the straps, with 100 ps edges through one local inverter pair per stage (1.0/0.5 and 2.0/1.0 um), and with 20 ps edges straight onto the straps; also a ring with each pair between its inverter device and the output, and the ring with no junction capacitance (ad, as, pd and ps set to 0 on every ring device) under 20 ps edges | mean rate of clock edges scaled to 500 ns, fitted as in run sensor-candidate; flat stretches: 100 ps edges, 271.71 and 271.76 at 0.90 and 0.91, 289.85 to 290.11 from 1.04 to 1.07 (4/3 of the 217.4 stimulus periods); local inverters, 298.93 and 298.88 at 1.07 and 1.08, 304.35 from 1.12 to 1.14 (7/5); 20 ps edges, 326.09 to 326.11 from 1.03 to 1.05 (3/2), 335.97 at 1.13 and 1.14; elsewhere the rate moves by 0.6 to 2.4 a step; the ring with the pairs next to the output ran four times slower (63 to 81) and also had flat stretches; with no junction capacitance the only flat stretch is 362.317 and 362.318 at 1.00 and 1.01 (5/3), and elsewhere the rate moves by 0.7 to 2.3 a step |
+| pv-caps | the decks of run sensor-candidate at tt with the extracted core of commit 92e7df3 and with the extracted candidate core, each once as extracted and once with the area and perimeter of every device terminal on a stack's inner node (pv or nv) and every extracted capacitance to such a node scaled to 30 % | mean rate of clock edges scaled to 500 ns, fitted as in run sensor-candidate: core of commit 92e7df3, 144.930 from 94 to 106 % both ways (2/3 of the stimulus periods), 149.462 at 108 % scaled, 150.505 at 110 % as extracted; candidate scaled, 120.771 from 96 to 99 % (5/9), then 121.965, 122.282, 122.373, 123.439 and 124.147 at 100, 101, 102, 104 and 105 % |
 | sign-off-354099e | `.ci/run` (`make test`) in a clean clone of commit 354099e with an empty HOME | signoff/core.toml: SIGNOFF PASS. signoff/suislew.toml: SIGNOFF FAIL for slew_order_mismatch (tt seeds 2, 3 and 4 each leave one step at 0), which was not on signoff/pending; every other failure listed there: monitor_current 0.506 mA, the model, logic and flow rows not measured, the fault ground_nor_pullup_wide not caught. function and function_typical met: idle, slew and ground 142, 67, 142 at ss_cold, 285, 192, 285 at ff_hot, 217, 145, 217 at tt on 0.2 nH and 217, 145, 163 on 1.0 nH, every verdict as expected (fail_ground on 1.0 nH); the slow edge (slew 139) raises fail_slew. 475 CPU minutes, 5577 s of sign-off (doc/runtime.md) |
 | bs_samples | `signoff sim signoff/suislew.toml slew --corner tt --samples 4 -j 5` in the copy of runs b_* (no `xmu`) | slew_order_mismatch 0 at seed 2 (3 of the 8 steps of seeds 1 to 4 are 0), as in run sign-off-354099e |
