@@ -55,6 +55,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **Sensor fault lost once the core was drawn.** The planted fault that types the gate of the ground NOR's gndi nMOS as gnd was caught by pulses_high on the schematic, but in the sign-off run of commit 1c28b91 no pulses figure moved: every bench now simulates the core extracted from layout/core.tcl, which reads device sizes from circuits/ but draws its own connections, so a connection slip in the schematic never reaches the simulated netlist. That slip is now aimed at LVS of the core in signoff/core.toml, and the sensor fault aimed at the pulses bench is a size slip that the layout follows: the NOR's upper pull-up typed w=10.0 in place of w=1.0. That slip is not caught either: 0.9 V pulses still move the count by 109 at tt (run fault_pullup_tt), because the trip stays below 0.9 V. It stays in as a listed miss in signoff/pending.
 
+- **Two more sensor size slips tried.** With the present ground sensor the gndi nMOS typed w=6.0 in place of 16.0 still let 0.9 V pulses move the count by 163, 89 and 161 at tt, ss_cold and ff_hot (runs fsn_*), so it was not planted. The same nMOS typed l=1.5 in place of 0.15 is about ten times weaker, and 0.9 V pulses then move no count at tt or ss_cold (92 at ff_hot, runs fsl_*): pulses_high catches it, and it is the planted sensor fault ground_sense_long.
+
 ## Layout
 
 - **Stale cells painted over.** Magic loads a cell of the same name from the working folder before generating it, so a second run of layout/core.tcl painted over the cells of the first. The script deletes the .mag files and the GDS it left in build/layout before drawing.

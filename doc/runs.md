@@ -59,5 +59,7 @@ Every figure quoted in the documents names one of these runs. Their folders unde
 | ideal-straps | the ring of commit 92e7df3 as extracted, its straps cut from the slew sensor and driven by ideal complementary pulses twice per 2.3 ns period (0.26 and 0.36 ns flat tops divided by the slew scale s), the test chip and 300 ns window of run sensor-candidate at tt; edges of 80 ps at s = 0.96 to 1.03 in steps of 0.01, of 40 ps at 0.96 and 0.97, of 20 ps at 0.95 to 0.98 in steps of 0.005 | mean rate of clock edges scaled to 500 ns, fitted as in run sensor-candidate: with 80 ps edges 144.985 and 144.961 at 0.96 and 0.97 (2/3 of the stimulus periods), then 146.126 to 149.465 in steps of 0.5 to 1.2; with 40 ps edges 155.198 and 155.472; with 20 ps edges 159.421, 159.745, 160.203, 160.659, 160.993 and 161.304 |
 | ring-freeze-schematic | scratch decks at tt on the schematic ring of commit 92e7df3 with an ideal supply and a 3 fF clock load, its straps driven by ideal complementary pulses twice per 2.3 ns period (0.26 and 0.36 ns flat tops divided by s), 300 ns, s from 0.85 to 1.15 in steps of 0.01: with 100 ps edges straight onto the straps, with 100 ps edges through one local inverter pair per stage (1.0/0.5 and 2.0/1.0 um), and with 20 ps edges straight onto the straps; also a ring with each pair between its inverter device and the output, and the ring with no junction capacitance (ad, as, pd and ps set to 0 on every ring device) under 20 ps edges | mean rate of clock edges scaled to 500 ns, fitted as in run sensor-candidate; flat stretches: 100 ps edges, 271.71 and 271.76 at 0.90 and 0.91, 289.85 to 290.11 from 1.04 to 1.07 (4/3 of the 217.4 stimulus periods); local inverters, 298.93 and 298.88 at 1.07 and 1.08, 304.35 from 1.12 to 1.14 (7/5); 20 ps edges, 326.09 to 326.11 from 1.03 to 1.05 (3/2), 335.97 at 1.13 and 1.14; elsewhere the rate moves by 0.6 to 2.4 a step; the ring with the pairs next to the output ran four times slower (63 to 81) and also had flat stretches; with no junction capacitance the only flat stretch is 362.317 and 362.318 at 1.00 and 1.01 (5/3), and elsewhere the rate moves by 0.7 to 2.3 a step |
 | pv-caps | the decks of run sensor-candidate at tt with the extracted core of commit 92e7df3 and with the extracted candidate core, each once as extracted and once with the area and perimeter of every device terminal on a stack's inner node (pv or nv) and every extracted capacitance to such a node scaled to 30 % | mean rate of clock edges scaled to 500 ns, fitted as in run sensor-candidate: core of commit 92e7df3, 144.930 from 94 to 106 % both ways (2/3 of the stimulus periods), 149.462 at 108 % scaled, 150.505 at 110 % as extracted; candidate scaled, 120.771 from 96 to 99 % (5/9), then 121.965, 122.282, 122.373, 123.439 and 124.147 at 100, 101, 102, 104 and 105 % |
+| fsn_tt, fsn_ss_cold, fsn_ff_hot | `signoff sim signoff/suislew.toml pulses --corner C --samples 0 -j 1` in a copy of commit 68cf47f with the gndi nMOS of the ground sensor at w=6.0 in place of 16.0 and the core drawn again | 0.9 V pulses move the count by 163, 89 and 161 at tt, ss_cold and ff_hot; 0.3 V pulses by 0; 7.2, 5.8 and 7.0 CPU minutes |
+| fsl_tt, fsl_ss_cold, fsl_ff_hot | the same in a copy of commit 68cf47f with tests/faults/ground_sense_long.patch applied | 0.9 V pulses move the count by 0, 0 and 92 at tt, ss_cold and ff_hot (pulses_high missed at tt and ss_cold); 0.3 V pulses by 0; 7.5, 6.3 and 6.7 CPU minutes |
 | sign-off-354099e | `.ci/run` (`make test`) in a clean clone of commit 354099e with an empty HOME | signoff/core.toml: SIGNOFF PASS. signoff/suislew.toml: SIGNOFF FAIL for slew_order_mismatch (tt seeds 2, 3 and 4 each leave one step at 0), which was not on signoff/pending; every other failure listed there: monitor_current 0.506 mA, the model, logic and flow rows not measured, the fault ground_nor_pullup_wide not caught. function and function_typical met: idle, slew and ground 142, 67, 142 at ss_cold, 285, 192, 285 at ff_hot, 217, 145, 217 at tt on 0.2 nH and 217, 145, 163 on 1.0 nH, every verdict as expected (fail_ground on 1.0 nH); the slow edge (slew 139) raises fail_slew. 475 CPU minutes, 5577 s of sign-off (doc/runtime.md) |
 | bs_samples | `signoff sim signoff/suislew.toml slew --corner tt --samples 4 -j 5` in the copy of runs b_* (no `xmu`) | slew_order_mismatch 0 at seed 2 (3 of the 8 steps of seeds 1 to 4 are 0), as in run sign-off-354099e |
