@@ -57,6 +57,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **Two more sensor size slips tried.** With the present ground sensor the gndi nMOS typed w=6.0 in place of 16.0 still let 0.9 V pulses move the count by 163, 89 and 161 at tt, ss_cold and ff_hot (runs fsn_*), so it was not planted. The same nMOS typed l=1.5 in place of 0.15 is about ten times weaker, and 0.9 V pulses then move no count at tt or ss_cold (92 at ff_hot, runs fsl_*): pulses_high catches it, and it is the planted sensor fault ground_sense_long.
 
+- **Sensor faults judged on the old layout.** In the sign-off run of commit c37ff89 neither sensor fault of the monitor's configuration changed pulses_high, and ground_sense_long counted as not caught. Their entries had no build step, so the copy in which each fault is planted kept the unpatched GDS, and the extracted core carried no slip; the core's own faults have always remade the layout. Both entries now remake it (`build = "make layout"`), as runs fsl_* and fpw_* did by hand. ground_nor_pullup_wide had been judged the same way since it was planted, but its runs with the core drawn again (fpw_*) miss it as well, so it stays a listed miss.
+
 ## Layout
 
 - **Stale cells painted over.** Magic loads a cell of the same name from the working folder before generating it, so a second run of layout/core.tcl painted over the cells of the first. The script deletes the .mag files and the GDS it left in build/layout before drawing.
