@@ -62,6 +62,6 @@ Every figure quoted in the documents names one of these runs. Their folders unde
 | fsn_tt, fsn_ss_cold, fsn_ff_hot | `signoff sim signoff/suislew.toml pulses --corner C --samples 0 -j 1` in a copy of commit 68cf47f with the gndi nMOS of the ground sensor at w=6.0 in place of 16.0 and the core drawn again | 0.9 V pulses move the count by 163, 89 and 161 at tt, ss_cold and ff_hot; 0.3 V pulses by 0; 7.2, 5.8 and 7.0 CPU minutes |
 | fsl_tt, fsl_ss_cold, fsl_ff_hot | the same in a copy of commit 68cf47f with tests/faults/ground_sense_long.patch applied | 0.9 V pulses move the count by 0, 0 and 92 at tt, ss_cold and ff_hot (pulses_high missed at tt and ss_cold); 0.3 V pulses by 0; 7.5, 6.3 and 6.7 CPU minutes |
 | sign-off-c37ff89 | `.ci/run` (`make test`) in a clean clone of commit c37ff89 with an empty HOME | signoff/core.toml: SIGNOFF PASS. signoff/suislew.toml: SIGNOFF FAIL, only because the fault ground_sense_long was not caught, its copy keeping the unpatched layout; spec OPEN with 19 of 27 items met and every miss on signoff/pending; 481 CPU minutes over 39 runs for suislew and 11 for core, 5641 s of sign-off |
-| faults-c2 | `signoff run signoff/suislew.toml --only faults` in a clean clone of the commit that gives both sensor faults `build = "make layout"`; stopped during its fault-free reference run, which repeats the whole spec | the fault runs ended: with ground_sense_long planted and the core drawn again, pulses_high gives 0 counts at tt, 3 values from 0 to 92 with 2 below 3 (caught); with ground_nor_pullup_wide, pulses_high stays met (not caught, a listed miss) |
+| faults-9b9568b | `signoff run signoff/suislew.toml --only faults` in a clean clone of commit 9b9568b, which gives both sensor faults `build = "make layout"`; stopped during its fault-free reference run, which repeats the whole spec | the fault runs ended: with ground_sense_long planted and the core drawn again, pulses_high gives 0 counts at tt, 3 values from 0 to 92 with 2 below 3 (caught); with ground_nor_pullup_wide, pulses_high stays met (not caught, a listed miss) |
 | sign-off-354099e | `.ci/run` (`make test`) in a clean clone of commit 354099e with an empty HOME | signoff/core.toml: SIGNOFF PASS. signoff/suislew.toml: SIGNOFF FAIL for slew_order_mismatch (tt seeds 2, 3 and 4 each leave one step at 0), which was not on signoff/pending; every other failure listed there: monitor_current 0.506 mA, the model, logic and flow rows not measured, the fault ground_nor_pullup_wide not caught. function and function_typical met: idle, slew and ground 142, 67, 142 at ss_cold, 285, 192, 285 at ff_hot, 217, 145, 217 at tt on 0.2 nH and 217, 145, 163 on 1.0 nH, every verdict as expected (fail_ground on 1.0 nH); the slow edge (slew 139) raises fail_slew. 475 CPU minutes, 5577 s of sign-off (doc/runtime.md) |
 | bs_samples | `signoff sim signoff/suislew.toml slew --corner tt --samples 4 -j 5` in the copy of runs b_* (no `xmu`) | slew_order_mismatch 0 at seed 2 (3 of the 8 steps of seeds 1 to 4 are 0), as in run sign-off-354099e |
