@@ -32,7 +32,7 @@ suislew is an on-die slew-rate and ground-bounce monitor for the output-buffer r
 
 ## Results
 
-The table comes from spec/table.md of the sign-off run of commit 354099e (run sign-off-354099e in doc/runs.md: `.ci/run`, which runs `make test`, in a clean clone with an empty HOME). The core is simulated as Magic extracts it from layout/core.tcl (capacitance only) in every row; the counter, the drivers and the package stay schematic, and so does the counter alone in counter_exact. The worst value is taken over tt, ss_cold and ff_hot, and over five mismatch seeds at tt for the mismatch rows. In that run signoff/core.toml ended SIGNOFF PASS and signoff/suislew.toml SIGNOFF FAIL, for one row that was not on signoff/pending: slew_order_mismatch, where three of the five seeds left one slew step at 0, because the ring locks to the stimulus over a band of slew that the seeds move across 90 or 110 % (Design failures, Sensors and ring). That row is listed there now with every other row not met or not measured; the commits after that run change records and the form of the bench files, not the circuits or the numerics.
+The table comes from spec/table.md of the sign-off run of commit 354099e (run sign-off-354099e in doc/runs.md: `.ci/run`, which runs `make test`, in a clean clone with an empty HOME). The core is simulated as Magic extracts it from layout/core.tcl (capacitance only) in every row; the counter, the drivers and the package stay schematic, and so does the counter alone in counter_exact. The worst value is taken over tt, ss_cold and ff_hot, and over five mismatch seeds at tt for the mismatch rows. In that run signoff/core.toml ended SIGNOFF PASS and signoff/suislew.toml SIGNOFF FAIL, for one row that was not on signoff/pending: slew_order_mismatch, where three of the five seeds left one slew step at 0, because the ring locks to the stimulus over a band of slew that the seeds move across 90 or 110 % (Design failures, Sensors and ring). That row is listed there now with every other row not met or not measured. The sign-off run of commit c37ff89 (run sign-off-c37ff89), on the same circuits and numerics, gave the same figure in every row; its SIGNOFF FAIL came from a planted fault whose copy kept the old layout (Design failures, Benches), which is mended.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
