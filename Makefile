@@ -1,4 +1,3 @@
-# suislew: build, own tests, sign-off
 SHELL := /bin/bash
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -42,9 +41,17 @@ test: build unit logic
 	exit $$status
 
 # MAIN JOB
-# The whole circuit with the sequencer at tt on 1.0 nH: three counts and the verdicts.
+# The whole circuit with the sequencer at tt on 1.0 nH, one point: every parameter of the
+# function rows is given, so that no other row's point runs. The three counts and the verdicts
+# are the last lines.
+FUNCTION_POINT := --at lb=1n --at slew_scale=1 --at slew_range=0 --at slew_only=0
+
 function: build
-	signoff sim signoff/suislew.toml function --corner tt --at lb=1n --out build/function
+	rm -rf build/function
+	signoff sim signoff/suislew.toml function --corner tt $(FUNCTION_POINT) -j 1 --out build/function
+	@logs=$$(ls build/function/spec/function/*/post.log 2>/dev/null); \
+	[ $$(echo "$$logs" | wc -w) = 1 ] || { echo "function: expected one run, found: $$logs"; exit 1; }; \
+	grep -E '^(idle|slew|ground|invalid|fail_slew|fail_ground|correct) = ' $$logs
 
 clean:
 	rm -rf build

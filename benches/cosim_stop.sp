@@ -24,16 +24,17 @@ xstart_buffer start_pin 0 0 vdd vdd start sky130_fd_sc_hd__buf_1
 
 * WIDE SLEW RANGE
 vrange nominal_range 0 0
+vslew_only slew_only 0 0
 
 * SEQUENCER
-acosim [clk_d rst_n_d start_d nominal_range_d q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d]
+acosim [clk_d rst_n_d start_d nominal_range_d slew_only_d q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d]
 + [slew_en_d ground_en_d run_d preset_d toggle_monitored_d toggle_all_d done_d invalid_d fail_slew_d fail_ground_d]
 + sequencer
 .model sequencer d_cosim simulation="ivlng" delay={cosim_delay}
 + sim_args=["$ROOT/build/cosim/sequencer_cosim.vvp"]
 
 * BRIDGES
-aclock_in [clk rst_n start nominal_range] [clk_d rst_n_d start_d nominal_range_d] logic_in
+aclock_in [clk rst_n start nominal_range slew_only] [clk_d rst_n_d start_d nominal_range_d slew_only_d] logic_in
 acount_in [count9_buffer count8_buffer count7_buffer count6_buffer count5_buffer
 + count4_buffer count3_buffer count2_buffer count1_buffer count0_buffer]
 + [q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d] logic_in

@@ -7,8 +7,10 @@ Whole monitor and test chip run by the sequencer in Icarus
 .param period=2.3n
 .param slew_scale=1
 .param slew_range=0
+.param slew_only=0
 .param tclk=10n
 .csparam half_vdd={vdd/2}
+.csparam ground_window={1-slew_only}
 * Bypass leaves every count and verdict unchanged (doc/runs.md, function-speed) and saves a sixth.
 .option klu bypass=1
 
@@ -39,6 +41,10 @@ xstart_buffer start_pin 0 0 vdd vdd start sky130_fd_sc_hd__buf_1
 * in 1/1024 of the idle count after the 16-count offset: 249, 268 and 296.
 vrange nominal_range 0 {slew_range*vdd}
 
+* WINDOWS
+* High runs the idle and slew windows only, as a test program that checks slew alone would.
+vslew_only slew_only 0 {slew_only*vdd}
+
 * SEQUENCER
 * d_cosim's delay stands for the clock to Q of a sky130_fd_sc_hd__dfrtp_1 at
 * tt (about 350 ps). It is 352.5 ps on purpose: in quiet stretches every time
@@ -47,7 +53,7 @@ vrange nominal_range 0 {slew_range*vdd}
 * rounding, which ngspice cannot step across ('timestep too small'). Half a
 * picosecond keeps every output event clear of that grid. The limits are the
 * wrapper's defaults.
-acosim [clk_d rst_n_d start_d nominal_range_d q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d]
+acosim [clk_d rst_n_d start_d nominal_range_d slew_only_d q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d]
 + [slew_en_d ground_en_d run_d preset_d toggle_monitored_d toggle_all_d done_d invalid_d fail_slew_d fail_ground_d]
 + sequencer
 .model sequencer d_cosim simulation="ivlng" delay=352.5p
@@ -57,7 +63,7 @@ acosim [clk_d rst_n_d start_d nominal_range_d q9_d q8_d q7_d q6_d q5_d q4_d q3_d
 * The adc bridges are bare thresholds at VDD/2. The dac bridges ramp in 60 ps,
 * the output transition of a small sky130_fd_sc_hd flip-flop into one gate.
 * The kit buffers behind them give the monitor its real edges and drive.
-aclock_in [clk rst_n start nominal_range] [clk_d rst_n_d start_d nominal_range_d] logic_in
+aclock_in [clk rst_n start nominal_range slew_only] [clk_d rst_n_d start_d nominal_range_d slew_only_d] logic_in
 acount_in [count9_buffer count8_buffer count7_buffer count6_buffer count5_buffer
 + count4_buffer count3_buffer count2_buffer count1_buffer count0_buffer]
 + [q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d] logic_in
@@ -123,9 +129,13 @@ set num_threads=1
 set xtrtol=7
 save v(clk) v(slew_en) v(ground_en) v(run) v(preset) v(a_mon) v(a_agg) v(gndi)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8) v(count9)
-* Three windows of 59 sequencer cycles from about 35 ns, and done 8 cycles after the
-* ground window's run falls (about 1.876 us): the run goes on to 1.9 us.
-tran 20p 1.9u
+* Windows of 59 sequencer cycles from about 55 ns, and done 8 cycles after the last
+* window's run falls: about 1.876 us with the ground window, 1.286 us without it.
+if ground_window > 0.5
+  tran 20p 1.9u
+else
+  tran 20p 1.31u
+end
 
 * BIT READ-OUT
 * run leaves the operating point near VDD/2 at some corners, so its falls are counted
@@ -154,15 +164,17 @@ else
   echo "Error: run never falls in the slew window"
 end
 
-let ground_end = -1
-meas tran ground_end when v(run)=$&half_vdd fall=3 td=50n
-if ground_end > 0
-  let read_time = ground_end + 15n
-  foreach bit 0 1 2 3 4 5 6 7 8 9
-    meas tran ground_q$bit find v(count$bit) at=$&read_time
+if ground_window > 0.5
+  let ground_end = -1
+  meas tran ground_end when v(run)=$&half_vdd fall=3 td=50n
+  if ground_end > 0
+    let read_time = ground_end + 15n
+    foreach bit 0 1 2 3 4 5 6 7 8 9
+      meas tran ground_q$bit find v(count$bit) at=$&read_time
+    end
+  else
+    echo "Error: run never falls in the ground window"
   end
-else
-  echo "Error: run never falls in the ground window"
 end
 .endc
 .end

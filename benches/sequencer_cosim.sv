@@ -24,7 +24,7 @@ module sequencer_cosim #(
     parameter int NOMINAL_SLEW_MIN = 120,
     parameter int NOMINAL_SLEW_MAX = 360
 ) (
-    input  logic [13:0] digital_in,   // clk rst_n start nominal_range count9 .. count0
+    input  logic [14:0] digital_in,   // clk rst_n start nominal_range slew_only count9 .. count0
     output logic [9:0]  digital_out   // slew_en ground_en run preset toggle_monitored toggle_all done invalid fail_slew fail_ground
 );
 
@@ -33,6 +33,7 @@ module sequencer_cosim #(
     logic        start;
     logic [9:0]  count;
     logic        nominal_range;
+    logic        slew_only;
 
     logic        slew_en;
     logic        ground_en;
@@ -61,7 +62,7 @@ module sequencer_cosim #(
     logic signed [11:0] ground_max   = 12'(GROUND_MAX);
     logic [7:0]        slew_offset   = 8'(SLEW_OFFSET);
 
-    assign {clk, rst_n, start, nominal_range, count} = digital_in;
+    assign {clk, rst_n, start, nominal_range, slew_only, count} = digital_in;
     assign slew_min = nominal_range ? nominal_slew_min : wide_slew_min;
     assign slew_max = nominal_range ? nominal_slew_max : wide_slew_max;
     assign digital_out = {slew_en, ground_en, run, preset, toggle_monitored, toggle_all,
@@ -89,7 +90,8 @@ module sequencer_cosim #(
 
     // RESULT LINE
     always @(posedge done)
-        $display("sequencer: idle=%0d slew=%0d ground=%0d invalid=%0d fail_slew=%0d fail_ground=%0d nominal_range=%0d",
-                 idle_count, slew_count, ground_count, invalid, fail_slew, fail_ground, nominal_range);
+        $display("sequencer: idle=%0d slew=%0d ground=%0d invalid=%0d fail_slew=%0d fail_ground=%0d nominal_range=%0d slew_only=%0d",
+                 idle_count, slew_count, ground_count, invalid, fail_slew, fail_ground, nominal_range,
+                 slew_only);
 
 endmodule

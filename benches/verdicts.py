@@ -10,17 +10,19 @@ WINDOWS = ("idle", "slew", "ground")
 # Verdicts (invalid, fail_slew, fail_ground) expected for each package inductance and
 # monitored edge (slew scale 1 is the nominal part, 0.9 a 10 % slower edge). The slower
 # edge is judged against the slew range set for the nominal part (nominal_range = 1).
+# A test without the ground window (slew_only = 1) leaves fail_ground low.
 EXPECTED = {
     ("0.2n", "1"): (0, 0, 0),
     ("1n", "1"): (0, 0, 1),
     ("0.2n", "0.9"): (0, 1, 0),
+    ("1n", "0.9"): (0, 1, 1),
 }
 NOMINAL_RANGE = {"0.9": 1}
 SCALES = ("1", "0.9")
 
 RESULT = re.compile(
     r"sequencer: idle=(\d+) slew=(\d+) ground=(\d+) "
-    r"invalid=([01]) fail_slew=([01]) fail_ground=([01]) nominal_range=([01])\s*$"
+    r"invalid=([01]) fail_slew=([01]) fail_ground=([01]) nominal_range=([01]) slew_only=([01])\s*$"
 )
 BIT = re.compile(r"^\s*(idle|slew|ground)_q(\d)\s*=\s*(\S+)\s*$")
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -102,10 +104,24 @@ def decode(bits, window, vdd):
     return 1023 - state
 
 
-def judge(result, bits, lb, vdd, scale="1"):
+def parse_flag(text, name):
+    try:
+        value = float(text)
+    except ValueError:
+        raise InputError(f"unreadable {name} {text!r}, expected 0 or 1")
+    if value not in (0.0, 1.0):
+        raise InputError(f"unreadable {name} {text!r}, expected 0 or 1")
+    return int(value)
+
+
+def judge(result, bits, lb, vdd, scale="1", slew_only=0):
     counts = dict(zip(WINDOWS, result[:3]))
     verdicts = result[3:6]
     reasons = []
+
+    if result[7] != slew_only:
+        reasons.append(f"slew_only is {result[7]}, expected {slew_only}")
+    windows = WINDOWS[:2] if result[7] else WINDOWS
 
     if not IDLE_MIN <= counts["idle"] <= IDLE_MAX:
         reasons.append(f"idle count {counts['idle']} outside {IDLE_MIN} to {IDLE_MAX}")
@@ -113,6 +129,10 @@ def judge(result, bits, lb, vdd, scale="1"):
     expected = EXPECTED.get((lb, scale))
     if expected is None:
         raise InputError(f"no expected verdicts for lb {lb} with slew scale {scale}")
+    if result[7]:
+        expected = expected[:2] + (0,)
+        if counts["ground"] != 0:
+            reasons.append(f"ground count {counts['ground']} without the ground window")
     for name, seen, wanted in zip(("invalid", "fail_slew", "fail_ground"), verdicts, expected):
         if seen != wanted:
             reasons.append(f"{name} is {seen}, expected {wanted} with lb {lb}, slew scale {scale}")
@@ -120,7 +140,7 @@ def judge(result, bits, lb, vdd, scale="1"):
     if wanted_range is not None and result[6] != wanted_range:
         reasons.append(f"nominal_range is {result[6]}, expected {wanted_range} with slew scale {scale}")
 
-    for window in WINDOWS:
+    for window in windows:
         decoded = decode(bits, window, vdd)
         if decoded is None:
             reasons.append(f"{window} bits missing from the log")
@@ -135,6 +155,7 @@ def main(argv=None):
     parser.add_argument("--log", help="run log (default: $SIGNOFF_DIR/run.log)")
     parser.add_argument("--lb", help="package inductance (default: $SIGNOFF_LB, else 0.2n)")
     parser.add_argument("--slew-scale", help="monitored edge (default: $SIGNOFF_SLEW_SCALE, else 1)")
+    parser.add_argument("--slew-only", help="idle and slew windows only, 0 or 1 (default: $SIGNOFF_SLEW_ONLY, else 0)")
     parser.add_argument("--vdd", type=float, help="supply in volts (default: $SIGNOFF_VDD)")
     arguments = parser.parse_args(argv)
 
@@ -152,6 +173,10 @@ def main(argv=None):
         if scale_text is None:
             scale_text = os.environ.get("SIGNOFF_SLEW_SCALE", "1")
         scale = parse_scale(scale_text)
+        slew_only_text = arguments.slew_only
+        if slew_only_text is None:
+            slew_only_text = os.environ.get("SIGNOFF_SLEW_ONLY", "0")
+        slew_only = parse_flag(slew_only_text.strip(), "slew_only")
 
         vdd = arguments.vdd
         if vdd is None:
@@ -161,13 +186,15 @@ def main(argv=None):
                 raise InputError("no --vdd and no readable SIGNOFF_VDD")
 
         result, bits = read_log(log)
-        counts, reasons = judge(result, bits, lb, vdd, scale)
+        counts, reasons = judge(result, bits, lb, vdd, scale, slew_only)
     except InputError as error:
         print(f"verdicts: {error}", file=sys.stderr)
         return 2
 
     for window in WINDOWS:
         print(f"{window} = {counts[window]}")
+    for name, value in zip(("invalid", "fail_slew", "fail_ground"), result[3:6]):
+        print(f"{name} = {value}")
     print(f"correct = {0 if reasons else 1}")
     for reason in reasons:
         print(f"verdicts: {reason}")

@@ -1,7 +1,4 @@
 # COSIMULATION STOP
-# The sequencer alone through d_cosim, run to 700 ns at each corner for cosim delays on and off
-# the whole-picosecond grid, at the 10 ps maximum step and at the function bench's 20 ps.
-# doc/cosim_stop.txt is written from the runs' logs.
 COSIM_STOP_CASES := 10p:340p 10p:345p 10p:350p 10p:355p 10p:347.5p 10p:352.5p 10p:357.5p \
 	20p:340p 20p:350p 20p:352.5p
 COSIM_STOP_CORNERS := tt ss_cold ff_hot

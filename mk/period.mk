@@ -1,5 +1,4 @@
 # STIMULUS PERIOD
-# The figures are copied from the run's log, so doc/period.txt always names the run that made them.
 PERIOD_COMMAND := signoff sim signoff/suislew.toml period --corner ss_cold --out build/period
 PERIOD_LOG := build/period/spec/period/ss_cold/run.log
 

@@ -12,6 +12,7 @@ module sequencer (
     input  logic signed [11:0] ground_min,
     input  logic signed [11:0] ground_max,
     input  logic [7:0]        slew_offset,  // counts
+    input  logic              slew_only,    // idle and slew windows only, no ground check
     input  logic [9:0]        count,        // counter state Q, counts down from all ones
     output logic              slew_en,
     output logic              ground_en,
@@ -47,6 +48,7 @@ module sequencer (
     logic [1:0]   window;
     logic [6:0]   cycle;
     logic [6:0]   window_length;
+    logic         skip_ground;
     logic [2:0]   term;
     logic [1:0]   start_sync;
     logic         start_previous;
@@ -124,6 +126,7 @@ module sequencer (
             window           <= WINDOW_IDLE;
             cycle            <= 7'd0;
             window_length    <= 7'd1;
+            skip_ground      <= 1'b0;
             term             <= 3'd0;
             product          <= 24'sd0;
             slew_en          <= 1'b0;
@@ -147,6 +150,7 @@ module sequencer (
                         window        <= WINDOW_IDLE;
                         cycle         <= 7'd0;
                         window_length <= clamped_cycles;
+                        skip_ground   <= slew_only;
                         idle_count    <= 10'd0;
                         slew_count    <= 10'd0;
                         ground_count  <= 10'd0;
@@ -195,7 +199,7 @@ module sequencer (
                         toggle_monitored <= 1'b0;
                         toggle_all       <= 1'b0;
                         cycle            <= 7'd0;
-                        if (window == WINDOW_GROUND) begin
+                        if (window == WINDOW_GROUND || (window == WINDOW_SLEW && skip_ground)) begin
                             state <= JUDGE;
                             term  <= 3'd0;
                         end else begin
@@ -209,6 +213,8 @@ module sequencer (
                 // compare the product loaded one cycle earlier. A range with
                 // min above max is failed outright, because with an idle count
                 // of 0 both products are 0 and a difference of 0 would pass.
+                // A test without the ground window judges no ground range, but
+                // an invalid idle count still raises both fails.
                 JUDGE: begin
                     term    <= term + 3'd1;
                     product <= limit * idle_value;
@@ -222,14 +228,14 @@ module sequencer (
                             end
                             if (slew_min > slew_max)
                                 fail_slew <= 1'b1;
-                            if (ground_min > ground_max)
+                            if (ground_min > ground_max && !skip_ground)
                                 fail_ground <= 1'b1;
                         end
                         3'd1: if (below_min) fail_slew <= 1'b1;
                         3'd2: if (above_max) fail_slew <= 1'b1;
-                        3'd3: if (below_min) fail_ground <= 1'b1;
+                        3'd3: if (below_min && !skip_ground) fail_ground <= 1'b1;
                         default: begin
-                            if (above_max)
+                            if (above_max && !skip_ground)
                                 fail_ground <= 1'b1;
                             state <= IDLE;
                             done  <= 1'b1;

@@ -69,6 +69,7 @@ module sequencer_tb;
     logic signed [11:0] ground_min = -12'sd4;
     logic signed [11:0] ground_max = 12'sd20;
     logic [7:0]        slew_offset = 8'd0;
+    logic              slew_only = 1'b0;
     logic [9:0]        count;
 
     logic              slew_en;
@@ -133,8 +134,10 @@ module sequencer_tb;
     int      window_index = 0;
     int      expected_run_cycles = 50;
     logic [9:0] expected_count [3];
+    bit         ground_seen = 1'b0;
 
     always @(posedge slew_en or posedge ground_en) mode_rise = $realtime;
+    always @(posedge ground_en) ground_seen = 1'b1;
     always @(posedge toggle_monitored or posedge toggle_all) stimulus_rise = $realtime;
     always @(posedge preset) preset_rise = $realtime;
     always @(negedge preset) preset_fall = $realtime;
@@ -192,6 +195,8 @@ module sequencer_tb;
         slew_rate = slew;
         ground_rate = ground;
         window_index = 0;
+        ground_seen = 1'b0;
+        expected_count[2] = 10'd0;
         expected_run_cycles = (window_cycles == 0) ? 1 : (window_cycles > 73) ? 73 : window_cycles;
 
         @(negedge clk);
@@ -213,7 +218,12 @@ module sequencer_tb;
         disable fork;
 
         check(!outputs_unknown(), "outputs known when done");
-        check(window_index == 3, $sformatf("three windows run, saw %0d", window_index));
+        if (slew_only) begin
+            check(window_index == 2, $sformatf("idle and slew windows run, saw %0d", window_index));
+            check(!ground_seen, "ground mode never selected without the ground window");
+        end else begin
+            check(window_index == 3, $sformatf("three windows run, saw %0d", window_index));
+        end
         check(idle_count == expected_count[0],
               $sformatf("idle count %0d, expected %0d", idle_count, expected_count[0]));
         check(slew_count == expected_count[1],
@@ -241,6 +251,7 @@ module sequencer_tb;
         ground_min = -12'sd4;
         ground_max = 12'sd20;
         slew_offset = 8'd0;
+        slew_only = 1'b0;
     endtask
 
     // TESTS
@@ -353,6 +364,23 @@ module sequencer_tb;
         expect_verdicts(0, 0, 0, "idle count 120");
         run_test(700, 595, 700);
         expect_verdicts(0, 0, 0, "idle count 700");
+
+        // Idle and slew windows only
+        slew_only = 1'b1;
+        run_test(300, 255, 300);
+        expect_verdicts(0, 0, 0, "slew only, nominal");
+        check(ground_count == 10'd0, "no ground count without the ground window");
+        run_test(300, 200, 300);
+        expect_verdicts(0, 1, 0, "slew only, one third drop");
+        ground_min = 12'sd5;
+        ground_max = -12'sd5;
+        run_test(300, 255, 300);
+        expect_verdicts(0, 0, 0, "slew only, reversed ground range not judged");
+        run_test(0, 0, 0);
+        expect_verdicts(1, 1, 1, "slew only, idle count 0");
+        restore_limits();
+        run_test(300, 255, 300);
+        check(window_index == 3 && ground_count == 10'd300, "three windows again once slew_only falls");
 
         // Reset during a window
         fork

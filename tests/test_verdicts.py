@@ -8,13 +8,15 @@ SCRIPT = os.path.join(ROOT, "benches", "verdicts.py")
 CASES = os.path.join(ROOT, "tests", "cases")
 
 
-def run(case, lb="0.2n", vdd="1.8", extra=(), scale=None):
+def run(case, lb="0.2n", vdd="1.8", extra=(), scale=None, slew_only=None):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     arguments = [sys.executable, SCRIPT, "--log", os.path.join(CASES, f"verdicts_{case}.log")]
     if lb is not None:
         arguments += ["--lb", lb]
     if scale is not None:
         arguments += ["--slew-scale", scale]
+    if slew_only is not None:
+        arguments += ["--slew-only", slew_only]
     if vdd is not None:
         environment["SIGNOFF_VDD"] = vdd
     completed = subprocess.run(arguments + list(extra), capture_output=True, text=True,
@@ -37,7 +39,8 @@ class KnownRuns(unittest.TestCase):
         completed = run("pass_short", lb="0.2n")
         self.assertEqual(completed.returncode, 0, completed.stderr)
         self.assertEqual(figures(completed.stdout),
-                         {"idle": 331, "slew": 262, "ground": 330, "correct": 1})
+                         {"idle": 331, "slew": 262, "ground": 330, "invalid": 0, "fail_slew": 0,
+                          "fail_ground": 0, "correct": 1})
 
     def test_pass_at_long_inductance(self):
         completed = run("pass_long", lb="1n")
@@ -112,11 +115,56 @@ class SlowEdge(unittest.TestCase):
         self.assertEqual(figures(completed.stdout)["correct"], 1)
 
     def test_no_expectation_refused(self):
-        for lb, scale in (("0.2n", "0.8"), ("1n", "0.9"), ("0.2n", "slow")):
+        for lb, scale in (("0.2n", "0.8"), ("1n", "1.1"), ("0.2n", "slow")):
             with self.subTest(lb=lb, scale=scale):
                 completed = run("flip_slew", lb=lb, scale=scale)
                 self.assertNotEqual(completed.returncode, 0)
                 self.assertNotIn("correct = 1", completed.stdout)
+
+
+    def test_slow_edge_on_long_inductance(self):
+        # On 1.0 nH the slower edge must raise both fails.
+        completed = run("slow_edge", lb="1n", scale="0.9")
+        self.assertEqual(completed.returncode, 0, completed.stderr)
+        self.assertEqual(figures(completed.stdout)["correct"], 0)
+        self.assertIn("fail_ground is 0, expected 1", completed.stdout)
+
+
+class SlewOnly(unittest.TestCase):
+
+    def test_slow_edge_without_ground_window(self):
+        completed = run("slow_edge_slew_only", scale="0.9", slew_only="1")
+        self.assertEqual(completed.returncode, 0, completed.stderr)
+        values = figures(completed.stdout)
+        self.assertEqual(values["correct"], 1)
+        self.assertEqual((values["ground"], values["fail_ground"]), (0, 0))
+
+    def test_environment_flag(self):
+        environment = dict(os.environ, SIGNOFF_VDD="1.8", SIGNOFF_LB="0.2n", SIGNOFF_SLEW_SCALE="0.9",
+                           SIGNOFF_SLEW_ONLY="1")
+        completed = subprocess.run(
+            [sys.executable, SCRIPT, "--log", os.path.join(CASES, "verdicts_slow_edge_slew_only.log")],
+            capture_output=True, text=True, env=environment, check=False)
+        self.assertEqual(figures(completed.stdout)["correct"], 1)
+
+    def test_setting_not_reached(self):
+        # Either way round, a sequencer that ran other windows than asked is a miss.
+        completed = run("slow_edge_slew_only", scale="0.9", slew_only="0")
+        self.assertEqual(figures(completed.stdout)["correct"], 0)
+        self.assertIn("slew_only is 1, expected 0", completed.stdout)
+        completed = run("slow_edge", scale="0.9", slew_only="1")
+        self.assertEqual(figures(completed.stdout)["correct"], 0)
+        self.assertIn("slew_only is 0, expected 1", completed.stdout)
+
+    def test_ground_count_without_window(self):
+        completed = run("slew_only_ground_count", scale="0.9", slew_only="1")
+        self.assertEqual(figures(completed.stdout)["correct"], 0)
+        self.assertIn("ground count 12 without the ground window", completed.stdout)
+
+    def test_garbled_flag(self):
+        completed = run("slow_edge_slew_only", scale="0.9", slew_only="yes")
+        self.assertNotEqual(completed.returncode, 0)
+        self.assertNotIn("correct = 1", completed.stdout)
 
 
 class Counts(unittest.TestCase):

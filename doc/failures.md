@@ -7,10 +7,10 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Slew freeze far too long.** With a ramped pad at nominal slew the ring ran at 332 MHz against 656 MHz idle at tt, a drop of half the count (scratch run of the core with an ideal ramp). The Schmitt-side pMOS of the rise NAND and nMOS of the fall NOR had the same long, narrow sizes as the threshold-setting devices, so each window ended about 0.4 ns late. These devices are off while their window is open and set no threshold, so they were made strong (1.0/0.15). The drop fell to 18 % of idle, and the slew bench then gave steps of 6 to 10 counts at every corner.
 - **Ground trip above 0.9 V.** The first ratioed NOR (pull-up 2/0.15 in series with 2/0.15, pull-down 1/0.15) did not freeze the ring for 0.9 V pulses at tt or ff_hot. The pull-up was made weak (1.0/0.15 and 1.0/0.3) and the gndi nMOS wide (10/0.15), which puts the trip of 200 ps pulses near 0.70 V at tt, 0.62 V at ff_hot and 0.76 V at ss_cold.
 - **Ground sensor stuck at ss_cold.** With the gndi pMOS at 1.0/0.5 the sense node did not recover between pulses at ss_cold, so 0.9 V pulses froze the ring for the whole window and the count carried no information. The pMOS went back to 1.0/0.3.
-- **Ring locks to the stimulus (open).** The 1 % slew sweep on the extracted core (run sweep-slew, doc/sweep_slew.txt) gives a flat count of 145 from 95 to 109 % slew at tt, and of 73 from 105 to 114 % and 63 from 89 to 93 % at ss_cold, against at most 3 % of slew for one count. 145 is two thirds and 73 one third of the 217.4 stimulus periods in the window, so the ring settles at a fixed ratio to the stimulus, the locking that R1's freeze of both devices of each pair was meant to prevent. The slew rows pass only because 90 and 110 % lie outside the tt lock, and the 5 % stretch row (fine_step) reads 0 for the same reason; so the state of some stage must move while the ring is frozen, or the sensor's freeze must depend on the ring's phase. At 86 % slew the count is 0: with 5.8 pF the pad no longer reaches the Schmitt thresholds within the 2.3 ns period, so the windows stay open and the ring stays frozen, which flags the buffer as it should. The cause was then narrowed down on the extracted core at tt (run lock-diagnostics): the count is still flat (84 in 300 ns from 95 to 108 % slew) with an ideal monitor supply and with 20 pF across it, so the package is not the cause; the ring alone, schematic or extracted, counts down steadily when its straps are driven by ideal freeze pulses of 0.34 to 0.44 ns twice a period (92 to 81 counts in 300 ns on the extracted core), so at those coarse steps of window length the ring's own freeze looked phase-free, which finer steps later showed to hold only for fast strap edges (run ideal-straps, below); but the freezes that the slew sensor makes are not of fixed length. With the package ideal, vsn stays low for 243 ps at each rising pad edge and for 541, 541 and 521 ps in turn at the falling ones at 100 % slew, and at 105 % the rising windows run 213, 213 and 222 ps: the window length changes by 10 to 20 ps with the ring's state, in the three-period pattern of the two-thirds lock. Read again at 0.3, 0.9 and 1.5 V with the sensor's inner nodes written out (run lock-waveforms), the widths at mid-rail repeat within 3 ps from period to period, so the strap's load is not the main path. The waveforms show what is: the drawn sensor's merge gate (0.84 um pMOS) takes 300 to 400 ps to swing freeze, so in each falling-edge window vsn falls only to 0.39 V while vsp rises to about 1.1 V, and in each rising-edge window vsp crosses mid-rail 100 ps after vsn on the way in and 70 ps after it on the way out, through its extra inverter and the 40 fF of each met2 strap. For those stretches the pMOS pair conducts while the nMOS pair is off, which is the one-sided stall of R1: the running edge completes and parks at a stage boundary, so every window pulls the ring's phase toward a fixed point.
-  Attempt 1 (run sensor-candidate, not landed): the Schmitt output buffered, wider window gates, a merge gate of 2.0 and 3.0 um, a pass gate in the vsn path to match the inverter of the vsp path, strap drivers of 6/3 and 9/4.5 um, and starving pairs twice rather than three times the inverter devices to save strap current. Drawn and extracted, DRC and LVS clean, it turns the two pairs off within 9 ps of each other and back on within 1 ps, with widths that repeat within 1.2 ps. The flat stretch shrank from 14 % of slew to about 4 %, but it is still there: fitted over every clock edge, the ring runs at 5/9 of the stimulus rate from 99 to 102 % at tt and at 9/16 at 104 and 105 %, and the count moves by only 4 from 90 to 110 % in 300 ns, so a 3 % tread cannot be shown. The straps now switch hard twice a period, and the core with the counter's first flip-flop draws 0.66 mA against 0.50 mA for the committed core in the same deck, further over the 0.5 mA limit. The circuit was therefore left as it was. The coupling that remains is the ring's own: with ideal complementary strap pulses of 80 ps edges, the extracted ring of the committed core still runs at exactly 2/3 of the stimulus rate at 96 and 97 % of the nominal windows, while with 40 and 20 ps edges the rate moves at each of the few steps tried (run ideal-straps). A stage caught mid-transition by a slow strap edge is likely to lose a time that depends on where in its transition it is, so slow strap edges against the 77 ps stage delay widen the lock. Finer steps on the schematic ring then showed that fast edges are not enough either (run ring-freeze-schematic): with ideal complementary pulses the ring runs at a fixed ratio to the stimulus over 2 to 4 % of window length at ratios with small denominators, 4/3 with 100 ps edges, 7/5 with per-stage strap inverters and 3/2 with 20 ps edges. So freezing both pairs does not keep the ring's phase exactly, as R1 assumed, and the lock cannot be removed by the strap drivers alone. One suspected path is the charge that a frozen stage's output shares with the inner node of its stack (pv or nv), which depends on how far the stage is through its transition. With the junction capacitance of the ring's devices set to zero, 20 ps pulses left one flat stretch of about 1 % (at 5/3) where the full ring has stretches of 2 to 3 %, but the ring then runs at other ratios, so the comparison is not clean; and scaling the capacitance of pv and nv (junctions and wiring) to 30 % on the extracted cores left the committed core flat at 2/3 from 94 to 106 % and the candidate flat at 5/9 from 96 to 99 % (run pv-caps). The path is therefore not established. A ring with the pairs next to the output ran four times slower and was not pursued. The next attempt must reduce that phase-dependent loss or break the fixed ratio, and find a strap that costs less to drive: each strap's met2 track, beside the vgn or vgp track and a rail, adds about 40 fF (extracted) to the gates of its fifteen pairs. The sweep's miss stands in signoff/pending.
-- **Slew step lost in mismatch samples (open).** In the sign-off run of commit 354099e, slew_order_mismatch was missed: at tt three of the five mismatch seeds left one slew step at 0 (seed 2 counted 145 at both 90 and 100 % slew; seeds 3 and 4 counted the same at 100 and 110 %), while the nominal part stepped by 6 and 5. The same seeds give the same misses without damped integration (run bs_samples), so the solver setting is not the cause. In the sign-off run of commit 1c28b91 the seeds gave steps of 4 to 9; between the two runs only the ground sensor changed. That sensor holds the ground pair off in slew mode and plays no part in the slew counts, and the nominal counts did not move (139, 145 and 150 against 139, 145 and 149), so the seeds now differ. They are drawn per device of the extracted netlist, whose devices changed with the sensor, and that is the likely reason. The cause of the miss is the lock to the stimulus above: the count is flat over a band of slew around nominal, and a seed's mismatch moves the band's edge across 90 or 110 %. Nothing was changed for this row. It stands in signoff/pending until the lock is fixed.
-- **Monitor current over its limit on the extracted core (open).** The current bench, now taking the largest of an idle, a slew and a ground window, gives 0.507 mA in the slew window at tt against at most 0.5 (run current_tt, and the sign-off run of commit 1c28b91), with 0.157 mA idle and 0.248 mA in the ground window. The straps vsn and vsp, each with fifteen starving-pair gates and its met2 track, switch at every monitored edge, and take more than the 0.15 mA the plan budgeted. No fix has been tried yet; the row stands in signoff/pending.
+- **Ring locks to the stimulus (open).** The 1 % slew sweep on the extracted core counts 145 from 95 to 109 % slew at tt and 73 from 105 to 114 % at ss_cold (run sweep-slew), two thirds and one third of the 217.4 stimulus periods in the window, so a 10 % slew change near nominal moves no count on some dies. The freeze does not keep the ring's phase. The drawn slew sensor swings its merge node in 300 to 400 ps, so vsn falls only to 0.39 V in falling-edge windows and vsp crosses mid-rail 70 to 100 ps after vsn, a one-sided stall (run lock-waveforms). Even ideal complementary freezes leave treads of 2 to 4 % (runs ideal-straps, ring-freeze-schematic). The package is not the cause (run lock-diagnostics), and scaling the pv and nv capacitance to 30 % did not remove the tread (run pv-caps). At 86 % slew the pad no longer reaches the Schmitt thresholds within a period, the ring stays frozen and the count is 0, which flags the buffer as it should.
+  - Attempt 1 (run sensor-candidate, not landed): matched strap drivers, a faster merge gate and pairs at twice the inverter devices. The pairs switched within 9 ps, the tread shrank to about 4 % at tt, and the core drew 0.66 mA against 0.50 mA in the same deck.
+- **Slew step lost in mismatch samples (open).** In run sign-off-354099e three of the five tt seeds left one slew step at 0 (seed 2 at 90 and 100 %, seeds 3 and 4 at 100 and 110 %), while the nominal part stepped by 6 and 5. The cause is the lock above, whose edge a seed's mismatch moves across 90 or 110 %. The solver setting is not the cause (run bs_samples). The row stands in signoff/pending until the lock is fixed.
+- **Monitor current over its limit on the extracted core (open).** 0.507 mA in the slew window at tt against at most 0.5, with 0.157 mA idle and 0.248 mA in the ground window (run current_tt). The straps vsn and vsp, each with fifteen starving-pair gates and its met2 track, switch at every monitored edge and take more than the 0.15 mA first budgeted.
 
 ## Counter
 
@@ -29,7 +29,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Reset never acted in the testbench.** `rst_n` started at 0, which makes no falling edge, so the asynchronous reset did not fire. The testbench now drives it from unknown to low at 1 ns.
 - **Every output looked unknown.** Icarus 13 returns 1 for `$isunknown` of a concatenation even when every bit is known. The outputs are gathered into one vector first.
 - **vvp exits 0 when checks fail.** The `logic` target judges the run by its last line (`N passed, 0 failed`) as well as by the exit status.
-- **d_cosim ports wider than 32 bits.** The Icarus shim keeps each port in one 32-bit word, so a wider port is corrupted. The wrapper has a 13-bit input vector and a 10-bit output vector, and the counts leave through its result line.
+- **d_cosim ports wider than 32 bits.** The Icarus shim keeps each port in one 32-bit word, so a wider port is corrupted. The wrapper has a 15-bit input vector and a 10-bit output vector, and the counts leave through its result line.
 
 ## Function bench
 
@@ -71,9 +71,9 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## Run time
 
-- **Sign-off over its CPU budget.** With the core extracted, one 534 ns window of a sensitivity bench costs 3 to 6 CPU minutes while eight runs share the machine, against 1.5 minutes planned from the schematic, and one function run about 30 minutes against 15 (runs fn_ss, fn_ff, fnnb_ss and fnnb_ff). The cause, found on one 100 ns window of the slew bench at ff_hot (run cost-probe): the monitor's own supply pins, 0.2 nH with 0.1 pF on the die side, ring at every ring edge, and the step control follows that ringing. The window took 22,000 time points with the package pins, 12,200 with 20 pF across the die supply and 5,500 with an ideal supply. Three attempts to cut the cost per window without changing the circuit, none kept for the counting benches:
-  1. `bypass=1`. On the function bench it left every count unchanged at tt, ss_cold and ff_hot (run function-speed) and saves about 12 %, so the function bench keeps it. On the sensitivity benches it moved one pulses count by 1, so they run without it.
-  2. Gear integration. It took 2.7 times fewer iterations on the probe window and halved the slew bench at ss_cold (400 against 777 CPU s), and it moved the 1.0 nH bounce on gndi by under 1 % (1.036 against 1.045 V at tt; 0.347 against 0.340 V on 0.2 nH at ff_hot, run gear-check). But it moved the slew counts at ss_cold (idle 141 against 142, 90 % slew 60 against 63), so it was not kept. On the function bench it saved nothing.
-  3. A larger maximum step on the function bench (50 and 100 ps against 20 ps). It cut the time points of a 400 ns stretch from 24,300 to 18,900 and 17,200, but not the CPU time (251 and 234 against 250 s): the cost there is device evaluation, with the counter's 300 transistors taking most of it.
-  4. Damped trapezoidal integration, `xmu=0.45`. The decoupling that was to be the next step was tried first on the probe window (run xmu-probe): 20 pF across the die supply, with or without 2 to 5 ohm in series, left 42,000 to 45,000 iterations, and so did 1 nF, while 5 pF from each die rail to board ground brought the window down to the ideal supply's 5,500 time points. The cost therefore comes from the pins' common mode, 0.2 nH against 0.1 pF (35 GHz, Q near 450), which no capacitor between the monitor's own rails reaches, and which moving its excitation paths (controls, pad, gndi and the clock load) onto the monitor's ground did not quiet either: under the pure trapezoidal rule a mode that stiff keeps a numerical oscillation that never decays, and the step control follows it. With `xmu=0.45` the probe window took 6,574 time points and 14.8 CPU s against 21,971 and 61 s, and the function bench's 400 ns stretch 233 against 250 CPU s (its cost is device evaluation). On the extracted core with the present ground sensor, every window of the slew, pulses, bounce, fine and readout benches was run both ways at every corner (runs b_* without and x_* with `xmu`, compared by counting each window's clock edges). Of the 27 windows of the slew, pulses, fine and readout benches 21 are equal. At ff_hot the ring runs 0.13 % slower with `xmu`, which takes one count from the idle, 0.3 V and 0.9 V pulse windows and the idle slew window (287 to 286, 29 to 28), moves the 110 % slew window from 201 to 202 and the nominal readout window from 192 to 194 (the counter's read equals the pin count either way); at tt the 110 % slew window goes from 149 to 150. Against a reference with `reltol=1e-4` and a 5 ps maximum step on the probe window, the ring period at ff_hot is 0.09 % long with the default settings and 0.20 % long with `xmu=0.45`, so one count at ff_hot is within the numerical resolution of either setting. The 1.0 nH bounce is not (the bounce bench's 12 windows: the four at ff_hot move by one, the 1.0 nH windows by 7 at tt and 2 at ss_cold): `xmu` damps the package's own ringing and lowered the gndi peak at tt from 1.083 to 1.047 V and the bounce count shift from 109 to 102. So the slew, pulses, fine, readout and current benches and the slew, pulse and run-fall sweeps use `xmu=0.45`, and the bounce bench, whose quantity is that ringing, and the function bench, where it saves nothing, do not. Every row's verdict is the same both ways.
-  The sign-off stays over 240 CPU minutes and is listed in signoff/pending with its figure: the five function runs alone took 172 of the 475 CPU minutes of run sign-off-354099e.
+- **Sign-off over its CPU budget (open).** With the core extracted, one 534 ns window of a sensitivity bench cost 3 to 6 CPU minutes and one function run about 30 minutes against 15 (runs fn_ss, fn_ff, fnnb_ss and fnnb_ff). On the sensitivity benches the step control follows a numerical ringing of the monitor's supply pins, 0.2 nH against 0.1 pF near 35 GHz (runs cost-probe and xmu-probe). On the function bench the cost is device evaluation, most of it in the counter's 300 transistors.
+  1. `bypass=1`: every function count unchanged at every corner and about 12 % saved, so the function bench keeps it (run function-speed); it moved one pulses count by 1, so the sensitivity benches run without it.
+  2. Gear integration: half the CPU time of the slew bench at ss_cold, but two slew counts moved by 1 and 3 (runs gslew_ss, gear-check), so it was not kept.
+  3. A larger maximum step on the function bench: fewer time points, the same CPU time (run cost-probe).
+  4. Damped trapezoidal integration (`xmu=0.45`): the probe window 4.1 times faster, every verdict unchanged and single counts within the solver's own error (runs b_*, x_*, xmu-probe), so the counting benches and sweeps use it. The bounce bench keeps the pure rule, which lies closer to a tight reference on a 1.0 nH window (run bounce-rule), and the function bench, where it saves nothing, does too.
+  5. The slow-edge case runs the idle and slew windows only (the sequencer's slew_only setting), so its run no longer tails the sign-off (run slow-edge-time).

@@ -65,3 +65,5 @@ Every figure quoted in the documents names one of these runs. Their folders unde
 | faults-9b9568b | `signoff run signoff/suislew.toml --only faults` in a clean clone of commit 9b9568b, which gives both sensor faults `build = "make layout"`; stopped during its fault-free reference run, which repeats the whole spec | the fault runs ended: with ground_sense_long planted and the core drawn again, pulses_high gives 0 counts at tt, 3 values from 0 to 92 with 2 below 3 (caught); with ground_nor_pullup_wide, pulses_high stays met (not caught, a listed miss) |
 | sign-off-354099e | `.ci/run` (`make test`) in a clean clone of commit 354099e with an empty HOME | signoff/core.toml: SIGNOFF PASS. signoff/suislew.toml: SIGNOFF FAIL for slew_order_mismatch (tt seeds 2, 3 and 4 each leave one step at 0), which was not on signoff/pending; every other failure listed there: monitor_current 0.506 mA, the model, logic and flow rows not measured, the fault ground_nor_pullup_wide not caught. function and function_typical met: idle, slew and ground 142, 67, 142 at ss_cold, 285, 192, 285 at ff_hot, 217, 145, 217 at tt on 0.2 nH and 217, 145, 163 on 1.0 nH, every verdict as expected (fail_ground on 1.0 nH); the slow edge (slew 139) raises fail_slew. 475 CPU minutes, 5577 s of sign-off (doc/runtime.md) |
 | bs_samples | `signoff sim signoff/suislew.toml slew --corner tt --samples 4 -j 5` in the copy of runs b_* (no `xmu`) | slew_order_mismatch 0 at seed 2 (3 of the 8 steps of seeds 1 to 4 are 0), as in run sign-off-354099e |
+| bounce-rule | a scratch copy of the bounce bench with one 150 ns window of ten drivers switching on 1.0 nH at tt (extracted core of commit 25bbf63), run three ways with `signoff sim ... --corner tt --at lb=1n -j 1`: as committed (pure trapezoidal rule), with `xmu=0.45`, and a reference with `reltol=1e-4` and a 5 ps maximum step | gndi peak 1.0810 V, 33 ring cycles, 30.7 CPU s as committed; 1.0559 V, 35 cycles, 17.8 CPU s with `xmu=0.45`; reference 1.0812 V, 33 cycles, 63.2 CPU s. The pure rule lies closer, so the bounce bench keeps it |
+| slow-edge-time | `signoff sim signoff/suislew.toml function --corner tt --at lb=0.2n -j 1` with `--at slew_scale=1 --at slew_range=0 --at slew_only=0` (three windows) and with `--at slew_scale=0.9 --at slew_range=1 --at slew_only=1` (idle and slew windows), side by side while up to six other runs shared the machine, on the sequencer with the slew_only setting (commit 25bbf63 and the sequencer change) | three windows: idle 217, slew 145, ground 217, every verdict as expected, 558 CPU s; idle and slew only, 10 % slower edge: idle 217, slew 139, fail_slew raised, ground window skipped, 361 CPU s, 65 % of the three-window run |
