@@ -30,6 +30,39 @@ suislew is an on-die slew-rate and ground-bounce monitor for the output-buffer r
 | io_driver | circuits/io_driver.spice | 16 mA output driver for the test chip |
 | sequencer | rtl/sequencer.sv | three-window test and relative range checks |
 
+## Monitor pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| pad | in | pad of the monitored buffer |
+| gndi | in | internal ground of the buffer ring |
+| slew_en | in | slew mode: the slew sensor steers the ring |
+| ground_en | in | ground mode: the ground sensor steers the ring |
+| run | in | the ring runs while high and parks with stage 1 high when it falls |
+| preset | in | sets the counter to all ones |
+| count[9:0] | out | counter state Q; the count is 1023 − Q |
+| vddc, gndc | supply | the monitor's own supply pins, 1.62 to 1.98 V |
+
+## Sequencer settings
+
+The sequencer (rtl/sequencer.sv) runs from a 100 MHz clock. A rising start runs one test and done rises when its verdicts are ready.
+
+| Input | Width | Meaning | Function bench |
+|---|---|---|---|
+| window_cycles | 7 | run length in 10 ns cycles, clamped to 1 to 73 | 50 |
+| idle_min, idle_max | 10 each | valid idle counts; outside them invalid and both fails are raised | 120, 700 |
+| slew_min, slew_max | 12, signed | range of (idle − slew − slew_offset) · 1024 / idle | 120, 520 (nominal part at tt: 258, 282) |
+| ground_min, ground_max | 12, signed | range of (idle − ground) · 1024 / idle | −16, 16 |
+| slew_offset | 8 | counts taken off the slew difference for the sensor's fixed delay | 16 |
+| slew_only | 1 | runs the idle and slew windows only and judges no ground range | 0 (1 in the slow-edge case) |
+
+| Output | Width | Meaning |
+|---|---|---|
+| idle_count, slew_count, ground_count | 10 each | captured counts, 0 for a window not run |
+| invalid | 1 | idle count outside [idle_min, idle_max] |
+| fail_slew, fail_ground | 1 each | difference outside its range, or range given with min above max |
+| done | 1 | verdicts valid until the next start |
+
 ## Results
 
 The table comes from spec/table.md of the sign-off run of commit 354099e (run sign-off-354099e in doc/runs.md: `.ci/run`, which runs `make test`, in a clean clone with an empty HOME). The core is simulated as Magic extracts it from layout/core.tcl (capacitance only) in every row; the counter, the drivers and the package stay schematic, and so does the counter alone in counter_exact. The worst value is taken over tt, ss_cold and ff_hot, and over five mismatch seeds at tt for the mismatch rows. In that run signoff/core.toml ended SIGNOFF PASS and signoff/suislew.toml SIGNOFF FAIL, for one row that was not on signoff/pending: slew_order_mismatch, where three of the five seeds left one slew step at 0, because the ring locks to the stimulus over a band of slew that the seeds move across 90 or 110 % (Design failures, Sensors and ring). That row is listed there now with every other row not met or not measured. The sign-off run of commit c37ff89 (run sign-off-c37ff89), on the same circuits and numerics, gave the same figure in every row; its SIGNOFF FAIL came from a planted fault whose copy kept the old layout (Design failures, Benches), which is mended.

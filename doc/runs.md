@@ -67,3 +67,4 @@ Every figure quoted in the documents names one of these runs. Their folders unde
 | bs_samples | `signoff sim signoff/suislew.toml slew --corner tt --samples 4 -j 5` in the copy of runs b_* (no `xmu`) | slew_order_mismatch 0 at seed 2 (3 of the 8 steps of seeds 1 to 4 are 0), as in run sign-off-354099e |
 | bounce-rule | a scratch copy of the bounce bench with one 150 ns window of ten drivers switching on 1.0 nH at tt (extracted core of commit 25bbf63), run three ways with `signoff sim ... --corner tt --at lb=1n -j 1`: as committed (pure trapezoidal rule), with `xmu=0.45`, and a reference with `reltol=1e-4` and a 5 ps maximum step | gndi peak 1.0810 V, 33 ring cycles, 30.7 CPU s as committed; 1.0559 V, 35 cycles, 17.8 CPU s with `xmu=0.45`; reference 1.0812 V, 33 cycles, 63.2 CPU s. The pure rule lies closer, so the bounce bench keeps it |
 | slow-edge-time | `signoff sim signoff/suislew.toml function --corner tt --at lb=0.2n -j 1` with `--at slew_scale=1 --at slew_range=0 --at slew_only=0` (three windows) and with `--at slew_scale=0.9 --at slew_range=1 --at slew_only=1` (idle and slew windows), side by side while up to six other runs shared the machine, on the sequencer with the slew_only setting (commit 25bbf63 and the sequencer change) | three windows: idle 217, slew 145, ground 217, every verdict as expected, 558 CPU s; idle and slew only, 10 % slower edge: idle 217, slew 139, fail_slew raised, ground window skipped, 361 CPU s, 65 % of the three-window run |
+| make-function | `make function` at commit 266126f (one point: tt, 1.0 nH, nominal edge, three windows) | idle 217, slew 145, ground 163, invalid 0, fail_slew 0, fail_ground 1, correct 1 as its last lines; exit 0 |
