@@ -63,7 +63,7 @@ def crossing(first, second, level):
     return time0 + (time1 - time0) * (level - volts0) / (volts1 - volts0)
 
 
-def count_rising(samples, start, stop, vdd, name="waveform"):
+def rising_edges(samples, start, stop, vdd, name="waveform"):
     if samples[0][0] > start or samples[-1][0] < stop:
         raise ReadoutError(f"{name} covers {samples[0][0]:.4g} s to {samples[-1][0]:.4g} s, "
                            f"not the window {start:.4g} s to {stop:.4g} s")
@@ -73,7 +73,7 @@ def count_rising(samples, start, stop, vdd, name="waveform"):
     # VDD/2 crossing. A return to the near threshold after that crossing is a runt.
     state_high = samples[0][1] >= middle
     pending = None
-    edges = 0
+    edges = []
     for previous, sample in zip(samples, samples[1:]):
         volts = sample[1]
         if not state_high:
@@ -83,7 +83,7 @@ def count_rising(samples, start, stop, vdd, name="waveform"):
                 if pending is None:
                     pending = crossing(previous, sample, middle)
                 if start < pending <= stop:
-                    edges += 1
+                    edges.append(pending)
                 state_high, pending = True, None
             elif volts <= low and pending is not None:
                 if start < pending <= stop:
@@ -105,6 +105,10 @@ def count_rising(samples, start, stop, vdd, name="waveform"):
         raise ReadoutError(f"{name}: the edge at {pending:.6g} s is still between thresholds "
                            f"at the end of the waveform")
     return edges
+
+
+def count_rising(samples, start, stop, vdd, name="waveform"):
+    return len(rising_edges(samples, start, stop, vdd, name))
 
 
 def main(argv=None):
