@@ -119,7 +119,7 @@ def point(options):
     if ratio is None:
         lines.append(f"frozen: {fitted} edges after {options.fit_text}, too few to fit a rate")
     else:
-        lines += [f"ratio = {ratio:.6f}", f"nearest = {label(ratio)}"]
+        lines += [f"ratio = {ratio:.6f}", f"nearest: {label(ratio)}"]
     return lines
 
 

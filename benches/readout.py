@@ -15,7 +15,6 @@ WINDOW_LINE = re.compile(rf"^\s*window\s+({NAME})\s+(\S+)\s+(\S+)\s*$")
 MOMENT_LINE = re.compile(rf"^\s*moment\s+({NAME})\s+(\S+)\s*$")
 FIGURE_LINE = re.compile(rf"^\s*({NAME})\s*=\s*(\S+)\s*$")
 
-TREAD_LIMIT = 3          # percent of slew
 TRIP_SHIFT = 3           # counts
 QUIET_SHIFT = 1          # counts
 QUIET_TENTHS = (3, 4)    # 0.3 V, and the 0.4 V bounce case
@@ -153,22 +152,6 @@ def compare(reads, pins, run_fall):
     return difference, max(falls) - min(falls)
 
 
-def widest_tread(steps):
-    """steps: (percent, count) in rising percent, 1 % apart. Returns (width, first percent)."""
-    best_length, best_first = 0, None
-    length, first = 0, None
-    previous = None
-    for percent, count in steps:
-        if previous is not None and count == previous:
-            length += 1
-        else:
-            length, first = 1, percent
-        if length > best_length:
-            best_length, best_first = length, first
-        previous = count
-    return best_length, best_first
-
-
 def trip(shifts):
     """shifts: (tenths of a volt, idle less count). Returns the lowest tenths that trips, or None."""
     for tenths, shift in sorted(shifts):
@@ -215,33 +198,6 @@ def check(options):
             lines.append(f"miss: window {window} reads {reads[window]}, its clock pin saw {pins[window]}")
     if spread > 1:
         lines.append(f"miss: the run-fall reads spread over {spread} counts")
-    return lines
-
-
-def slew(options):
-    if options.last <= options.first:
-        raise ReadoutError("the sweep needs at least two steps")
-    percents = list(range(options.first, options.last + 1))
-    named = [f"s{percent:03d}" for percent in percents]
-    vdd = supply(options.vdd)
-    log, text = read_log(options.log)
-    windows = read_windows(text)
-    require_windows(windows, named, log)
-    pins = pin_counts(windows, named, log, vdd)
-
-    steps = [(percent, pins[window]) for percent, window in zip(percents, named)]
-    width, first = widest_tread(steps)
-    lines = [f"count_{window} = {pins[window]}" for window in named]
-    lines += [f"tread = {width}", f"tread_from = {first}"]
-    if all(count == 0 for _, count in steps):
-        lines.append("miss: no step counted a ring cycle, the ring is frozen through every window")
-    if width > TREAD_LIMIT:
-        lines.append(f"miss: the count is flat over {width} steps from {first} % slew, "
-                     f"wider than {TREAD_LIMIT} %")
-    for (percent, count), (_, following) in zip(steps, steps[1:]):
-        if following < count:
-            lines.append(f"miss: the count falls from {count} to {following} "
-                         f"between {percent} and {percent + 1} % slew")
     return lines
 
 
@@ -322,11 +278,6 @@ def table(options):
             rows.append(f"{window:<8} {moment_text:>14} {number(values[f'count_{window}']):>6} "
                         f"{number(values[f'pins_{window}']):>10}")
         summary = ["difference", "spread"]
-    elif "tread" in values:
-        rows.append(f"{'slew (%)':>8} {'count':>6}")
-        for window in counted:
-            rows.append(f"{window[1:].lstrip('0'):>8} {number(values[f'count_{window}']):>6}")
-        summary = ["tread", "tread_from"]
     elif "count_idle" in values:
         rows.append(f"{'pulse (V)':>9} {'count':>6} {'shift':>6}")
         rows.append(f"{'idle':>9} {number(values['count_idle']):>6} {'':>6}")
@@ -339,7 +290,7 @@ def table(options):
                         f"{number(values[f'shift_{window}']):>6}")
         summary = ["trip"]
     else:
-        raise ReadoutError(f"{options.post} is neither a run-fall, a slew nor a pulse sweep")
+        raise ReadoutError(f"{options.post} is neither a run-fall nor a pulse sweep")
     rows = [row.rstrip() for row in rows] + [""]
     rows += [f"{name} = {number(values[name])}" for name in summary if name in values]
     return rows + misses
@@ -357,11 +308,6 @@ def main(argv=None):
                                 help="windows that are compared and whose reads must lie within one count")
     compare_parser.set_defaults(run=check)
 
-    slew_parser = commands.add_parser("slew", help="counts of windows sFFF to sLLL, widest flat tread")
-    slew_parser.add_argument("--first", type=int, required=True, help="first step, percent of slew")
-    slew_parser.add_argument("--last", type=int, required=True, help="last step, percent of slew")
-    slew_parser.set_defaults(run=slew)
-
     pulses_parser = commands.add_parser("pulses", help="shift of windows aFF to aLL against idle, trip")
     pulses_parser.add_argument("--first", type=int, required=True, help="lowest amplitude, tenths of a volt")
     pulses_parser.add_argument("--last", type=int, required=True, help="highest amplitude, tenths of a volt")
@@ -371,7 +317,7 @@ def main(argv=None):
     table_parser.add_argument("post", help="post.log of a sweep run")
     table_parser.set_defaults(run=table)
 
-    for command in (compare_parser, slew_parser, pulses_parser):
+    for command in (compare_parser, pulses_parser):
         command.add_argument("--log", help="ngspice log, default $SIGNOFF_DIR/run.log; "
                                            "the waveforms lie beside it")
         command.add_argument("--vdd", help="supply in volts, default $SIGNOFF_VDD")

@@ -1,4 +1,4 @@
-Slew sweep: core counts from 86 to 114 percent slew in 1 percent steps
+Slew sweep point: core clock over one 400 ns window at one slew, from 86 to 114 percent in the sweep
 .include ../circuits/schmitt.spice
 .include ../circuits/slew_sensor.spice
 .include ../circuits/ground_sensor.spice
@@ -16,7 +16,7 @@ Slew sweep: core counts from 86 to 114 percent slew in 1 percent steps
 .param edge=50p
 .param scale=1
 .param trun=20n
-.param window=500n
+.param window=400n
 
 * MONITOR SUPPLY, its own pins on 0.2 nH
 vboardc vddcb 0 {vdd}
@@ -57,13 +57,7 @@ set wr_singlescale
 set wr_vecnames
 save clk gndc
 
-foreach level 086 087 088 089 090 091 092 093 094 095 096 097 098 099 100 101 102 103 104 105 106 107 108 109 110 111 112 113 114
-  let s = $level/100
-  alterparam scale=$&s
-  reset
-  tran 20p 534n
-  wrdata s{$level}.txt v(clk,gndc)
-  echo "window s$level 10e-9 532e-9"
-end
+tran 20p 422n
+wrdata clk.txt v(clk,gndc)
 .endc
 .end

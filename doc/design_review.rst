@@ -16,7 +16,7 @@ The plan of suislew was reviewed before any design work by reviewers who had no 
      - A stall that cuts only the pull-downs parks the running edge at a stage boundary, so the ring restarts from a fixed phase and locks to the stimulus. At tt, 400 MHz against a 600 MHz ring gives the same count at 100 % and 110 % slew.
      - high
      - Each sensor event turns off both devices of its pair at once (vsn with vsp, vgn with vgp), so every stage freezes where it is and keeps its phase.
-     - slew rows at every corner and five seeds on the extracted core (the sign-off run); the 1 % sweep from 86 to 114 % at tt and ss_cold (run sweep-slew, doc/sweep_slew.txt): missed: the count is flat at 145 from 95 to 109 % at tt and at 73 from 105 to 114 % at ss_cold, two thirds and one third of the stimulus periods in the window, so on the extracted core the ring still locks to the stimulus (doc/failures.md, Sensors and ring; signoff/pending). Even with ideal complementary freeze pulses on its straps the ring holds a fixed ratio to the stimulus over 2 to 4 % of window length at ratios with small denominators (3/2 with 20 ps edges, 4/3 with 100 ps edges, runs ideal-straps and ring-freeze-schematic), so the fix does not keep the phase exactly; the lock comes from the slew sensor, which turns the pMOS pair off 70 to 100 ps after the nMOS pair and in falling-edge windows leaves vsn at 0.39 V, so the drawn sensor itself makes the one-sided stall of this finding (runs lock-diagnostics and lock-waveforms). Matched strap drivers shrank the flat stretch to about 4 % at tt but raised the current, and were not landed (run sensor-candidate, Design failures, Sensors and ring). In the sign-off run of commit 354099e three of the five mismatch seeds leave one slew step at 0, for the same reason (slew_order_mismatch, listed in signoff/pending).
+     - slew rows at every corner and five seeds on the extracted core (the sign-off run); the 1 % sweep from 86 to 114 % at tt and ss_cold (run sweep-slew): missed: the count is flat at 145 from 95 to 109 % at tt and at 73 from 105 to 114 % at ss_cold, two thirds and one third of the stimulus periods in the window, so on the extracted core the ring still locks to the stimulus (doc/failures.md, Sensors and ring; signoff/pending). Even with ideal complementary freeze pulses on its straps the ring holds a fixed ratio to the stimulus over 2 to 4 % of window length at ratios with small denominators (3/2 with 20 ps edges, 4/3 with 100 ps edges, runs ideal-straps and ring-freeze-schematic), so the fix does not keep the phase exactly; the lock comes from the slew sensor, which turns the pMOS pair off 70 to 100 ps after the nMOS pair and in falling-edge windows leaves vsn at 0.39 V, so the drawn sensor itself makes the one-sided stall of this finding (runs lock-diagnostics and lock-waveforms). Matched strap drivers shrank the flat stretch to about 4 % at tt but raised the current, and were not landed (run sensor-candidate, Design failures, Sensors and ring). In the sign-off run of commit 354099e three of the five mismatch seeds leave one slew step at 0, for the same reason (slew_order_mismatch, listed in signoff/pending).
    * - R2
      - A long-L pull-up on the ground NOR restores vgn more slowly than the 1.25 ns between pulses, so 0.3 V pulses leave a standing droop on the MNG gates and move the count by 1.5 to 7 at ff_hot.
      - high

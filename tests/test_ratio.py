@@ -51,7 +51,7 @@ class KnownAnswer(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stderr)
         values = figures(result)
         self.assertAlmostEqual(float(values["ratio"]), 4 / 3, delta=2e-6)
-        self.assertEqual(values["nearest"], "4/3")
+        self.assertIn("nearest: 4/3", result.stdout.splitlines())
 
     def test_counts_rising_edges_only(self):
         # rising edges at 1 + 1.725 k ns: 112 in (5, 199] ns, 86 of them after 50 ns

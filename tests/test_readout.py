@@ -80,30 +80,6 @@ class Worst(unittest.TestCase):
 
 
 class Sweeps(unittest.TestCase):
-    def test_tread_late_and_early(self):
-        for case, first in (("sweep_slew_late", 89), ("sweep_slew_early", 86)):
-            result = run_readout("slew", case, "--first", "86", "--last", "91")
-            self.assertEqual(result.returncode, 0, result.stderr)
-            values = figures(result)
-            self.assertEqual(values["tread"], 3, case)
-            self.assertEqual(values["tread_from"], first, case)
-            self.assertEqual(misses(result), [], case)
-
-    def test_tread_too_wide_and_falling(self):
-        result = run_readout("slew", "sweep_slew_flat", "--first", "86", "--last", "91")
-        self.assertEqual(result.returncode, 0, result.stderr)
-        values = figures(result)
-        self.assertEqual(values["tread"], 4)
-        self.assertEqual(values["count_s091"], 9)
-        self.assertEqual(len(misses(result)), 2)
-
-    def test_frozen_ring(self):
-        result = run_readout("slew", "sweep_slew_dead", "--first", "86", "--last", "88")
-        self.assertEqual(result.returncode, 0, result.stderr)
-        self.assertEqual(figures(result)["tread"], 3)
-        self.assertEqual(len(misses(result)), 1)
-        self.assertIn("frozen", misses(result)[0])
-
     def test_trip_on_a_drop(self):
         result = run_readout("pulses", "sweep_pulses_drop", "--first", "2", "--last", "6")
         self.assertEqual(result.returncode, 0, result.stderr)
@@ -142,12 +118,6 @@ class Tables(unittest.TestCase):
         self.assertIn(["fall2", "-", "8", "6"], rows)
         self.assertIn(["spread", "=", "4"], rows)
         self.assertEqual(sum(row[0] == "miss:" for row in rows if row), 3)
-
-    def test_slew(self):
-        rows = self.table("readout_post_slew.log")
-        self.assertIn(["86", "10"], rows)
-        self.assertIn(["91", "9"], rows)
-        self.assertIn(["tread", "=", "4"], rows)
 
     def test_pulses(self):
         rows = self.table("readout_post_pulses.log")
@@ -224,10 +194,6 @@ class Failures(unittest.TestCase):
     def test_dead_idle(self):
         self.assertFails(run_readout("pulses", "sweep_pulses_dead", "--first", "2", "--last", "6"),
                          "idle")
-
-    def test_sweep_step_missing(self):
-        self.assertFails(run_readout("slew", "sweep_slew_late", "--first", "86", "--last", "92"),
-                         "s092")
 
 
 if __name__ == "__main__":

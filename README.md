@@ -89,6 +89,15 @@ The review's sweeps, outside CI; each corner is its own target, so `make -j` run
     make -j3 sweep-pulses
     make -j2 sweep-run-fall
 
+The slew sweep judges the ring's lock to the stimulus. Every point is its own 400 ns run on the extracted core (four at a time for each corner, so `make -j2 sweep-slew` keeps eight ngspice runs busy), and benches/ratio.py fits the ring rate from the clock edges after the first 100 ns of the window and divides it by the stimulus rate. A tread is a run of neighbouring points whose ratio moves by less than a tenth of the unlocked change, which is the median of the neighbour changes of at least a tenth of their mean. The sweep prints every point's ratio and count, each tread and `widest_tread` in % of slew, and the design must keep it at 2 % or less. One corner alone, with its record:
+
+    make sweep-slew-tt
+    make sweep-slew-record SWEEP_SLEW_CORNERS=tt
+
+The freeze bench drives the ring's schematic alone with ideal complementary freeze pulses, two per stimulus period, over freeze lengths from 90 to 110 % of 383 ps (one third frozen), and writes doc/freeze.txt with the fitted ratios, the treads and the extracted capacitance of every pv and nv of the drawn core:
+
+    make freeze
+
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45 (XSPICE, d_cosim and ivlng), Icarus Verilog, Magic (which draws the core), Netgen, KLayout's Python module (for the layout picture only), Python 3 and the SKY130 PDK under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason.
@@ -98,7 +107,7 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 - doc/design_review.rst: the review of the plan, each finding with its fix and the run that covers it
 - doc/failures.md: design failures met, with cause and fix
 - doc/runtime.md: run time of every bench
-- doc/period.txt, doc/crossings.txt: recorded runs of the make targets `period` and `crossings`
+- doc/period.txt, doc/crossings.txt, doc/freeze.txt: recorded runs of the make targets `period`, `crossings` and `freeze`
 - doc/sweep_slew.txt, doc/sweep_pulses.txt, doc/sweep_run_fall.txt: the review's sweeps, recorded by the make targets `sweep-slew`, `sweep-pulses` and `sweep-run-fall`
 - doc/cosim_stop.txt: the cosimulation delays tried on the sequencer alone at every corner (make target `cosim-stop`)
 - doc/core_layout.png: the drawn core, from build/layout/core.gds by layout/png.py (make target `layout-png`)

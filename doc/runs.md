@@ -40,7 +40,7 @@ Every figure quoted in the documents names one of these runs. Their folders unde
 | bounce_ff | `signoff sim signoff/suislew.toml bounce --corner ff_hot --at lb=0.2n -j 1` at commit e5e1e95 | gndi peak 0.345 V; idle 287, 287 with ten drivers: deviation 0; 1382 CPU s |
 | sweep-run-fall | `make sweep-run-fall` (both corners at once) at commit e5e1e95 | doc/sweep_run_fall.txt: every read N or N + 1 and equal to its pin count, difference 0 and spread 1 at ss_cold and ff_hot; 872 and 1155 CPU s |
 | sweep-pulses | `make -j3 sweep-pulses-tt sweep-pulses-ss_cold` at commit e5e1e95 and `make sweep-pulses-ff_hot` at commit 203d88e, recorded by `make sweep-pulses-record` | doc/sweep_pulses.txt: no shift from 0.2 to 0.7 V at any corner; trip 0.8 V at tt and ff_hot, 0.9 V at ss_cold; 0.9 V pulses move the count by 145, 142 and 124 at tt, ss_cold and ff_hot; 2505, 1598 and 4363 CPU s |
-| sweep-slew | `make -j2 sweep-slew-tt sweep-slew-ss_cold` at commit e5e1e95, recorded by `make sweep-slew-record` | doc/sweep_slew.txt: tt flat at 145 from 95 to 109 %, ss_cold flat at 73 from 105 to 114 % and 0 at 86 %; 7546 and 5879 CPU s |
+| sweep-slew | `make -j2 sweep-slew-tt sweep-slew-ss_cold` at commit e5e1e95, recorded by `make sweep-slew-record` (500 ns windows, all 29 points in one deck, counts only; its table was replaced in doc/sweep_slew.txt by run sweep-ratio-tt) | tt flat at 145 from 95 to 109 %, ss_cold flat at 73 from 105 to 114 % and 0 at 86 %; 7546 and 5879 CPU s |
 | sign-off-1c28b91 | `.ci/run` (`make test`) in a clean clone of commit 1c28b91 with an empty HOME | signoff/core.toml: SIGNOFF PASS. signoff/suislew.toml: SIGNOFF FAIL, because function_typical was missed (tt, 1.0 nH: idle 217, slew 145, ground 217, no fail_ground) and was not on signoff/pending, and the planted fault ground_nor_gate_on_gnd was not caught (the layout script does not draw a connection slip of the schematic); every other row as in the README's table, monitor_current missed with 0.507 mA as listed. Function at ss_cold, ff_hot and tt: idle 142, 285 and 217, slew 67, 192 and 145, ground equal to idle, every verdict as expected; slow edge at tt: slew 139, fail_slew raised. 576 CPU minutes, 7745 s of sign-off (doc/runtime.md) |
 | fault_pullup_tt | `signoff sim signoff/suislew.toml pulses --corner tt --samples 0 -j 1` in a copy of commit fdcb6af with tests/faults/ground_nor_pullup_wide.patch applied and the core drawn again | idle 218; 0.3 V pulses move the count by 0 and 0.9 V pulses by 109: pulses_high still met, so the fault is not caught; 714 CPU s |
 | core-signoff-2 | `signoff run signoff/core.toml` with the connection slip ground_nor_gate_on_gnd added as a fault aimed at LVS | SIGNOFF PASS, ring_cycles as in core-signoff, three of three faults caught |
