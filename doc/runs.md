@@ -21,6 +21,11 @@ Every figure quoted in the documents names one of these runs. Their folders unde
 | sign-off-f6f5edb | `.ci/run` (`make test`) in a clean clone of commit f6f5edb | SIGNOFF OPEN, 16 of 23 spec items met and the rest on signoff/pending; 336 minutes of runs in all |
 | cosim-stop | `make cosim-stop` at commit bfbd447 (the sequencer alone, 700 ns) | doc/cosim_stop.txt: delays of a whole number of picoseconds plus a half (347.5, 352.5, 357.5 ps) run through at every corner; 340, 345, 350 and 355 ps each stop at one corner or more |
 | gear-check | `signoff sim signoff/suislew.toml gndi` at tt with `--at lb=1n` and at ff_hot, once as committed and once with `method=gear` added (commit e5e1e95, runs gndi_tt1n_trap, gndi_tt1n_gear, gndi_ff_trap, gndi_ff_gear) | bounce 1.045 and 1.036 V on 1.0 nH at tt; 0.340 and 0.347 V on 0.2 nH at ff_hot |
+| freeze | `make freeze` at commit 8a5e9a3: the freeze bench on the ring's schematic (`signoff sim signoff/suislew.toml freeze --corner tt --schematic -j 2 --at scale=0.9,0.91,...,1.1`), then `signoff run signoff/core.toml --only drc,lvs,pex` for the drawn core's stack nodes | doc/freeze.txt: fitted ratio 1.459971 at 90 % of 383 ps down to 1.329345 at 110 %, unlocked change 6.4e-3 for each 1 %; one tread, 4/3 from 107 to 109 %, widest 2 %; wire capacitance of the drawn core's pv 3.88 to 4.06 fF and of its nv 3.18 to 3.94 fF; 443 CPU s. The same figures at commit cad728d (462 CPU s) |
+| freeze-keeper | the 21 runs of run freeze and `benches/ratio.py sweep` with its fit, in a copy of commit cad728d under build/ whose stage-1 keeper is in series with a 0.42/0.15 pMOS gated by run (`xmk n1 n2 kx vdd`, `xmkr kx run vdd vdd`) | no tread on the 1 % grid; 1.337824 at 109 % and 1.333347 (4/3) at 110 %, the end of the grid; unlocked change 7.0e-3; 456 CPU s |
+| freeze-buffer | the same in a copy with a minimum inverter (pMOS 0.84/0.15, nMOS 0.42/0.15) between n15 and the tap Schmitt | widest tread 1 %, 3/2 from 96 to 97 %; ratio 1.470629 at 100 % against 1.391328 in run freeze, a ring 5.7 % faster; 457 CPU s |
+| freeze-both | the same in a copy with both changes | widest tread 1 %, 3/2 from 97 to 98 %; ratio 1.481490 at 100 %; 471 CPU s |
+| freeze-fine | the freeze bench at 0.25 % steps of freeze length around each widest tread (`--at scale=` 1.06 to 1.1, and in the copies of runs freeze-keeper, freeze-buffer and freeze-both 1.09 to 1.12, 0.95 to 0.98 and 0.96 to 0.99), fitted with `benches/ratio.py sweep` over each 0.25 % grid | committed ring 4/3 from 106.5 to 109.75 %, widest tread 3.25 %; keeper gated by run 4/3 from 109.25 to 110.5 %, 1.25 %; tap buffer 3/2 from 95.25 to 97 %, 1.75 %; both 3/2 from 96.75 to 98.25 %, 1.5 %; 374, 303, 296 and 322 CPU s |
 
 ## On the extracted core
 
@@ -65,3 +70,5 @@ Every figure quoted in the documents names one of these runs. Their folders unde
 | faults-9b9568b | `signoff run signoff/suislew.toml --only faults` in a clean clone of commit 9b9568b, which gives both sensor faults `build = "make layout"`; stopped during its fault-free reference run, which repeats the whole spec | the fault runs ended: with ground_sense_long planted and the core drawn again, pulses_high gives 0 counts at tt, 3 values from 0 to 92 with 2 below 3 (caught); with ground_nor_pullup_wide, pulses_high stays met (not caught, a listed miss) |
 | sign-off-354099e | `.ci/run` (`make test`) in a clean clone of commit 354099e with an empty HOME | signoff/core.toml: SIGNOFF PASS. signoff/suislew.toml: SIGNOFF FAIL for slew_order_mismatch (tt seeds 2, 3 and 4 each leave one step at 0), which was not on signoff/pending; every other failure listed there: monitor_current 0.506 mA, the model, logic and flow rows not measured, the fault ground_nor_pullup_wide not caught. function and function_typical met: idle, slew and ground 142, 67, 142 at ss_cold, 285, 192, 285 at ff_hot, 217, 145, 217 at tt on 0.2 nH and 217, 145, 163 on 1.0 nH, every verdict as expected (fail_ground on 1.0 nH); the slow edge (slew 139) raises fail_slew. 475 CPU minutes, 5577 s of sign-off (doc/runtime.md) |
 | bs_samples | `signoff sim signoff/suislew.toml slew --corner tt --samples 4 -j 5` in the copy of runs b_* (no `xmu`) | slew_order_mismatch 0 at seed 2 (3 of the 8 steps of seeds 1 to 4 are 0), as in run sign-off-354099e |
+| sweep-ratio-tt | `make sweep-slew-tt` at commit 37496d5 (29 runs of one 400 ns window, four at a time), recorded by `make sweep-slew-record` | doc/sweep_slew.txt: widest tread 14 % of slew, the ring at 2/3 of the stimulus rate (0.666666) from 94 to 108 % with 116 counts in 400 ns; treads of 2 % at 5/8 (86 to 88 %) and at 9/14 (91 to 93 %); unlocked change 7.1e-3; 950 CPU s, 262 s wall |
+| sweep-ratio-ss_cold | `make sweep-slew-ss_cold` at commit 37496d5, recorded likewise | widest tread 10 %, 1/3 (0.333333) from 104 to 114 %, the end of the sweep, with 58 counts; treads of 4 % at 2/7, 3 % at 4/13, 2 % at 3/10 and 1 % at 5/16 below it; the ring frozen at 86 %; unlocked change 1.3e-2; 852 CPU s, 233 s wall |
