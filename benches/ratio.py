@@ -52,7 +52,7 @@ def unlocked_change(changes):
     """Median of the neighbour changes of at least a tenth of their mean.
 
     The mean is set by the whole sweep's travel, which a lock cannot remove, so a tenth of it
-    lies far above the change between locked points and below every unlocked one.
+    lies well above the change between locked points even when most of the sweep is locked.
     """
     if not changes:
         raise ReadoutError("no two neighbouring points both ran, so no change can be taken")

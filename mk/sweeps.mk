@@ -109,7 +109,8 @@ sweep-run-fall-record:
 	$(call sweep_record,sweep_run_fall,$(SWEEP_RUN_FALL_CORNERS),doc/sweep_run_fall.txt,$(SWEEP_RUN_FALL_TITLE))
 
 # one corner of a sweep; never a file, so it always runs
-sweep-slew-%:
+# The slew sweep runs on the extracted core, so the core is drawn again when its sources change.
+sweep-slew-%: layout
 	$(call sweep_run,sweep_slew,$*,-j $(SWEEP_SLEW_JOBS) --at scale=$(sweep_slew_list))
 
 sweep-pulses-%:
