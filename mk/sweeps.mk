@@ -13,6 +13,7 @@ SWEEP_SLEW_SCALES := 0.86 0.87 0.88 0.89 0.9 0.91 0.92 0.93 0.94 0.95 0.96 0.97 
 SWEEP_SLEW_JOBS := 4
 SWEEP_SLEW_FIT := --from 20n --fit-from 120n --to 420n --period 2.3n
 SWEEP_SLEW_TREAD := 2
+SWEEP_SLEW_NAME := sweep-ratio
 SWEEP_PULSES_TITLE := Pulse sweep: core count in 500 ns under 200 ps ground pulses, one per stimulus edge; the trip moves it by 3 or more
 SWEEP_RUN_FALL_TITLE := Run-fall sweep: whole monitor, run falls at 30 moments across one ring period; every read N or N + 1 and equal to its clock pin count
 
@@ -86,6 +87,7 @@ sweep-slew-record:
 	    core=$$(grep -m1 '^\* core' $$cells | sed 's/^\* //'); \
 	    echo; \
 	    echo "## $$corner"; \
+	    echo "# run $(SWEEP_SLEW_NAME)-$$corner"; \
 	    echo "# signoff sim $(SWEEP_CONFIG) sweep_slew --corner $$corner -j $(SWEEP_SLEW_JOBS) --at scale=<the 29 points> --out $$run"; \
 	    echo "# commit $$(cat $$times.commit), $$(awk '{ printf "%.0f", $$1 + $$2 }' $$times.cpu) s CPU," \
 	         "$$(awk '{ printf "%.0f", $$3 }' $$times.cpu) s wall"; \
