@@ -9,6 +9,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Ground sensor stuck at ss_cold.** With the gndi pMOS at 1.0/0.5 the sense node did not recover between pulses at ss_cold, so 0.9 V pulses froze the ring for the whole window and the count carried no information. The pMOS went back to 1.0/0.3.
 - **Ring locks to the stimulus (open).** The 1 % slew sweep on the extracted core counts 145 from 95 to 109 % slew at tt and 73 from 105 to 114 % at ss_cold (run sweep-slew), two thirds and one third of the 217.4 stimulus periods in the window, so a 10 % slew change near nominal moves no count on some dies. The freeze does not keep the ring's phase. The drawn slew sensor swings its merge node in 300 to 400 ps, so vsn falls only to 0.39 V in falling-edge windows and vsp crosses mid-rail 70 to 100 ps after vsn, a one-sided stall (run lock-waveforms). Even ideal complementary freezes leave treads of 2 to 4 % (runs ideal-straps, ring-freeze-schematic). The package is not the cause (run lock-diagnostics), and scaling the pv and nv capacitance to 30 % did not remove the tread (run pv-caps). At 86 % slew the pad no longer reaches the Schmitt thresholds within a period, the ring stays frozen and the count is 0, which flags the buffer as it should.
   - Attempt 1 (run sensor-candidate, not landed): matched strap drivers, a faster merge gate and pairs at twice the inverter devices. The pairs switched within 9 ps, the tread shrank to about 4 % at tt, and the core drew 0.66 mA against 0.50 mA in the same deck.
+- **Lock measured by the fitted rate (open).** On the extracted core of commit 37496d5 the ring runs at exactly 2/3 of the stimulus rate from 94 to 108 % slew at tt and at 1/3 from 104 to 114 % at ss_cold, widest treads of 14 and 10 % against at most 2 % (runs sweep-ratio-tt and sweep-ratio-ss_cold).
+- **Freeze-path changes on the schematic ring alone (attempts, not landed).** Under ideal freeze pulses the committed ring holds 4/3 over 3.25 % of freeze length (runs freeze and freeze-fine). The keeper in series with a run-gated pMOS cuts that to 1.25 %, a minimum inverter before the tap Schmitt leaves 3/2 over 1.75 %, and both together 3/2 over 1.5 % (runs freeze-keeper, freeze-buffer, freeze-both, freeze-fine). None was tried with the real sensor or on the drawn core.
 - **Slew step lost in mismatch samples (open).** In run sign-off-354099e three of the five tt seeds left one slew step at 0 (seed 2 at 90 and 100 %, seeds 3 and 4 at 100 and 110 %), while the nominal part stepped by 6 and 5. The cause is the lock above, whose edge a seed's mismatch moves across 90 or 110 %. The solver setting is not the cause (run bs_samples). The row stands in signoff/pending until the lock is fixed.
 - **Monitor current over its limit on the extracted core (open).** 0.507 mA in the slew window at tt against at most 0.5, with 0.157 mA idle and 0.248 mA in the ground window (run current_tt). The straps vsn and vsp, each with fifteen starving-pair gates and its met2 track, switch at every monitored edge and take more than the 0.15 mA first budgeted.
 

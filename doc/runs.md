@@ -21,6 +21,11 @@ Every figure quoted in the documents names one of these runs. Their folders unde
 | sign-off-f6f5edb | `.ci/run` (`make test`) in a clean clone of commit f6f5edb | SIGNOFF OPEN, 16 of 23 spec items met and the rest on signoff/pending; 336 minutes of runs in all |
 | cosim-stop | `make cosim-stop` at commit bfbd447 (the sequencer alone, 700 ns) | doc/cosim_stop.txt: delays of a whole number of picoseconds plus a half (347.5, 352.5, 357.5 ps) run through at every corner; 340, 345, 350 and 355 ps each stop at one corner or more |
 | gear-check | `signoff sim signoff/suislew.toml gndi` at tt with `--at lb=1n` and at ff_hot, once as committed and once with `method=gear` added (commit e5e1e95, runs gndi_tt1n_trap, gndi_tt1n_gear, gndi_ff_trap, gndi_ff_gear) | bounce 1.045 and 1.036 V on 1.0 nH at tt; 0.340 and 0.347 V on 0.2 nH at ff_hot |
+| freeze | `make freeze` at commit 8a5e9a3: the freeze bench on the ring's schematic (`signoff sim signoff/suislew.toml freeze --corner tt --schematic -j 2 --at scale=0.9,0.91,...,1.1`), then `signoff run signoff/core.toml --only drc,lvs,pex` for the drawn core's stack nodes | doc/freeze.txt: fitted ratio 1.459971 at 90 % of 383 ps down to 1.329345 at 110 %, unlocked change 6.4e-3 for each 1 %; one tread, 4/3 from 107 to 109 %, widest 2 %; wire capacitance of the drawn core's pv 3.88 to 4.06 fF and of its nv 3.18 to 3.94 fF; 443 CPU s. The same figures at commit cad728d (462 CPU s) |
+| freeze-keeper | the 21 runs of run freeze and `benches/ratio.py sweep` with its fit, in a copy of commit cad728d under build/ whose stage-1 keeper is in series with a 0.42/0.15 pMOS gated by run (`xmk n1 n2 kx vdd`, `xmkr kx run vdd vdd`) | no tread on the 1 % grid; 1.337824 at 109 % and 1.333347 (4/3) at 110 %, the end of the grid; unlocked change 7.0e-3; 456 CPU s |
+| freeze-buffer | the same in a copy with a minimum inverter (pMOS 0.84/0.15, nMOS 0.42/0.15) between n15 and the tap Schmitt | widest tread 1 %, 3/2 from 96 to 97 %; ratio 1.470629 at 100 % against 1.391328 in run freeze, a ring 5.7 % faster; 457 CPU s |
+| freeze-both | the same in a copy with both changes | widest tread 1 %, 3/2 from 97 to 98 %; ratio 1.481490 at 100 %; 471 CPU s |
+| freeze-fine | the freeze bench at 0.25 % steps of freeze length around each widest tread (`--at scale=` 1.06 to 1.1, and in the copies of runs freeze-keeper, freeze-buffer and freeze-both 1.09 to 1.12, 0.95 to 0.98 and 0.96 to 0.99), fitted with `benches/ratio.py sweep` over each 0.25 % grid | committed ring 4/3 from 106.5 to 109.75 %, widest tread 3.25 %; keeper gated by run 4/3 from 109.25 to 110.5 %, 1.25 %; tap buffer 3/2 from 95.25 to 97 %, 1.75 %; both 3/2 from 96.75 to 98.25 %, 1.5 %; 374, 303, 296 and 322 CPU s |
 
 ## On the extracted core
 
@@ -40,7 +45,7 @@ Every figure quoted in the documents names one of these runs. Their folders unde
 | bounce_ff | `signoff sim signoff/suislew.toml bounce --corner ff_hot --at lb=0.2n -j 1` at commit e5e1e95 | gndi peak 0.345 V; idle 287, 287 with ten drivers: deviation 0; 1382 CPU s |
 | sweep-run-fall | `make sweep-run-fall` (both corners at once) at commit e5e1e95 | doc/sweep_run_fall.txt: every read N or N + 1 and equal to its pin count, difference 0 and spread 1 at ss_cold and ff_hot; 872 and 1155 CPU s |
 | sweep-pulses | `make -j3 sweep-pulses-tt sweep-pulses-ss_cold` at commit e5e1e95 and `make sweep-pulses-ff_hot` at commit 203d88e, recorded by `make sweep-pulses-record` | doc/sweep_pulses.txt: no shift from 0.2 to 0.7 V at any corner; trip 0.8 V at tt and ff_hot, 0.9 V at ss_cold; 0.9 V pulses move the count by 145, 142 and 124 at tt, ss_cold and ff_hot; 2505, 1598 and 4363 CPU s |
-| sweep-slew | `make -j2 sweep-slew-tt sweep-slew-ss_cold` at commit e5e1e95, recorded by `make sweep-slew-record` | doc/sweep_slew.txt: tt flat at 145 from 95 to 109 %, ss_cold flat at 73 from 105 to 114 % and 0 at 86 %; 7546 and 5879 CPU s |
+| sweep-slew | `make -j2 sweep-slew-tt sweep-slew-ss_cold` at commit e5e1e95, recorded by `make sweep-slew-record` (500 ns windows, all 29 points in one deck, counts only; its table was replaced in doc/sweep_slew.txt by run sweep-ratio-tt) | tt flat at 145 from 95 to 109 %, ss_cold flat at 73 from 105 to 114 % and 0 at 86 %; 7546 and 5879 CPU s |
 | sign-off-1c28b91 | `.ci/run` (`make test`) in a clean clone of commit 1c28b91 with an empty HOME | signoff/core.toml: SIGNOFF PASS. signoff/suislew.toml: SIGNOFF FAIL, because function_typical was missed (tt, 1.0 nH: idle 217, slew 145, ground 217, no fail_ground) and was not on signoff/pending, and the planted fault ground_nor_gate_on_gnd was not caught (the layout script does not draw a connection slip of the schematic); every other row as in the README's table, monitor_current missed with 0.507 mA as listed. Function at ss_cold, ff_hot and tt: idle 142, 285 and 217, slew 67, 192 and 145, ground equal to idle, every verdict as expected; slow edge at tt: slew 139, fail_slew raised. 576 CPU minutes, 7745 s of sign-off (doc/runtime.md) |
 | fault_pullup_tt | `signoff sim signoff/suislew.toml pulses --corner tt --samples 0 -j 1` in a copy of commit fdcb6af with tests/faults/ground_nor_pullup_wide.patch applied and the core drawn again | idle 218; 0.3 V pulses move the count by 0 and 0.9 V pulses by 109: pulses_high still met, so the fault is not caught; 714 CPU s |
 | core-signoff-2 | `signoff run signoff/core.toml` with the connection slip ground_nor_gate_on_gnd added as a fault aimed at LVS | SIGNOFF PASS, ring_cycles as in core-signoff, three of three faults caught |
@@ -68,3 +73,5 @@ Every figure quoted in the documents names one of these runs. Their folders unde
 | bounce-rule | a scratch copy of the bounce bench with one 150 ns window of ten drivers switching on 1.0 nH at tt (extracted core of commit 25bbf63), run three ways with `signoff sim ... --corner tt --at lb=1n -j 1`: as committed (pure trapezoidal rule), with `xmu=0.45`, and a reference with `reltol=1e-4` and a 5 ps maximum step | gndi peak 1.0810 V, 33 ring cycles, 30.7 CPU s as committed; 1.0559 V, 35 cycles, 17.8 CPU s with `xmu=0.45`; reference 1.0812 V, 33 cycles, 63.2 CPU s. The pure rule lies closer, so the bounce bench keeps it |
 | slow-edge-time | `signoff sim signoff/suislew.toml function --corner tt --at lb=0.2n -j 1` with `--at slew_scale=1 --at slew_range=0 --at slew_only=0` (three windows) and with `--at slew_scale=0.9 --at slew_range=1 --at slew_only=1` (idle and slew windows), side by side while up to six other runs shared the machine, on the sequencer with the slew_only setting (commit 25bbf63 and the sequencer change) | three windows: idle 217, slew 145, ground 217, every verdict as expected, 558 CPU s; idle and slew only, 10 % slower edge: idle 217, slew 139, fail_slew raised, ground window skipped, 361 CPU s, 65 % of the three-window run |
 | make-function | `make function` at commit 266126f (one point: tt, 1.0 nH, nominal edge, three windows) | idle 217, slew 145, ground 163, invalid 0, fail_slew 0, fail_ground 1, correct 1 as its last lines; exit 0 |
+| sweep-ratio-tt | `make sweep-slew-tt` at commit 37496d5 (29 runs of one 400 ns window, four at a time), recorded by `make sweep-slew-record` | doc/sweep_slew.txt: widest tread 14 % of slew, the ring at 2/3 of the stimulus rate (0.666666) from 94 to 108 % with 116 counts in 400 ns; treads of 2 % at 5/8 (86 to 88 %) and at 9/14 (91 to 93 %); unlocked change 7.1e-3; 950 CPU s, 262 s wall |
+| sweep-ratio-ss_cold | `make sweep-slew-ss_cold` at commit 37496d5, recorded likewise | widest tread 10 %, 1/3 (0.333333) from 104 to 114 %, the end of the sweep, with 58 counts; treads of 4 % at 2/7, 3 % at 4/13, 2 % at 3/10 and 1 % at 5/16 below it; the ring frozen at 86 %; unlocked change 1.3e-2; 852 CPU s, 233 s wall |
