@@ -4,11 +4,13 @@ xmpe enb ground_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24
 xmne enb ground_en gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * RATIOED NOR, its pull-up against the gndi nMOS sets the trip
-* The gndi nMOS is 16 um so that a bounce spike of 0.9 V lasting 60 ps (ten drivers on
-* 1.0 nH at tt) pulls sense below the restoring stage's threshold.
-xmp1 p1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp2 sense gndi p1 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn1 sense gndi gnd gnd sky130_fd_pr__nfet_01v8 w=16.0 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* A 200 ps pulse trips on the charge it pulls from sense, so the trip of a pulse train lies
+* 0.1 to 0.2 V above the DC one. Both pull-up devices are long and narrow: sense then recovers
+* slowly between the pulses of a train, which brings the trip near 0.6 V at tt.
+xmp1 p1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmp2 sense gndi p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* wide against the weak pull-up, and no wider, so that 0.45 V pulses stay quiet at ff_hot
+xmn1 sense gndi gnd gnd sky130_fd_pr__nfet_01v8 w=24.0 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xmn2 sense enb gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * RESTORING STAGE
