@@ -18,8 +18,8 @@ FIGURE_LINE = re.compile(rf"^\s*({NAME})\s*=\s*(\S+)\s*$")
 TREAD_LIMIT = 3          # percent of slew
 TRIP_SHIFT = 3           # counts
 QUIET_SHIFT = 1          # counts
-QUIET_TENTHS = (3, 4)    # 0.3 V, and the 0.4 V bounce case
-HIGH_TENTHS = 9          # the 0.9 V case must trip
+QUIET_AMPLITUDES = (30, 40)  # 0.3 V, and the 0.4 V bounce case, in hundredths of a volt
+HIGH_AMPLITUDE = 90          # the 0.9 V case must trip
 
 
 class ReadoutError(Exception):
@@ -170,10 +170,10 @@ def widest_tread(steps):
 
 
 def trip(shifts):
-    """shifts: (tenths of a volt, idle less count). Returns the lowest tenths that trips, or None."""
-    for tenths, shift in sorted(shifts):
+    """shifts: (hundredths of a volt, idle less count). Returns the lowest amplitude that trips, or None."""
+    for amplitude, shift in sorted(shifts):
         if abs(shift) >= TRIP_SHIFT:
-            return tenths
+            return amplitude
     return None
 
 
@@ -246,10 +246,14 @@ def slew(options):
 
 
 def pulses(options):
+    if options.step <= 0:
+        raise ReadoutError("the amplitude step must be positive")
     if options.last <= options.first:
         raise ReadoutError("the sweep needs at least two amplitudes")
-    tenths = list(range(options.first, options.last + 1))
-    named = ["idle"] + [f"a{value:02d}" for value in tenths]
+    if (options.last - options.first) % options.step:
+        raise ReadoutError(f"steps of {options.step} from {options.first} do not reach {options.last}")
+    amplitudes = list(range(options.first, options.last + 1, options.step))
+    named = ["idle"] + [f"a{value:03d}" for value in amplitudes]
     vdd = supply(options.vdd)
     log, text = read_log(options.log)
     windows = read_windows(text)
@@ -258,23 +262,23 @@ def pulses(options):
 
     if pins["idle"] == 0:
         raise ReadoutError("the idle window has no clock edge, so no shift can be taken")
-    shifts = [(value, pins["idle"] - pins[f"a{value:02d}"]) for value in tenths]
+    shifts = [(value, pins["idle"] - pins[f"a{value:03d}"]) for value in amplitudes]
     tripped = trip(shifts)
     lines = [f"count_idle = {pins['idle']}"]
     for value, shift in shifts:
-        lines.append(f"count_a{value:02d} = {pins[f'a{value:02d}']}")
-        lines.append(f"shift_a{value:02d} = {shift}")
+        lines.append(f"count_a{value:03d} = {pins[f'a{value:03d}']}")
+        lines.append(f"shift_a{value:03d} = {shift}")
     if tripped is None:
-        lines.append(f"miss: no amplitude up to {tenths[-1] / 10:.1f} V moves the count by "
+        lines.append(f"miss: no amplitude up to {amplitudes[-1] / 100:.2f} V moves the count by "
                      f"{TRIP_SHIFT} or more")
     else:
-        lines.append(f"trip = {tripped / 10:.1f}")
+        lines.append(f"trip = {tripped / 100:.2f}")
     for value, shift in shifts:
-        if value in QUIET_TENTHS and abs(shift) > QUIET_SHIFT:
-            lines.append(f"miss: {value / 10:.1f} V pulses move the count by {shift}, "
+        if value in QUIET_AMPLITUDES and abs(shift) > QUIET_SHIFT:
+            lines.append(f"miss: {value / 100:.2f} V pulses move the count by {shift}, "
                          f"more than {QUIET_SHIFT}")
-        if value == HIGH_TENTHS and abs(shift) < TRIP_SHIFT:
-            lines.append(f"miss: {value / 10:.1f} V pulses move the count by {shift}, "
+        if value == HIGH_AMPLITUDE and abs(shift) < TRIP_SHIFT:
+            lines.append(f"miss: {value / 100:.2f} V pulses move the count by {shift}, "
                          f"less than {TRIP_SHIFT}")
     return lines
 
@@ -335,13 +339,17 @@ def table(options):
                 continue
             if f"shift_{window}" not in values:
                 raise ReadoutError(f"{options.post} has no shift for {window}")
-            rows.append(f"{int(window[1:]) / 10:>9.1f} {number(values[f'count_{window}']):>6} "
+            if not re.fullmatch(r"a[0-9]{3}", window):
+                raise ReadoutError(f"{options.post}: window {window} is not named by its amplitude "
+                                   f"in hundredths of a volt")
+            rows.append(f"{int(window[1:]) / 100:>9.2f} {number(values[f'count_{window}']):>6} "
                         f"{number(values[f'shift_{window}']):>6}")
         summary = ["trip"]
     else:
         raise ReadoutError(f"{options.post} is neither a run-fall, a slew nor a pulse sweep")
     rows = [row.rstrip() for row in rows] + [""]
-    rows += [f"{name} = {number(values[name])}" for name in summary if name in values]
+    rows += [f"{name} = {values[name]:.2f}" if name == "trip" else f"{name} = {number(values[name])}"
+             for name in summary if name in values]
     return rows + misses
 
 
@@ -362,9 +370,10 @@ def main(argv=None):
     slew_parser.add_argument("--last", type=int, required=True, help="last step, percent of slew")
     slew_parser.set_defaults(run=slew)
 
-    pulses_parser = commands.add_parser("pulses", help="shift of windows aFF to aLL against idle, trip")
-    pulses_parser.add_argument("--first", type=int, required=True, help="lowest amplitude, tenths of a volt")
-    pulses_parser.add_argument("--last", type=int, required=True, help="highest amplitude, tenths of a volt")
+    pulses_parser = commands.add_parser("pulses", help="shift of windows aFFF to aLLL against idle, trip")
+    pulses_parser.add_argument("--first", type=int, required=True, help="lowest amplitude, hundredths of a volt")
+    pulses_parser.add_argument("--last", type=int, required=True, help="highest amplitude, hundredths of a volt")
+    pulses_parser.add_argument("--step", type=int, default=10, help="amplitude step, hundredths of a volt")
     pulses_parser.set_defaults(run=pulses)
 
     table_parser = commands.add_parser("table", help="a sweep's post log as a table for doc/")

@@ -1,4 +1,4 @@
-Pulse sweep: core counts under 200 ps ground pulses from 0.2 to 1.0 V
+Pulse sweep: core counts under 200 ps ground pulses from 0.2 to 1.0 V in 0.05 V steps
 .include ../circuits/schmitt.spice
 .include ../circuits/slew_sensor.spice
 .include ../circuits/ground_sensor.spice
@@ -58,14 +58,14 @@ tran 20p 534n
 wrdata idle.txt v(clk,gndc)
 echo "window idle 10e-9 532e-9"
 
-* PULSE TRAINS, amplitude in tenths of a volt
-foreach tenths 02 03 04 05 06 07 08 09 10
-  let volts = $tenths/10
+* PULSE TRAINS, amplitude in hundredths of a volt
+foreach hundredths 020 025 030 035 040 045 050 055 060 065 070 075 080 085 090 095 100
+  let volts = $hundredths/100
   alterparam amplitude=$&volts
   reset
   tran 20p 534n
-  wrdata a{$tenths}.txt v(clk,gndc)
-  echo "window a$tenths 10e-9 532e-9"
+  wrdata a{$hundredths}.txt v(clk,gndc)
+  echo "window a$hundredths 10e-9 532e-9"
 end
 .endc
 .end

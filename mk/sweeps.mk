@@ -8,7 +8,7 @@ SWEEP_PULSES_CORNERS := tt ss_cold ff_hot
 SWEEP_RUN_FALL_CORNERS := ss_cold ff_hot
 
 SWEEP_SLEW_TITLE := Slew sweep: core count in 500 ns from 86 to 114 % slew (5 pF / s on the pad), no flat tread wider than 3 %
-SWEEP_PULSES_TITLE := Pulse sweep: core count in 500 ns under 200 ps ground pulses, one per stimulus edge; the trip moves it by 3 or more
+SWEEP_PULSES_TITLE := Pulse sweep: core count in 500 ns under 200 ps ground pulses in 0.05 V steps, one per stimulus edge; the trip moves it by 3 or more
 SWEEP_RUN_FALL_TITLE := Run-fall sweep: whole monitor, run falls at 30 moments across one ring period; every read N or N + 1 and equal to its clock pin count
 
 .PHONY: sweeps sweep-slew sweep-pulses sweep-run-fall sweep-slew-record sweep-pulses-record sweep-run-fall-record

@@ -105,25 +105,37 @@ class Sweeps(unittest.TestCase):
         self.assertIn("frozen", misses(result)[0])
 
     def test_trip_on_a_drop(self):
-        result = run_readout("pulses", "sweep_pulses_drop", "--first", "2", "--last", "6")
+        result = run_readout("pulses", "sweep_pulses_drop", "--first", "20", "--last", "60")
         self.assertEqual(result.returncode, 0, result.stderr)
         values = figures(result)
         self.assertEqual(values["count_idle"], 16)
-        self.assertEqual(values["shift_a04"], 2)
-        self.assertEqual(values["shift_a06"], 4)
+        self.assertEqual(values["shift_a040"], 2)
+        self.assertEqual(values["shift_a060"], 4)
         self.assertEqual(values["trip"], 0.5)
         self.assertEqual(len(misses(result)), 1)
 
     def test_trip_on_a_rise(self):
-        result = run_readout("pulses", "sweep_pulses_rise", "--first", "2", "--last", "6")
+        result = run_readout("pulses", "sweep_pulses_rise", "--first", "20", "--last", "60")
         self.assertEqual(result.returncode, 0, result.stderr)
         values = figures(result)
-        self.assertEqual(values["shift_a03"], -3)
-        self.assertEqual(values["shift_a06"], 10)
+        self.assertEqual(values["shift_a030"], -3)
+        self.assertEqual(values["shift_a060"], 10)
         self.assertEqual(values["trip"], 0.3)
 
+    def test_trip_in_fine_steps(self):
+        result = run_readout("pulses", "sweep_pulses_fine", "--first", "20", "--last", "40", "--step", "5")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        values = figures(result)
+        self.assertEqual(values["shift_a025"], 0)
+        self.assertEqual(values["shift_a030"], 2)
+        self.assertEqual(values["shift_a035"], 3)
+        self.assertEqual(values["trip"], 0.35)
+        self.assertEqual(len(misses(result)), 2)
+        self.assertIn("0.30 V", misses(result)[0])
+        self.assertIn("0.40 V", misses(result)[1])
+
     def test_no_trip(self):
-        result = run_readout("pulses", "sweep_pulses_none", "--first", "2", "--last", "6")
+        result = run_readout("pulses", "sweep_pulses_none", "--first", "20", "--last", "60")
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertNotIn("trip", figures(result))
         self.assertEqual(len(misses(result)), 1)
@@ -152,8 +164,14 @@ class Tables(unittest.TestCase):
     def test_pulses(self):
         rows = self.table("readout_post_pulses.log")
         self.assertIn(["idle", "16"], rows)
-        self.assertIn(["0.4", "14", "2"], rows)
-        self.assertIn(["trip", "=", "0.5"], rows)
+        self.assertIn(["0.40", "14", "2"], rows)
+        self.assertIn(["trip", "=", "0.50"], rows)
+
+    def test_pulses_in_fine_steps(self):
+        rows = self.table("readout_post_pulses_fine.log")
+        self.assertIn(["0.45", "218", "0"], rows)
+        self.assertIn(["0.55", "160", "58"], rows)
+        self.assertIn(["trip", "=", "0.55"], rows)
 
     def test_garbled(self):
         result = subprocess.run([sys.executable, SCRIPT, "table",
@@ -222,8 +240,27 @@ class Failures(unittest.TestCase):
         self.assertFails(check("readout_dead", *FALLS), "window exact")
 
     def test_dead_idle(self):
-        self.assertFails(run_readout("pulses", "sweep_pulses_dead", "--first", "2", "--last", "6"),
+        self.assertFails(run_readout("pulses", "sweep_pulses_dead", "--first", "20", "--last", "60"),
                          "idle")
+
+    def test_amplitude_step_off_the_range(self):
+        self.assertFails(run_readout("pulses", "sweep_pulses_fine", "--first", "20", "--last", "40",
+                                     "--step", "15"), "do not reach")
+
+    def test_amplitude_step_not_positive(self):
+        self.assertFails(run_readout("pulses", "sweep_pulses_fine", "--first", "20", "--last", "40",
+                                     "--step", "0"), "positive")
+
+    def test_amplitude_window_missing(self):
+        self.assertFails(run_readout("pulses", "sweep_pulses_fine", "--first", "20", "--last", "45",
+                                     "--step", "5"), "a045")
+
+    def test_old_amplitude_names(self):
+        result = subprocess.run([sys.executable, SCRIPT, "table",
+                                 os.path.join(CASES, "readout_post_pulses_tenths.log")],
+                                capture_output=True, text=True, cwd=ROOT)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("hundredths", result.stderr)
 
     def test_sweep_step_missing(self):
         self.assertFails(run_readout("slew", "sweep_slew_late", "--first", "86", "--last", "92"),
