@@ -76,7 +76,7 @@ The project's own tests and the whole sign-off, as CI runs them:
 
     make test
 
-`make test` draws the core with Magic, builds the cosimulation object and the logic testbench from source, runs the unit tests of the count decoders, the sequencer's Icarus test, and then `signoff run` on every configuration in signoff/: signoff/suislew.toml for the monitor's rows and signoff/core.toml for the drawn core (DRC, LVS, extraction and its own ring row). It ends by printing the open items in signoff/pending, the CPU time of every ngspice run (also written to build/runtime.md) and the wall time.
+`make test` draws the core with Magic, builds the cosimulation object and the logic testbench from source, runs the unit tests of the count decoders, the sequencer's Icarus test, and then `signoff run` on every configuration in signoff/: signoff/suislew.toml for the monitor's rows and signoff/core.toml for the drawn core (DRC, LVS, extraction, its ring row and two ground-trip rows in short windows). It ends by printing the open items in signoff/pending, the CPU time of every ngspice run (also written to build/runtime.md) and the wall time.
 
 The core drawn by Magic into build/layout/core.gds, and its picture in doc/:
 
