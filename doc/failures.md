@@ -11,8 +11,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   Attempt 1 (run sensor-candidate, not landed): the Schmitt output buffered, wider window gates, a merge gate of 2.0 and 3.0 um, a pass gate in the vsn path to match the inverter of the vsp path, strap drivers of 6/3 and 9/4.5 um, and starving pairs twice rather than three times the inverter devices to save strap current. Drawn and extracted, DRC and LVS clean, it turns the two pairs off within 9 ps of each other and back on within 1 ps, with widths that repeat within 1.2 ps. The flat stretch shrank from 14 % of slew to about 4 %, but it is still there: fitted over every clock edge, the ring runs at 5/9 of the stimulus rate from 99 to 102 % at tt and at 9/16 at 104 and 105 %, and the count moves by only 4 from 90 to 110 % in 300 ns, so a 3 % tread cannot be shown. The straps now switch hard twice a period, and the core with the counter's first flip-flop draws 0.66 mA against 0.50 mA for the committed core in the same deck, further over the 0.5 mA limit. The circuit was therefore left as it was. The coupling that remains is the ring's own: with ideal complementary strap pulses of 80 ps edges, the extracted ring of the committed core still runs at exactly 2/3 of the stimulus rate at 96 and 97 % of the nominal windows, while with 40 and 20 ps edges the rate moves at each of the few steps tried (run ideal-straps). A stage caught mid-transition by a slow strap edge is likely to lose a time that depends on where in its transition it is, so slow strap edges against the 77 ps stage delay widen the lock. Finer steps on the schematic ring then showed that fast edges are not enough either (run ring-freeze-schematic): with ideal complementary pulses the ring runs at a fixed ratio to the stimulus over 2 to 4 % of window length at ratios with small denominators, 4/3 with 100 ps edges, 7/5 with per-stage strap inverters and 3/2 with 20 ps edges. So freezing both pairs does not keep the ring's phase exactly, as R1 assumed, and the lock cannot be removed by the strap drivers alone. One suspected path is the charge that a frozen stage's output shares with the inner node of its stack (pv or nv), which depends on how far the stage is through its transition. With the junction capacitance of the ring's devices set to zero, 20 ps pulses left one flat stretch of about 1 % (at 5/3) where the full ring has stretches of 2 to 3 %, but the ring then runs at other ratios, so the comparison is not clean; and scaling the capacitance of pv and nv (junctions and wiring) to 30 % on the extracted cores left the committed core flat at 2/3 from 94 to 106 % and the candidate flat at 5/9 from 96 to 99 % (run pv-caps). The path is therefore not established. A ring with the pairs next to the output ran four times slower and was not pursued. The next attempt must reduce that phase-dependent loss or break the fixed ratio, and find a strap that costs less to drive: each strap's met2 track, beside the vgn or vgp track and a rail, adds about 40 fF (extracted) to the gates of its fifteen pairs. The sweep's miss stands in signoff/pending.
 - **Slew step lost in mismatch samples (open).** In the sign-off run of commit 354099e, slew_order_mismatch was missed: at tt three of the five mismatch seeds left one slew step at 0 (seed 2 counted 145 at both 90 and 100 % slew; seeds 3 and 4 counted the same at 100 and 110 %), while the nominal part stepped by 6 and 5. The same seeds give the same misses without damped integration (run bs_samples), so the solver setting is not the cause. In the sign-off run of commit 1c28b91 the seeds gave steps of 4 to 9; between the two runs only the ground sensor changed. That sensor holds the ground pair off in slew mode and plays no part in the slew counts, and the nominal counts did not move (139, 145 and 150 against 139, 145 and 149), so the seeds now differ. They are drawn per device of the extracted netlist, whose devices changed with the sensor, and that is the likely reason. The cause of the miss is the lock to the stimulus above: the count is flat over a band of slew around nominal, and a seed's mismatch moves the band's edge across 90 or 110 %. Nothing was changed for this row. It stands in signoff/pending until the lock is fixed.
 - **Monitor current over its limit on the extracted core (open).** The current bench, now taking the largest of an idle, a slew and a ground window, gives 0.507 mA in the slew window at tt against at most 0.5 (run current_tt, and the sign-off run of commit 1c28b91), with 0.157 mA idle and 0.248 mA in the ground window. The straps vsn and vsp, each with fifteen starving-pair gates and its met2 track, switch at every monitored edge, and take more than the 0.15 mA the plan budgeted. No fix has been tried yet; the row stands in signoff/pending.
-- **Ground trip close to the 0.9 V pulse at ss_cold.** With the sizes of commit bf3e57d the trip of 200 ps pulses on the extracted core was 0.8, 0.9 and 0.7 V at tt, ss_cold and ff_hot (run sweep-pulses-2), so ss_cold kept less than 0.1 V to the 0.9 V pulse that pulses_high must catch. The sensor alone showed why (run trip-sizing): its DC trip was 0.57, 0.58 and 0.51 V, but a 200 ps pulse must pull the charge of sense down within the pulse, which needs another 0.12 to 0.22 V, most of it at ss_cold. That excess hardly depends on the wiring of sense (1 to 30 fF moved the trip by 0.025 to 0.05 V) or on the restoring stage's threshold, so the pull-up was made weak and long (both devices 0.42/1.0) and the gndi nMOS wider (24 um). Sense then recovers slowly between the pulses of a train, and the trip falls to between 0.6 and 0.625 V at tt, 0.475 and 0.5 V at ff_hot and 0.6 and 0.7 V at ss_cold (extracted core, 100 ns windows, run trip-sizing). Pulses above the trip now stop the ring for the whole window at every corner. TRIPSWEEP
-  - Attempt 1, sensor alone: a weaker upper pull-up alone (0.42/0.5) lowered the trip by 0.025 V, a restoring stage of 8/0.15 and 0.42/1.0 by 0 to 0.025 V (run trip-sizing). Not kept.
+- **Ground trip close to the 0.9 V pulse at ss_cold.** With the sizes of commit bf3e57d the trip of 200 ps pulses on the extracted core was 0.8, 0.9 and 0.7 V at tt, ss_cold and ff_hot (run sweep-pulses-2), so ss_cold kept less than 0.1 V to the 0.9 V pulse that pulses_high must catch. The sensor alone showed why (run trip-sizing): its DC trip was 0.57, 0.58 and 0.51 V, but a 200 ps pulse must pull the charge of sense down within the pulse, which needs another 0.12 to 0.22 V, most of it at ss_cold. That excess hardly depends on the wiring of sense (0.1 to 30 fF on sense moved the trip by at most 0.05 V) or on the restoring stage's threshold, so the pull-up was made weak and long (both devices 0.42/1.0) and the gndi nMOS wider (24 um). Sense then recovers slowly between the pulses of a train, and the trip falls to between 0.6 and 0.625 V at tt, 0.475 and 0.5 V at ff_hot and 0.6 and 0.7 V at ss_cold (extracted core, 100 ns windows, run trip-sizing). Pulses above the trip now stop the ring for the whole window at every corner. TRIPSWEEP
+  - Attempt 1, sensor alone: a weaker upper pull-up alone (0.42/0.5) lowered the trip by 0.025 to 0.05 V, a restoring stage of 8/0.15 and 0.42/1.0 by 0 to 0.025 V (run trip-sizing). Not kept.
   - Attempt 2, extracted: both pull-up devices 0.42/1.0, the gndi nMOS 32 um and that restoring stage put the trip between 0.55 and 0.6 V at tt and 0.45 and 0.5 V at ff_hot, too close to the 0.45 V of trip_low (run trip-sizing). Not kept.
   - Attempt 3, extracted: the same pull-up with a 24 um gndi nMOS and the restoring stage as before: 0.45 and 0.475 V move no count at ff_hot, and 0.5 V takes 23 of 58 counts in 100 ns (run trip-sizing). Kept.
 
@@ -47,7 +47,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **Nominal part failed the wide slew range at ss_cold.** Once the function bench ran through, ss_cold gave idle 142, slew 67 and ground 142 and raised fail_slew on nominal buffers (run fn2_ss): the drop less the 16-count offset is 425 of 1024 of the idle count, above the wide range's 360. That range was set from the schematic (about 200, 240 and 220 at tt, ss_cold and ff_hot), and on the extracted core the ring at ss_cold runs at two thirds of the schematic's rate while the freeze per edge stays, so the relative drop grew. The wide range now spans the extracted core's nominal drops, 268 at tt, 425 at ss_cold and 277 at ff_hot, with 120 to 520; catching a 10 % slower edge stays the task of the range set for the nominal part (function_slow_edge).
 
-- **1.0 nH bounce not flagged on the extracted core.** In the sign-off run of commit 1c28b91 the function bench at tt on 1.0 nH counted idle 217, slew 145 and ground 217: the ten drivers' bounce raised no fail_ground, and function_typical was missed, while the bounce bench on the same extracted core moved the count by 68 (run bounce_tt1n). A scratch deck of the function bench's test chip, stimulus gates and extracted core, without the sequencer, showed the cause (run gndi-drive): the function bench's stimulus gives one bounce spike of 0.91 V per period, about 60 ps above 0.6 V, against 1.03 V from the bounce bench's stimulus. The sensor's sense node fell only to 0.88 V under the 0.91 V spike, just above the restoring stage's threshold (0.89 V at tt), so the ring never froze; under 1.03 V spikes sense fell to 0.15 V. The extracted core's trip for 200 ps pulses lay between 0.7 and 0.8 V at tt, above the plan's 0.62 V. Widening the gndi nMOS alone (10 to 16 um) or raising the restoring stage's threshold alone (pMOS 0.84 to 4.0 um, nMOS length 0.15 to 0.3 um, which puts it at 0.98 V at tt) left the function stimulus's count unchanged; both together froze the ring (41 against 52 rising edges in 120 ns, run gndi-drive). With both, the whole function bench at tt on 1.0 nH counts idle 217, slew 145 and ground 163 and raises fail_ground (run fnx_tt). 0.3 V pulses and the 0.2 nH bounce still move no count at any corner, and 0.9 V pulses now stop the ring for the whole window at tt and ss_cold (runs b_pulses_*, b_bounce_*).
+- **1.0 nH bounce not flagged on the extracted core.** In the sign-off run of commit 1c28b91 the function bench at tt on 1.0 nH counted idle 217, slew 145 and ground 217: the ten drivers' bounce raised no fail_ground, and function_typical was missed, while the bounce bench on the same extracted core moved the count by 68 (run bounce_tt1n). A scratch deck of the function bench's test chip, stimulus gates and extracted core, without the sequencer, showed the cause (run gndi-drive): the function bench's stimulus gives one bounce spike of 0.91 V per period, about 60 ps above 0.6 V, against 1.03 V from the bounce bench's stimulus. The sensor's sense node fell only to 0.88 V under the 0.91 V spike, just above the restoring stage's threshold (0.89 V at tt), so the ring never froze; under 1.03 V spikes sense fell to 0.15 V. The extracted core's trip for 200 ps pulses lay between 0.7 and 0.8 V at tt, above the plan's 0.62 V. Widening the gndi nMOS alone (10 to 16 um) or raising the restoring stage's threshold alone (pMOS 0.84 to 4.0 um, nMOS length 0.15 to 0.3 um, which puts it at 0.98 V at tt) left the function stimulus's count unchanged; both together froze the ring (41 against 52 rising edges in 120 ns, run gndi-drive). With both, the whole function bench at tt on 1.0 nH counts idle 217, slew 145 and ground 163 and raises fail_ground (run fnx_tt). 0.3 V pulses and the 0.2 nH bounce still move no count at any corner, and 0.9 V pulses now stop the ring for the whole window at tt and ss_cold (runs b_pulses_*, b_bounce_*). With the weak pull-up of commit 6b9fe94, which lowered the trip to about 0.6 V at tt, the function bench at tt on 1.0 nH counts idle 217, slew 145 and ground 0 and raises fail_ground (run fn_tt1n).
 
 ## Benches
 
@@ -62,6 +62,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Two more sensor size slips tried.** With the present ground sensor the gndi nMOS typed w=6.0 in place of 16.0 still let 0.9 V pulses move the count by 163, 89 and 161 at tt, ss_cold and ff_hot (runs fsn_*), so it was not planted. The same nMOS typed l=1.5 in place of 0.15 is about ten times weaker, and 0.9 V pulses then move no count at tt or ss_cold (92 at ff_hot, runs fsl_*): pulses_high catches it, and it is the planted sensor fault ground_sense_long.
 
 - **Sensor faults judged on the old layout.** In the sign-off run of commit c37ff89 neither sensor fault of the monitor's configuration changed pulses_high, and ground_sense_long counted as not caught. Their entries had no build step, so the copy in which each fault is planted kept the unpatched GDS, and the extracted core carried no slip; the core's own faults have always remade the layout. Both entries now remake it (`build = "make layout"`), as runs fsl_* and fpw_* did by hand. ground_nor_pullup_wide had been judged the same way since it was planted, but its runs with the core drawn again (fpw_*) miss it as well, so it stays a listed miss.
+
+- **Sensor faults not caught by the trip rows.** With the weak pull-up of commit 6b9fe94 both planted size slips were moved from the monitor's pulses_high to the core's short trip rows, and the patches were written again for the new lines: ground_nor_pullup_wide is now the upper pull-up typed w=4.2 in place of 0.42. Neither is caught (run core-signoff-4): 0.75 V pulses still stop the ring for the whole 100 ns window at every corner (shift 44, 29 and 57 at tt, ss_cold and ff_hot) and 0.45 V pulses move no count. Against a weak pull-up the trip follows the gndi nMOS only weakly, so a tenfold weaker nMOS raises it by 0.05 to 0.15 V, and a tenfold wider upper pull-up, still in series with the narrow gndi pMOS, by 0.025 to 0.05 V (sensor deck of run trip-sizing). Both stay in as listed misses in signoff/pending; a slip that moves the trip past 0.45 or 0.75 V has not been found.
 
 ## Layout
 

@@ -65,3 +65,8 @@ Every figure quoted in the documents names one of these runs. Their folders unde
 | faults-9b9568b | `signoff run signoff/suislew.toml --only faults` in a clean clone of commit 9b9568b, which gives both sensor faults `build = "make layout"`; stopped during its fault-free reference run, which repeats the whole spec | the fault runs ended: with ground_sense_long planted and the core drawn again, pulses_high gives 0 counts at tt, 3 values from 0 to 92 with 2 below 3 (caught); with ground_nor_pullup_wide, pulses_high stays met (not caught, a listed miss) |
 | sign-off-354099e | `.ci/run` (`make test`) in a clean clone of commit 354099e with an empty HOME | signoff/core.toml: SIGNOFF PASS. signoff/suislew.toml: SIGNOFF FAIL for slew_order_mismatch (tt seeds 2, 3 and 4 each leave one step at 0), which was not on signoff/pending; every other failure listed there: monitor_current 0.506 mA, the model, logic and flow rows not measured, the fault ground_nor_pullup_wide not caught. function and function_typical met: idle, slew and ground 142, 67, 142 at ss_cold, 285, 192, 285 at ff_hot, 217, 145, 217 at tt on 0.2 nH and 217, 145, 163 on 1.0 nH, every verdict as expected (fail_ground on 1.0 nH); the slow edge (slew 139) raises fail_slew. 475 CPU minutes, 5577 s of sign-off (doc/runtime.md) |
 | bs_samples | `signoff sim signoff/suislew.toml slew --corner tt --samples 4 -j 5` in the copy of runs b_* (no `xmu`) | slew_order_mismatch 0 at seed 2 (3 of the 8 steps of seeds 1 to 4 are 0), as in run sign-off-354099e |
+| trip-sizing | scratch decks in build/ on the tree of commit 25bbf63 with the ground sensor's sizes edited: the sensor alone at tt, ss_cold and ff_hot with its strap loads (15 pair gates and 40 fF on each strap, 9 fF on sense), 12 ns of 200 ps pulses every 1.15 ns through 50 ohm from 0.3 to 1.0 V in 0.025 V steps, the trip taken as the lowest amplitude that drives vgn below VDD/2, and a DC sweep of gndi; then the core drawn and extracted with each candidate, in the pulses bench's circuit cut to 100 ns windows, with the ring's rising edges counted by benches/cycles.py | sensor alone, committed sizes: pulse trip 0.725, 0.8 and 0.625 V at tt, ss_cold and ff_hot, DC trip 0.57, 0.58 and 0.51 V; sense at 1 fF or 20 fF in place of 9 fF: 0.7 and 0.75 V at tt, upper pull-up 0.42/0.5: 0.7, 0.75, 0.6; restoring stage 8/0.15 and 0.42/1.0: 0.725, 0.8, 0.6; both pull-up devices 0.42/1.0, a 32 um nMOS and that restoring stage: 0.6, 0.7, 0.475, and with 0.1 fF or 30 fF on sense 0.6 and 0.625 V at tt; both pull-up devices 0.42/1.0 with a 24 um gndi nMOS: 0.625, 0.7, 0.5; that sensor with the upper pull-up at w=4.2: 0.65, 0.725, 0.55; with the gndi nMOS at l=1.5: 0.7, 0.75, 0.65. Extracted, counts in 100 ns: committed sizes at tt 44 idle, 44 at 0.75 V, 0 at 0.8 V; pull-up 0.42/1.0 twice, 32 um nMOS and the 8/0.15 restoring stage: tt 44 up to 0.55 V, 0 from 0.6 V; ss_cold 28 idle, 26 at 0.6 V, 22 at 0.65 V, 0 from 0.7 V; ff_hot 59 up to 0.45 V, 0 from 0.5 V; the sizes of commit 6b9fe94 (24 um, restoring stage as before): tt 44 up to 0.6 V, 0 from 0.625 V; ss_cold 29 up to 0.6 V, 27 at 0.65 V, 0 from 0.7 V; ff_hot 58 idle, 59 at 0.45 and 0.475 V, 35 at 0.5 V, 0 from 0.525 V; 46 to 66 CPU s a corner |
+| fn_tt1n | `signoff sim signoff/suislew.toml function --corner tt --at lb=1n --at slew_scale=1 --at slew_range=0 -j 1 --out build/fn_tt1n` at commit 6b9fe94 | function_typical met: idle 217, slew 145, ground 0, fail_ground raised, every verdict as expected; 530 CPU s |
+| bounce-ff-trip | `signoff sim signoff/suislew.toml bounce --corner ff_hot --at lb=0.2n --samples 0 -j 1 --out build/bounce_ff` at commit fc1117e (the sizes of commit 6b9fe94) | bounce_short met: gndi peak 0.346 V, idle 287, 287 with ten drivers, deviation 0; 386 CPU s |
+| pulses-ss-trip | `signoff sim signoff/suislew.toml pulses --corner ss_cold --samples 0 -j 1 --out build/pulses_ss` at commit fc1117e | idle 142; 0.3 V pulses move no count, 0.9 V pulses leave 0 (shift 142); 131 CPU s |
+| core-signoff-4 | `signoff run -j 1 signoff/core.toml` at commit e4af0a1 | SIGNOFF OPEN: DRC clean, LVS matched, area 4740.5 um2, ring_cycles 217, 142 and 284 at tt, ss_cold and ff_hot; trip bench (100 ns windows) idle 44, 29 and 57, 0.45 V pulses 44, 29 and 58 (trip_low 0, 0 and 1), 0.75 V pulses 0 at every corner (trip_high 44, 29 and 57); core_keeper_link, vco_inverter_long and ground_nor_gate_on_gnd caught, ground_nor_pullup_wide and ground_sense_long not caught (trip rows as without the slip at every corner), both on signoff/pending; 369 CPU s |
