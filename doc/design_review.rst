@@ -21,7 +21,7 @@ The plan of suislew was reviewed before any design work by reviewers who had no 
      - A long-L pull-up on the ground NOR restores vgn more slowly than the 1.25 ns between pulses, so 0.3 V pulses leave a standing droop on the MNG gates and move the count by 1.5 to 7 at ff_hot.
      - high
      - The ratioed NOR drives only a small restoring inverter, and full-swing drivers give vgn and vgp, so a droop that stays above the restoring threshold never reaches the ring.
-     - pulses_low at every corner on the extracted core (the sign-off run) and at both crossings on the schematic (run crossings); the pulse-amplitude sweep from 0.2 to 1.0 V at every corner (run sweep-pulses, doc/sweep_pulses.txt): no shift from 0.2 to 0.7 V at any corner, the 0.4 V case included; the trip lies between 0.7 and 0.8 V at tt and ff_hot and between 0.8 and 0.9 V at ss_cold, where 0.9 and 1.0 V pulses hold the ring for the whole window (count 0). With the ground sensor of commit bf3e57d the sweep was run again (run sweep-pulses-2): trip 0.8, 0.9 and 0.7 V at tt, ss_cold and ff_hot, and 0.4 V pulses move no count at any corner.
+     - pulses_low at every corner on the extracted core (the sign-off run) and at both crossings on the schematic (run crossings); the pulse-amplitude sweep from 0.2 to 1.0 V at every corner (run sweep-pulses, doc/sweep_pulses.txt): no shift from 0.2 to 0.7 V at any corner, the 0.4 V case included; the trip lies between 0.7 and 0.8 V at tt and ff_hot and between 0.8 and 0.9 V at ss_cold, where 0.9 and 1.0 V pulses hold the ring for the whole window (count 0). With the ground sensor of commit bf3e57d the sweep was run again (run sweep-pulses-2): trip 0.8, 0.9 and 0.7 V at tt, ss_cold and ff_hot, and 0.4 V pulses move no count at any corner. The ground sensor of commit 6b9fe94 has the long, weak pull-up again, and its droop still stays above the restoring threshold: in 0.05 V steps (run sweep-pulses-3) the trip is 0.65, 0.70 and 0.50 V, 0.3 and 0.4 V pulses move no count at any corner, and the core's trip rows keep 0.45 V pulses within one count and 0.75 V pulses tripped at every corner (run core-signoff-4).
    * - R3
      - With equal-width pairs the stacked ring gives 95 to 115 idle counts at ss_cold, below 120.
      - high

@@ -11,7 +11,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   Attempt 1 (run sensor-candidate, not landed): the Schmitt output buffered, wider window gates, a merge gate of 2.0 and 3.0 um, a pass gate in the vsn path to match the inverter of the vsp path, strap drivers of 6/3 and 9/4.5 um, and starving pairs twice rather than three times the inverter devices to save strap current. Drawn and extracted, DRC and LVS clean, it turns the two pairs off within 9 ps of each other and back on within 1 ps, with widths that repeat within 1.2 ps. The flat stretch shrank from 14 % of slew to about 4 %, but it is still there: fitted over every clock edge, the ring runs at 5/9 of the stimulus rate from 99 to 102 % at tt and at 9/16 at 104 and 105 %, and the count moves by only 4 from 90 to 110 % in 300 ns, so a 3 % tread cannot be shown. The straps now switch hard twice a period, and the core with the counter's first flip-flop draws 0.66 mA against 0.50 mA for the committed core in the same deck, further over the 0.5 mA limit. The circuit was therefore left as it was. The coupling that remains is the ring's own: with ideal complementary strap pulses of 80 ps edges, the extracted ring of the committed core still runs at exactly 2/3 of the stimulus rate at 96 and 97 % of the nominal windows, while with 40 and 20 ps edges the rate moves at each of the few steps tried (run ideal-straps). A stage caught mid-transition by a slow strap edge is likely to lose a time that depends on where in its transition it is, so slow strap edges against the 77 ps stage delay widen the lock. Finer steps on the schematic ring then showed that fast edges are not enough either (run ring-freeze-schematic): with ideal complementary pulses the ring runs at a fixed ratio to the stimulus over 2 to 4 % of window length at ratios with small denominators, 4/3 with 100 ps edges, 7/5 with per-stage strap inverters and 3/2 with 20 ps edges. So freezing both pairs does not keep the ring's phase exactly, as R1 assumed, and the lock cannot be removed by the strap drivers alone. One suspected path is the charge that a frozen stage's output shares with the inner node of its stack (pv or nv), which depends on how far the stage is through its transition. With the junction capacitance of the ring's devices set to zero, 20 ps pulses left one flat stretch of about 1 % (at 5/3) where the full ring has stretches of 2 to 3 %, but the ring then runs at other ratios, so the comparison is not clean; and scaling the capacitance of pv and nv (junctions and wiring) to 30 % on the extracted cores left the committed core flat at 2/3 from 94 to 106 % and the candidate flat at 5/9 from 96 to 99 % (run pv-caps). The path is therefore not established. A ring with the pairs next to the output ran four times slower and was not pursued. The next attempt must reduce that phase-dependent loss or break the fixed ratio, and find a strap that costs less to drive: each strap's met2 track, beside the vgn or vgp track and a rail, adds about 40 fF (extracted) to the gates of its fifteen pairs. The sweep's miss stands in signoff/pending.
 - **Slew step lost in mismatch samples (open).** In the sign-off run of commit 354099e, slew_order_mismatch was missed: at tt three of the five mismatch seeds left one slew step at 0 (seed 2 counted 145 at both 90 and 100 % slew; seeds 3 and 4 counted the same at 100 and 110 %), while the nominal part stepped by 6 and 5. The same seeds give the same misses without damped integration (run bs_samples), so the solver setting is not the cause. In the sign-off run of commit 1c28b91 the seeds gave steps of 4 to 9; between the two runs only the ground sensor changed. That sensor holds the ground pair off in slew mode and plays no part in the slew counts, and the nominal counts did not move (139, 145 and 150 against 139, 145 and 149), so the seeds now differ. They are drawn per device of the extracted netlist, whose devices changed with the sensor, and that is the likely reason. The cause of the miss is the lock to the stimulus above: the count is flat over a band of slew around nominal, and a seed's mismatch moves the band's edge across 90 or 110 %. Nothing was changed for this row. It stands in signoff/pending until the lock is fixed.
 - **Monitor current over its limit on the extracted core (open).** The current bench, now taking the largest of an idle, a slew and a ground window, gives 0.507 mA in the slew window at tt against at most 0.5 (run current_tt, and the sign-off run of commit 1c28b91), with 0.157 mA idle and 0.248 mA in the ground window. The straps vsn and vsp, each with fifteen starving-pair gates and its met2 track, switch at every monitored edge, and take more than the 0.15 mA the plan budgeted. No fix has been tried yet; the row stands in signoff/pending.
-- **Ground trip close to the 0.9 V pulse at ss_cold.** With the sizes of commit bf3e57d the trip of 200 ps pulses on the extracted core was 0.8, 0.9 and 0.7 V at tt, ss_cold and ff_hot (run sweep-pulses-2), so ss_cold kept less than 0.1 V to the 0.9 V pulse that pulses_high must catch. The sensor alone showed why (run trip-sizing): its DC trip was 0.57, 0.58 and 0.51 V, but a 200 ps pulse must pull the charge of sense down within the pulse, which needs another 0.12 to 0.22 V, most of it at ss_cold. That excess hardly depends on the wiring of sense (0.1 to 30 fF on sense moved the trip by at most 0.05 V) or on the restoring stage's threshold, so the pull-up was made weak and long (both devices 0.42/1.0) and the gndi nMOS wider (24 um). Sense then recovers slowly between the pulses of a train, and the trip falls to between 0.6 and 0.625 V at tt, 0.475 and 0.5 V at ff_hot and 0.6 and 0.7 V at ss_cold (extracted core, 100 ns windows, run trip-sizing). Pulses above the trip now stop the ring for the whole window at every corner. TRIPSWEEP
+- **Ground trip close to the 0.9 V pulse at ss_cold.** With the sizes of commit bf3e57d the trip of 200 ps pulses on the extracted core was 0.8, 0.9 and 0.7 V at tt, ss_cold and ff_hot (run sweep-pulses-2), so ss_cold kept less than 0.1 V to the 0.9 V pulse that pulses_high must catch. The sensor alone showed why (run trip-sizing): its DC trip was 0.57, 0.58 and 0.51 V, but a 200 ps pulse must pull the charge of sense down within the pulse, which needs another 0.12 to 0.22 V, most of it at ss_cold. That excess hardly depends on the wiring of sense (0.1 to 30 fF on sense moved the trip by at most 0.05 V) or on the restoring stage's threshold, so the pull-up was made weak and long (both devices 0.42/1.0) and the gndi nMOS wider (24 um). Sense then recovers slowly between the pulses of a train, and the trip falls to between 0.6 and 0.625 V at tt, 0.475 and 0.5 V at ff_hot and 0.6 and 0.7 V at ss_cold (extracted core, 100 ns windows, run trip-sizing). Within 0.05 V above the trip the ring stops for the whole window at every corner. The pulse sweep in 0.05 V steps puts the trip at 0.65, 0.70 and 0.50 V at tt, ss_cold and ff_hot, with 0.60 V moving no count at tt, 0.65 V one count at ss_cold and 0.45 V one count upward at ff_hot (run sweep-pulses-3). The ten drivers on 0.2 nH still move no count at ff_hot (gndi peak 0.346 V, run bounce-ff-trip), 0.9 V pulses take all 142 counts at ss_cold (run pulses-ss-trip), and the function bench flags the 1.0 nH bounce at tt (run fn_tt1n). The mismatch rows were not run with these sizes.
   - Attempt 1, sensor alone: a weaker upper pull-up alone (0.42/0.5) lowered the trip by 0.025 to 0.05 V, a restoring stage of 8/0.15 and 0.42/1.0 by 0 to 0.025 V (run trip-sizing). Not kept.
   - Attempt 2, extracted: both pull-up devices 0.42/1.0, the gndi nMOS 32 um and that restoring stage put the trip between 0.55 and 0.6 V at tt and 0.45 and 0.5 V at ff_hot, too close to the 0.45 V of trip_low (run trip-sizing). Not kept.
   - Attempt 3, extracted: the same pull-up with a 24 um gndi nMOS and the restoring stage as before: 0.45 and 0.475 V move no count at ff_hot, and 0.5 V takes 23 of 58 counts in 100 ns (run trip-sizing). Kept.

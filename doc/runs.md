@@ -70,3 +70,4 @@ Every figure quoted in the documents names one of these runs. Their folders unde
 | bounce-ff-trip | `signoff sim signoff/suislew.toml bounce --corner ff_hot --at lb=0.2n --samples 0 -j 1 --out build/bounce_ff` at commit fc1117e (the sizes of commit 6b9fe94) | bounce_short met: gndi peak 0.346 V, idle 287, 287 with ten drivers, deviation 0; 386 CPU s |
 | pulses-ss-trip | `signoff sim signoff/suislew.toml pulses --corner ss_cold --samples 0 -j 1 --out build/pulses_ss` at commit fc1117e | idle 142; 0.3 V pulses move no count, 0.9 V pulses leave 0 (shift 142); 131 CPU s |
 | core-signoff-4 | `signoff run -j 1 signoff/core.toml` at commit e4af0a1 | SIGNOFF OPEN: DRC clean, LVS matched, area 4740.5 um2, ring_cycles 217, 142 and 284 at tt, ss_cold and ff_hot; trip bench (100 ns windows) idle 44, 29 and 57, 0.45 V pulses 44, 29 and 58 (trip_low 0, 0 and 1), 0.75 V pulses 0 at every corner (trip_high 44, 29 and 57); core_keeper_link, vco_inverter_long and ground_nor_gate_on_gnd caught, ground_nor_pullup_wide and ground_sense_long not caught (trip rows as without the slip at every corner), both on signoff/pending; 369 CPU s |
+| sweep-pulses-3 | `make -j3 sweep-pulses` (the three corners at once, then `make sweep-pulses-record`) at commit 10dc9c4 | doc/sweep_pulses.txt: trip 0.65, 0.70 and 0.50 V at tt, ss_cold and ff_hot; no shift up to 0.60 V at tt, 1 at 0.65 V at ss_cold, −1 at 0.45 V at ff_hot (287 against 286); from 0.70, 0.70 and 0.55 V the ring stops for the whole window; 957, 831 and 912 CPU s |
