@@ -59,7 +59,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **Sensor fault lost once the core was drawn.** The planted fault that types the gate of the ground NOR's gndi nMOS as gnd was caught by pulses_high on the schematic, but in the sign-off run of commit 1c28b91 no pulses figure moved: every bench now simulates the core extracted from layout/core.tcl, which reads device sizes from circuits/ but draws its own connections, so a connection slip in the schematic never reaches the simulated netlist. That slip is now aimed at LVS of the core in signoff/core.toml, and the sensor fault aimed at the pulses bench is a size slip that the layout follows: the NOR's upper pull-up typed w=10.0 in place of w=1.0. That slip is not caught either: 0.9 V pulses still move the count by 109 at tt (run fault_pullup_tt), because the trip stays below 0.9 V. It stays in as a listed miss in signoff/pending.
 
-- **Two more sensor size slips tried.** With the present ground sensor the gndi nMOS typed w=6.0 in place of 16.0 still let 0.9 V pulses move the count by 163, 89 and 161 at tt, ss_cold and ff_hot (runs fsn_*), so it was not planted. The same nMOS typed l=1.5 in place of 0.15 is about ten times weaker, and 0.9 V pulses then move no count at tt or ss_cold (92 at ff_hot, runs fsl_*): pulses_high catches it, and it is the planted sensor fault ground_sense_long.
+- **Two more sensor size slips tried.** With the ground sensor of commit 68cf47f the gndi nMOS typed w=6.0 in place of 16.0 still let 0.9 V pulses move the count by 163, 89 and 161 at tt, ss_cold and ff_hot (runs fsn_*), so it was not planted. The same nMOS typed l=1.5 in place of 0.15 is about ten times weaker, and 0.9 V pulses then move no count at tt or ss_cold (92 at ff_hot, runs fsl_*): pulses_high catches it, and it is the planted sensor fault ground_sense_long.
 
 - **Sensor faults judged on the old layout.** In the sign-off run of commit c37ff89 neither sensor fault of the monitor's configuration changed pulses_high, and ground_sense_long counted as not caught. Their entries had no build step, so the copy in which each fault is planted kept the unpatched GDS, and the extracted core carried no slip; the core's own faults have always remade the layout. Both entries now remake it (`build = "make layout"`), as runs fsl_* and fpw_* did by hand. ground_nor_pullup_wide had been judged the same way since it was planted, but its runs with the core drawn again (fpw_*) miss it as well, so it stays a listed miss.
 
