@@ -48,7 +48,7 @@ reset
 tran 20p 134n
 wrdata idle.txt v(clk)
 
-* PULSE TRAINS, just below and just above the trip window
+* PULSE TRAINS at the low and high ends of the allowed trip
 alterparam amplitude=0.45
 reset
 tran 20p 134n
