@@ -1,7 +1,4 @@
 # SWEEPS
-# Design runs outside CI. Each corner is its own target, so make -j2 runs two corners at once.
-# The record in doc/ names the commit, copies each run's figures and misses from its post log,
-# and fails when a run or its post log is missing.
 SWEEP_CONFIG := signoff/suislew.toml
 SWEEP_SLEW_CORNERS := tt ss_cold
 SWEEP_PULSES_CORNERS := tt ss_cold ff_hot
@@ -14,7 +11,7 @@ SWEEP_SLEW_JOBS := 4
 SWEEP_SLEW_FIT := --from 20n --fit-from 120n --to 420n --period 2.3n
 SWEEP_SLEW_TREAD := 2
 SWEEP_SLEW_NAME := sweep-ratio
-SWEEP_PULSES_TITLE := Pulse sweep: core count in 500 ns under 200 ps ground pulses, one per stimulus edge; the trip moves it by 3 or more
+SWEEP_PULSES_TITLE := Pulse sweep: core count in 500 ns under 200 ps ground pulses in 0.05 V steps, one per stimulus edge; the trip moves it by 3 or more
 SWEEP_RUN_FALL_TITLE := Run-fall sweep: whole monitor, run falls at 30 moments across one ring period; every read N or N + 1 and equal to its clock pin count
 
 sweep_empty :=

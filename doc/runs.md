@@ -75,3 +75,9 @@ Every figure quoted in the documents names one of these runs. Their folders unde
 | make-function | `make function` at commit 266126f (one point: tt, 1.0 nH, nominal edge, three windows) | idle 217, slew 145, ground 163, invalid 0, fail_slew 0, fail_ground 1, correct 1 as its last lines; exit 0 |
 | sweep-ratio-tt | `make sweep-slew-tt` at commit 37496d5 (29 runs of one 400 ns window, four at a time), recorded by `make sweep-slew-record` | doc/sweep_slew.txt: widest tread 14 % of slew, the ring at 2/3 of the stimulus rate (0.666666) from 94 to 108 % with 116 counts in 400 ns; treads of 2 % at 5/8 (86 to 88 %) and at 9/14 (91 to 93 %); unlocked change 7.1e-3; 950 CPU s, 262 s wall |
 | sweep-ratio-ss_cold | `make sweep-slew-ss_cold` at commit 37496d5, recorded likewise | widest tread 10 %, 1/3 (0.333333) from 104 to 114 %, the end of the sweep, with 58 counts; treads of 4 % at 2/7, 3 % at 4/13, 2 % at 3/10 and 1 % at 5/16 below it; the ring frozen at 86 %; unlocked change 1.3e-2; 852 CPU s, 233 s wall |
+| trip-sizing | scratch decks in build/ on the tree of commit 25bbf63 with the ground sensor's sizes edited: the sensor alone at tt, ss_cold and ff_hot with its strap loads (15 pair gates and 40 fF on each strap, 9 fF on sense), 12 ns of 200 ps pulses every 1.15 ns through 50 ohm from 0.3 to 1.0 V in 0.025 V steps, the trip taken as the lowest amplitude that drives vgn below VDD/2, and a DC sweep of gndi; then the core drawn and extracted with each candidate, in the pulses bench's circuit cut to 100 ns windows, with the ring's rising edges counted by benches/cycles.py | sensor alone, committed sizes: pulse trip 0.725, 0.8 and 0.625 V at tt, ss_cold and ff_hot, DC trip 0.57, 0.58 and 0.51 V; sense at 1 fF or 20 fF in place of 9 fF: 0.7 and 0.75 V at tt, upper pull-up 0.42/0.5: 0.7, 0.75, 0.6; restoring stage 8/0.15 and 0.42/1.0: 0.725, 0.8, 0.6; both pull-up devices 0.42/1.0, a 32 um nMOS and that restoring stage: 0.6, 0.7, 0.475, and with 0.1 fF or 30 fF on sense 0.6 and 0.625 V at tt; both pull-up devices 0.42/1.0 with a 24 um gndi nMOS: 0.625, 0.7, 0.5; that sensor with the upper pull-up at w=4.2: 0.65, 0.725, 0.55; with the gndi nMOS at l=1.5: 0.7, 0.75, 0.65. Extracted, counts in 100 ns: committed sizes at tt 44 idle, 44 at 0.75 V, 0 at 0.8 V; pull-up 0.42/1.0 twice, 32 um nMOS and the 8/0.15 restoring stage: tt 44 up to 0.55 V, 0 from 0.6 V; ss_cold 28 idle, 26 at 0.6 V, 22 at 0.65 V, 0 from 0.7 V; ff_hot 59 up to 0.45 V, 0 from 0.5 V; the sizes of commit 6b9fe94 (24 um, restoring stage as before): tt 44 up to 0.6 V, 0 from 0.625 V; ss_cold 29 up to 0.6 V, 27 at 0.65 V, 0 from 0.7 V; ff_hot 58 idle, 59 at 0.45 and 0.475 V, 35 at 0.5 V, 0 from 0.525 V; 46 to 66 CPU s a corner |
+| fn_tt1n | `signoff sim signoff/suislew.toml function --corner tt --at lb=1n --at slew_scale=1 --at slew_range=0 -j 1 --out build/fn_tt1n` at commit 6b9fe94 | function_typical met: idle 217, slew 145, ground 0, fail_ground raised, every verdict as expected; 530 CPU s |
+| bounce-ff-trip | `signoff sim signoff/suislew.toml bounce --corner ff_hot --at lb=0.2n --samples 0 -j 1 --out build/bounce_ff` at commit fc1117e (the sizes of commit 6b9fe94) | bounce_short met: gndi peak 0.346 V, idle 287, 287 with ten drivers, deviation 0; 386 CPU s |
+| pulses-ss-trip | `signoff sim signoff/suislew.toml pulses --corner ss_cold --samples 0 -j 1 --out build/pulses_ss` at commit fc1117e | idle 142; 0.3 V pulses move no count, 0.9 V pulses leave 0 (shift 142); 131 CPU s |
+| core-signoff-4 | `signoff run -j 1 signoff/core.toml` at commit e4af0a1 | SIGNOFF OPEN: DRC clean, LVS matched, area 4740.5 um2, ring_cycles 217, 142 and 284 at tt, ss_cold and ff_hot; trip bench (100 ns windows) idle 44, 29 and 57, 0.45 V pulses 44, 29 and 58 (trip_low 0, 0 and 1), 0.75 V pulses 0 at every corner (trip_high 44, 29 and 57); core_keeper_link, vco_inverter_long and ground_nor_gate_on_gnd caught, ground_nor_pullup_wide and ground_sense_long not caught (trip rows as without the slip at every corner), both on signoff/pending; 369 CPU s |
+| sweep-pulses-3 | `make -j3 sweep-pulses` (the three corners at once, then `make sweep-pulses-record`) at commit 10dc9c4 | doc/sweep_pulses.txt: trip 0.65, 0.70 and 0.50 V at tt, ss_cold and ff_hot; no shift up to 0.60 V at tt, 1 at 0.65 V at ss_cold, −1 at 0.45 V at ff_hot (287 against 286); from 0.70, 0.70 and 0.55 V the ring stops for the whole window; 957, 831 and 912 CPU s |
