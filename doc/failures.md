@@ -67,6 +67,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **Sensor faults not caught by the trip rows.** With the weak pull-up of commit 6b9fe94 both planted size slips were moved from the monitor's pulses_high to the core's short trip rows, and the patches were written again for the new lines: ground_nor_pullup_wide is now the upper pull-up typed w=4.2 in place of 0.42. Neither is caught (run core-signoff-4): 0.75 V pulses still stop the ring for the whole 100 ns window at every corner (shift 44, 29 and 57 at tt, ss_cold and ff_hot) and 0.45 V pulses move no count. Against a weak pull-up the trip follows the gndi nMOS only weakly, so a tenfold weaker nMOS raises it by 0.05 to 0.15 V, and a tenfold wider upper pull-up, still in series with the narrow gndi pMOS, by 0.025 to 0.05 V (sensor deck of run trip-sizing). Both stay in as listed misses in signoff/pending; a slip that moves the trip past 0.45 or 0.75 V has not been found.
 
+- **A sensor size slip that the trip rows catch.** Four size slips of circuits/ground_sensor.spice were tried on copies of commit ff8e5dc, each with the core drawn again (run restore-slips). The restoring nMOS (xmnr) at l=3.0 in place of 0.3 and the restoring pMOS (xmpr) at l=1.5 in place of 0.15 left both trip rows as without the slip. The gndi nMOS (xmn1) at w=240.0 in place of 24.0 failed trip_low at every corner, but it also froze the ring in part without any pulse (idle 30, 11 and 47 at tt, ss_cold and ff_hot against 44, 29 and 57), so it was not planted. The restoring pMOS at w=40.0 in place of 4.0 lets 0.45 V pulses take 5 of 58 counts at ff_hot and keeps DRC, LVS and ring_cycles (142 at ss_cold) as they were. It is planted as ground_restore_wide, aimed at trip_low, and run core-signoff-5 catches it.
+
 ## Layout
 
 - **Stale cells painted over.** Magic loads a cell of the same name from the working folder before generating it, so a second run of layout/core.tcl painted over the cells of the first. The script deletes the .mag files and the GDS it left in build/layout before drawing.

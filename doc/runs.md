@@ -81,3 +81,5 @@ Every figure quoted in the documents names one of these runs. Their folders unde
 | pulses-ss-trip | `signoff sim signoff/suislew.toml pulses --corner ss_cold --samples 0 -j 1 --out build/pulses_ss` at commit fc1117e | idle 142; 0.3 V pulses move no count, 0.9 V pulses leave 0 (shift 142); 131 CPU s |
 | core-signoff-4 | `signoff run -j 1 signoff/core.toml` at commit e4af0a1 | SIGNOFF OPEN: DRC clean, LVS matched, area 4740.5 um2, ring_cycles 217, 142 and 284 at tt, ss_cold and ff_hot; trip bench (100 ns windows) idle 44, 29 and 57, 0.45 V pulses 44, 29 and 58 (trip_low 0, 0 and 1), 0.75 V pulses 0 at every corner (trip_high 44, 29 and 57); core_keeper_link, vco_inverter_long and ground_nor_gate_on_gnd caught, ground_nor_pullup_wide and ground_sense_long not caught (trip rows as without the slip at every corner), both on signoff/pending; 369 CPU s |
 | sweep-pulses-3 | `make -j3 sweep-pulses` (the three corners at once, then `make sweep-pulses-record`) at commit 10dc9c4 | doc/sweep_pulses.txt: trip 0.65, 0.70 and 0.50 V at tt, ss_cold and ff_hot; no shift up to 0.60 V at tt, 1 at 0.65 V at ss_cold, −1 at 0.45 V at ff_hot (287 against 286); from 0.70, 0.70 and 0.55 V the ring stops for the whole window; 957, 831 and 912 CPU s |
+| restore-slips | in copies of the tree at commit ff8e5dc, each with one size of circuits/ground_sensor.spice changed: `make layout`, then `signoff sim signoff/core.toml trip --corner C -j 1` at each corner (two corners in one call with `-j 2` for some); in the copy with xmpr at w=40.0 also `signoff sim signoff/core.toml core --corner ss_cold -j 1` and `signoff run signoff/core.toml --only drc,lvs -j 1`; the unchanged tree likewise for its trip and core figures | idle, shift_low and shift_high at tt, ss_cold and ff_hot: unchanged 44/0/44, 29/0/29, 57/1/57; xmnr l=3.0: 44/0/44, 28/0/28, 58/0/58; xmpr l=1.5: 44/0/44, 27/1/27, 58/0/58; xmn1 w=240.0: 30/5/30, 11/4/11, 47/47/47; xmpr w=40.0: 43/1/43, 25/1/25, 58/5/58, ring_cycles 142 at ss_cold as unchanged, DRC clean, LVS matched, area 9045.8 um2; 401 CPU s in all |
+| core-signoff-5 | `signoff run signoff/core.toml -j 2` at commit fc40910, which adds the fault ground_restore_wide | SIGNOFF OPEN: DRC clean, LVS matched, area 4740.5 um2, ring_cycles 217, 142 and 284 at tt, ss_cold and ff_hot; trip idle 44, 29 and 57, trip_low 0, 0 and 1, trip_high 44, 29 and 57; core_keeper_link and ground_nor_gate_on_gnd caught by LVS, vco_inverter_long by ring_cycles (54, 41 and 61), ground_restore_wide by trip_low (1, 1 and 5, counts under 0.45 V pulses 42, 24 and 53); ground_nor_pullup_wide and ground_sense_long not caught (trip rows as without the slip), both listed on signoff/pending; 474 CPU s, 249 s wall |
