@@ -11,7 +11,9 @@ xmns nv vsn gnd gnd sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.52 as=0.52 pd=4.18
 xmpg pv vgp vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.04 as=1.04 pd=7.78 ps=7.78
 xmng nv vgn gnd gnd sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.52 as=0.52 pd=4.18 ps=4.18
 * keeper holds the parked n1 high; long and narrow, so it cannot lift a low n1 within half a period
-xmk n1 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Its series pMOS is off while run is high, so the keeper cannot pull n1 back during a freeze.
+xmk n1 n2 kx vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmkr kx run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * STAGES 2 TO 15
 x2 n1 n2 vsn vsp vgn vgp vdd gnd vco_stage
@@ -30,6 +32,9 @@ x14 n13 n14 vsn vsp vgn vgp vdd gnd vco_stage
 x15 n14 n15 vsn vsp vgn vgp vdd gnd vco_stage
 
 * CLOCK TAP
-* the Schmitt keeps a node frozen near a threshold from clocking the counter twice
-xtap n15 clk vdd gnd schmitt
+* A minimum inverter loads n15 in place of the Schmitt, so the tap adds little charge to the
+* ring. The Schmitt keeps a node frozen near a threshold from clocking the counter twice.
+xmtp tapin n15 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmtn tapin n15 gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtap tapin clk vdd gnd schmitt
 .ends vco

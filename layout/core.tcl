@@ -436,22 +436,29 @@ set stage_pitch $block_width(vco_stage)
 # Stage 1 takes the run nMOS under its keeper, so its inverter stands third and its input
 # lies close to stage 15 across the rail.
 block stage1 [dict merge $ring_grid [dict create \
-    pmos {{vco xmps 1 vdd vsp pv} {vco xmpg 1 vdd vgp pv} {vco xmpi 1 pv in out 1} {vco xmk 1 vdd n2 out 1}} \
+    top {pv kx} \
+    pmos {{vco xmps 1 vdd vsp pv} {vco xmpg 1 vdd vgp pv} {vco xmpi 1 pv in out 1} {vco xmkr 1 vdd run kx} {vco xmk 1 kx n2 out 1}} \
     nmos {{vco xmns 1 gnd vsn nv} {vco xmng 1 gnd vgn nv} {vco xmni 1 nr in out 1} {vco xmnr 1 nv run nr}} \
     edges [concat [strap_edges] {{in gate_n left} {out gate_n right} {run gate_n left} {n2 gate_n right}}]]]
 set first_width $block_width(stage1)
 
-# Clock tap, on the ring grid at the stage pitch. Its input track runs the whole width, so
-# stage 15 and the first stage both reach it. Its output sits on the keeper track.
-block tap [dict merge $ring_grid [dict create \
-    width $stage_pitch \
-    gate_n {in run vsn vgn out vsp vgp} \
+# Clock tap, on the ring grid: the inverter next to stage 15, then the Schmitt. Its input track
+# runs the whole width, so stage 15 and the first stage both reach it. The Schmitt's input
+# sits on the run track and its output on the keeper track. The supply jumpers stand beside
+# the last Schmitt column, so the cell is drawn once to find its width.
+set tap_spec [dict merge $ring_grid [dict create \
+    gate_n {in mid vsn vgn out vsp vgp} \
     bottom {x vdd} \
     top {y gnd} \
-    pmos {{schmitt xmp1 1 vdd in y} {schmitt xmp2 1 y in out 1} {schmitt xmp3 1 y out gnd}} \
-    nmos {{schmitt xmn1 1 gnd in x} {schmitt xmn2 1 x in out 1} {schmitt xmn3 1 x out vdd}} \
-    jumpers [list [list vdd [expr {$stage_pitch - 0.43}]] [list gnd [expr {$stage_pitch - 1.23}]]] \
+    pmos {{vco xmtp 1 vdd in mid 1} {schmitt xmp1 1 vdd mid y} {schmitt xmp2 1 y mid out 1} {schmitt xmp3 1 y out gnd}} \
+    nmos {{vco xmtn 1 gnd in mid 1} {schmitt xmn1 1 gnd mid x} {schmitt xmn2 1 x mid out 1} {schmitt xmn3 1 x out vdd}} \
+    jumpers {{vdd 0.0} {gnd 0.8}} \
     edges [concat [strap_edges] {{in gate_n left} {in gate_n right}}]]]
+block tap_probe $tap_spec
+set tap_width $block_width(tap_probe)
+cellname delete tap_probe
+block tap [dict merge $tap_spec [dict create \
+    jumpers [list [list vdd [expr {$tap_width - 0.43}]] [list gnd [expr {$tap_width - 1.23}]]]]]
 
 # SENSORS
 # Gate tracks are split, nMOS gates below and pMOS gates above, so gate stubs never meet.
@@ -547,8 +554,9 @@ for {set stage 9} {$stage <= 15} {incr stage} {
     set x [expr {$return_x - ($stage - 9) * $stage_pitch}]
     getcell vco_stage 180 child 0 0 parent [snap5 [expr {$x + $stage_pitch}]] 0
 }
-set tap_x [expr {$return_x - 7 * $stage_pitch}]
-getcell tap 180 child 0 0 parent [snap5 [expr {$tap_x + $stage_pitch}]] 0
+set tap_end [expr {$return_x - 6 * $stage_pitch}]
+set tap_x [expr {$tap_end - $tap_width}]
+getcell tap 180 child 0 0 parent [snap5 $tap_end] 0
 
 proc riser {x y1 y2} {
     via2 $x $y1
@@ -645,7 +653,7 @@ set y $track_y(stage1,gate_n,run)
 port_label run metal2 0 [expr {$y - 0.1}] 0.3 [expr {$y + 0.1}] 5
 # clk is the tap output track, turned with the tap
 set clk_y [expr {-$track_y(tap,gate_n,out)}]
-set clk_x [expr {$tap_x + $stage_pitch - [lindex [dict get $track tap gate_n out] 1]}]
+set clk_x [expr {$tap_end - [lindex [dict get $track tap gate_n out] 1]}]
 port_label clk metal2 [expr {$clk_x - 0.3}] [expr {$clk_y - 0.14}] $clk_x [expr {$clk_y + 0.14}] 6
 port_label vdd metal2 [expr {$row_left - 1.0}] [expr {$ring_vdd - 0.2}] [expr {$row_left - 0.4}] [expr {$ring_vdd + 0.2}] 7
 port_label gnd metal2 [expr {$row_left - 1.0}] -0.2 [expr {$row_left - 0.4}] 0.2 8
