@@ -470,21 +470,19 @@ set slew_pmos {
     {schmitt xmp1 1 vdd pad y} {schmitt xmp2 1 y pad sch 1} {schmitt xmp3 1 y sch gnd}
     {slew_sensor xmpa1 1 vdd pad rise 1} {slew_sensor xmpa2 1 vdd sch rise 1}
     {slew_sensor xmpo1 2 vdd pad no} {slew_sensor xmpo2 2 no sch fall 1}
-    {slew_sensor xmpe 1 vdd slew_en enb 1} {slew_sensor xmpf1 1 vdd enb fp} {slew_sensor xmpf2 1 fp fall fallb 1}
-    {slew_sensor xmpm1 1 vdd rise freeze 1} {slew_sensor xmpm2 1 vdd fallb freeze 1}
-    {slew_sensor xmtp 1 freeze gnd freezed 1} {slew_sensor xmpn 1 vdd freezed vsn}
-    {slew_sensor xmpb 1 vdd freeze freezeb 1} {slew_sensor xmpp 2 vdd freezeb vsp}
+    {slew_sensor xmpf 1 vdd fall fallb 1}
+    {slew_sensor xmpm1 1 vdd slew_en freeze 1} {slew_sensor xmpm2 1 vdd rise freeze 1} {slew_sensor xmpm3 1 vdd fallb freeze 1}
+    {slew_sensor xmpn 1 vdd freeze vsn} {slew_sensor xmpb 1 vdd freeze freezeb 1} {slew_sensor xmpp 2 vdd freezeb vsp}
 }
 set slew_nmos {
     {schmitt xmn1 1 gnd pad x} {schmitt xmn2 1 x pad sch 1} {schmitt xmn3 1 x sch vdd}
     {slew_sensor xmna1 1 na pad rise 1} {slew_sensor xmna2 1 gnd sch na}
     {slew_sensor xmno1 1 gnd pad fall 1} {slew_sensor xmno2 1 gnd sch fall 1}
-    {slew_sensor xmne 1 gnd slew_en enb 1} {slew_sensor xmnf1 1 gnd fall fallb 1} {slew_sensor xmnf2 1 gnd enb fallb 1}
-    {slew_sensor xmnm1 1 m1 rise freeze 1} {slew_sensor xmnm2 1 gnd fallb m1}
-    {slew_sensor xmtn 1 freeze slew_en freezed 1} {slew_sensor xmnn 1 gnd freezed vsn}
-    {slew_sensor xmnb 1 gnd freeze freezeb 1} {slew_sensor xmnp 1 gnd freezeb vsp}
+    {slew_sensor xmnf 1 gnd fall fallb 1}
+    {slew_sensor xmnm1 1 m1 slew_en freeze 1} {slew_sensor xmnm2 1 m2 rise m1} {slew_sensor xmnm3 1 gnd fallb m2}
+    {slew_sensor xmnn 1 gnd freeze vsn} {slew_sensor xmnb 1 gnd freeze freezeb 1} {slew_sensor xmnp 1 gnd freezeb vsp}
 }
-set slew_gates {pad sch slew_en enb rise fall fallb freeze freezed freezeb}
+set slew_gates {pad sch slew_en rise fall fallb freeze freezeb}
 set ground_pmos {
     {ground_sensor xmpe 1 vdd ground_en enb 1} {ground_sensor xmp1 1 vdd enb p1} {ground_sensor xmp2 1 p1 gndi sense 1}
     {ground_sensor xmpr 1 vdd sense trip 1} {ground_sensor xmpd1 1 vdd trip tripb 1} {ground_sensor xmpd2 1 vdd tripb vgnb 1}
@@ -499,9 +497,9 @@ set ground_gates {ground_en gndi enb sense trip tripb vgnb}
 
 set slew_jumpers {
     {vdd schmitt xmn1} {sch schmitt xmn2} {gnd schmitt xmp3} {pad slew_sensor xmpa1}
-    {rise slew_sensor xmpa2} {fall slew_sensor xmno2} {slew_en slew_sensor xmne}
-    {enb slew_sensor xmpe} {fallb slew_sensor xmnf1} {freeze slew_sensor xmnm1}
-    {freezed slew_sensor xmtn} {vsn slew_sensor xmnn} {freezeb slew_sensor xmpb} {vsp slew_sensor xmnp}
+    {rise slew_sensor xmpa2} {fall slew_sensor xmno2} {fallb slew_sensor xmnf}
+    {slew_en slew_sensor xmnm1} {freeze slew_sensor xmnm3} {vsn slew_sensor xmnn}
+    {vsp slew_sensor xmnp} {freezeb slew_sensor xmpb}
 }
 set ground_jumpers {
     {ground_en ground_sensor xmne} {enb ground_sensor xmp1} {gndi ground_sensor xmp2}
@@ -511,9 +509,9 @@ set ground_jumpers {
 
 set slew_spec [dict create \
     pmos $slew_pmos nmos $slew_nmos \
-    bottom {x vdd na m1 freeze vsn vsp} \
-    gate_n $slew_gates gate_p [concat $slew_gates gnd] \
-    top {y gnd no fp freeze vsn vsp} \
+    bottom {x vdd na m1 m2 vsn vsp} \
+    gate_n $slew_gates gate_p $slew_gates \
+    top {y gnd no vsn vsp} \
     jumpers $slew_jumpers \
     edges {{pad gate_n left} {slew_en gate_n left} {vsn top right} {vsp top right}}]
 set ground_spec [dict create \
