@@ -34,6 +34,7 @@ x15 n14 n15 vsn vsp vgn vgp vdd gnd vco_stage
 * CLOCK TAP
 * A minimum inverter loads n15 in place of the Schmitt, so the tap adds little charge to the
 * ring. The Schmitt keeps a node frozen near a threshold from clocking the counter twice.
+* clk follows n15, so it rests high while the ring is parked.
 xmtp tapin n15 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmtn tapin n15 gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtap tapin clk vdd gnd schmitt
