@@ -9,8 +9,11 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Ground sensor stuck at ss_cold.** With the gndi pMOS at 1.0/0.5 the sense node did not recover between pulses at ss_cold, so 0.9 V pulses froze the ring for the whole window and the count carried no information. The pMOS went back to 1.0/0.3.
 - **Ring locks to the stimulus (open).** The 1 % slew sweep on the extracted core (run sweep-slew, doc/sweep_slew.txt) gives a flat count of 145 from 95 to 109 % slew at tt, and of 73 from 105 to 114 % and 63 from 89 to 93 % at ss_cold, against at most 3 % of slew for one count. 145 is two thirds and 73 one third of the 217.4 stimulus periods in the window, so the ring settles at a fixed ratio to the stimulus, the locking that R1's freeze of both devices of each pair was meant to prevent. The slew rows pass only because 90 and 110 % lie outside the tt lock, and the 5 % stretch row (fine_step) reads 0 for the same reason; so the state of some stage must move while the ring is frozen, or the sensor's freeze must depend on the ring's phase. At 86 % slew the count is 0: with 5.8 pF the pad no longer reaches the Schmitt thresholds within the 2.3 ns period, so the windows stay open and the ring stays frozen, which flags the buffer as it should. The cause was then narrowed down on the extracted core at tt (run lock-diagnostics): the count is still flat (84 in 300 ns from 95 to 108 % slew) with an ideal monitor supply and with 20 pF across it, so the package is not the cause; the ring alone, schematic or extracted, counts down steadily when its straps are driven by ideal freeze pulses of 0.34 to 0.44 ns twice a period (92 to 81 counts in 300 ns on the extracted core), so at those coarse steps of window length the ring's own freeze looked phase-free, which finer steps later showed to hold only for fast strap edges (run ideal-straps, below); but the freezes that the slew sensor makes are not of fixed length. With the package ideal, vsn stays low for 243 ps at each rising pad edge and for 541, 541 and 521 ps in turn at the falling ones at 100 % slew, and at 105 % the rising windows run 213, 213 and 222 ps: the window length changes by 10 to 20 ps with the ring's state, in the three-period pattern of the two-thirds lock. Read again at 0.3, 0.9 and 1.5 V with the sensor's inner nodes written out (run lock-waveforms), the widths at mid-rail repeat within 3 ps from period to period, so the strap's load is not the main path. The waveforms show what is: the drawn sensor's merge gate (0.84 um pMOS) takes 300 to 400 ps to swing freeze, so in each falling-edge window vsn falls only to 0.39 V while vsp rises to about 1.1 V, and in each rising-edge window vsp crosses mid-rail 100 ps after vsn on the way in and 70 ps after it on the way out, through its extra inverter and the 40 fF of each met2 strap. For those stretches the pMOS pair conducts while the nMOS pair is off, which is the one-sided stall of R1: the running edge completes and parks at a stage boundary, so every window pulls the ring's phase toward a fixed point.
   Attempt 1 (run sensor-candidate, not landed): the Schmitt output buffered, wider window gates, a merge gate of 2.0 and 3.0 um, a pass gate in the vsn path to match the inverter of the vsp path, strap drivers of 6/3 and 9/4.5 um, and starving pairs twice rather than three times the inverter devices to save strap current. Drawn and extracted, DRC and LVS clean, it turns the two pairs off within 9 ps of each other and back on within 1 ps, with widths that repeat within 1.2 ps. The flat stretch shrank from 14 % of slew to about 4 %, but it is still there: fitted over every clock edge, the ring runs at 5/9 of the stimulus rate from 99 to 102 % at tt and at 9/16 at 104 and 105 %, and the count moves by only 4 from 90 to 110 % in 300 ns, so a 3 % tread cannot be shown. The straps now switch hard twice a period, and the core with the counter's first flip-flop draws 0.66 mA against 0.50 mA for the committed core in the same deck, further over the 0.5 mA limit. The circuit was therefore left as it was. The coupling that remains is the ring's own: with ideal complementary strap pulses of 80 ps edges, the extracted ring of the committed core still runs at exactly 2/3 of the stimulus rate at 96 and 97 % of the nominal windows, while with 40 and 20 ps edges the rate moves at each of the few steps tried (run ideal-straps). A stage caught mid-transition by a slow strap edge is likely to lose a time that depends on where in its transition it is, so slow strap edges against the 77 ps stage delay widen the lock. Finer steps on the schematic ring then showed that fast edges are not enough either (run ring-freeze-schematic): with ideal complementary pulses the ring runs at a fixed ratio to the stimulus over 2 to 4 % of window length at ratios with small denominators, 4/3 with 100 ps edges, 7/5 with per-stage strap inverters and 3/2 with 20 ps edges. So freezing both pairs does not keep the ring's phase exactly, as R1 assumed, and the lock cannot be removed by the strap drivers alone. One suspected path is the charge that a frozen stage's output shares with the inner node of its stack (pv or nv), which depends on how far the stage is through its transition. With the junction capacitance of the ring's devices set to zero, 20 ps pulses left one flat stretch of about 1 % (at 5/3) where the full ring has stretches of 2 to 3 %, but the ring then runs at other ratios, so the comparison is not clean; and scaling the capacitance of pv and nv (junctions and wiring) to 30 % on the extracted cores left the committed core flat at 2/3 from 94 to 106 % and the candidate flat at 5/9 from 96 to 99 % (run pv-caps). The path is therefore not established. A ring with the pairs next to the output ran four times slower and was not pursued. The next attempt must reduce that phase-dependent loss or break the fixed ratio, and find a strap that costs less to drive: each strap's met2 track, beside the vgn or vgp track and a rail, adds about 40 fF (extracted) to the gates of its fifteen pairs. The sweep's miss stands in signoff/pending.
+  Attempt 2 (commit 9d48270, not kept): stage 1's keeper in series with a pMOS gated by run, the clock tap behind a minimum inverter, starving pairs at twice the inverter devices, each strap spaced from its neighbours, and a new merge path (a NAND2 fed by the rise window and by the fall window gated with slew_en, vsn's driver behind an always-on transmission gate to match vsp's extra inverter). The schematic matched the turn-off of the two pairs within 7 to 8 ps at tt (run sensor-split), but the extracted sensor's wiring stretched the windows to 585 and 772 ps, and vsn recovered only to 1.68 V between them (run look-f1). Widest tread 6 % at tt (6/17 from 98 to 104 %, run tread-f1), 0.455 mA (run current_f1); at ss_cold the windows merged and the ring stopped at 95, 100 and 105 % slew (run tread-f1-ss).
+  Attempt 3 (not committed): attempt 2 with a stronger gated fall inverter, transmission gate and vsn driver, sized on a scratch deck that carries the extracted sensor's node capacitances (run sensor-split). Widest tread 5 % at tt (7/15 from 95 to 100 %, run tread-h10), the same with an ideal monitor supply (run tread-h10-ideal), and 0.515 mA (run current_h10), over the limit.
+  Attempt 4 (commit 3533b3c, kept): attempt 2's ring, pairs and strap spacing with the committed slew sensor. Widest tread 3 % at tt (4/7 from 102 to 105 %, with 5/9 from 96 to 98 % and 7/12 from 106 to 108 %, runs tread-b and tread-b-hi) and at least 6 % at ss_cold (4/15 from 95 to 101 %, run tread-b-ss), 0.456 mA (run current_b), idle 125 at ss_cold (run core-signoff-b); the slew rows hold at tt and ss_cold (runs slew_tt_b and slew_ss_b). With the tap's extra inversion clk follows n15 and rests high while the ring is parked, and the counter still reads the clock pin's count (readout_exact 0, run_fall 1 at ss_cold, run readout_ss_b). The sensor still turns the pMOS pair off about 105 ps after the nMOS pair at tt and leaves one window of each period partial (run sensor-split), so the matched straps are still to be found at this current; the two attempts that matched them widened the tread because their windows grew with the extracted wiring. The 2 % target is not met.
 - **Slew step lost in mismatch samples (open).** In the sign-off run of commit 354099e, slew_order_mismatch was missed: at tt three of the five mismatch seeds left one slew step at 0 (seed 2 counted 145 at both 90 and 100 % slew; seeds 3 and 4 counted the same at 100 and 110 %), while the nominal part stepped by 6 and 5. The same seeds give the same misses without damped integration (run bs_samples), so the solver setting is not the cause. In the sign-off run of commit 1c28b91 the seeds gave steps of 4 to 9; between the two runs only the ground sensor changed. That sensor holds the ground pair off in slew mode and plays no part in the slew counts, and the nominal counts did not move (139, 145 and 150 against 139, 145 and 149), so the seeds now differ. They are drawn per device of the extracted netlist, whose devices changed with the sensor, and that is the likely reason. The cause of the miss is the lock to the stimulus above: the count is flat over a band of slew around nominal, and a seed's mismatch moves the band's edge across 90 or 110 %. Nothing was changed for this row. It stands in signoff/pending until the lock is fixed.
-- **Monitor current over its limit on the extracted core (open).** The current bench, now taking the largest of an idle, a slew and a ground window, gives 0.507 mA in the slew window at tt against at most 0.5 (run current_tt, and the sign-off run of commit 1c28b91), with 0.157 mA idle and 0.248 mA in the ground window. The straps vsn and vsp, each with fifteen starving-pair gates and its met2 track, switch at every monitored edge, and take more than the 0.15 mA the plan budgeted. No fix has been tried yet; the row stands in signoff/pending.
+- **Monitor current over its limit on the extracted core.** The current bench, taking the largest of an idle, a slew and a ground window, gave 0.507 mA in the slew window at tt against at most 0.5 (run current_tt), with 0.157 mA idle and 0.248 mA in the ground window. The straps vsn and vsp, each with fifteen starving-pair gates and its met2 track, switch at every monitored edge. The starving pairs were narrowed to twice the inverter devices and each strap was given an empty slot beside it, which took each slew strap's wiring from 42 to 37 fF and the slew window to 0.456 mA (run current_b). That is within the limit but above the plan's 0.45 mA, and the narrower pairs leave 125 idle counts at ss_cold (run core-signoff-b) against the plan's 145. Drivers at the middle of the folded row were not tried.
 
 ## Counter
 
