@@ -65,7 +65,7 @@ Every figure quoted in the documents names one of these runs. Their folders unde
 | faults-9b9568b | `signoff run signoff/suislew.toml --only faults` in a clean clone of commit 9b9568b, which gives both sensor faults `build = "make layout"`; stopped during its fault-free reference run, which repeats the whole spec | the fault runs ended: with ground_sense_long planted and the core drawn again, pulses_high gives 0 counts at tt, 3 values from 0 to 92 with 2 below 3 (caught); with ground_nor_pullup_wide, pulses_high stays met (not caught, a listed miss) |
 | sign-off-354099e | `.ci/run` (`make test`) in a clean clone of commit 354099e with an empty HOME | signoff/core.toml: SIGNOFF PASS. signoff/suislew.toml: SIGNOFF FAIL for slew_order_mismatch (tt seeds 2, 3 and 4 each leave one step at 0), which was not on signoff/pending; every other failure listed there: monitor_current 0.506 mA, the model, logic and flow rows not measured, the fault ground_nor_pullup_wide not caught. function and function_typical met: idle, slew and ground 142, 67, 142 at ss_cold, 285, 192, 285 at ff_hot, 217, 145, 217 at tt on 0.2 nH and 217, 145, 163 on 1.0 nH, every verdict as expected (fail_ground on 1.0 nH); the slow edge (slew 139) raises fail_slew. 475 CPU minutes, 5577 s of sign-off (doc/runtime.md) |
 | bs_samples | `signoff sim signoff/suislew.toml slew --corner tt --samples 4 -j 5` in the copy of runs b_* (no `xmu`) | slew_order_mismatch 0 at seed 2 (3 of the 8 steps of seeds 1 to 4 are 0), as in run sign-off-354099e |
-| sensor-split | a scratch deck at tt (ss_cold and ff_hot where named): the schematic slew sensor, ground sensor and ring of the worktree, each on its own ideal supply, with the strap drivers of the slew sensor on a supply of their own, 30 or 37 fF on each slew strap for its wiring, the monitored driver on 0.2 nH pins and 5 pF, 80 ns at a 2 ps step; currents averaged over 30 to 76 ns; turn-off skew is the time vsp crosses 0.75 VDD less the time vsn crosses 0.25 VDD, turn-on skew likewise the other way; some 30 sizings of the attempt 2 and 3 sensors, the later ones with the extracted sensor's node capacitances (12 fF on sch, 11 on rise, 10 on fall, 14 on freeze and 3 to 7.5 on the others) added | attempt 2 sizes of commit 9d48270, 30 fF: turn-off skew −8 to −7 ps at tt, 17 to 29 ps at ss_cold, −10 to −9 ps at ff_hot, turn-on 6 to 7 ps at tt; sensor 0.079, straps and drivers 0.225, ring 0.083, first flip-flop 0.013 mA at tt. The same with the sensor's node capacitances: windows 516 and 694 ps at mid-rail, vsn recovers only to 1.42 V. Attempt 3 sizes, 37 fF and node capacitances: turn-off 2.9 to 5.4 ps and turn-on 3.0 to 3.5 ps at tt, vsn recovers to 1.80 V at tt and 0.94 V at ss_cold, turn-off up to 50 ps at ss_cold; a Schmitt of 1.5 or 2 times its size lost the rising-edge window at ss_cold. Committed sensor of commit 3533b3c, 37 fF: vsp turns off 105 ps after vsn and one window of each period stays partial; sensor 0.072, straps and drivers 0.200, ring 0.104, first flip-flop 0.017 mA; about 30 CPU s a deck |
+| sensor-split | a scratch deck at tt (ss_cold and ff_hot where named): the schematic slew sensor, ground sensor and ring of the worktree, each on its own ideal supply, with the strap drivers of the slew sensor on a supply of their own, 30 or 37 fF on each slew strap for its wiring, the monitored driver on 0.2 nH pins and 5 pF, 80 ns at a 2 ps step; currents averaged over 30 to 76 ns; turn-off skew is the time vsp crosses 0.75 VDD less the time vsn crosses 0.25 VDD, turn-on skew likewise the other way; some 30 sizings of the attempt 2 and 3 sensors, the later ones with the extracted sensor's node capacitances (12 fF on sch, 11 on rise, 10 on fall, 14 on freeze and 3 to 7.5 on the others) added | attempt 2 sizes of commit 9d48270, 30 fF: turn-off skew −8 to −7 ps at tt, 17 to 29 ps at ss_cold, −10 to −9 ps at ff_hot, turn-on 6 to 7 ps at tt; sensor 0.079, straps and drivers 0.225, ring 0.083, first flip-flop 0.013 mA at tt. The same with the sensor's node capacitances: windows 516 and 694 ps at mid-rail, vsn recovers only to 1.42 V. Attempt 3 sizes, 37 fF and node capacitances: turn-off 2.9 to 5.4 ps and turn-on 3.0 to 3.5 ps at tt, vsn recovers to 1.80 V at tt and 0.94 V at ss_cold, turn-off up to 50 ps at ss_cold; a Schmitt of 1.5 or 2 times its size lost the rising-edge window at ss_cold. Committed sensor of commit 3533b3c, 37 fF: vsp turns off 105 ps after vsn and one window of each period stays partial; sensor 0.072, straps and drivers 0.200, ring 0.104, first flip-flop 0.017 mA. The same with its extracted node capacitances (6 to 12 fF): windows 242 and 518 ps, vsp 119 ps after vsn at mid-rail; sensor 0.127, straps and drivers 0.221, ring 0.087 mA; attempt 5 sizes there: turn-off −14 to −11 ps, turn-on 49 to 55 ps, windows 296 and 535 ps, vsn down to 0.06 V in every window; about 30 CPU s a deck |
 | current_f1 | `signoff sim signoff/suislew.toml current --corner tt -j 1` at commit 9d48270 | 0.151 mA idle, 0.455 mA in the slew window, 0.237 mA in the ground window; 127 CPU s |
 | core_f1, core_f1s | `signoff sim signoff/core.toml core --corner C -j 1` at commit 9d48270, C = tt and ss_cold | ring_cycles 194 at tt and 125 at ss_cold; 34 and 30 CPU s |
 | slew_tt_f1 | `signoff sim signoff/suislew.toml slew --corner tt --samples 0 -j 1` at commit 9d48270 | idle 194; counts 73, 77 and 81 at 90, 100 and 110 %: drop 117, steps 4 and 4, spread 8 |
@@ -80,3 +80,6 @@ Every figure quoted in the documents names one of these runs. Their folders unde
 | tread-b-ss | run tread-b at ss_cold, s from 0.95 to 1.05 | ratio 0.26666 from 0.95 to 1.01 (4/15), a tread of at least 6 %; 0.27274 from 1.02 to 1.04 (3/11); 0.28000 at 1.05; 29 to 31 CPU s a point |
 | core-signoff-b | `signoff run -j 1 signoff/core.toml` at commit 3533b3c | SIGNOFF PASS: DRC clean, LVS unique match, ring_cycles 194, 125 and 256 at tt, ss_cold and ff_hot, area 4724.9 um2, three of three faults caught; 174 CPU s |
 | readout_ss_b | `signoff sim signoff/suislew.toml readout --corner ss_cold --samples 0 -j 1` at commit 3533b3c | readout_exact 0, run_fall 1 (reads 3 to 4, each equal to its pin count); 134 CPU s |
+| tread-cc2, tread-cc2-ss | run tread-b with the attempt 5 sensor drawn (not committed), at tt and ss_cold, s from 0.95 to 1.05 | tt: ratio 0.51787 to 0.52666 from 0.95 to 1.00 in steps of 1.5e-3 to 1.9e-3; 0.52941 from 1.01 to 1.03 (9/17), a 2 % tread; 0.53092 and 0.53333 at 1.04 and 1.05. ss_cold: 0.23073 and 0.23076 at 0.95 and 0.96; 0.23527 from 0.97 to 1.05 (4/17), a tread of at least 8 %; 28 to 39 CPU s a point |
+| current_cc2 | `signoff sim signoff/suislew.toml current --corner tt -j 1` with the attempt 5 sensor drawn | 0.151 mA idle, 0.493 mA in the slew window, 0.245 mA in the ground window; 122 CPU s |
+| slew_cc2 | `signoff sim signoff/suislew.toml slew --corner C --samples 0 -j 1` with the attempt 5 sensor drawn, C = tt and ss_cold | tt: idle 194; counts 111, 115 and 118: drop 79, steps 4 and 3, spread 7. ss_cold: idle 125; counts 48, 52 and 52: drop 73, steps 4 and 0 (slew_order missed), spread 4; 142 and 157 CPU s |
