@@ -11,7 +11,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   Attempt 1 (run sensor-candidate, not landed): the Schmitt output buffered, wider window gates, a merge gate of 2.0 and 3.0 um, a pass gate in the vsn path to match the inverter of the vsp path, strap drivers of 6/3 and 9/4.5 um, and starving pairs twice rather than three times the inverter devices to save strap current. Drawn and extracted, DRC and LVS clean, it turns the two pairs off within 9 ps of each other and back on within 1 ps, with widths that repeat within 1.2 ps. The flat stretch shrank from 14 % of slew to about 4 %, but it is still there: fitted over every clock edge, the ring runs at 5/9 of the stimulus rate from 99 to 102 % at tt and at 9/16 at 104 and 105 %, and the count moves by only 4 from 90 to 110 % in 300 ns, so a 3 % tread cannot be shown. The straps now switch hard twice a period, and the core with the counter's first flip-flop draws 0.66 mA against 0.50 mA for the committed core in the same deck, further over the 0.5 mA limit. The circuit was therefore left as it was. The coupling that remains is the ring's own: with ideal complementary strap pulses of 80 ps edges, the extracted ring of the committed core still runs at exactly 2/3 of the stimulus rate at 96 and 97 % of the nominal windows, while with 40 and 20 ps edges the rate moves at each of the few steps tried (run ideal-straps). A stage caught mid-transition by a slow strap edge is likely to lose a time that depends on where in its transition it is, so slow strap edges against the 77 ps stage delay widen the lock. Finer steps on the schematic ring then showed that fast edges are not enough either (run ring-freeze-schematic): with ideal complementary pulses the ring runs at a fixed ratio to the stimulus over 2 to 4 % of window length at ratios with small denominators, 4/3 with 100 ps edges, 7/5 with per-stage strap inverters and 3/2 with 20 ps edges. So freezing both pairs does not keep the ring's phase exactly, as R1 assumed, and the lock cannot be removed by the strap drivers alone. One suspected path is the charge that a frozen stage's output shares with the inner node of its stack (pv or nv), which depends on how far the stage is through its transition. With the junction capacitance of the ring's devices set to zero, 20 ps pulses left one flat stretch of about 1 % (at 5/3) where the full ring has stretches of 2 to 3 %, but the ring then runs at other ratios, so the comparison is not clean; and scaling the capacitance of pv and nv (junctions and wiring) to 30 % on the extracted cores left the committed core flat at 2/3 from 94 to 106 % and the candidate flat at 5/9 from 96 to 99 % (run pv-caps). The path is therefore not established. A ring with the pairs next to the output ran four times slower and was not pursued. The next attempt must reduce that phase-dependent loss or break the fixed ratio, and find a strap that costs less to drive: each strap's met2 track, beside the vgn or vgp track and a rail, adds about 40 fF (extracted) to the gates of its fifteen pairs. The sweep's miss stands in signoff/pending.
   Attempt 2 (commit 9d48270, not kept): stage 1's keeper in series with a pMOS gated by run, the clock tap behind a minimum inverter, starving pairs at twice the inverter devices, each strap spaced from its neighbours, and a new merge path (a NAND2 fed by the rise window and by the fall window gated with slew_en, vsn's driver behind an always-on transmission gate to match vsp's extra inverter). The schematic matched the turn-off of the two pairs within 7 to 8 ps at tt (run sensor-split), but the extracted sensor's wiring stretched the windows to 585 and 772 ps, and vsn recovered only to 1.68 V between them (run look-f1). Widest tread 6 % at tt (6/17 from 98 to 104 %, run tread-f1), 0.455 mA (run current_f1); at ss_cold the windows merged and the ring stopped at 95, 100 and 105 % slew (run tread-f1-ss).
   Attempt 3 (not committed): attempt 2 with a stronger gated fall inverter, transmission gate and vsn driver, sized on a scratch deck that carries the extracted sensor's node capacitances (run sensor-split). Widest tread 5 % at tt (7/15 from 95 to 100 %, run tread-h10), the same with an ideal monitor supply (run tread-h10-ideal), and 0.515 mA (run current_h10), over the limit.
-  Attempt 4 (commit 3533b3c, kept): attempt 2's ring, pairs and strap spacing with the committed slew sensor. Widest tread 3 % at tt (4/7 from 102 to 105 %, with 5/9 from 96 to 98 % and 7/12 from 106 to 108 %, runs tread-b and tread-b-hi) and at least 6 % at ss_cold (4/15 from 95 to 101 %, run tread-b-ss), 0.456 mA (run current_b), idle 125 at ss_cold (run core-signoff-b); the slew rows hold at tt and ss_cold (runs slew_tt_b and slew_ss_b). With the tap's extra inversion clk follows n15 and rests high while the ring is parked, and the counter still reads the clock pin's count (readout_exact 0, run_fall 1 at ss_cold, run readout_ss_b). The sensor still turns the pMOS pair off about 105 ps after the nMOS pair at tt and leaves one window of each period partial (run sensor-split), so the matched straps are still to be found at this current; the two attempts that matched them widened the tread because their windows grew with the extracted wiring. The 2 % target is not met.
+  Attempt 4 (commit 3533b3c, kept): attempt 2's ring, pairs and strap spacing with the committed slew sensor. Widest tread 3 % at tt (4/7 from 102 to 105 %, with 5/9 from 96 to 98 % and 7/12 from 106 to 108 %, runs tread-b and tread-b-hi) and at least 6 % at ss_cold (4/15 from 95 to 101 %, run tread-b-ss), 0.456 mA (run current_b), idle 125 at ss_cold (run core-signoff-b); the slew rows hold at tt and ss_cold (runs slew_tt_b and slew_ss_b). With the tap's extra inversion clk follows n15 and rests high while the ring is parked, and the counter still reads the clock pin's count (readout_exact 0, run_fall 1 at ss_cold, run readout_ss_b). The sensor still turns the pMOS pair off about 105 ps after the nMOS pair at tt and leaves one window of each period partial (run sensor-split), so matched straps are still to be found at this current. The two attempts that matched them (2 and 3) had longer windows on the extracted core and wider treads. The 2 % target is not met.
   Attempt 5 (not committed): attempt 4 with a faster merge gate (pMOS 1.5, nMOS 2.0 um), a stronger fall inverter, freezeb inverter (2.0/1.5) and vsp driver (5.4/3.0) and a narrower vsn pull-down (1.2), which turns the pairs off within 11 to 14 ps and swings both straps fully in every window on the scratch deck (run sensor-split). Widest tread 2 % at tt (9/17 from 101 to 103 %, run tread-cc2) but at least 8 % at ss_cold (4/17 from 97 to 105 %, run tread-cc2-ss), 0.493 mA (run current_cc2), and at ss_cold the counts at 100 and 110 % slew were equal (run slew_cc2), so slew_order failed and it was not kept.
 - **Slew step lost in mismatch samples (open).** In the sign-off run of commit 354099e, slew_order_mismatch was missed: at tt three of the five mismatch seeds left one slew step at 0 (seed 2 counted 145 at both 90 and 100 % slew; seeds 3 and 4 counted the same at 100 and 110 %), while the nominal part stepped by 6 and 5. The same seeds give the same misses without damped integration (run bs_samples), so the solver setting is not the cause. In the sign-off run of commit 1c28b91 the seeds gave steps of 4 to 9; between the two runs only the ground sensor changed. That sensor holds the ground pair off in slew mode and plays no part in the slew counts, and the nominal counts did not move (139, 145 and 150 against 139, 145 and 149), so the seeds now differ. They are drawn per device of the extracted netlist, whose devices changed with the sensor, and that is the likely reason. The cause of the miss is the lock to the stimulus above: the count is flat over a band of slew around nominal, and a seed's mismatch moves the band's edge across 90 or 110 %. Nothing was changed for this row. It stands in signoff/pending until the lock is fixed.
 - **Monitor current over its limit on the extracted core.** The current bench, taking the largest of an idle, a slew and a ground window, gave 0.507 mA in the slew window at tt against at most 0.5 (run current_tt), with 0.157 mA idle and 0.248 mA in the ground window. The straps vsn and vsp, each with fifteen starving-pair gates and its met2 track, switch at every monitored edge. The starving pairs were narrowed to twice the inverter devices and each strap was given an empty slot beside it, which took each slew strap's wiring from 42 to 37 fF and the slew window to 0.456 mA (run current_b). That is within the limit but above the plan's 0.45 mA, and the narrower pairs leave 125 idle counts at ss_cold (run core-signoff-b) against the plan's 145. Drivers at the middle of the folded row were not tried.
