@@ -13,7 +13,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   Attempt 3 (not committed): attempt 2 with a stronger gated fall inverter, transmission gate and vsn driver, sized on a scratch deck that carries the extracted sensor's node capacitances (run sensor-split). Widest tread 5 % at tt (7/15 from 95 to 100 %, run tread-h10), the same with an ideal monitor supply (run tread-h10-ideal), and 0.515 mA (run current_h10), over the limit.
   Attempt 4 (commit 3533b3c, kept): attempt 2's ring, pairs and strap spacing with the committed slew sensor. Widest tread 3 % at tt (4/7 from 102 to 105 %, with 5/9 from 96 to 98 % and 7/12 from 106 to 108 %, runs tread-b and tread-b-hi) and at least 6 % at ss_cold (4/15 from 95 to 101 %, run tread-b-ss), 0.456 mA (run current_b), idle 125 at ss_cold (run core-signoff-b); the slew rows hold at tt and ss_cold (runs slew_tt_b and slew_ss_b). With the tap's extra inversion clk follows n15 and rests high while the ring is parked, and the counter still reads the clock pin's count (readout_exact 0, run_fall 1 at ss_cold, run readout_ss_b). The sensor still turns the pMOS pair off about 105 ps after the nMOS pair at tt and leaves one window of each period partial (run sensor-split), so matched straps are still to be found at this current. The two attempts that matched them (2 and 3) had longer windows on the extracted core and wider treads. The 2 % target is not met.
   Attempt 5 (not committed): attempt 4 with a faster merge gate (pMOS 1.5, nMOS 2.0 um), a stronger fall inverter, freezeb inverter (2.0/1.5) and vsp driver (5.4/3.0) and a narrower vsn pull-down (1.2), which turns the pairs off within 11 to 14 ps and swings both straps fully in every window on the scratch deck (run sensor-split). Widest tread 2 % at tt (9/17 from 101 to 103 %, run tread-cc2) but at least 8 % at ss_cold (4/17 from 97 to 105 %, run tread-cc2-ss), 0.493 mA (run current_cc2), and at ss_cold the counts at 100 and 110 % slew were equal (run slew_cc2), so slew_order failed and it was not kept.
-- **Slew step lost in mismatch samples (open).** In the sign-off run of commit 354099e, slew_order_mismatch was missed: at tt three of the five mismatch seeds left one slew step at 0 (seed 2 counted 145 at both 90 and 100 % slew; seeds 3 and 4 counted the same at 100 and 110 %), while the nominal part stepped by 6 and 5. The same seeds give the same misses without damped integration (run bs_samples), so the solver setting is not the cause. In the sign-off run of commit 1c28b91 the seeds gave steps of 4 to 9; between the two runs only the ground sensor changed. That sensor holds the ground pair off in slew mode and plays no part in the slew counts, and the nominal counts did not move (139, 145 and 150 against 139, 145 and 149), so the seeds now differ. They are drawn per device of the extracted netlist, whose devices changed with the sensor, and that is the likely reason. The cause of the miss is the lock to the stimulus above: the count is flat over a band of slew around nominal, and a seed's mismatch moves the band's edge across 90 or 110 %. Nothing was changed for this row. It stands in signoff/pending until the lock is fixed.
+- **Slew step lost in mismatch samples.** In the sign-off run of commit 354099e, slew_order_mismatch was missed: at tt three of the five mismatch seeds left one slew step at 0 (seed 2 counted 145 at both 90 and 100 % slew; seeds 3 and 4 counted the same at 100 and 110 %), while the nominal part stepped by 6 and 5. The same seeds give the same misses without damped integration (run bs_samples), so the solver setting is not the cause. In the sign-off run of commit 1c28b91 the seeds gave steps of 4 to 9; between the two runs only the ground sensor changed. That sensor holds the ground pair off in slew mode and plays no part in the slew counts, and the nominal counts did not move (139, 145 and 150 against 139, 145 and 149), so the seeds now differ. They are drawn per device of the extracted netlist, whose devices changed with the sensor, and that is the likely reason. The cause of the miss is the lock to the stimulus above: the count is flat over a band of slew around nominal, and a seed's mismatch moves the band's edge across 90 or 110 %. Nothing was changed for this row. It stands in signoff/pending until the lock is fixed. With the ring and straps of commit 3533b3c the five seeds give steps of 3 to 8 (run slew_mm_b), where the widest tread at tt is 3 % (attempt 4 above).
 - **Monitor current over its limit on the extracted core.** The current bench, taking the largest of an idle, a slew and a ground window, gave 0.507 mA in the slew window at tt against at most 0.5 (run current_tt), with 0.157 mA idle and 0.248 mA in the ground window. The straps vsn and vsp, each with fifteen starving-pair gates and its met2 track, switch at every monitored edge. The starving pairs were narrowed to twice the inverter devices and each strap was given an empty slot beside it, which took each slew strap's wiring from 42 to 37 fF and the slew window to 0.456 mA (run current_b). That is within the limit but above the plan's 0.45 mA, and the narrower pairs leave 125 idle counts at ss_cold (run core-signoff-b) against the plan's 145. Drivers at the middle of the folded row were not tried.
 
 ## Counter

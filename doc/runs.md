@@ -85,3 +85,4 @@ Every figure quoted in the documents names one of these runs. Their folders unde
 | slew_cc2 | `signoff sim signoff/suislew.toml slew --corner C --samples 0 -j 1` with the attempt 5 sensor drawn, C = tt and ss_cold | tt: idle 194; counts 111, 115 and 118: drop 79, steps 4 and 3, spread 7. ss_cold: idle 125; counts 48, 52 and 52: drop 73, steps 4 and 0 (slew_order missed), spread 4; 142 and 157 CPU s |
 | pulses_b, slew_ff_b | `signoff sim signoff/suislew.toml pulses --corner C --samples 0 -j 1` at C = tt, ss_cold and ff_hot, and the slew bench at ff_hot, at commit 3533b3c | pulses: idle 194, 125 and 257 in ground mode, equal to the slew-mode idle; 0.3 V pulses move no count; 0.9 V pulses leave 0, 0 and 29. Slew at ff_hot: idle 257; counts 160, 167 and 173: drop 90, steps 7 and 6, spread 13. 115 to 193 CPU s a run |
 | fine_tt_b, bounce_tt1n_b | `signoff sim signoff/suislew.toml fine --corner tt -j 1` and `signoff sim signoff/suislew.toml bounce --corner tt --at lb=1n -j 1` at commit 3533b3c | fine: 72, 74 and 75 counts in 300 ns at 95, 100 and 105 % slew, steps 2 and 1; 85 CPU s. Bounce: gndi peak 1.089 V, idle 194, 97 with ten drivers, shift 97; 213 CPU s |
+| slew_mm_b | `signoff sim signoff/suislew.toml slew --corner tt --samples 5 -j 2` at commit 3533b3c | nominal as in run slew_tt_b; five mismatch seeds: idle 194 to 196, drop 67 to 75, the ten steps 3 to 8, spread 9 to 12; 1031 CPU s |
