@@ -8,8 +8,8 @@ module sequencer_cosim #(
     // PROGRAMMED LIMITS
     // Each can be overridden from the deck's sim_args (+slew_max=300).
     // The wide slew range holds the nominal drop less the offset at every
-    // corner on the extracted core: 268 of 1024 at tt (slew bench), 425 at
-    // ss_cold and 277 at ff_hot (function bench, runs fn2_ss and fn2_ff), with
+    // corner on the extracted core: 290 of 1024 at tt, 418 at ss_cold and
+    // 295 at ff_hot (slew bench, runs slew_mm_b, slew_ss_b and slew_ff_b), with
     // about a fifth of margin above ss_cold. The ground range admits one count
     // of quantisation at ss_cold.
     parameter int WINDOW_CYCLES = 50,

@@ -7,12 +7,16 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Slew freeze far too long.** With a ramped pad at nominal slew the ring ran at 332 MHz against 656 MHz idle at tt, a drop of half the count (scratch run of the core with an ideal ramp). The Schmitt-side pMOS of the rise NAND and nMOS of the fall NOR had the same long, narrow sizes as the threshold-setting devices, so each window ended about 0.4 ns late. These devices are off while their window is open and set no threshold, so they were made strong (1.0/0.15). The drop fell to 18 % of idle, and the slew bench then gave steps of 6 to 10 counts at every corner.
 - **Ground trip above 0.9 V.** The first ratioed NOR (pull-up 2/0.15 in series with 2/0.15, pull-down 1/0.15) did not freeze the ring for 0.9 V pulses at tt or ff_hot. The pull-up was made weak (1.0/0.15 and 1.0/0.3) and the gndi nMOS wide (10/0.15), which puts the trip of 200 ps pulses near 0.70 V at tt, 0.62 V at ff_hot and 0.76 V at ss_cold.
 - **Ground sensor stuck at ss_cold.** With the gndi pMOS at 1.0/0.5 the sense node did not recover between pulses at ss_cold, so 0.9 V pulses froze the ring for the whole window and the count carried no information. The pMOS went back to 1.0/0.3.
-- **Ring locks to the stimulus (open).** The 1 % slew sweep on the extracted core counts 145 from 95 to 109 % slew at tt and 73 from 105 to 114 % at ss_cold (run sweep-slew), two thirds and one third of the 217.4 stimulus periods in the window, so a 10 % slew change near nominal moves no count on some dies. The freeze does not keep the ring's phase. The drawn slew sensor swings its merge node in 300 to 400 ps, so vsn falls only to 0.39 V in falling-edge windows and vsp crosses mid-rail 70 to 100 ps after vsn, a one-sided stall (run lock-waveforms). Even ideal complementary freezes leave treads of 2 to 4 % (runs ideal-straps, ring-freeze-schematic). The package is not the cause (run lock-diagnostics), and scaling the pv and nv capacitance to 30 % did not remove the tread (run pv-caps). At 86 % slew the pad no longer reaches the Schmitt thresholds within a period, the ring stays frozen and the count is 0, which flags the buffer as it should.
+- **Ring locks to the stimulus (open).** The 1 % slew sweep on the extracted core counts 145 from 95 to 109 % slew at tt and 73 from 105 to 114 % at ss_cold (run sweep-slew, before the changes below), two thirds and one third of the 217.4 stimulus periods in the window, so a 10 % slew change near nominal moves no count on some dies. The freeze does not keep the ring's phase. The drawn slew sensor swings its merge node in 300 to 400 ps, so vsn falls only to 0.39 V in falling-edge windows and vsp crosses mid-rail 70 to 100 ps after vsn, a one-sided stall (run lock-waveforms). Even ideal complementary freezes leave treads of 2 to 4 % (runs ideal-straps, ring-freeze-schematic). The package is not the cause (run lock-diagnostics), and scaling the pv and nv capacitance to 30 % did not remove the tread (run pv-caps). At 86 % slew the pad no longer reaches the Schmitt thresholds within a period, the ring stays frozen and the count is 0, which flags the buffer as it should.
   - Attempt 1 (run sensor-candidate, not landed): matched strap drivers, a faster merge gate and pairs at twice the inverter devices. The pairs switched within 9 ps, the tread shrank to about 4 % at tt, and the core drew 0.66 mA against 0.50 mA in the same deck.
-- **Lock measured by the fitted rate (open).** On the extracted core of commit 37496d5 the ring runs at exactly 2/3 of the stimulus rate from 94 to 108 % slew at tt and at 1/3 from 104 to 114 % at ss_cold, widest treads of 14 and 10 % against at most 2 % (runs sweep-ratio-tt and sweep-ratio-ss_cold).
+  - Attempt 2 (commit 9d48270, not kept): stage 1's keeper behind a run-gated pMOS, the clock tap behind a minimum inverter, pairs at twice the inverter devices, straps spaced from their neighbours, and a NAND2 merge with a transmission gate in the vsn path. Matched within 8 ps on the schematic, but the extracted sensor's wiring stretched the windows to 585 and 772 ps. Widest tread 6 % at tt, 0.455 mA, and at ss_cold the ring stopped (runs sensor-split, look-f1, tread-f1, tread-f1-ss, current_f1).
+  - Attempt 3 (not committed): attempt 2 with stronger drivers. Widest tread 5 % at tt, 0.515 mA, over the limit (runs tread-h10, current_h10).
+  - Attempt 4 (commit 3533b3c, kept): attempt 2's ring, pairs and strap spacing with the committed slew sensor. Widest tread 3 % at tt and at least 6 % at ss_cold (runs tread-b, tread-b-hi, tread-b-ss), 0.456 mA (run current_b), idle 125 at ss_cold (run core-signoff-b), readout exact with the tap's extra inversion (run readout_ss_b). The sensor still turns the pMOS pair off about 105 ps after the nMOS pair (run sensor-split).
+  - Attempt 5 (not committed): attempt 4 with a faster merge gate and matched drivers, the pairs off within 11 to 14 ps. Widest tread 2 % at tt but at least 8 % at ss_cold, 0.493 mA, and equal counts at 100 and 110 % slew at ss_cold, so slew_order failed (runs tread-cc2, tread-cc2-ss, current_cc2, slew_cc2).
+- **Lock measured by the fitted rate.** On the extracted core of commit 37496d5 the ring runs at exactly 2/3 of the stimulus rate from 94 to 108 % slew at tt and at 1/3 from 104 to 114 % at ss_cold, widest treads of 14 and 10 % against at most 2 % (runs sweep-ratio-tt and sweep-ratio-ss_cold).
 - **Freeze-path changes on the schematic ring alone (attempts, not landed).** Under ideal freeze pulses the committed ring holds 4/3 over 3.25 % of freeze length (runs freeze and freeze-fine). The keeper in series with a run-gated pMOS cuts that to 1.25 %, a minimum inverter before the tap Schmitt leaves 3/2 over 1.75 %, and both together 3/2 over 1.5 % (runs freeze-keeper, freeze-buffer, freeze-both, freeze-fine). None was tried with the real sensor or on the drawn core.
-- **Slew step lost in mismatch samples (open).** In run sign-off-354099e three of the five tt seeds left one slew step at 0 (seed 2 at 90 and 100 %, seeds 3 and 4 at 100 and 110 %), while the nominal part stepped by 6 and 5. The cause is the lock above, whose edge a seed's mismatch moves across 90 or 110 %. The solver setting is not the cause (run bs_samples). The row stands in signoff/pending until the lock is fixed.
-- **Monitor current over its limit on the extracted core (open).** 0.507 mA in the slew window at tt against at most 0.5, with 0.157 mA idle and 0.248 mA in the ground window (run current_tt). The straps vsn and vsp, each with fifteen starving-pair gates and its met2 track, switch at every monitored edge and take more than the 0.15 mA first budgeted.
+- **Slew step lost in mismatch samples.** In run sign-off-354099e three of the five tt seeds left one slew step at 0 (seed 2 at 90 and 100 %, seeds 3 and 4 at 100 and 110 %), while the nominal part stepped by 6 and 5. The cause is the lock above, whose edge a seed's mismatch moves across 90 or 110 %. The solver setting is not the cause (run bs_samples). With the ring and straps of attempt 4 the five seeds step by 3 to 8 (run slew_mm_b), and the row is met.
+- **Monitor current over its limit on the extracted core.** 0.507 mA in the slew window at tt against at most 0.5, with 0.157 mA idle and 0.248 mA in the ground window (run current_tt). The straps vsn and vsp, each with fifteen starving-pair gates and its met2 track, switch at every monitored edge and take more than the 0.15 mA first budgeted. Pairs at twice the inverter devices and an empty slot beside each strap took each slew strap's wiring from 42 to 37 fF and the slew window to 0.456 mA (attempt 4, run current_b), within the limit but above the plan's 0.45 mA. Drivers at the middle of the folded row were not tried.
 - **Ground trip close to the 0.9 V pulse at ss_cold.** With the sizes of commit bf3e57d the trip of 200 ps pulses on the extracted core was 0.8, 0.9 and 0.7 V at tt, ss_cold and ff_hot (run sweep-pulses-2), so ss_cold kept less than 0.1 V to the 0.9 V pulse that pulses_high must catch. The sensor alone showed why (run trip-sizing): its DC trip was 0.57, 0.58 and 0.51 V, but a 200 ps pulse must pull the charge of sense down within the pulse, which needs another 0.12 to 0.22 V, most of it at ss_cold. That excess hardly depends on the wiring of sense (0.1 to 30 fF on sense moved the trip by at most 0.05 V) or on the restoring stage's threshold, so the pull-up was made weak and long (both devices 0.42/1.0) and the gndi nMOS wider (24 um). Sense then recovers slowly between the pulses of a train, and the trip falls to between 0.6 and 0.625 V at tt, 0.475 and 0.5 V at ff_hot and 0.6 and 0.7 V at ss_cold (extracted core, 100 ns windows, run trip-sizing). Within 0.05 V above the trip the ring stops for the whole window at every corner. The pulse sweep in 0.05 V steps puts the trip at 0.65, 0.70 and 0.50 V at tt, ss_cold and ff_hot, with 0.60 V moving no count at tt, 0.65 V one count at ss_cold and 0.45 V one count upward at ff_hot (run sweep-pulses-3). The ten drivers on 0.2 nH still move no count at ff_hot (gndi peak 0.346 V, run bounce-ff-trip), 0.9 V pulses take all 142 counts at ss_cold (run pulses-ss-trip), and the function bench flags the 1.0 nH bounce at tt (run fn_tt1n). The mismatch rows were not run with these sizes.
   - Attempt 1, sensor alone: a weaker upper pull-up alone (0.42/0.5) lowered the trip by 0.025 to 0.05 V, a restoring stage of 8/0.15 and 0.42/1.0 by 0 to 0.025 V (run trip-sizing). Not kept.
   - Attempt 2, extracted: both pull-up devices 0.42/1.0, the gndi nMOS 32 um and that restoring stage put the trip between 0.55 and 0.6 V at tt and 0.45 and 0.5 V at ff_hot, too close to the 0.45 V of trip_low (run trip-sizing). Not kept.

@@ -83,3 +83,24 @@ Every figure quoted in the documents names one of these runs. Their folders unde
 | sweep-pulses-3 | `make -j3 sweep-pulses` (the three corners at once, then `make sweep-pulses-record`) at commit 10dc9c4 | doc/sweep_pulses.txt: trip 0.65, 0.70 and 0.50 V at tt, ss_cold and ff_hot; no shift up to 0.60 V at tt, 1 at 0.65 V at ss_cold, −1 at 0.45 V at ff_hot (287 against 286); from 0.70, 0.70 and 0.55 V the ring stops for the whole window; 957, 831 and 912 CPU s |
 | restore-slips | in copies of the tree at commit ff8e5dc, each with one size of circuits/ground_sensor.spice changed: `make layout`, then `signoff sim signoff/core.toml trip --corner C -j 1` at each corner (two corners in one call with `-j 2` for some); in the copy with xmpr at w=40.0 also `signoff sim signoff/core.toml core --corner ss_cold -j 1` and `signoff run signoff/core.toml --only drc,lvs -j 1`; the unchanged tree likewise for its trip and core figures | idle, shift_low and shift_high at tt, ss_cold and ff_hot: unchanged 44/0/44, 29/0/29, 57/1/57; xmnr l=3.0: 44/0/44, 28/0/28, 58/0/58; xmpr l=1.5: 44/0/44, 27/1/27, 58/0/58; xmn1 w=240.0: 30/5/30, 11/4/11, 47/47/47; xmpr w=40.0: 43/1/43, 25/1/25, 58/5/58, ring_cycles 142 at ss_cold as unchanged, DRC clean, LVS matched, area 9045.8 um2; 401 CPU s in all |
 | core-signoff-5 | `signoff run signoff/core.toml -j 2` at commit fc40910, which adds the fault ground_restore_wide | SIGNOFF OPEN: DRC clean, LVS matched, area 4740.5 um2, ring_cycles 217, 142 and 284 at tt, ss_cold and ff_hot; trip idle 44, 29 and 57, trip_low 0, 0 and 1, trip_high 44, 29 and 57; core_keeper_link and ground_nor_gate_on_gnd caught by LVS, vco_inverter_long by ring_cycles (54, 41 and 61), ground_restore_wide by trip_low (1, 1 and 5, counts under 0.45 V pulses 42, 24 and 53); ground_nor_pullup_wide and ground_sense_long not caught (trip rows as without the slip), both listed on signoff/pending; 474 CPU s, 249 s wall |
+| sensor-split | a scratch deck at tt (ss_cold and ff_hot where named): the schematic slew sensor, ground sensor and ring of the worktree, each on its own ideal supply, with the strap drivers of the slew sensor on a supply of their own, 30 or 37 fF on each slew strap for its wiring, the monitored driver on 0.2 nH pins and 5 pF, 80 ns at a 2 ps step; currents averaged over 30 to 76 ns; turn-off skew is the time vsp crosses 0.75 VDD less the time vsn crosses 0.25 VDD, turn-on skew likewise the other way; some 30 sizings of the attempt 2 and 3 sensors, the later ones with the extracted sensor's node capacitances (12 fF on sch, 11 on rise, 10 on fall, 14 on freeze and 3 to 7.5 on the others) added | attempt 2 sizes of commit 9d48270, 30 fF: turn-off skew −8 to −7 ps at tt, 17 to 29 ps at ss_cold, −10 to −9 ps at ff_hot, turn-on 6 to 7 ps at tt; sensor 0.079, straps and drivers 0.225, ring 0.083, first flip-flop 0.013 mA at tt. The same with the sensor's node capacitances: windows 516 and 694 ps at mid-rail, vsn recovers only to 1.42 V. Attempt 3 sizes, 37 fF and node capacitances: turn-off 2.9 to 5.4 ps and turn-on 3.0 to 3.5 ps at tt, vsn recovers to 1.80 V at tt and 0.94 V at ss_cold, turn-off up to 50 ps at ss_cold; a Schmitt of 1.5 or 2 times its size lost the rising-edge window at ss_cold. Committed sensor of commit 3533b3c, 37 fF: vsp turns off 105 ps after vsn and one window of each period stays partial; sensor 0.072, straps and drivers 0.200, ring 0.104, first flip-flop 0.017 mA. The same with its extracted node capacitances (6 to 12 fF): windows 242 and 518 ps, vsp 119 ps after vsn at mid-rail; sensor 0.127, straps and drivers 0.221, ring 0.087 mA; attempt 5 sizes there: turn-off −14 to −11 ps, turn-on 49 to 55 ps, windows 296 and 535 ps, vsn down to 0.06 V in every window; about 30 CPU s a deck |
+| current_f1 | `signoff sim signoff/suislew.toml current --corner tt -j 1` at commit 9d48270 | 0.151 mA idle, 0.455 mA in the slew window, 0.237 mA in the ground window; 127 CPU s |
+| core_f1, core_f1s | `signoff sim signoff/core.toml core --corner C -j 1` at commit 9d48270, C = tt and ss_cold | ring_cycles 194 at tt and 125 at ss_cold; 34 and 30 CPU s |
+| slew_tt_f1 | `signoff sim signoff/suislew.toml slew --corner tt --samples 0 -j 1` at commit 9d48270 | idle 194; counts 73, 77 and 81 at 90, 100 and 110 %: drop 117, steps 4 and 4, spread 8 |
+| tread-f1 | build/scratch/tread.py (not committed) at tt on the core extracted at commit 9d48270: the slew bench's test chip (monitor and driver pins on 0.2 nH, pad 5 pF / s), run high from 20 ns, 420 ns, `xmu=0.45`, one deck for each s from 0.95 to 1.05 in steps of 0.01; the ring rate is fitted from every clk rising edge after 100 ns (least squares of edge number against time) and divided by the stimulus rate; a tread is a run of neighbouring points whose ratio changes by less than 1e-4, against 1.6e-3 to 1.2e-2 between unlocked neighbours | ratio 0.34271 at 0.95; 0.35007 and 0.35009 at 0.96 and 0.97 (7/20); 0.35290 from 0.98 to 1.04 (6/17), a 6 % tread; 0.35719 at 1.05; 31 to 41 CPU s a point |
+| tread-f1-ss | run tread-f1 at ss_cold for s = 0.95, 1.00 and 1.05 | 1, 2 and 3 clock edges in 420 ns: the ring stopped, nothing to fit |
+| look-f1 | the deck of run tread-f1 at s = 1.00 cut to 80 ns at a 5 ps step, with vsn, vsp, pad, freeze and n1 written out | vsn low for 772 and 585 ps at mid-rail in turn and vsp high for 669 and 536 ps; vsn recovers only to 1.68 V between windows; freeze rises 250 ps after the pad crosses 0.35 VDD and falls 600 ps after it crosses VT+ |
+| tread-h10, tread-h10-ideal | run tread-f1 with the attempt 3 sensor, extracted (not committed), s from 0.92 to 1.05; then with the monitor's supply pins replaced by an ideal supply, s from 0.96 to 1.01 | ratio 0.45788, 0.46037 and 0.46375 at 0.92 to 0.94; 0.46665 from 0.95 to 1.00 (7/15), a 5 % tread; 0.46891 to 0.47827 from 1.01 to 1.05. Ideal supply: 0.46665 from 0.96 to 1.00, 0.46941 at 1.01. 32 to 45 CPU s a point |
+| current_h10 | `signoff sim signoff/suislew.toml current --corner tt -j 1` with the attempt 3 sensor drawn (not committed) | 0.151 mA idle, 0.515 mA in the slew window, 0.238 mA in the ground window |
+| tread-b, tread-b-hi | run tread-f1 on the core extracted at commit 3533b3c, s from 0.95 to 1.08 | ratio 0.54546 at 0.95; 0.55553 from 0.96 to 0.98 (5/9); 0.56251 at 0.99 and 1.00 (9/16); 0.56671 at 1.01; 0.57140 from 1.02 to 1.05 (4/7), the widest tread, 3 %; 0.58331 to 0.58334 from 1.06 to 1.08 (7/12); 31 to 48 CPU s a point |
+| current_b | `signoff sim signoff/suislew.toml current --corner tt -j 1` at commit 3533b3c | 0.151 mA idle, 0.456 mA in the slew window, 0.242 mA in the ground window |
+| slew_tt_b, slew_ss_b | `signoff sim signoff/suislew.toml slew --corner C --samples 0 -j 1` at commit 3533b3c, C = tt and ss_cold | tt: idle 194; counts 117, 123 and 128 at 90, 100 and 110 %: drop 71, steps 6 and 5, spread 11; 162 CPU s. ss_cold: idle 125; counts 55, 58 and 64: drop 67, steps 3 and 6, spread 9; 155 CPU s |
+| tread-b-ss | run tread-b at ss_cold, s from 0.95 to 1.05 | ratio 0.26666 from 0.95 to 1.01 (4/15), a tread of at least 6 %; 0.27274 from 1.02 to 1.04 (3/11); 0.28000 at 1.05; 29 to 31 CPU s a point |
+| core-signoff-b | `signoff run -j 1 signoff/core.toml` at commit 3533b3c | SIGNOFF PASS: DRC clean, LVS unique match, ring_cycles 194, 125 and 256 at tt, ss_cold and ff_hot, area 4724.9 um2, three of three faults caught; 174 CPU s |
+| readout_ss_b | `signoff sim signoff/suislew.toml readout --corner ss_cold --samples 0 -j 1` at commit 3533b3c | readout_exact 0, run_fall 1 (reads 3 to 4, each equal to its pin count); 134 CPU s |
+| tread-cc2, tread-cc2-ss | run tread-b with the attempt 5 sensor drawn (not committed), at tt and ss_cold, s from 0.95 to 1.05 | tt: ratio 0.51787 to 0.52666 from 0.95 to 1.00 in steps of 1.5e-3 to 1.9e-3; 0.52941 from 1.01 to 1.03 (9/17), a 2 % tread; 0.53092 and 0.53333 at 1.04 and 1.05. ss_cold: 0.23073 and 0.23076 at 0.95 and 0.96; 0.23527 from 0.97 to 1.05 (4/17), a tread of at least 8 %; 28 to 39 CPU s a point |
+| current_cc2 | `signoff sim signoff/suislew.toml current --corner tt -j 1` with the attempt 5 sensor drawn | 0.151 mA idle, 0.493 mA in the slew window, 0.245 mA in the ground window; 122 CPU s |
+| slew_cc2 | `signoff sim signoff/suislew.toml slew --corner C --samples 0 -j 1` with the attempt 5 sensor drawn, C = tt and ss_cold | tt: idle 194; counts 111, 115 and 118: drop 79, steps 4 and 3, spread 7. ss_cold: idle 125; counts 48, 52 and 52: drop 73, steps 4 and 0 (slew_order missed), spread 4; 142 and 157 CPU s |
+| pulses_b, slew_ff_b | `signoff sim signoff/suislew.toml pulses --corner C --samples 0 -j 1` at C = tt, ss_cold and ff_hot, and the slew bench at ff_hot, at commit 3533b3c | pulses: idle 194, 125 and 257 in ground mode, equal to the slew-mode idle; 0.3 V pulses move no count; 0.9 V pulses leave 0, 0 and 29. Slew at ff_hot: idle 257; counts 160, 167 and 173: drop 90, steps 7 and 6, spread 13. 115 to 193 CPU s a run |
+| fine_tt_b, bounce_tt1n_b | `signoff sim signoff/suislew.toml fine --corner tt -j 1` and `signoff sim signoff/suislew.toml bounce --corner tt --at lb=1n -j 1` at commit 3533b3c | fine: 72, 74 and 75 counts in 300 ns at 95, 100 and 105 % slew, steps 2 and 1; 85 CPU s. Bounce: gndi peak 1.089 V, idle 194, 97 with ten drivers, shift 97; 213 CPU s |
+| slew_mm_b | `signoff sim signoff/suislew.toml slew --corner tt --samples 5 -j 2` at commit 3533b3c | nominal as in run slew_tt_b; five mismatch seeds: idle 194 to 196, drop 67 to 75, the ten steps 3 to 8, spread 9 to 12; 1031 CPU s |
