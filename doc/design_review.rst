@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of suislew was reviewed before any design work by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases through it by hand and reported only faults they could show, each with its failing case. The plan was fixed as the table says. A second reading of the plan and the specification, also by hand, added the cases S1 to S3. After the first landing the revised bench plan, layout, model and CPU budget were read the same way, which gave R11 to R14. Nothing in either review was simulated. The last column names the run or test that covers each finding. Runs are listed by name in doc/runs.md; the sign-off run is the one that the README's results table comes from.
+The plan of suislew was reviewed before any design work by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases through it by hand and reported only faults they could show, each with its failing case. The plan was fixed as the table says. A second reading of the plan and the specification, also by hand, added the cases S1 to S3. After the first landing the revised bench plan, layout, model and CPU budget were read the same way, which gave R11 to R14. Once the core was drawn, the landed project was read again as a design review, and the lock was probed on the schematic ring with ideal freeze pulses, which gave R15 to R24. Nothing in either review was simulated. The last column names the run or test that covers each finding. Runs are listed by name in doc/runs.md; the sign-off run is the one that the README's results table comes from.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,53 @@ The plan of suislew was reviewed before any design work by reviewers who had no 
      - medium
      - The budget is a CPU sum of at most 240 minutes, itemised per run, with the sensitivity benches on the core and one flip-flop, and faults aimed at short benches.
      - doc/runtime.md, from the CPU time of every run of the sign-off. The budget is not met: the sum and the function runs stand in signoff/pending with their figures, and doc/failures.md (Run time) keeps the three attempts and the cause.
+   * - R15
+     - The freeze does not keep the ring's phase: the switching stage runs on into every freeze on the charge of its pv or nv, the stage-1 keeper pulls n1 back, and the drawn slew sensor turns the pMOS pair off 70 to 100 ps after the nMOS pair. The extracted core counted 145 from 95 to 109 % slew at tt, and three of five seeds left a slew step at 0.
+     - high
+     - Keeper acting only while the ring is parked, the tap behind a minimum inverter, pairs at twice the inverter devices and straps spaced from their neighbours (kept); matched strap drivers were tried twice and not kept, because the drawn sensor's wiring stretched the windows or broke slew_order at ss_cold. Locks are judged by the fitted ring-to-stimulus ratio.
+     - the ratio slew sweep (run sweep-ratio-2, doc/sweep_slew.txt): widest tread 5 % (3 % from 93 to 108 %) at tt and 10 % at ss_cold against at most 2 %, missed and listed in signoff/pending; slew_order_mismatch met over five seeds (run slew_mm_b); the freeze bench (run freeze, doc/freeze.txt); attempts in doc/failures.md, Sensors and ring.
+   * - R16
+     - The ground trip for 200 ps pulses lay between 0.8 and 0.9 V at ss_cold, less than 0.1 V below the 0.9 V pulse that must be caught.
+     - medium
+     - Both pull-up devices of the ratioed NOR at 0.42/1.0 and the gndi nMOS at 24 um.
+     - the pulse sweep in 0.05 V steps (run sweep-pulses-3, doc/sweep_pulses.txt): trip 0.65, 0.70 and 0.50 V at tt, ss_cold and ff_hot; trip_low and trip_high on the drawn core at every corner (run core-signoff-5); the 1.0 nH bounce still flagged by the function bench at tt (run fn_tt1n). At ff_hot 0.45 V pulses move the count by 1, the limit of trip_low.
+   * - R17
+     - The sign-off of the drawn core ended in a tail: function_slow_edge started last and ran alone, and six 534 ns fault runs of the pulses bench followed it.
+     - medium
+     - The sensor faults run the 100 ns trip bench on the drawn core; the slow-edge case runs the idle and slew windows only (slew_only), 65 % of the three-window run.
+     - runs slow-edge-time and core-signoff-5; doc/runtime.md and the wall time printed by make test.
+   * - R18
+     - The monitor drew 0.506 mA in the slew window at tt on the extracted core against at most 0.5.
+     - medium
+     - Pairs at twice the inverter devices and an empty slot beside each strap.
+     - monitor_current: 0.456 mA (run current_b), within the limit and above the plan's 0.45 mA aim; the slew window split between sensor, straps and ring (run sensor-split).
+   * - R19
+     - The records repeated figures and disagreed, and single design-failure entries ran to over a thousand words.
+     - low
+     - doc/failures.md holds short notes, one line an attempt, with the details under their run names in doc/runs.md.
+     - doc/failures.md and doc/runs.md.
+   * - R20
+     - The straps could not fit the current budget as drawn: the two met2 tracks alone took 80 fF of the 128 fF that a 0.20 mA strap share allows.
+     - high
+     - Narrower pairs and wider strap spacing (kept); drivers at the middle of the folded row were not tried.
+     - run current_b (0.456 mA); run sensor-split (straps and drivers 0.200 mA of the slew window on the schematic); each slew strap's wiring 37 fF against 42 fF before.
+   * - R21
+     - The wall-time plan still ended in the slow-edge run.
+     - medium
+     - The slow-edge case runs two windows (slew_only).
+     - run slow-edge-time: 361 against 558 CPU s, 65 % of the three-window run, above the 60 % aimed at; doc/runtime.md.
+   * - R22
+     - A lock test of 1e-4 about p/q misses locks that a short window fits 1e-3 off.
+     - medium
+     - A tread is a run of neighbouring points whose fitted ratio changes by less than a tenth of the median change between unlocked neighbours; p/q is a label only.
+     - the fit's own tests (tests/test_ratio.py); the ratio slew sweep (run sweep-ratio-2).
+   * - R23
+     - The keeper's source on pv barely starves it, so it pulls n1 back during freezes that catch stage 1 falling.
+     - low
+     - The keeper in series with a 0.42/0.15 pMOS gated by run.
+     - the freeze bench on the schematic ring: widest tread 3.25 % as before and 1.25 % with the gated keeper (runs freeze, freeze-keeper, freeze-fine); run_fall and readout_exact at every corner in the sign-off run.
+   * - R24
+     - Contactless pv and nv cannot come from Magic's device generators, which contact every source and drain.
+     - low
+     - The ring cells' devices painted directly, pv and nv one branched diffusion each.
+     - not done: the ring cells still use the generated devices; the extracted stack-node wiring is 3.9 to 4.1 fF on pv and 3.2 to 3.9 fF on nv (run freeze, doc/freeze.txt).

@@ -9,7 +9,7 @@ suislew is an on-die slew-rate and ground-bounce monitor for the output-buffer r
  ┌───────────────┴──────────── core ──────────────────────┐  │
  │ ground_sensor: ratioed NOR, restoring stage ─► vgn, vgp │  │
  │ slew_sensor: Schmitt, NAND, NOR, merge ─────► vsn, vsp ◄┼──┘
- │ vco: 15 starved stages, run gate, tap Schmitt ─► clk    │
+ │ vco: 15 starved stages, run gate, tap ─► clk            │
  └────────────────────────────────────────────┬───────────┘
  counter: 10 static master-slave flip-flops ◄──┘ clk, preset ─► count[9:0]
  sequencer: mode, window, preset, capture, compare ─► fail_slew, fail_ground, invalid
@@ -22,13 +22,13 @@ suislew is an on-die slew-rate and ground-bounce monitor for the output-buffer r
 | schmitt | circuits/schmitt.spice | inverting six-transistor Schmitt trigger, VT+ 0.73 VDD, VT− 0.26 VDD |
 | slew_sensor | circuits/slew_sensor.spice | Schmitt, rise-window NAND, fall-window NOR, merge gate, strap drivers |
 | ground_sensor | circuits/ground_sensor.spice | ratioed NOR on gndi, restoring inverter, strap drivers |
-| vco_stage | circuits/vco_stage.spice | starved inverter with a slew pair and a ground pair |
-| vco | circuits/vco.spice | run-gated first stage with keeper, 14 stages, clock tap |
+| vco_stage | circuits/vco_stage.spice | starved inverter with a slew pair and a ground pair, each twice the inverter's devices |
+| vco | circuits/vco.spice | run-gated first stage with a keeper that acts only while the ring is parked, 14 stages, clock tap (inverter and Schmitt) |
 | core | circuits/core.spice, layout/core.tcl | sensors and VCO; drawn in Magic by layout/core.tcl (folded ring row, met2 control straps), checked by signoff/core.toml and simulated extracted in every sensitivity bench |
 | dff, counter | circuits/dff.spice, circuits/counter.spice | ten-bit ripple down counter, preset to all ones |
 | monitor | circuits/monitor.spice | the IP: core and counter |
 | io_driver | circuits/io_driver.spice | 16 mA output driver for the test chip |
-| sequencer | rtl/sequencer.sv | three-window test and relative range checks |
+| sequencer | rtl/sequencer.sv | three-window test (or idle and slew windows only) and relative range checks |
 
 ## Monitor pins
 

@@ -104,3 +104,4 @@ Every figure quoted in the documents names one of these runs. Their folders unde
 | pulses_b, slew_ff_b | `signoff sim signoff/suislew.toml pulses --corner C --samples 0 -j 1` at C = tt, ss_cold and ff_hot, and the slew bench at ff_hot, at commit 3533b3c | pulses: idle 194, 125 and 257 in ground mode, equal to the slew-mode idle; 0.3 V pulses move no count; 0.9 V pulses leave 0, 0 and 29. Slew at ff_hot: idle 257; counts 160, 167 and 173: drop 90, steps 7 and 6, spread 13. 115 to 193 CPU s a run |
 | fine_tt_b, bounce_tt1n_b | `signoff sim signoff/suislew.toml fine --corner tt -j 1` and `signoff sim signoff/suislew.toml bounce --corner tt --at lb=1n -j 1` at commit 3533b3c | fine: 72, 74 and 75 counts in 300 ns at 95, 100 and 105 % slew, steps 2 and 1; 85 CPU s. Bounce: gndi peak 1.089 V, idle 194, 97 with ten drivers, shift 97; 213 CPU s |
 | slew_mm_b | `signoff sim signoff/suislew.toml slew --corner tt --samples 5 -j 2` at commit 3533b3c | nominal as in run slew_tt_b; five mismatch seeds: idle 194 to 196, drop 67 to 75, the ten steps 3 to 8, spread 9 to 12; 1031 CPU s |
+| sweep-ratio-2-tt, sweep-ratio-2-ss_cold | `make -j2 sweep-slew` at commit 14453cc (the freeze path of attempt 4, the centred ground trip), both corners at once with four runs each, recorded by `make sweep-slew-record SWEEP_SLEW_NAME=sweep-ratio-2` | doc/sweep_slew.txt: the fitted ratio steps through locks over the whole sweep. tt: widest tread 5 % (7/13 from 87 to 92 %), 3 % from 102 to 105 % (4/7) and 2 % or less elsewhere from 93 to 108 %; ss_cold: widest 10 % (4/15 from 91 to 101 %), 4 % from 110 to 114 %, frozen at 86 %. 1039 and 965 CPU s, 283 and 261 s wall |
