@@ -78,6 +78,20 @@ def evaluate(kind, operands, counts):
     return abs(difference) if kind == "absolute" else difference
 
 
+def supply(text):
+    if text is None:
+        text = os.environ.get("SIGNOFF_VDD")
+    if text is None:
+        raise ReadoutError("no supply given, set SIGNOFF_VDD or pass --vdd")
+    try:
+        vdd = float(text)
+    except ValueError:
+        raise ReadoutError(f"supply '{text}' is not a number")
+    if not math.isfinite(vdd) or vdd <= 0:
+        raise ReadoutError(f"supply '{text}' is not a positive voltage")
+    return vdd
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Decode the counter read-out in an ngspice log.")
     parser.add_argument("figures", nargs="*", metavar="NAME=EXPR",
@@ -89,15 +103,7 @@ def main(argv=None):
     try:
         figures = [parse_figure(argument) for argument in options.figures]
 
-        vdd_text = options.vdd if options.vdd is not None else os.environ.get("SIGNOFF_VDD")
-        if vdd_text is None:
-            raise ReadoutError("no supply given, set SIGNOFF_VDD or pass --vdd")
-        try:
-            vdd = float(vdd_text)
-        except ValueError:
-            raise ReadoutError(f"supply '{vdd_text}' is not a number")
-        if not math.isfinite(vdd) or vdd <= 0:
-            raise ReadoutError(f"supply '{vdd_text}' is not a positive voltage")
+        vdd = supply(options.vdd)
 
         log = options.log
         if log is None:

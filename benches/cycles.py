@@ -4,7 +4,7 @@ import os
 import re
 import sys
 
-from counts import ReadoutError, evaluate, parse_figure
+from counts import ReadoutError, evaluate, parse_figure, supply
 
 LOW = 0.2
 MIDDLE = 0.5
@@ -131,15 +131,7 @@ def main(argv=None):
         if not start < stop:
             raise ReadoutError(f"window {options.start} to {options.stop} is empty")
 
-        vdd_text = options.vdd if options.vdd is not None else os.environ.get("SIGNOFF_VDD")
-        if vdd_text is None:
-            raise ReadoutError("no supply given, set SIGNOFF_VDD or pass --vdd")
-        try:
-            vdd = float(vdd_text)
-        except ValueError:
-            raise ReadoutError(f"supply '{vdd_text}' is not a number")
-        if not math.isfinite(vdd) or vdd <= 0:
-            raise ReadoutError(f"supply '{vdd_text}' is not a positive voltage")
+        vdd = supply(options.vdd)
 
         folder = options.dir
         if folder is None:

@@ -8,7 +8,7 @@ from fractions import Fraction
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
-from counts import ReadoutError  # noqa: E402
+from counts import ReadoutError, supply  # noqa: E402
 from cycles import parse_time, read_waveform, rising_edges  # noqa: E402
 
 MIN_EDGES = 8        # fewer in the fitted span and the ring counts as frozen
@@ -79,20 +79,6 @@ def treads(values, ratios, limit):
 
 
 # COMMANDS
-
-def supply(text):
-    if text is None:
-        text = os.environ.get("SIGNOFF_VDD")
-    if text is None:
-        raise ReadoutError("no supply given, set SIGNOFF_VDD or pass --vdd")
-    try:
-        vdd = float(text)
-    except ValueError:
-        raise ReadoutError(f"supply '{text}' is not a number")
-    if not math.isfinite(vdd) or vdd <= 0:
-        raise ReadoutError(f"supply '{text}' is not a positive voltage")
-    return vdd
-
 
 def times(options):
     options.start = parse_time(options.start_text)

@@ -71,20 +71,6 @@ def read_moments(text):
     return moments
 
 
-def supply(text):
-    if text is None:
-        text = os.environ.get("SIGNOFF_VDD")
-    if text is None:
-        raise ReadoutError("no supply given, set SIGNOFF_VDD or pass --vdd")
-    try:
-        vdd = float(text)
-    except ValueError:
-        raise ReadoutError(f"supply '{text}' is not a number")
-    if not math.isfinite(vdd) or vdd <= 0:
-        raise ReadoutError(f"supply '{text}' is not a positive voltage")
-    return vdd
-
-
 def read_log(path):
     if path is None:
         if not os.environ.get("SIGNOFF_DIR"):
@@ -166,7 +152,7 @@ def check(options):
     named = options.exact + options.run_fall
     if len(options.run_fall) < 2:
         raise ReadoutError("give at least two run-fall windows")
-    vdd = supply(options.vdd)
+    vdd = counts.supply(options.vdd)
     log, text = read_log(options.log)
     windows = read_windows(text)
     require_windows(windows, named, log)
@@ -210,7 +196,7 @@ def pulses(options):
         raise ReadoutError(f"steps of {options.step} from {options.first} do not reach {options.last}")
     amplitudes = list(range(options.first, options.last + 1, options.step))
     named = ["idle"] + [f"a{value:03d}" for value in amplitudes]
-    vdd = supply(options.vdd)
+    vdd = counts.supply(options.vdd)
     log, text = read_log(options.log)
     windows = read_windows(text)
     require_windows(windows, named, log)
