@@ -105,3 +105,4 @@ Every figure quoted in the documents names one of these runs. Their folders unde
 | fine_tt_b, bounce_tt1n_b | `signoff sim signoff/suislew.toml fine --corner tt -j 1` and `signoff sim signoff/suislew.toml bounce --corner tt --at lb=1n -j 1` at commit 3533b3c | fine: 72, 74 and 75 counts in 300 ns at 95, 100 and 105 % slew, steps 2 and 1; 85 CPU s. Bounce: gndi peak 1.089 V, idle 194, 97 with ten drivers, shift 97; 213 CPU s |
 | slew_mm_b | `signoff sim signoff/suislew.toml slew --corner tt --samples 5 -j 2` at commit 3533b3c | nominal as in run slew_tt_b; five mismatch seeds: idle 194 to 196, drop 67 to 75, the ten steps 3 to 8, spread 9 to 12; 1031 CPU s |
 | sweep-ratio-2-tt, sweep-ratio-2-ss_cold | `make -j2 sweep-slew` at commit 14453cc (the freeze path of attempt 4, the centred ground trip), both corners at once with four runs each, recorded by `make sweep-slew-record SWEEP_SLEW_NAME=sweep-ratio-2` | doc/sweep_slew.txt: the fitted ratio steps through locks over the whole sweep. tt: widest tread 5 % (7/13 from 87 to 92 %), 3 % from 102 to 105 % (4/7) and 2 % or less elsewhere from 93 to 108 %; ss_cold: widest 10 % (4/15 from 91 to 101 %), 4 % from 110 to 114 %, frozen at 86 %. 1039 and 965 CPU s, 283 and 261 s wall |
+| mm-check, current-check | `signoff sim signoff/suislew.toml slew --corner tt --samples 5 -j 5` and `signoff sim signoff/suislew.toml current --corner tt -j 1` at commit 14453cc (the merged core) | slew at tt: steps 5 and 6, spread 11; over the five seeds drop 70 to 76, steps 1 to 6 (seed 3 steps by 1), spread 7 to 10: slew_order_mismatch met at its limit. Monitor current 0.151 mA idle, 0.456 mA in the slew window, 0.242 mA in the ground window |
