@@ -96,12 +96,12 @@ The plan of suislew was reviewed before any design work by reviewers who had no 
      - The CPU budget did not follow from the listed runs: 260 to 318 CPU minutes before the counter, flow and layout checks.
      - medium
      - The budget is a CPU sum of at most 240 minutes, itemised per run, with the sensitivity benches on the core and one flip-flop, and faults aimed at short benches.
-     - doc/runtime.md, from the CPU time of every run of the sign-off. The budget is not met: the sum and the function runs stand in signoff/pending with their figures, and doc/failures.md (Run time) keeps the three attempts and the cause.
+     - doc/runtime.md, from the CPU time of every run of the sign-off: 124 CPU minutes, 1271 s of sign-off and function runs of 9.8 to 10.9 CPU minutes on this machine (run sign-off-c135aff); doc/failures.md (Run time) keeps the attempts and the cause. A machine 2.5 times slower would exceed the budget; that is not measured.
    * - R15
      - The freeze does not keep the ring's phase: the switching stage runs on into every freeze on the charge of its pv or nv, the stage-1 keeper pulls n1 back, and the drawn slew sensor turns the pMOS pair off 70 to 100 ps after the nMOS pair. The extracted core counted 145 from 95 to 109 % slew at tt, and three of five seeds left a slew step at 0.
      - high
      - Keeper acting only while the ring is parked, the tap behind a minimum inverter, pairs at twice the inverter devices and straps spaced from their neighbours (kept); matched strap drivers were tried twice and not kept, because the drawn sensor's wiring stretched the windows or broke slew_order at ss_cold. Locks are judged by the fitted ring-to-stimulus ratio.
-     - the ratio slew sweep (run sweep-ratio-2, doc/sweep_slew.txt): widest tread 5 % (3 % from 93 to 108 %) at tt and 10 % at ss_cold against at most 2 %, missed and listed in signoff/pending; slew_order_mismatch met over five seeds (run slew_mm_b); the freeze bench (run freeze, doc/freeze.txt); attempts in doc/failures.md, Sensors and ring.
+     - the ratio slew sweep (run sweep-ratio-2, doc/sweep_slew.txt): widest tread 5 % (3 % from 93 to 108 %) at tt and 10 % at ss_cold against at most 2 %, missed and listed in signoff/pending; slew_order_mismatch met over five seeds (run slew_mm_b); the freeze bench (runs freeze and freeze-2, doc/freeze.txt); attempts in doc/failures.md, Sensors and ring.
    * - R16
      - The ground trip for 200 ps pulses lay between 0.8 and 0.9 V at ss_cold, less than 0.1 V below the 0.9 V pulse that must be caught.
      - medium
@@ -110,13 +110,13 @@ The plan of suislew was reviewed before any design work by reviewers who had no 
    * - R17
      - The sign-off of the drawn core ended in a tail: function_slow_edge started last and ran alone, and six 534 ns fault runs of the pulses bench followed it.
      - medium
-     - The sensor faults run the 100 ns trip bench on the drawn core; the slow-edge case runs the idle and slew windows only (slew_only), 65 % of the three-window run.
-     - runs slow-edge-time and core-signoff-5; doc/runtime.md and the wall time printed by make test.
+     - The sensor faults run the 100 ns trip bench on the drawn core; the slow-edge case runs the idle and slew windows only (slew_only).
+     - run sign-off-c135aff: 124 CPU minutes and 1271 s of sign-off, the slow-edge run 5.9 CPU minutes against 9.9 for the three-window run at tt (doc/runtime.md); runs slow-edge-time and core-signoff-5.
    * - R18
      - The monitor drew 0.506 mA in the slew window at tt on the extracted core against at most 0.5.
      - medium
      - Pairs at twice the inverter devices and an empty slot beside each strap.
-     - monitor_current: 0.456 mA (run current_b), within the limit and above the plan's 0.45 mA aim; the slew window split between sensor, straps and ring (run sensor-split).
+     - monitor_current: 0.456 mA (run current_b and the sign-off run), within the limit and above the plan's 0.45 mA aim; the slew window split between sensor, straps and ring (run sensor-split).
    * - R19
      - The records repeated figures and disagreed, and single design-failure entries ran to over a thousand words.
      - low
@@ -131,7 +131,7 @@ The plan of suislew was reviewed before any design work by reviewers who had no 
      - The wall-time plan still ended in the slow-edge run.
      - medium
      - The slow-edge case runs two windows (slew_only).
-     - run slow-edge-time: 361 against 558 CPU s, 65 % of the three-window run, above the 60 % aimed at; doc/runtime.md.
+     - run sign-off-c135aff: 5.9 against 9.9 CPU minutes, 60 % of the three-window run at tt (65 % in run slow-edge-time, where other runs shared the machine); doc/runtime.md.
    * - R22
      - A lock test of 1e-4 about p/q misses locks that a short window fits 1e-3 off.
      - medium
@@ -141,9 +141,9 @@ The plan of suislew was reviewed before any design work by reviewers who had no 
      - The keeper's source on pv barely starves it, so it pulls n1 back during freezes that catch stage 1 falling.
      - low
      - The keeper in series with a 0.42/0.15 pMOS gated by run.
-     - the freeze bench on the schematic ring: widest tread 3.25 % as before and 1.25 % with the gated keeper (runs freeze, freeze-keeper, freeze-fine); run_fall and readout_exact at every corner in the sign-off run.
+     - the freeze bench on the schematic ring: widest tread 3.25 % as before and 1.25 % with the gated keeper (runs freeze, freeze-keeper, freeze-fine), 1 % on the 1 % grid for the committed ring (run freeze-2, doc/freeze.txt); run_fall and readout_exact at every corner in the sign-off run.
    * - R24
      - Contactless pv and nv cannot come from Magic's device generators, which contact every source and drain.
      - low
      - The ring cells' devices painted directly, pv and nv one branched diffusion each.
-     - not done: the ring cells still use the generated devices; the extracted stack-node wiring is 3.9 to 4.1 fF on pv and 3.2 to 3.9 fF on nv (run freeze, doc/freeze.txt).
+     - not done: the ring cells still use the generated devices; the extracted stack-node wiring is 3.0 to 3.2 fF on pv and 2.8 to 3.4 fF on nv (run freeze-2, doc/freeze.txt).

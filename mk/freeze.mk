@@ -1,7 +1,4 @@
 # FREEZE BENCH
-# The ring's schematic alone under ideal freeze pulses at tt, one run per freeze length, two at a
-# time. The record names the commit, the fitted ratio of every point, the treads, and the wire
-# capacitance of every pv and nv of the drawn core from its extraction.
 # written as signoff names the run folders (tt_scale_0.9)
 FREEZE_SCALES := 0.9 0.91 0.92 0.93 0.94 0.95 0.96 0.97 0.98 0.99 1.0 \
                  1.01 1.02 1.03 1.04 1.05 1.06 1.07 1.08 1.09 1.1

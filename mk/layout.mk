@@ -1,5 +1,4 @@
 # CORE LAYOUT
-# Magic draws the core from layout/core.tcl, with device sizes read from circuits/.
 LAYOUT_DIR := build/layout
 LAYOUT_SOURCES := layout/core.tcl circuits/slew_sensor.spice circuits/ground_sensor.spice \
 	circuits/schmitt.spice circuits/vco.spice circuits/vco_stage.spice

@@ -65,29 +65,29 @@ The sequencer (rtl/sequencer.sv) runs from a 100 MHz clock. A rising start runs 
 
 ## Results
 
-The table comes from spec/table.md of the sign-off run of commit 354099e (run sign-off-354099e in doc/runs.md: `.ci/run`, which runs `make test`, in a clean clone with an empty HOME). The core is simulated as Magic extracts it from layout/core.tcl (capacitance only) in every row; the counter, the drivers and the package stay schematic, and so does the counter alone in counter_exact. The worst value is taken over tt, ss_cold and ff_hot, and over five mismatch seeds at tt for the mismatch rows. In that run signoff/core.toml ended SIGNOFF PASS and signoff/suislew.toml SIGNOFF FAIL, for one row that was not on signoff/pending: slew_order_mismatch, where three of the five seeds left one slew step at 0, because the ring locks to the stimulus over a band of slew that the seeds move across 90 or 110 % (Design failures, Sensors and ring). That row is listed there now with every other row not met or not measured. The sign-off run of commit c37ff89 (run sign-off-c37ff89), on the same circuits and numerics, gave the same figure in every row; its SIGNOFF FAIL came from a planted fault whose copy kept the old layout (Design failures, Benches), which is mended.
+The table comes from spec/table.md of the sign-off run of commit c135aff (run sign-off-c135aff in doc/runs.md: `.ci/run`, which runs `make test`, in a clean clone with an empty HOME). The core is simulated as Magic extracts it from layout/core.tcl (capacitance only) in every row; the counter, the drivers and the package stay schematic, and so does the counter alone in counter_exact. The worst value is taken over tt, ss_cold and ff_hot, and over five mismatch seeds at tt for the mismatch rows. In that run signoff/core.toml and signoff/suislew.toml both ended SIGNOFF OPEN: every transistor row is met, and what is open is listed in signoff/pending (the model, logic and flow rows, two planted sensor slips that the trip rows do not catch, and the ring's lock to the stimulus, whose widest tread is 5 % at tt and 10 % at ss_cold by the fitted ratio in run sweep-ratio-2).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| idle count in 500 ns, slew mode | at least 120, at most 700 | 142 | counts | ss_cold | 142 | 286 | met | extracted core; counter, drivers and package schematic |
-| idle count in 500 ns, ground mode | at least 120, at most 700 | 142 | counts | ss_cold | 142 | 286 | met | extracted core; counter, drivers and package schematic |
-| idle count less the count at nominal slew | at least 20 | 73 | counts | tt | 73 | 92 | met | extracted core; counter, drivers and package schematic |
-| count at 100 % slew less count at 90 %, and at 110 % less at 100 % | at least 1 | 4 | counts | ss_cold | 4 | 8 | met | extracted core; counter, drivers and package schematic |
-| count at 110 % slew less count at 90 % | at least 3 | 10 | counts | ss_cold | 10 | 13 | met | extracted core; counter, drivers and package schematic |
+| idle count in 500 ns, slew mode | at least 120, at most 700 | 125 | counts | ss_cold | 125 | 257 | met | extracted core; counter, drivers and package schematic |
+| idle count in 500 ns, ground mode | at least 120, at most 700 | 125 | counts | ss_cold | 125 | 257 | met | extracted core; counter, drivers and package schematic |
+| idle count less the count at nominal slew | at least 20 | 67 | counts | ss_cold | 67 | 90 | met | extracted core; counter, drivers and package schematic |
+| count at 100 % slew less count at 90 %, and at 110 % less at 100 % | at least 1 | 3 | counts | ss_cold | 3 | 7 | met | extracted core; counter, drivers and package schematic |
+| count at 110 % slew less count at 90 % | at least 3 | 9 | counts | ss_cold | 9 | 13 | met | extracted core; counter, drivers and package schematic |
 | count moved by 200 ps ground pulses of 0.3 V, one per stimulus edge | at most 1 | 0 | counts | tt | 0 | 0 | met | extracted core; counter, drivers and package schematic |
-| idle count less the count under 200 ps ground pulses of 0.9 V | at least 3 | 142 | counts | ss_cold | 142 | 258 | met | extracted core; counter, drivers and package schematic |
+| idle count less the count under 200 ps ground pulses of 0.9 V | at least 3 | 125 | counts | ss_cold | 125 | 257 | met | extracted core; counter, drivers and package schematic |
 | count moved by ten drivers switching on 0.2 nH | at most 1 | 0 | counts | tt lb=0.2n | 0 | 0 | met | extracted core; counter, drivers and package schematic |
-| idle count less the count with ten drivers switching on 1.0 nH | at least 3 | 109 | counts | tt lb=1n | 109 | 109 | met | extracted core; counter, drivers and package schematic |
-| average monitor supply current during a slew count, drivers excluded | at most 0.5 | 0.50613 | mA | tt | 0.50613 | 0.50613 | missed | extracted core; counter, drivers and package schematic |
+| idle count less the count with ten drivers switching on 1.0 nH | at least 3 | 194 | counts | tt lb=1n | 194 | 194 | met | extracted core; counter, drivers and package schematic |
+| average monitor supply current during a slew count, drivers excluded | at most 0.5 | 0.45558 | mA | tt | 0.45558 | 0.45558 | met | extracted core; counter, drivers and package schematic |
 | model count less transistor count at nominal slew, over the larger of 3 % of the transistor count and 2 counts | at most 1 |  |  |  |  |  | not measured |  |
-| count moved by a 5 % slew change in a 300 ns window | at least 1 | 0 | counts | tt | 0 | 0 | missed (stretch) | extracted core; counter, drivers and package schematic |
+| count moved by a 5 % slew change in a 300 ns window | at least 1 | 1 | counts | tt | 1 | 2 | met (stretch) | extracted core; counter, drivers and package schematic |
 | whole circuit with the sequencer: counts captured and verdicts as expected, 1.0 nH | at least 1 | 1 |  | tt lb=1n | 1 | 1 | met | extracted core; counter, drivers and package schematic |
 | whole circuit with the sequencer: counts captured and verdicts as expected, 0.2 nH | at least 1 | 1 |  | tt lb=0.2n | 1 | 1 | met | extracted core; counter, drivers and package schematic |
-| slew_drop_mismatch | at least 20 | 69 | counts | tt sample 2 | 69 | 74 | met | extracted core; counter, drivers and package schematic |
-| slew_order_mismatch | at least 1 | 0 | counts | tt sample 2 | 0 | 9 | missed | extracted core; counter, drivers and package schematic |
-| slew_spread_mismatch | at least 3 | 9 | counts | tt sample 2 | 9 | 11 | met | extracted core; counter, drivers and package schematic |
+| slew_drop_mismatch | at least 20 | 70 | counts | tt sample 4 | 70 | 76 | met | extracted core; counter, drivers and package schematic |
+| slew_order_mismatch | at least 1 | 1 | counts | tt sample 3 | 1 | 6 | met | extracted core; counter, drivers and package schematic |
+| slew_spread_mismatch | at least 3 | 7 | counts | tt sample 3 | 7 | 10 | met | extracted core; counter, drivers and package schematic |
 | pulses_low_mismatch | at most 1 | 0 | counts | tt sample 1 | 0 | 0 | met | extracted core; counter, drivers and package schematic |
-| pulses_high_mismatch | at least 3 | 215 | counts | tt sample 3 | 215 | 218 | met | extracted core; counter, drivers and package schematic |
+| pulses_high_mismatch | at least 3 | 193 | counts | tt sample 2 | 193 | 195 | met | extracted core; counter, drivers and package schematic |
 | failed checks of the self-checking sequencer bench | at most 0 |  |  |  |  |  | not measured |  |
 | outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |  |
 | worst setup slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |  |
@@ -96,8 +96,7 @@ The table comes from spec/table.md of the sign-off run of commit 354099e (run si
 | counter read less the clock pin count, whole monitor, one nominal slew window and six run-fall windows | at most 0 | 0 | counts | tt | 0 | 0 | met | extracted core; counter, drivers and package schematic |
 | largest read less the smallest, run falling at six moments across stage 1's falling edge | at most 1 | 1 | counts | tt | 1 | 1 | met | extracted core; counter, drivers and package schematic |
 | 512 pulses at 1.5 times the fastest idle ring rate counted exactly | at least 1 | 1 |  | tt | 1 | 1 | met | schematic (counter) |
-| whole circuit with the sequencer: a 10 % slower monitored edge raises fail_slew with the slew range set for the nominal part | at least 1 | 1 |  | tt lb=0.2n slew_range=1 slew_scale=0.9 | 1 | 1 | met | extracted core; counter, drivers and package schematic |
-
+| whole circuit with the sequencer: a 10 % slower monitored edge raises fail_slew with the slew range set for the nominal part | at least 1 | 1 |  | tt lb=0.2n slew_only=1 slew_range=1 slew_scale=0.9 | 1 | 1 | met | extracted core; counter, drivers and package schematic |
 
 ## Use
 

@@ -85,9 +85,9 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## Run time
 
-- **Sign-off over its CPU budget (open).** With the core extracted, one 534 ns window of a sensitivity bench cost 3 to 6 CPU minutes and one function run about 30 minutes against 15 (runs fn_ss, fn_ff, fnnb_ss and fnnb_ff). On the sensitivity benches the step control follows a numerical ringing of the monitor's supply pins, 0.2 nH against 0.1 pF near 35 GHz (runs cost-probe and xmu-probe). On the function bench the cost is device evaluation, most of it in the counter's 300 transistors.
+- **Sign-off over its CPU budget.** With the core extracted, one 534 ns window of a sensitivity bench cost 3 to 6 CPU minutes and one function run about 30 minutes against 15 (runs fn_ss, fn_ff, fnnb_ss and fnnb_ff). On the sensitivity benches the step control follows a numerical ringing of the monitor's supply pins, 0.2 nH against 0.1 pF near 35 GHz (runs cost-probe and xmu-probe). On the function bench the cost is device evaluation, most of it in the counter's 300 transistors.
   1. `bypass=1`: every function count unchanged at every corner and about 12 % saved, so the function bench keeps it (run function-speed); it moved one pulses count by 1, so the sensitivity benches run without it.
   2. Gear integration: half the CPU time of the slew bench at ss_cold, but two slew counts moved by 1 and 3 (runs gslew_ss, gear-check), so it was not kept.
   3. A larger maximum step on the function bench: fewer time points, the same CPU time (run cost-probe).
   4. Damped trapezoidal integration (`xmu=0.45`): the probe window 4.1 times faster, every verdict unchanged and single counts within the solver's own error (runs b_*, x_*, xmu-probe), so the counting benches and sweeps use it. The bounce bench keeps the pure rule, which lies closer to a tight reference on a 1.0 nH window (run bounce-rule), and the function bench, where it saves nothing, does too.
-  5. The slow-edge case runs the idle and slew windows only (the sequencer's slew_only setting), so its run no longer tails the sign-off (run slow-edge-time).
+  5. The slow-edge case runs the idle and slew windows only (the sequencer's slew_only setting), and the sensor faults run the 100 ns trip bench, so no long run tails the sign-off (run slow-edge-time). The sign-off then took 124 CPU minutes and 21 minutes on this machine, function runs 9.8 to 10.9 CPU minutes (run sign-off-c135aff, doc/runtime.md).

@@ -106,3 +106,5 @@ Every figure quoted in the documents names one of these runs. Their folders unde
 | slew_mm_b | `signoff sim signoff/suislew.toml slew --corner tt --samples 5 -j 2` at commit 3533b3c | nominal as in run slew_tt_b; five mismatch seeds: idle 194 to 196, drop 67 to 75, the ten steps 3 to 8, spread 9 to 12; 1031 CPU s |
 | sweep-ratio-2-tt, sweep-ratio-2-ss_cold | `make -j2 sweep-slew` at commit 14453cc (the freeze path of attempt 4, the centred ground trip), both corners at once with four runs each, recorded by `make sweep-slew-record SWEEP_SLEW_NAME=sweep-ratio-2` | doc/sweep_slew.txt: the fitted ratio steps through locks over the whole sweep. tt: widest tread 5 % (7/13 from 87 to 92 %), 3 % from 102 to 105 % (4/7) and 2 % or less elsewhere from 93 to 108 %; ss_cold: widest 10 % (4/15 from 91 to 101 %), 4 % from 110 to 114 %, frozen at 86 %. 1039 and 965 CPU s, 283 and 261 s wall |
 | mm-check, current-check | `signoff sim signoff/suislew.toml slew --corner tt --samples 5 -j 5` and `signoff sim signoff/suislew.toml current --corner tt -j 1` at commit 14453cc (the merged core) | slew at tt: steps 5 and 6, spread 11; over the five seeds drop 70 to 76, steps 1 to 6 (seed 3 steps by 1), spread 7 to 10: slew_order_mismatch met at its limit. Monitor current 0.151 mA idle, 0.456 mA in the slew window, 0.242 mA in the ground window |
+| sign-off-c135aff | `.ci/run` (`make test`) in a clean clone of commit c135aff with an empty HOME | exit 0. signoff/core.toml: SIGNOFF OPEN, DRC clean, LVS matched, ring_cycles, trip_low and trip_high met at every corner, 4 of 6 faults caught (ground_nor_pullup_wide and ground_sense_long listed). signoff/suislew.toml: SIGNOFF OPEN, 21 of 27 spec items met, the model, logic and flow rows listed. Function: idle, slew and ground 194, 123, 194 at tt, 125, 58, 125 at ss_cold, 256, 167, 256 at ff_hot on 0.2 nH, 194, 123, 0 on 1.0 nH with fail_ground, and the slow edge 194, 118 with fail_slew; every verdict as expected. 124 CPU minutes, 1271 s of sign-off (doc/runtime.md) |
+| freeze-2 | `make freeze FREEZE_JOBS=8` and `make freeze-record FREEZE_NAME=freeze-2` in the clean clone of run sign-off-c135aff (the ring with the run-gated keeper, the tap inverter and pairs at twice the inverter devices) | doc/freeze.txt: widest tread 1 % on the 1 % grid (4/3 at 101 and 102 %); extracted stack-node wiring 3.04 to 3.23 fF on pv and 2.76 to 3.40 fF on nv; 519 CPU s |
