@@ -78,6 +78,15 @@ def evaluate(kind, operands, counts):
     return abs(difference) if kind == "absolute" else difference
 
 
+def read_text(path, kind=""):
+    label = f"{kind} {path}" if kind else path
+    try:
+        with open(path, encoding="utf-8", errors="replace") as handle:
+            return handle.read()
+    except OSError as error:
+        raise ReadoutError(f"cannot read {label}: {error.strerror}")
+
+
 def supply(text):
     if text is None:
         text = os.environ.get("SIGNOFF_VDD")
@@ -110,11 +119,7 @@ def main(argv=None):
             if not os.environ.get("SIGNOFF_DIR"):
                 raise ReadoutError("no log given, set SIGNOFF_DIR or pass --log")
             log = os.path.join(os.environ["SIGNOFF_DIR"], "run.log")
-        try:
-            with open(log, encoding="utf-8", errors="replace") as handle:
-                text = handle.read()
-        except OSError as error:
-            raise ReadoutError(f"cannot read log {log}: {error.strerror}")
+        text = read_text(log, "log")
 
         windows = read_bits(text)
         if not windows:

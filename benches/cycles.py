@@ -4,7 +4,7 @@ import os
 import re
 import sys
 
-from counts import ReadoutError, evaluate, parse_figure, supply
+from counts import ReadoutError, evaluate, parse_figure, read_text, supply
 
 LOW = 0.2
 MIDDLE = 0.5
@@ -23,11 +23,7 @@ def parse_time(text):
 
 
 def read_waveform(path):
-    try:
-        with open(path, encoding="utf-8", errors="replace") as handle:
-            text = handle.read()
-    except OSError as error:
-        raise ReadoutError(f"cannot read {path}: {error.strerror}")
+    text = read_text(path)
     if not text.strip():
         raise ReadoutError(f"{path} is empty")
     if not text.endswith("\n"):

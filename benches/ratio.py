@@ -8,7 +8,7 @@ from fractions import Fraction
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
-from counts import ReadoutError, supply  # noqa: E402
+from counts import ReadoutError, read_text, supply  # noqa: E402
 from cycles import parse_time, read_waveform, rising_edges  # noqa: E402
 
 MIN_EDGES = 8        # fewer in the fitted span and the ring counts as frozen
@@ -175,11 +175,7 @@ def sweep(options):
 
 def stack_nodes(path):
     """Wire capacitance and junction area and perimeter of every pv and nv of an extracted core."""
-    try:
-        with open(path, encoding="utf-8", errors="replace") as handle:
-            text = handle.read()
-    except OSError as error:
-        raise ReadoutError(f"cannot read netlist {path}: {error.strerror}")
+    text = read_text(path, "netlist")
     nodes = {}
 
     def node(name):

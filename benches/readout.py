@@ -76,11 +76,7 @@ def read_log(path):
         if not os.environ.get("SIGNOFF_DIR"):
             raise ReadoutError("no log given, set SIGNOFF_DIR or pass --log")
         path = os.path.join(os.environ["SIGNOFF_DIR"], "run.log")
-    try:
-        with open(path, encoding="utf-8", errors="replace") as handle:
-            return path, handle.read()
-    except OSError as error:
-        raise ReadoutError(f"cannot read log {path}: {error.strerror}")
+    return path, counts.read_text(path, "log")
 
 
 def require_windows(windows, named, log):
@@ -226,11 +222,7 @@ def pulses(options):
 
 
 def read_post(path):
-    try:
-        with open(path, encoding="utf-8", errors="replace") as handle:
-            text = handle.read()
-    except OSError as error:
-        raise ReadoutError(f"cannot read post log {path}: {error.strerror}")
+    text = counts.read_text(path, "post log")
     values, misses = {}, []
     for number, line in enumerate(text.splitlines(), start=1):
         if not line.strip():
