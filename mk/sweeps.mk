@@ -11,6 +11,8 @@ SWEEP_SLEW_JOBS := 4
 SWEEP_SLEW_FIT := --from 20n --fit-from 120n --to 420n --period 2.3n
 SWEEP_SLEW_TREAD := 2
 SWEEP_SLEW_NAME := sweep-ratio
+SWEEP_PULSES_NAME := sweep-pulses-4
+SWEEP_RUN_FALL_NAME := sweep-run-fall-2
 SWEEP_PULSES_TITLE := Pulse sweep: core count in 500 ns under 200 ps ground pulses in 0.05 V steps, one per stimulus edge; the trip moves it by 3 or more
 SWEEP_RUN_FALL_TITLE := Run-fall sweep: whole monitor, run falls at 30 moments across one ring period; every read N or N + 1 and equal to its clock pin count
 
@@ -34,7 +36,7 @@ define sweep_run
 	  status=$$?; cat build/sweep_times/$(1)_$(2).log; exit $$status
 endef
 
-# sweep_record BENCH CORNERS RECORD TITLE
+# sweep_record BENCH CORNERS RECORD TITLE RUN
 define sweep_record
 	@{ echo "# $(4)"; \
 	  echo "# written by make $(subst _,-,$(1))-record from the runs below"; \
@@ -47,6 +49,7 @@ define sweep_record
 	    core=$$(grep -m1 '^\* core' $$cells | sed 's/^\* //'); \
 	    echo; \
 	    echo "## $$corner"; \
+	    echo "# run $(5)-$$corner"; \
 	    echo "# signoff sim $(SWEEP_CONFIG) $(1) --corner $$corner --out $$run"; \
 	    echo "# commit $$(cat $$times.commit), $$(awk '{ printf "%.0f", $$1 + $$2 }' $$times.cpu) s CPU"; \
 	    echo "# $${core:-core schematic}, core netlist md5" \
@@ -102,10 +105,10 @@ sweep-slew-record:
 	@awk '/^## / { corner = $$2 } /^widest_tread/ { print corner ": " $$0 }' doc/sweep_slew.txt
 
 sweep-pulses-record:
-	$(call sweep_record,sweep_pulses,$(SWEEP_PULSES_CORNERS),doc/sweep_pulses.txt,$(SWEEP_PULSES_TITLE))
+	$(call sweep_record,sweep_pulses,$(SWEEP_PULSES_CORNERS),doc/sweep_pulses.txt,$(SWEEP_PULSES_TITLE),$(SWEEP_PULSES_NAME))
 
 sweep-run-fall-record:
-	$(call sweep_record,sweep_run_fall,$(SWEEP_RUN_FALL_CORNERS),doc/sweep_run_fall.txt,$(SWEEP_RUN_FALL_TITLE))
+	$(call sweep_record,sweep_run_fall,$(SWEEP_RUN_FALL_CORNERS),doc/sweep_run_fall.txt,$(SWEEP_RUN_FALL_TITLE),$(SWEEP_RUN_FALL_NAME))
 
 # one corner of a sweep; never a file, so it always runs
 # The slew sweep runs on the extracted core, so the core is drawn again when its sources change.

@@ -1,14 +1,16 @@
 #!/usr/bin/env python3
 """CPU time of every bench run of a sign-off, as a Markdown table.
 
-signoff starts each run as `ngspice -b run.sp` in the run's own folder, so a run is known by the
-working folder of its processes. `watch` samples, twice a second, the user and system time of
-every process whose working folder lies under a given folder, and keeps the last sample of each;
-d_cosim's Icarus runs inside ngspice, so its time is counted with the run. A process loses the
+signoff starts each deck run as `ngspice -b run.sp` in the run's own folder, so a run is known by
+the working folder of its processes. A command bench starts in the project's root with the run's
+folder in SIGNOFF_DIR, which its children inherit, so its processes are known by that variable.
+`watch` samples, twice a second, the user and system time of every process whose run folder lies
+under a given folder, and keeps the last sample of each; d_cosim's Icarus runs inside ngspice, so
+its time is counted with the run. A process loses the
 time between its last sample and its end, at most half a second, and one that lives less than
 half a second may not be seen at all. `table` prints one row per bench run and per fault run,
-then the time of the other processes (Magic, Netgen, post scripts) and the sum; it fails when a
-finished run has no sample.
+then the time of the other processes (Magic, Netgen) and the sum; it fails when a finished run
+that took more than two seconds has no sample.
 """
 import argparse
 import os
@@ -18,6 +20,16 @@ import sys
 import time
 
 TICK = os.sysconf("SC_CLK_TCK")
+SHORT_RUN = 2.0  # s of wall time
+
+
+def run_folder(entry):
+    for variable in (entry / "environ").read_bytes().split(b"\0"):
+        if variable.startswith(b"SIGNOFF_DIR="):
+            folder = variable.split(b"=", 1)[1].decode(errors="replace")
+            if folder.startswith("/"):
+                return os.path.realpath(folder)
+    return os.readlink(entry / "cwd")
 
 
 def sample(root, seen):
@@ -25,7 +37,7 @@ def sample(root, seen):
         if not entry.name.isdigit():
             continue
         try:
-            folder = os.readlink(entry / "cwd")
+            folder = run_folder(entry)
             fields = (entry / "stat").read_text().rsplit(")", 1)[1].split()
         except OSError:
             continue  # the process ended while it was read
@@ -64,22 +76,30 @@ def table(args):
         cpu[folder] = float(seconds)
     rows = []
     root = args.folder.resolve()
-    commands = sorted(root.glob("spec/*/*/run.log.cmd")) + sorted(root.glob("faults/*/run/spec/*/*/run.log.cmd"))
+    commands = []
+    for name in ("run.log.cmd", "command.log.cmd"):
+        commands += sorted(root.glob(f"spec/*/*/{name}")) + sorted(root.glob(f"faults/*/run/spec/*/*/{name}"))
     for command in commands:
         run = command.parent
+        log = run / command.name[:-len(".cmd")]
         fault = run.relative_to(root).parts[1] if run.relative_to(root).parts[0] == "faults" else ""
         bench = f"{run.parent.name}, fault {fault}" if fault else run.parent.name
-        if fault and not (run / "run.log").is_file():
+        if fault and not log.is_file():
             # signoff stops a fault's other runs once one has caught it
             rows.append((bench, run.name + " (stopped once the fault was caught)", cpu.pop(str(run), 0.0)))
             continue
         if fault and str(run) not in cpu:
             rows.append((bench, run.name + " (ended before its first sample)", 0.0))
             continue
-        if not (run / "run.log").is_file():
-            raise SystemExit(f"runtime: {run}/run.log is missing, so the run did not finish")
+        if not log.is_file():
+            raise SystemExit(f"runtime: {log} is missing, so the run did not finish")
         if str(run) not in cpu:
-            raise SystemExit(f"runtime: no CPU sample for {run}")
+            # A run that ends within a few samples may be missed; a longer one must not be.
+            wall = log.stat().st_mtime - command.stat().st_mtime
+            if wall > SHORT_RUN:
+                raise SystemExit(f"runtime: no CPU sample for {run}, which took {wall:.1f} s")
+            rows.append((bench, run.name + f" (ended within {SHORT_RUN:.0f} s, before its first sample)", 0.0))
+            continue
         rows.append((bench, run.name, cpu.pop(str(run))))
     if not rows:
         raise SystemExit(f"runtime: no bench run in {args.folder}")
@@ -90,7 +110,7 @@ def table(args):
         print(f"| {bench} | {point} | {seconds / 60:.1f} |")
     total = sum(s for _, _, s in rows) + others
     print(f"\nLongest run: {max(s for _, _, s in rows) / 60:.1f} CPU min. "
-          f"Other processes (Magic, Netgen, post scripts): {others / 60:.1f} CPU min. "
+          f"Other processes (Magic, Netgen): {others / 60:.1f} CPU min. "
           f"Sum: {total / 60:.0f} CPU min over {len(rows)} runs.")
 
 
