@@ -109,3 +109,4 @@ Every figure quoted in the documents names one of these runs. Their folders unde
 | sign-off-c135aff | `.ci/run` (`make test`) in a clean clone of commit c135aff with an empty HOME | exit 0. signoff/core.toml: SIGNOFF OPEN, DRC clean, LVS matched, ring_cycles, trip_low and trip_high met at every corner, 4 of 6 faults caught (ground_nor_pullup_wide and ground_sense_long listed). signoff/suislew.toml: SIGNOFF OPEN, 21 of 27 spec items met, the model, logic and flow rows listed. Function: idle, slew and ground 194, 123, 194 at tt, 125, 58, 125 at ss_cold, 256, 167, 256 at ff_hot on 0.2 nH, 194, 123, 0 on 1.0 nH with fail_ground, and the slow edge 194, 118 with fail_slew; every verdict as expected. 124 CPU minutes, 1271 s of sign-off (doc/runtime.md) |
 | freeze-2 | `make freeze FREEZE_JOBS=8` and `make freeze-record FREEZE_NAME=freeze-2` in the clean clone of run sign-off-c135aff (the ring with the run-gated keeper, the tap inverter and pairs at twice the inverter devices) | doc/freeze.txt: widest tread 1 % on the 1 % grid (4/3 at 101 and 102 %); extracted stack-node wiring 3.04 to 3.23 fF on pv and 2.76 to 3.40 fF on nv; 519 CPU s |
 | sign-off-081421d | `.ci/run` in a clean clone of commit 081421d (records after run sign-off-c135aff) with an empty HOME | exit 0; both configurations SIGNOFF OPEN with the same verdicts as run sign-off-c135aff; 121 CPU minutes for signoff/suislew.toml and 8 for signoff/core.toml, 1334 s of sign-off |
+| sweep-pulses-4 | `make -j3 sweep-pulses` at commit 31e141f (the core of run sign-off-c135aff), the three corners at once, recorded by `make sweep-pulses-record` | doc/sweep_pulses.txt: trip 0.65, 0.70 and 0.50 V at tt, ss_cold and ff_hot, as in run sweep-pulses-3; idle 194, 125 and 257; 0.65 V moves one count at ss_cold, 0.45 V one count upward and 0.50 V 111 counts at ff_hot; 773, 698 and 801 CPU s |
