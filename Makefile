@@ -9,7 +9,7 @@ all: build
 include mk/*.mk
 
 # BUILD
-build: cosim $(LOGIC_DIR)/sequencer_tb.vvp
+build: cosim
 
 # OWN TESTS
 unit:

@@ -4,15 +4,12 @@ COSIM_DIR := build/cosim
 
 .PHONY: logic cosim
 
-$(LOGIC_DIR)/sequencer_tb.vvp: rtl/sequencer.sv tests/sequencer_tb.sv
-	@mkdir -p $(LOGIC_DIR)
-	iverilog -g2012 -Wall -Wno-timescale -o $@ -s sequencer_tb rtl/sequencer.sv tests/sequencer_tb.sv
-
-# vvp exits 0 even when checks fail, so the summary line is the verdict.
-# A crash or a missing summary fails too.
-logic: $(LOGIC_DIR)/sequencer_tb.vvp
-	vvp -n $< > $(LOGIC_DIR)/sequencer_tb.log; status=$$?; cat $(LOGIC_DIR)/sequencer_tb.log; exit $$status
-	@tail -n 1 $(LOGIC_DIR)/sequencer_tb.log | grep -Eq '^[0-9]+ passed, 0 failed$$' \
+# The bench's script passes whenever the bench could judge, because sign-off reads its figure
+# lines. This target fails on any failed check or unknown output as well.
+logic:
+	bash scripts/logic.sh $(LOGIC_DIR)
+	@grep -qx 'failures = 0' $(LOGIC_DIR)/sequencer_tb.log \
+		&& grep -qx 'unknown_outputs = 0' $(LOGIC_DIR)/sequencer_tb.log \
 		|| { echo "logic: sequencer_tb failed"; exit 1; }
 
 # COSIM

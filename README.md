@@ -104,11 +104,15 @@ The whole circuit with the sequencer at tt on 1.0 nH, printing the three counts 
 
     make function
 
+The logic bench alone: the sequencer with the real-number model (model/monitor_model.sv) in Icarus, through scripts/logic.sh, which sign-off runs as the bench `logic`:
+
+    make logic
+
 The project's own tests and the whole sign-off, as CI runs them:
 
     make test
 
-`make test` draws the core with Magic, builds the cosimulation object and the logic testbench from source, runs the unit tests of the count decoders, the sequencer's Icarus test, and then `signoff run` on every configuration in signoff/: signoff/suislew.toml for the monitor's rows and signoff/core.toml for the drawn core (DRC, LVS, extraction, its ring row and two ground-trip rows in short windows). It ends by printing the open items in signoff/pending, the CPU time of every ngspice run (also written to build/runtime.md) and the wall time.
+`make test` draws the core with Magic, builds the cosimulation object from source, runs the unit tests of the count decoders and the logic bench (tests/sequencer_tb.sv, which must end with no failed check and no unknown output), and then `signoff run` on every configuration in signoff/: signoff/suislew.toml for the monitor's rows and signoff/core.toml for the drawn core (DRC, LVS, extraction, its ring row and two ground-trip rows in short windows). It ends by printing the open items in signoff/pending, the CPU time of every ngspice run (also written to build/runtime.md) and the wall time.
 
 The core drawn by Magic into build/layout/core.gds, and its picture in doc/:
 

@@ -38,7 +38,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **Reset never acted in the testbench.** `rst_n` started at 0, which makes no falling edge, so the asynchronous reset did not fire. The testbench now drives it from unknown to low at 1 ns.
 - **Every output looked unknown.** Icarus 13 returns 1 for `$isunknown` of a concatenation even when every bit is known. The outputs are gathered into one vector first.
-- **vvp exits 0 when checks fail.** The `logic` target judges the run by its last line (`N passed, 0 failed`) as well as by the exit status.
+- **vvp exits 0 when checks fail.** The logic bench prints its failures as a figure line, scripts/logic.sh fails when that line or the unknown-output line is missing or disagrees with the FAIL lines printed, and the `logic` target fails on any failed check as well.
 - **d_cosim ports wider than 32 bits.** The Icarus shim keeps each port in one 32-bit word, so a wider port is corrupted. The wrapper has a 15-bit input vector and a 10-bit output vector, and the counts leave through its result line.
 
 ## Function bench
