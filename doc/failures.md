@@ -40,6 +40,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Every output looked unknown.** Icarus 13 returns 1 for `$isunknown` of a concatenation even when every bit is known. The outputs are gathered into one vector first.
 - **vvp exits 0 when checks fail.** The logic bench prints its failures as a figure line, scripts/logic.sh fails when that line or the unknown-output line is missing or disagrees with the FAIL lines printed, and the `logic` target fails on any failed check as well.
 - **d_cosim ports wider than 32 bits.** The Icarus shim keeps each port in one 32-bit word, so a wider port is corrupted. The wrapper has a 15-bit input vector and a 10-bit output vector, and the counts leave through its result line.
+- **Window counts read as negative.** In the first run of the logic bench every model count lay between −1024 and −1, because `~` on the 10-bit count in an int assignment inverts all 32 bits. The bench now takes 1023 − Q.
+- **Slips that the first logic bench missed.** Four slips in copies of the sequencer passed its first cut: the slew reversal test made unsigned, the lower comparison inclusive of the limit, ground_min judged in slew-only tests, and start taken as a level. The cases slew_range_from_negative, ranges_of_one_value, slew_only_ground_range_high and start_held were added, and each of these slips now fails the bench (run logic-slips).
 
 ## Function bench
 

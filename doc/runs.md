@@ -109,3 +109,13 @@ Every figure quoted in the documents names one of these runs. Their folders unde
 | sign-off-c135aff | `.ci/run` (`make test`) in a clean clone of commit c135aff with an empty HOME | exit 0. signoff/core.toml: SIGNOFF OPEN, DRC clean, LVS matched, ring_cycles, trip_low and trip_high met at every corner, 4 of 6 faults caught (ground_nor_pullup_wide and ground_sense_long listed). signoff/suislew.toml: SIGNOFF OPEN, 21 of 27 spec items met, the model, logic and flow rows listed. Function: idle, slew and ground 194, 123, 194 at tt, 125, 58, 125 at ss_cold, 256, 167, 256 at ff_hot on 0.2 nH, 194, 123, 0 on 1.0 nH with fail_ground, and the slow edge 194, 118 with fail_slew; every verdict as expected. 124 CPU minutes, 1271 s of sign-off (doc/runtime.md) |
 | freeze-2 | `make freeze FREEZE_JOBS=8` and `make freeze-record FREEZE_NAME=freeze-2` in the clean clone of run sign-off-c135aff (the ring with the run-gated keeper, the tap inverter and pairs at twice the inverter devices) | doc/freeze.txt: widest tread 1 % on the 1 % grid (4/3 at 101 and 102 %); extracted stack-node wiring 3.04 to 3.23 fF on pv and 2.76 to 3.40 fF on nv; 519 CPU s |
 | sign-off-081421d | `.ci/run` in a clean clone of commit 081421d (records after run sign-off-c135aff) with an empty HOME | exit 0; both configurations SIGNOFF OPEN with the same verdicts as run sign-off-c135aff; 121 CPU minutes for signoff/suislew.toml and 8 for signoff/core.toml, 1334 s of sign-off |
+
+## Logic bench
+
+These runs simulate the sequencer's RTL around model/monitor_model.sv, with the model's committed parameters, in Icarus. No transistor netlist is involved, and each run takes one core.
+
+| Run | Command | Result |
+|---|---|---|
+| logicsim | `signoff sim signoff/suislew.toml logic -j 1 --out build/logicsim` at commit 65ee0e2 | 1478 checks in 41 cases, the reset test among them: failures 0, unknown_outputs 0, so logic_bench and logic_reset are met; 34 s |
+| logic-fault | `git apply --check tests/faults/sequencer_idle_unsigned.patch`, then run logicsim's command in a copy of commit 65ee0e2 with the patch applied | the patch applies; failures 21, each a case with ground_min at −16 in which fail_ground was raised, unknown_outputs 0: logic_bench missed, so the fault is caught; 30 s |
+| logic-slips | `scripts/logic.sh` at commit 65ee0e2 on copies of rtl/sequencer.sv, each with one slip that is not planted | failures (unknown outputs in brackets): capture one cycle early 256 (0), window end on the capture cycle 111, preset released a cycle late 224, slew_only ignored 15, window_cycles 0 left unclamped 3, start taken as a level 8, fail_slew reset high 2, done left out of the reset 1 (1), the slew reversal test unsigned 1, the ground reversal test judged in slew-only tests 1, ground_min judged in slew-only tests 1, the lower and the upper comparison inclusive of the limit 1 each |
