@@ -103,6 +103,36 @@ def rising_edges(samples, start, stop, vdd, name="waveform"):
     return edges
 
 
+def edge_travels(samples, start, stop, vdd, name="waveform"):
+    """Every full swing between 10 and 90 % of vdd: (time of its VDD/2 crossing, +1 or -1, 10 to 90 % time)."""
+    if samples[0][0] > start or samples[-1][0] < stop:
+        raise ReadoutError(f"{name} covers {samples[0][0]:.4g} s to {samples[-1][0]:.4g} s, "
+                           f"not the window {start:.4g} s to {stop:.4g} s")
+    low, middle, high = 0.1 * vdd, 0.5 * vdd, 0.9 * vdd
+
+    # An edge starts at its last crossing of the near level and ends at its first crossing of the
+    # far one, so ringing on the rail before the edge does not stretch it.
+    edges = []
+    level = "high" if samples[0][1] >= high else "low" if samples[0][1] <= low else None
+    left = middle_time = None
+    for previous, sample in zip(samples, samples[1:]):
+        volts0, volts1 = previous[1], sample[1]
+        if volts0 <= low < volts1 or volts0 >= high > volts1:
+            left = crossing(previous, sample, low if volts1 > volts0 else high)
+            middle_time = None
+        if (volts0 < middle <= volts1 or volts0 > middle >= volts1) and middle_time is None:
+            middle_time = crossing(previous, sample, middle)
+        if volts0 < high <= volts1 and level != "high" or volts0 > low >= volts1 and level != "low":
+            rising = volts1 > volts0
+            arrived = crossing(previous, sample, high if rising else low)
+            if level is not None and left is not None and middle_time is not None \
+                    and start < middle_time <= stop:
+                edges.append((middle_time, 1 if rising else -1, arrived - left))
+            level = "high" if rising else "low"
+            left = middle_time = None
+    return edges
+
+
 def count_rising(samples, start, stop, vdd, name="waveform"):
     return len(rising_edges(samples, start, stop, vdd, name))
 

@@ -31,6 +31,34 @@ def fitted_rate(times):
                for number, time in enumerate(times)) / spread
 
 
+def lost_times(times, events, guard):
+    """Ring time lost at each event, from edges numbered in order: (period, [lost at each event]).
+
+    Every span between events keeps its own offset and all share one period, fitted by least
+    squares; an event's loss is the step in offset across it. Edges within guard after an event
+    are left out, because the freeze may still be under way.
+    """
+    events = sorted(events)
+    spans = [[] for _ in range(len(events) + 1)]
+    for number, time in enumerate(times):
+        after = sum(event < time for event in events)
+        if after and time <= events[after - 1] + guard:
+            continue
+        spans[after].append((number, time))
+    for index, span in enumerate(spans):
+        if not span:
+            where = "before the first event" if index == 0 else f"after the event at {events[index - 1]:.6g} s"
+            raise ReadoutError(f"no clock edge {where} to fit, the events are too close")
+    means = [(sum(n for n, _ in span) / len(span), sum(t for _, t in span) / len(span)) for span in spans]
+    spread = sum((n - mean_n) ** 2 for span, (mean_n, _) in zip(spans, means) for n, _ in span)
+    if spread <= 0:
+        raise ReadoutError("every span between events holds a single edge, so no period can be fitted")
+    period = sum((n - mean_n) * (t - mean_t)
+                 for span, (mean_n, mean_t) in zip(spans, means) for n, t in span) / spread
+    offsets = [mean_t - period * mean_n for mean_n, mean_t in means]
+    return period, [second - first for first, second in zip(offsets, offsets[1:])]
+
+
 def measure(path, options, vdd):
     """(count in the window, fitted ratio or None for a frozen ring, edges fitted)."""
     samples = read_waveform(path)

@@ -28,6 +28,8 @@ module monitor_model #(
     real    slew_frozen_from = 0.0, slew_frozen_until = 0.0;
     real    ground_frozen_from = 0.0, ground_frozen_until = 0.0;
     logic   running = 1'b0;
+    logic   parking = 1'b0;     // run has fallen, the cycle under way is finishing
+    real    park_at = 0.0;      // whole cycle at which the ring parks
     logic   slew_mode = 1'b0, ground_mode = 1'b0;
 
     initial count = 10'h3ff;
@@ -68,6 +70,11 @@ module monitor_model #(
         now = $realtime;
         phase = phase + F0_MHZ * 1.0e-3 * conducting_time(updated_at, now);
         updated_at = now;
+        if (parking && phase >= park_at) begin
+            phase = park_at;
+            running = 1'b0;
+            parking = 1'b0;
+        end
         whole = longint'($floor(phase));
         if (preset)
             count = 10'h3ff;
@@ -114,18 +121,27 @@ module monitor_model #(
     end
 
     // MODES AND RUN
-    // Run high starts the ring from its parked state, the same phase in every window.
+    // Run high starts the ring from its parked state, the same phase in every window. The run
+    // gate parks the ring only with stage 1 high, so after run falls the cycle under way
+    // finishes, frozen as before, and is counted: a window counts ceil(phase) cycles.
     always @(slew_en, ground_en, run, preset) begin
         advance();
         slew_mode   = (slew_en === 1'b1);
         ground_mode = (ground_en === 1'b1);
-        if (run === 1'b1 && !running) begin
-            phase = 0.0;
-            cycles_counted = 0;
-            slew_frozen_until = 0.0;
-            ground_frozen_until = 0.0;
+        if (run === 1'b1) begin
+            if (!running) begin
+                phase = 0.0;
+                cycles_counted = 0;
+                slew_frozen_until = 0.0;
+                ground_frozen_until = 0.0;
+            end
+            running = 1'b1;
+            parking = 1'b0;
+        end else if (running && !parking) begin
+            park_at = $ceil(phase);
+            parking = 1'b1;
+            advance();
         end
-        running = (run === 1'b1);
     end
 
     always #(TICK_NS) advance();

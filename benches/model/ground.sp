@@ -1,0 +1,50 @@
+Model bench: core and first counter flip-flop in ground mode under isolated ground pulses
+.include "@HEADER@"
+.include "@NETLIST@"
+.include "@BENCHES@/package.spice"
+.include "@BENCHES@/solver.spice"
+
+.param period=@PERIOD@
+.param first=@FIRST@
+.param amplitude=@AMPLITUDE@
+.param trun=20n
+.param window=@WINDOW@
+
+* MONITOR SUPPLY, its own pins on 0.2 nH
+vboardc vddcb 0 {vdd}
+xpinc_vdd vddcb vddc 0 package lb=0.2n
+xpinc_gnd 0 gndc 0 package lb=0.2n
+
+* GROUND PULSES, 200 ps at half height with 50 ps edges, through 50 ohm
+vpulse pulse_src 0 pulse(0 {amplitude} {first} 50p 50p 150p {period})
+rpulse pulse_src gndi 50
+
+* quiet monitored pad, held low by its driver's output resistance
+rpad pad 0 50
+
+* CONTROLS, 100 ohm sources with 100 ps edges
+vslew slew_src 0 0
+rslew slew_src slew_en 100
+vground ground_src 0 pwl(0 0 1n 0 1.1n {vdd})
+rground ground_src ground_en 100
+vpreset preset_src 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
+rpreset preset_src preset 100
+vrun run_src 0 pwl(0 0 {trun} 0 {trun+100p} {vdd} {trun+window} {vdd} {trun+window+100p} 0)
+rrun run_src run 100
+
+* CORE AND FIRST COUNTER STAGE
+xcore pad gndi slew_en ground_en run clk vddc gndc core
+xbit0 clk bit0n preset count0 bit0n vddc gndc dff
+xnext_p next count0 vddc vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnext_n next count0 gndc gndc sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cq0 count0 0 2f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save clk gndc
+tran 20p @STOP@
+wrdata @NAME@_clk.txt v(clk,gndc)
+.endc
+.end
