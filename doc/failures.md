@@ -55,6 +55,13 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **1.0 nH bounce not flagged on the extracted core.** In the sign-off run of commit 1c28b91 the function bench at tt on 1.0 nH counted idle 217, slew 145 and ground 217: the ten drivers' bounce raised no fail_ground, and function_typical was missed, while the bounce bench on the same extracted core moved the count by 68 (run bounce_tt1n). A scratch deck of the function bench's test chip, stimulus gates and extracted core, without the sequencer, showed the cause (run gndi-drive): the function bench's stimulus gives one bounce spike of 0.91 V per period, about 60 ps above 0.6 V, against 1.03 V from the bounce bench's stimulus. The sensor's sense node fell only to 0.88 V under the 0.91 V spike, just above the restoring stage's threshold (0.89 V at tt), so the ring never froze; under 1.03 V spikes sense fell to 0.15 V. The extracted core's trip for 200 ps pulses lay between 0.7 and 0.8 V at tt, above the plan's 0.62 V. Widening the gndi nMOS alone (10 to 16 um) or raising the restoring stage's threshold alone (pMOS 0.84 to 4.0 um, nMOS length 0.15 to 0.3 um, which puts it at 0.98 V at tt) left the function stimulus's count unchanged; both together froze the ring (41 against 52 rising edges in 120 ns, run gndi-drive). With both, the whole function bench at tt on 1.0 nH counts idle 217, slew 145 and ground 163 and raises fail_ground (run fnx_tt). 0.3 V pulses and the 0.2 nH bounce still move no count at any corner, and 0.9 V pulses now stop the ring for the whole window at tt and ss_cold (runs b_pulses_*, b_bounce_*). With the weak pull-up of commit 6b9fe94, which lowered the trip to about 0.6 V at tt, the function bench at tt on 1.0 nH counts idle 217, slew 145 and ground 0 and raises fail_ground (run fn_tt1n).
 
+## Model
+
+- **Model count above the transistors' at ss_cold.** The first model bench fitted the slew freeze to six isolated pad edges at 5 pF / 0.9 and 5 pF / 1.1 and counted 126, 62 and 168 against the transistors' 123, 58 and 167 at tt, ss_cold and ff_hot, an error ratio of 2.0 at ss_cold (run model-single). An isolated edge loses less ring time than an edge of the 2.3 ns train: at ss_cold a rise and the fall 1.15 ns after it lose 1.28 ns together, against 0.79 and 0.34 ns apart, because the second freeze begins before the sensor has recovered from the first (run model-bursts-probe). The transistor count at ss_cold also lies in the ring's 4/15 lock, which the model does not have.
+  - Attempt 1 (run model-burst): the freeze fitted to bursts of four edges at the stimulus half-period. tt and ff_hot agreed within one count, but ss_cold counted 53 against 58. The loss per edge is convex in the pad travel there (0.766, 0.621 and 0.572 ns at 90, 100 and 110 % slew), so the line through 90 and 110 % lies 0.035 ns above the nominal point.
+  - Attempt 2 (run model-anchored): the line passes through the nominal load's loss and takes its slope from 90 and 110 %. Counts 123, 57 and 167 against 123, 58 and 167, every error ratio within 0.5.
+  - Attempt 3 (run model-park): the model's idle counts were one short of the transistors' (193, 124 and 256 against 194, 125 and 257, runs slew_tt_b and pulses_b), because it counted whole cycles of its phase while the run gate lets the cycle under way finish. It now parks at the next whole cycle, and its idle counts equal the transistors'. Counts 124, 58 and 168, error ratios 0.27, 0 and 0.20. This is the committed bench (runs model-tt, model-ss_cold, model-ff_hot).
+
 ## Benches
 
 - **Post command broken by a parenthesis.** `abs(low-idle)` in a bench's `post` line is a syntax error for bash, so the pulses bench gave no figures. The expression is quoted.

@@ -109,3 +109,10 @@ Every figure quoted in the documents names one of these runs. Their folders unde
 | sign-off-c135aff | `.ci/run` (`make test`) in a clean clone of commit c135aff with an empty HOME | exit 0. signoff/core.toml: SIGNOFF OPEN, DRC clean, LVS matched, ring_cycles, trip_low and trip_high met at every corner, 4 of 6 faults caught (ground_nor_pullup_wide and ground_sense_long listed). signoff/suislew.toml: SIGNOFF OPEN, 21 of 27 spec items met, the model, logic and flow rows listed. Function: idle, slew and ground 194, 123, 194 at tt, 125, 58, 125 at ss_cold, 256, 167, 256 at ff_hot on 0.2 nH, 194, 123, 0 on 1.0 nH with fail_ground, and the slow edge 194, 118 with fail_slew; every verdict as expected. 124 CPU minutes, 1271 s of sign-off (doc/runtime.md) |
 | freeze-2 | `make freeze FREEZE_JOBS=8` and `make freeze-record FREEZE_NAME=freeze-2` in the clean clone of run sign-off-c135aff (the ring with the run-gated keeper, the tap inverter and pairs at twice the inverter devices) | doc/freeze.txt: widest tread 1 % on the 1 % grid (4/3 at 101 and 102 %); extracted stack-node wiring 3.04 to 3.23 fF on pv and 2.76 to 3.40 fF on nv; 519 CPU s |
 | sign-off-081421d | `.ci/run` in a clean clone of commit 081421d (records after run sign-off-c135aff) with an empty HOME | exit 0; both configurations SIGNOFF OPEN with the same verdicts as run sign-off-c135aff; 121 CPU minutes for signoff/suislew.toml and 8 for signoff/core.toml, 1334 s of sign-off |
+| model-single | first cut of the model bench, not committed: `signoff sim signoff/suislew.toml model --corner C -j 1` at tt, ss_cold and ff_hot, with the slew freeze fitted to six isolated pad edges 15 ns apart at 5 pF / 0.9 and 5 pF / 1.1 (a line through the two loads) and the model counting whole cycles of its phase | model and transistor counts at nominal slew 126 and 123 at tt, 62 and 58 at ss_cold, 168 and 167 at ff_hot: error ratio 0.81, 2.0 and 0.20, model_agreement missed at ss_cold. At ss_cold the rising edges lose 0.81 and 0.79 ns and the falling ones 0.40 and 0.31 ns at the two loads; 64 to 81 CPU s |
+| model-bursts-probe | scratch decks at tt, ss_cold and ff_hot from run model-single's decks at nominal load, the stimulus replaced by five bursts of 1, 2 or 4 edges 1.15 ns apart, every 25 ns | ring time lost per edge in bursts of 1, 2 and 4 edges: 0.610, 0.638 and 0.624 ns at ss_cold; in bursts of 2 and 4, 0.429 and 0.417 ns at tt, 0.397 and 0.398 ns at ff_hot. The nominal slew windows of run model-single lose 0.62, 0.42 and 0.40 ns an edge |
+| model-burst | attempt 1 on run model-single: the slew freeze fitted to six bursts of four edges at the stimulus half-period, every 25 ns, at 5 pF / 0.9 and 5 pF / 1.1 | counts 122 and 123 at tt, 53 and 58 at ss_cold, 167 and 167 at ff_hot: error ratio 0.27, 2.5 and 0. At ss_cold 0.766 ns an edge at 90 % and 0.572 ns at 110 %, t_fixed −0.30 ns, k 1.39; 87 to 105 CPU s |
+| model-anchored | attempt 2: the bursts also at 5 pF, the line through the nominal load's loss with the slope of 90 and 110 % | counts 123 and 123, 57 and 58, 167 and 167: error ratio 0, 0.5 and 0; 0.621 ns an edge at nominal load at ss_cold; 93 to 112 CPU s |
+| model-park | attempt 3: run model-anchored with the model finishing the cycle under way when run falls | counts 124 and 123, 58 and 58, 168 and 167: error ratio 0.27, 0 and 0.20; model idle 194, 125 and 257; 95 to 117 CPU s |
+| model-tt, model-ss_cold, model-ff_hot | `signoff sim signoff/suislew.toml model --corner C -j 1 --out build/model-C` at commit d46c276, one corner or two at a time | model_agreement met: error ratio 0.27, 0 and 0.20 at tt, ss_cold and ff_hot, model and transistor counts 124 and 123, 58 and 58, 168 and 167; model_idle 194, 125 and 257. Fitted: f0 387.76, 249.26 and 513.01 MHz; t_fixed 0.1804, −0.3385 and 0.1024 ns; k 0.4509, 1.3892 and 0.5986; v_trip 0.7014, 0.7958 and 0.5743 V (ground sensor's schematic with the extracted wiring as load); t_ground 9.105, 16.10 and 6.795 ns; pad 10 to 90 % time in the window 0.528, 0.691 and 0.499 ns. 102, 91 and 108 CPU s |
+| model-fault-tt, model-fault-ss_cold, model-fault-ff_hot | the same in a copy of commit d46c276 with tests/faults/vco_inverter_long.patch applied and `make layout` run again | f0 100.68, 76.77 and 115.66 MHz at tt, ss_cold and ff_hot against 387.76, 249.26 and 513.01 without the fault; model_idle missed with 51, 39 and 58 counts, so the fault is caught at every corner. The model still agrees with the slowed ring: model and transistor counts 36 and 36, 21 and 21, 43 and 43. 112, 121 and 117 CPU s |
