@@ -63,8 +63,8 @@ module sequencer_tb;
 
     // MODELS
     // Every instance sees the same controls and stimulus and differs from the others in F0_MHZ
-    // only. Each rate gives a whole count plus one half in 500 ns, so that the floor of the
-    // model's phase is never in doubt.
+    // only. Each rate gives a whole count plus one half in 500 ns, so that the whole cycles
+    // that the model counts are never in doubt.
     localparam int DEAD     = 0;
     localparam int LOW      = 1;
     localparam int MID      = 2;
@@ -76,15 +76,15 @@ module sequencer_tb;
 
     monitor_model #(.F0_MHZ(0.0)) dead (
         .slew_en, .ground_en, .run, .preset, .pad, .pad_travel_ns, .gndi_peak_v, .count(count_dead));
-    monitor_model #(.F0_MHZ(301.0)) low (
+    monitor_model #(.F0_MHZ(299.0)) low (
         .slew_en, .ground_en, .run, .preset, .pad, .pad_travel_ns, .gndi_peak_v, .count(count_low));
-    monitor_model #(.F0_MHZ(601.0)) mid (
+    monitor_model #(.F0_MHZ(599.0)) mid (
         .slew_en, .ground_en, .run, .preset, .pad, .pad_travel_ns, .gndi_peak_v, .count(count_mid));
-    monitor_model #(.F0_MHZ(603.0)) mid_fast (  // one count above mid
+    monitor_model #(.F0_MHZ(601.0)) mid_fast (  // one count above mid
         .slew_en, .ground_en, .run, .preset, .pad, .pad_travel_ns, .gndi_peak_v, .count(count_mid_fast));
-    monitor_model #(.F0_MHZ(901.0)) high (
+    monitor_model #(.F0_MHZ(899.0)) high (
         .slew_en, .ground_en, .run, .preset, .pad, .pad_travel_ns, .gndi_peak_v, .count(count_high));
-    monitor_model #(.F0_MHZ(1401.0)) fastest (  // idle_max's rate, 700 counts
+    monitor_model #(.F0_MHZ(1399.0)) fastest (  // idle_max's rate, 700 counts
         .slew_en, .ground_en, .run, .preset, .pad, .pad_travel_ns, .gndi_peak_v, .count(count_fastest));
 
     function automatic real f0_of(input int index);
@@ -222,7 +222,7 @@ module sequencer_tb;
     endfunction
 
     function automatic int idle_of(input int index);
-        return $rtoi($floor(f0_of(index) * 1.0e-3 * 10.0 * window_cycles));
+        return $rtoi($ceil(f0_of(index) * 1.0e-3 * 10.0 * window_cycles));
     endfunction
 
     // WINDOW RECORD
@@ -277,9 +277,10 @@ module sequencer_tb;
                   $sformatf("stimulus leads run by %0.1f ns", run_rise - stimulus_rise));
     end
 
-    // The model settles within the time step in which run falls, so its count is read 1 ns
-    // later and compared with the phase from the equations, within 1e-3 of a cycle on either
-    // side of a whole number.
+    // After run falls the model finishes the cycle under way, which takes at most 3.4 ns at the
+    // slowest rate here, so its count is read 5 ns later. It must equal the phase from the
+    // equations rounded up, or rounded down where a freeze still holds the ring at the read.
+    // A phase within 1e-3 of a whole number must give that number.
     always @(negedge run) begin
         if (rst_n === 1'b1 && window_index >= 0) begin
             real phase;
@@ -291,16 +292,16 @@ module sequencer_tb;
                   $sformatf("run is high for %0.1f ns, expected %0d cycles",
                             run_fall - run_rise, expected_run_cycles));
 
-            #1;
+            #5;
             model_cycles[window_index] = 1023 - model_count;
             phase = predicted_phase(source_now, slew_mode, ground_mode, run_rise, run_fall);
-            low_cycles = $rtoi($floor(phase - 1.0e-3)) % 1024;
-            high_cycles = $rtoi($floor(phase + 1.0e-3)) % 1024;
+            low_cycles = $rtoi($floor(phase + 1.0e-3)) % 1024;
+            high_cycles = $rtoi($ceil(phase - 1.0e-3)) % 1024;
             check(model_cycles[window_index] == low_cycles || model_cycles[window_index] == high_cycles,
                   $sformatf("window %0d: model counts %0d cycles, equations give a phase of %0.4f",
                             window_index, model_cycles[window_index], phase));
 
-            #14 read_open = 1'b1;
+            #10 read_open = 1'b1;
             #10 read_open = 1'b0;
         end
     end
