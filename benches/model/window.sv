@@ -10,6 +10,10 @@ module model_window;
     parameter real PAD_FIRST_NS  = 0.9;   // first pad crossing of VDD/2
     parameter real PAD_TRAVEL_NS = 0.25;  // pad 10 to 90 % time at the nominal load
     parameter int  PAD_ACTIVE    = 1;     // 0 for the idle window
+    parameter int  GROUND_MODE   = 0;     // 1: ground mode under a pulse train
+    parameter real PULSE_V       = 0.0;   // ground pulse peak, one per stimulus edge
+    parameter real PULSE_FIRST_NS = 0.575;
+    parameter real PULSE_NS      = 0.25;  // foot to foot
     parameter real PERIOD_NS     = 2.3;
     parameter real RUN_FROM_NS   = 20.05;
     parameter real WINDOW_NS     = 500.0;
@@ -30,7 +34,8 @@ module model_window;
 
     // CONTROLS, at the middle of the slew bench's 100 ps edges
     initial begin
-        #1.05 slew_en = 1'b1;
+        #1.05 slew_en = (GROUND_MODE == 0);
+        ground_en = (GROUND_MODE != 0);
         #9.0 preset = 1'b0;
         #(RUN_FROM_NS - 10.05) run = 1'b1;
         #(WINDOW_NS) run = 1'b0;
@@ -42,6 +47,16 @@ module model_window;
         forever begin
             pad = ~pad;
             #(PERIOD_NS / 2.0);
+        end
+    end
+
+    // GROUND PULSES
+    initial if (GROUND_MODE != 0 && PULSE_V > 0.0) begin
+        #(PULSE_FIRST_NS);
+        forever begin
+            gndi_peak_v = PULSE_V;
+            #(PULSE_NS) gndi_peak_v = 0.0;
+            #(PERIOD_NS / 2.0 - PULSE_NS);
         end
     end
 
