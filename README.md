@@ -101,31 +101,7 @@ The table comes from spec/table.md of the sign-off run of commit c135aff (run si
 
 ## Model
 
-The real-number model runs its ring at F0_MHZ and stops it for every freeze. Each monitored pad edge freezes it for T_FIXED_NS plus K_TRAVEL times the pad's 10 to 90 % time, and each ground pulse above V_TRIP for its time above the trip plus T_GROUND_NS. When run falls, the cycle under way finishes and is counted, because the run gate parks the ring only with stage 1 high.
-
-The model bench (benches/model.py, bench `model`) fits the parameters at each corner, then runs one nominal slew window of the model in Icarus and of the transistors, timed as in the slew bench, and judges the two counts by model_agreement:
-
-- F0_MHZ from the clock edges of the quiet ring between 30 and 150 ns.
-- T_FIXED_NS and K_TRAVEL from six bursts of four pad edges at the stimulus half-period, at 5 pF / 0.9, 5 pF and 5 pF / 1.1, each burst's ring time lost against the free ring. The line passes through the nominal load's loss per edge and takes its slope from the other two loads.
-- V_TRIP by bisection, to 5 mV, of the amplitude at which one 200 ps pulse first drives vgn below VDD/2 on the ground sensor alone, loaded by the fifteen ground-pair gates and by the drawn wiring of vgn, vgp and sense.
-- T_GROUND_NS from four isolated 0.9 V pulses on the core in ground mode, each pulse's lost time less its time above V_TRIP.
-
-The figures come from runs model-tt, model-ss_cold and model-ff_hot (doc/runs.md). The transistor figures are from the extracted core, with the driver, the first counter flip-flop and the package as schematics. V_TRIP is from the ground sensor's schematic with the extracted wiring as load.
-
-| Figure | tt | ss_cold | ff_hot | Unit |
-|---|---|---|---|---|
-| F0_MHZ | 387.76 | 249.26 | 513.01 | MHz |
-| T_FIXED_NS | 0.180 | −0.339 | 0.102 | ns |
-| K_TRAVEL | 0.451 | 1.389 | 0.599 | |
-| V_TRIP | 0.701 | 0.796 | 0.574 | V |
-| T_GROUND_NS | 9.10 | 16.10 | 6.80 | ns |
-| pad 10 to 90 % time, nominal slew window | 0.528 | 0.691 | 0.499 | ns |
-| idle count, model | 194 | 125 | 257 | counts |
-| count at nominal slew, model | 124 | 58 | 168 | counts |
-| count at nominal slew, transistors | 123 | 58 | 167 | counts |
-| model_agreement (error ratio, at most 1) | 0.27 | 0 | 0.20 | |
-
-At ss_cold the loss per edge is convex in the pad travel, so the fitted line is a secant through the nominal point and its negative T_FIXED_NS means nothing on its own. The transistor count at ss_cold also lies in the ring's 4/15 lock to the stimulus, which the model does not reproduce.
+The real-number SystemVerilog model (model/monitor_model.sv), its fit at each corner by the model bench (benches/model.py) and its agreement with the transistors are described in the datasheet (doc/datasheet.md, Model).
 
 ## Use
 

@@ -1,0 +1,117 @@
+# suislew slew-rate and ground-bounce monitor
+
+suislew watches one output buffer of a 1.8 V SKY130 I/O ring and the ring's internal ground while the chip runs. It turns the monitored buffer's edge rate, and ground bounce above a trip of about 0.6 V, into a 10-bit count taken over one 500 ns window. A SystemVerilog test sequencer runs an idle, a slew and a ground window, and flags a buffer whose edge has slowed or whose ground bounces. It tells a 10 % slew change from nominal on a buffer toggling at 435 MHz, and every figure is untrimmed.
+
+The method follows "Verification of I/O Buffers Using a Modified Oscillation Technique" (Santillán-Quiñonez and Champac), sections II and III, re-centred for SKY130 at 1.8 V.
+
+## How it works
+
+Two digital sensors steer a 15-stage current-starved ring oscillator. Every stage is an inverter whose pull-up runs through two parallel pMOS and whose pull-down runs through two parallel nMOS. One pair of each stage is gated by the slew sensor and the other by the ground sensor, and only the pair of the selected mode conducts. A ten-bit ripple down counter, preset to all ones, counts the ring's cycles while run is high.
+
+- Slew mode. A Schmitt trigger, a NAND and a NOR on the pad open a window while the pad travels between about 0.35 VDD and VT+ on a rising edge, and between about 0.65 VDD and VT− on a falling edge. For that time the slew pair is turned off and the ring freezes. A slower edge freezes the ring for longer, so it lowers the count.
+- Ground mode. A ratioed NOR compares gndi with its trip and freezes the ring through the ground pair while gndi stays above it. Bounce below the trip leaves the count alone.
+- Neither mode. Both pairs are off and the ring rests.
+
+Stage 1 holds the run gate. When run falls the wavefront already under way finishes and the ring parks with stage 1 high, so every window starts from the same phase. The count is 1023 − Q, Q being the counter's state.
+
+Each test takes three windows: an idle count in slew mode with the buffers quiet, a slew count with the monitored buffer toggling, and a ground count in ground mode with every buffer toggling. The sequencer judges each difference against the idle count as a share of it, so process, supply and temperature cancel to first order.
+
+```
+ stimulus ─► io_driver, monitored ──── pad ──────────────────┐
+ stimulus ─► io_driver ×9, aggressors                         │
+                 │ gndi                                       │
+ ┌───────────────┴──────────── core ──────────────────────┐  │
+ │ ground_sensor: ratioed NOR, restoring stage ─► vgn, vgp │  │
+ │ slew_sensor: Schmitt, NAND, NOR, merge ─────► vsn, vsp ◄┼──┘
+ │ vco: 15 starved stages, run gate, tap ─► clk            │
+ └────────────────────────────────────────────┬───────────┘
+ counter: 10 static master-slave flip-flops ◄──┘ clk, preset ─► count[9:0]
+ sequencer: mode, window, preset, capture, compare ─► fail_slew, fail_ground, invalid
+```
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| pad | in | pad of the monitored buffer |
+| gndi | in | internal ground of the buffer ring |
+| slew_en | in | slew mode: the slew sensor steers the ring |
+| ground_en | in | ground mode: the ground sensor steers the ring |
+| run | in | the ring runs while high and parks with stage 1 high when it falls |
+| preset | in | sets the counter to all ones |
+| count[9:0] | out | counter state Q; the count is 1023 − Q |
+| vddc, gndc | supply | the monitor's own supply pins |
+
+## Sequencer
+
+The sequencer runs from a 100 MHz clock. A rising start runs one test, and done rises when its verdicts are ready. In each window the mode is selected 50 ns ahead, the stimulus starts 30 ns ahead, preset is held for 20 ns, run is high for window_cycles clock cycles, and the count is captured 20 ns after run falls.
+
+| Input | Width | Meaning |
+|---|---|---|
+| window_cycles | 7 | run length in 10 ns cycles, clamped to 1 to 73 |
+| idle_min, idle_max | 10 each | valid idle counts; outside them invalid and both fails are raised |
+| slew_min, slew_max | 12, signed | range of (idle − slew − slew_offset) · 1024 / idle |
+| ground_min, ground_max | 12, signed | range of (idle − ground) · 1024 / idle |
+| slew_offset | 8 | counts taken off the slew difference for the sensor's fixed delay |
+| slew_only | 1 | runs the idle and slew windows only and judges no ground range |
+
+| Output | Width | Meaning |
+|---|---|---|
+| slew_en, ground_en, run, preset | 1 each | monitor controls |
+| toggle_monitored, toggle_all | 1 each | stimulus requests for the slew and ground windows |
+| idle_count, slew_count, ground_count | 10 each | captured counts, 0 for a window not run |
+| invalid | 1 | idle count outside [idle_min, idle_max] |
+| fail_slew, fail_ground | 1 each | difference outside its range, or a range given with min above max |
+| done | 1 | verdicts valid until the next start |
+
+## Operating conditions
+
+| Parameter | Min | Typical | Max | Unit |
+|---|---|---|---|---|
+| Supply vddc | 1.62 | 1.8 | 1.98 | V |
+| Junction temperature | −40 | 27 | 125 | °C |
+| Monitored buffer toggle period | | 2.3 | | ns |
+| Pad load of the monitored buffer | | 5 | | pF |
+| Package of the monitor's supply pins | | 0.1 Ω, 0.2 nH, 0.1 pF | | |
+| Sequencer clock | | 100 | | MHz |
+| Window | | 500 | 730 | ns |
+
+The stimulus is the fastest square wave that still swings the 5 pF pad rail to rail at the slow corner. Every figure below was taken at that one period, because the ring's count under a periodic stimulus depends on it.
+
+## Model
+
+The real-number model runs its ring at F0_MHZ and stops it for every freeze. Each monitored pad edge freezes it for T_FIXED_NS plus K_TRAVEL times the pad's 10 to 90 % time, and each ground pulse above V_TRIP for its time above the trip plus T_GROUND_NS. When run falls, the cycle under way finishes and is counted, because the run gate parks the ring only with stage 1 high.
+
+The model bench (benches/model.py, bench `model`) fits the parameters at each corner, then runs one nominal slew window of the model in Icarus and of the transistors, timed as in the slew bench, and judges the two counts by model_agreement:
+
+- F0_MHZ from the clock edges of the quiet ring between 30 and 150 ns.
+- T_FIXED_NS and K_TRAVEL from six bursts of four pad edges at the stimulus half-period, at 5 pF / 0.9, 5 pF and 5 pF / 1.1, each burst's ring time lost against the free ring. The line passes through the nominal load's loss per edge and takes its slope from the other two loads.
+- V_TRIP by bisection, to 5 mV, of the amplitude at which one 200 ps pulse first drives vgn below VDD/2 on the ground sensor alone, loaded by the fifteen ground-pair gates and by the drawn wiring of vgn, vgp and sense.
+- T_GROUND_NS from four isolated 0.9 V pulses on the core in ground mode, each pulse's lost time less its time above V_TRIP.
+
+The figures come from runs model-tt, model-ss_cold and model-ff_hot (doc/runs.md). The transistor figures are from the extracted core, with the driver, the first counter flip-flop and the package as schematics. V_TRIP is from the ground sensor's schematic with the extracted wiring as load.
+
+| Figure | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| F0_MHZ | 387.76 | 249.26 | 513.01 | MHz |
+| T_FIXED_NS | 0.180 | −0.339 | 0.102 | ns |
+| K_TRAVEL | 0.451 | 1.389 | 0.599 | |
+| V_TRIP | 0.701 | 0.796 | 0.574 | V |
+| T_GROUND_NS | 9.10 | 16.10 | 6.80 | ns |
+| pad 10 to 90 % time, nominal slew window | 0.528 | 0.691 | 0.499 | ns |
+| idle count, model | 194 | 125 | 257 | counts |
+| count at nominal slew, model | 124 | 58 | 168 | counts |
+| count at nominal slew, transistors | 123 | 58 | 167 | counts |
+| model_agreement (error ratio, at most 1) | 0.27 | 0 | 0.20 | |
+
+At ss_cold the loss per edge is convex in the pad travel, so the fitted line is a secant through the nominal point and its negative T_FIXED_NS means nothing on its own. The transistor count at ss_cold also lies in the ring's 4/15 lock to the stimulus, which the model does not reproduce.
+
+## Choosing the settings
+
+The counts scale with the window and with the ring's speed, so the settings follow from a characterisation of the product's nominal part. The figures below are those of the extracted core at tt, idle 194 and counts 117, 123 and 128 at 90, 100 and 110 % slew (run slew_tt_b).
+
+- window_cycles. The count moves by about half a count for each 1 % of slew in 500 ns at tt, and by less at ss_cold, where the ring is slowest (idle 125, steps of 3 counts for 10 % in run slew_tt_b). A longer window adds counts in proportion. 50 cycles (500 ns) is the characterised window. The sequencer clamps the setting to 73 cycles, so that 700 counts in 500 ns, the top of the idle range, cannot wrap the ten-bit counter.
+- slew_offset. Every monitored edge costs the sensor's fixed delay, which lowers the slew count even for an ideal edge. Taking counts off before the ratio makes the ratio follow the pad's travel time more closely. The fixed part of the freeze at tt is worth about 30 counts in 500 ns (T_FIXED_NS of 0.18 ns on each of 435 edges at 388 MHz, run model-tt). The benches use 16 counts, and the slew range must be computed with the same offset that the test programs.
+- slew_min and slew_max. Compute (idle − slew − slew_offset) · 1024 / idle for the nominal part at 90, 100 and 110 % slew: 322, 290 and 264 at tt. Setting each limit midway between the nominal value and its neighbour, 277 and 306, flags a 10 % slower or faster edge on that part. The ratio still changes with the corner (418 for the nominal edge at ss_cold), so a product that is tested over temperature or supply takes its range at the test condition, or uses a wide range (120 to 520) that holds the nominal edge at every corner and catches gross slips only.
+- ground_min and ground_max. Ground bounce below the trip moves no count, so the range is set by quantisation: −16 to 16 admits one count at an idle count of 125.
+- idle_min and idle_max. 120 to 700, the range in which the idle count lies at every corner. A dead ring, an empty window or a stuck counter falls outside it and raises invalid.
