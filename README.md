@@ -126,13 +126,17 @@ The slew sweep judges the ring's lock to the stimulus. Every point is its own 40
     make sweep-slew-tt
     make sweep-slew-record SWEEP_SLEW_CORNERS=tt
 
+The sequencer through the kit's OpenROAD-flow-scripts flow on sky130hd, from synthesis to the routed GDS in build/flow, printing the worst setup and hold slack over the slow and fast corners and the count of detailed-routing violations (the same script is the flow bench of signoff/suislew.toml):
+
+    make flow
+
 The freeze bench drives the ring's schematic alone with ideal complementary freeze pulses, two per stimulus period, over freeze lengths from 90 to 110 % of 383 ps (one third frozen), and writes doc/freeze.txt with the fitted ratios, the treads and the extracted capacitance of every pv and nv of the drawn core:
 
     make freeze
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45 (XSPICE, d_cosim and ivlng), Icarus Verilog, Magic (which draws the core), Netgen, KLayout's Python module (for the layout picture only), Python 3 and the SKY130 PDK under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason.
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45 (XSPICE, d_cosim and ivlng), Icarus Verilog, Magic (which draws the core), Netgen, KLayout's Python module (for the layout picture only), Python 3, the SKY130 PDK under `$PDK_ROOT`, and OpenROAD-flow-scripts under `$FLOW_HOME` with its OpenROAD, Yosys and KLayout (for the flow bench). The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason.
 
 ## Documents
 
