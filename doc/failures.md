@@ -91,3 +91,13 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   3. A larger maximum step on the function bench: fewer time points, the same CPU time (run cost-probe).
   4. Damped trapezoidal integration (`xmu=0.45`): the probe window 4.1 times faster, every verdict unchanged and single counts within the solver's own error (runs b_*, x_*, xmu-probe), so the counting benches and sweeps use it. The bounce bench keeps the pure rule, which lies closer to a tight reference on a 1.0 nH window (run bounce-rule), and the function bench, where it saves nothing, does too.
   5. The slow-edge case runs the idle and slew windows only (the sequencer's slew_only setting), and the sensor faults run the 100 ns trip bench, so no long run tails the sign-off (run slow-edge-time). The sign-off then took 124 CPU minutes and 21 minutes on this machine, function runs 9.8 to 10.9 CPU minutes (run sign-off-c135aff, doc/runtime.md).
+
+## Flow
+
+- **Synthesised netlist unreadable by OpenROAD.** Yosys 0.69 writes `input signed [11:0]` for the sequencer's signed limit ports, and OpenSTA's Verilog reader stops on it (STA-0171) in the flow's first OpenROAD step. flow/canonicalize.tcl, which the flow runs after elaboration, clears the signed flag of every wire through an RTLIL round trip. The cells keep their signedness in their own parameters, so the logic is unchanged.
+- **Derates lost after synthesis.** The flow passes its SDC from step to step through OpenSTA's write_sdc, which leaves set_timing_derate out, so every repair after synthesis in run flow-stock worked without the 5 % derate. flow/derate.tcl is given to the flow as its layer RC file, which every step reads after the SDC. It sources the platform's own file and applies the derate lines of flow/constraint.sdc again. flow/report.tcl reads constraint.sdc itself.
+- **Setup missed at the slow corner.** The path from the term register through the limit mux and the multiplier into the product register was 5.585 ns too long at ss_100C_1v60 (run flow-stock). The RTL was left as it is.
+  - Attempt 1 (run flow-stock): the stock synthesis with the kit's full-adder cells and ABC's speed script. −8.33 ns after synthesis (run flow-synth-probes) and −5.585 ns after routing. Not kept.
+  - Attempt 2 (run flow-booth): adders built from gates and Booth encoding. −1.73 ns after synthesis and −0.742 ns after routing, with four-input OR gates of over 1 ns each left on the path. Mapping against the slow Liberty or a 0.5 ns setup margin for repair gained no more than 0.1 ns after CTS (run flow-synth-probes). Not kept.
+  - Attempt 3 (run flow-area): ABC's area script, whose `map` step follows the Liberty delays, in place of the speed script. +2.33 ns after synthesis and +1.009 ns after routing. Kept.
+- **Detailed routing slow.** With PLACE_DENSITY 0.60 detailed routing started from 942 violations and took 194 CPU s, and the whole flow 342 CPU s (run flow-area). At 0.45 it starts from 776 violations and the flow takes 263 CPU s, with 0.803 ns of setup slack left (runs flow-density and flow-1).

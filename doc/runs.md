@@ -109,3 +109,18 @@ Every figure quoted in the documents names one of these runs. Their folders unde
 | sign-off-c135aff | `.ci/run` (`make test`) in a clean clone of commit c135aff with an empty HOME | exit 0. signoff/core.toml: SIGNOFF OPEN, DRC clean, LVS matched, ring_cycles, trip_low and trip_high met at every corner, 4 of 6 faults caught (ground_nor_pullup_wide and ground_sense_long listed). signoff/suislew.toml: SIGNOFF OPEN, 21 of 27 spec items met, the model, logic and flow rows listed. Function: idle, slew and ground 194, 123, 194 at tt, 125, 58, 125 at ss_cold, 256, 167, 256 at ff_hot on 0.2 nH, 194, 123, 0 on 1.0 nH with fail_ground, and the slow edge 194, 118 with fail_slew; every verdict as expected. 124 CPU minutes, 1271 s of sign-off (doc/runtime.md) |
 | freeze-2 | `make freeze FREEZE_JOBS=8` and `make freeze-record FREEZE_NAME=freeze-2` in the clean clone of run sign-off-c135aff (the ring with the run-gated keeper, the tap inverter and pairs at twice the inverter devices) | doc/freeze.txt: widest tread 1 % on the 1 % grid (4/3 at 101 and 102 %); extracted stack-node wiring 3.04 to 3.23 fF on pv and 2.76 to 3.40 fF on nv; 519 CPU s |
 | sign-off-081421d | `.ci/run` in a clean clone of commit 081421d (records after run sign-off-c135aff) with an empty HOME | exit 0; both configurations SIGNOFF OPEN with the same verdicts as run sign-off-c135aff; 121 CPU minutes for signoff/suislew.toml and 8 for signoff/core.toml, 1334 s of sign-off |
+
+## Through the OpenROAD flow
+
+These runs take rtl/sequencer.sv through OpenROAD-flow-scripts on sky130hd with the inputs in flow/. Slack is the worst over the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners on the routed design, with the flow's extracted SPEF and the 5 % derate of flow/constraint.sdc. CPU and wall times are those of the whole flow with `NUM_CORES = 2`, from bash's `time`. Runs before flow-1 were made on commit f8e3be0 with earlier versions of flow/ that were not committed. Cells are counted without taps and fillers.
+
+| Run | Command | Result |
+|---|---|---|
+| flow-stock | `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk finish` with the stock synthesis (the kit's full-adder cells, ABC's speed script), CORE_UTILIZATION 40 and PLACE_DENSITY 0.60, before flow/derate.tcl, timed afterwards with the derate | setup slack −5.585 ns at slow and 3.838 ns at fast, hold slack 0.200 and 0.106 ns, 0 routing violations, 1555 cells; 305 s user, 23 s system, 199 s wall |
+| flow-booth | `flow/run.sh` with adders built from gates (ADDER_MAP_FILE empty) and Booth encoding (SYNTH_ARGS = -booth), ABC's speed script, CORE_UTILIZATION 40, PLACE_DENSITY 0.60 | setup −0.742 ns at slow and 5.109 ns at fast, hold 0.205 and 0.111 ns, 0 violations, 2514 cells; 578 s user, 41 s system, 379 s wall |
+| flow-synth-probes | synthesis alone, and the flow up to clock tree synthesis, in copies of flow/config.mk under build/, timed with the derate (ideal wires after synthesis, placement parasitics after CTS) | slow setup slack after synthesis: stock −8.33 ns, gate adders −2.10, gate adders and Booth −1.73, full adders and Booth −3.69, gate adders and Booth mapped against the slow Liberty −0.92, the area script with gate adders and Booth +2.33 (+1.31 without Booth, −2.22 with full adders). After CTS: gate adders and Booth −0.66 ns, the same with a 0.5 ns setup margin −0.79, mapped against the slow Liberty −0.56, with the area script +0.75 |
+| flow-area | `flow/run.sh` with gate adders, Booth and ABC's area script (ABC_AREA = 1), CORE_UTILIZATION 30, PLACE_DENSITY 0.60 | setup 1.009 ns at slow and 5.657 ns at fast, hold 0.196 and 0.146 ns, 0 violations, 2322 cells; detailed routing started from 942 violations and took 194 CPU s; 329 s user, 13 s system, 219 s wall |
+| flow-density | as flow-area with PLACE_DENSITY 0.45 | setup 0.803 ns at slow and 5.663 ns at fast, hold 0.185 and 0.131 ns, 0 violations, 2379 cells; detailed routing started from 776 violations and took 123 CPU s; 270 s user, 13 s system, 179 s wall |
+| flow-drc-check | a copy of run flow-density with detailed routing stopped after its second iteration (`DETAILED_ROUTE_END_ITERATION=1`), then flow/report.tcl | violations = 502, equal to the flow's own metric `detailedroute__route__drc_errors` |
+| flow-1 | `make flow` at commit 2a18f74 | setup_slack_ns = 0.803, hold_slack_ns = 0.131, violations = 0. Setup 0.803 ns at slow and 5.663 ns at fast, hold 0.185 and 0.131 ns. 2379 cells (88 flip-flops, 255 timing-repair buffers, 10 clock buffers), 2153 after synthesis. 252 s user, 11 s system (4.4 CPU minutes), 165 s wall |
+| flowsim-1 | `signoff sim signoff/suislew.toml flow -j 1 --out build/flowsim` at commit 2a18f74 | flow_setup met with 0.803 ns, flow_hold with 0.131 ns, flow_route with 0 violations; 240 s user, 13 s system, 162 s wall |
