@@ -135,3 +135,18 @@ These runs simulate the sequencer's RTL around model/monitor_model.sv, with the 
 | logic-fault | `git apply --check tests/faults/sequencer_idle_unsigned.patch`, then run logicsim's command in a copy of commit 65ee0e2 with the patch applied | the patch applies; failures 21, each a case with ground_min at −16 in which fail_ground was raised, unknown_outputs 0: logic_bench missed, so the fault is caught; 30 s |
 | logic-slips | `scripts/logic.sh` at commit 65ee0e2 on copies of rtl/sequencer.sv, each with one slip that is not planted | failures (unknown outputs in brackets): capture one cycle early 256 (0), window end on the capture cycle 111, preset released a cycle late 224, slew_only ignored 15, window_cycles 0 left unclamped 3, start taken as a level 8, fail_slew reset high 2, done left out of the reset 1 (1), the slew reversal test unsigned 1, the ground reversal test judged in slew-only tests 1, ground_min judged in slew-only tests 1, the lower and the upper comparison inclusive of the limit 1 each |
 | logic-fit | `make logic` at commit 8bcaa9c, with the model's defaults from run model-tt and the model finishing the cycle under way when run falls (rates moved to 299, 599, 601, 899 and 1399 MHz so that the idle counts stay 150, 300, 301, 450 and 700) | 1477 checks: failures 0, unknown_outputs 0; with tests/faults/sequencer_idle_unsigned.patch applied in a copy, failures 21 |
+
+## Through the OpenROAD flow
+
+These runs take rtl/sequencer.sv through OpenROAD-flow-scripts on sky130hd with the inputs in flow/. Slack is the worst over the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners on the routed design, with the flow's extracted SPEF and the 5 % derate of flow/constraint.sdc. CPU and wall times are those of the whole flow with `NUM_CORES = 2`, from bash's `time`. Runs before flow-1 were made on commit f8e3be0 with earlier versions of flow/ that were not committed. Cells are counted without taps and fillers.
+
+| Run | Command | Result |
+|---|---|---|
+| flow-stock | `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk finish` with the stock synthesis (the kit's full-adder cells, ABC's speed script), CORE_UTILIZATION 40 and PLACE_DENSITY 0.60, before flow/derate.tcl, timed afterwards with the derate | setup slack −5.585 ns at slow and 3.838 ns at fast, hold slack 0.200 and 0.106 ns, 0 routing violations, 1555 cells; 305 s user, 23 s system, 199 s wall |
+| flow-booth | `flow/run.sh` with adders built from gates (ADDER_MAP_FILE empty) and Booth encoding (SYNTH_ARGS = -booth), ABC's speed script, CORE_UTILIZATION 40, PLACE_DENSITY 0.60 | setup −0.742 ns at slow and 5.109 ns at fast, hold 0.205 and 0.111 ns, 0 violations, 2514 cells; 578 s user, 41 s system, 379 s wall |
+| flow-synth-probes | synthesis alone, and the flow up to clock tree synthesis, in copies of flow/config.mk under build/, timed with the derate (ideal wires after synthesis, placement parasitics after CTS) | slow setup slack after synthesis: stock −8.33 ns, gate adders −2.10, gate adders and Booth −1.73, full adders and Booth −3.69, gate adders and Booth mapped against the slow Liberty −0.92, the area script with gate adders and Booth +2.33 (+1.31 without Booth, −2.22 with full adders). After CTS: gate adders and Booth −0.66 ns, the same with a 0.5 ns setup margin −0.79, mapped against the slow Liberty −0.56, with the area script +0.75 |
+| flow-area | `flow/run.sh` with gate adders, Booth and ABC's area script (ABC_AREA = 1), CORE_UTILIZATION 30, PLACE_DENSITY 0.60 | setup 1.009 ns at slow and 5.657 ns at fast, hold 0.196 and 0.146 ns, 0 violations, 2322 cells; detailed routing started from 942 violations and took 194 CPU s; 329 s user, 13 s system, 219 s wall |
+| flow-density | as flow-area with PLACE_DENSITY 0.45 | setup 0.803 ns at slow and 5.663 ns at fast, hold 0.185 and 0.131 ns, 0 violations, 2379 cells; detailed routing started from 776 violations and took 123 CPU s; 270 s user, 13 s system, 179 s wall |
+| flow-drc-check | a copy of run flow-density with detailed routing stopped after its second iteration (`DETAILED_ROUTE_END_ITERATION=1`), then flow/report.tcl | violations = 502, equal to the flow's own metric `detailedroute__route__drc_errors` |
+| flow-1 | `make flow` at commit 2a18f74 | setup_slack_ns = 0.803, hold_slack_ns = 0.131, violations = 0. Setup 0.803 ns at slow and 5.663 ns at fast, hold 0.185 and 0.131 ns. 2379 cells (88 flip-flops, 255 timing-repair buffers, 10 clock buffers), 2153 after synthesis. 252 s user, 11 s system (4.4 CPU minutes), 165 s wall |
+| flowsim-1 | `signoff sim signoff/suislew.toml flow -j 1 --out build/flowsim` at commit 2a18f74 | flow_setup met with 0.803 ns, flow_hold with 0.131 ns, flow_route with 0 violations; 240 s user, 13 s system, 162 s wall |
