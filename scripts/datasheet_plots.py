@@ -111,7 +111,7 @@ def figures(path):
 def record(folder, run):
     """name = value lines of the slew and model benches at every corner of a sign-off folder."""
     lines = [f"# run {run}",
-             f"# written by scripts/datasheet_plots.py record from {folder}/spec"]
+             "# written by scripts/datasheet_plots.py record (make datasheet-record) from the run's sign-off folder"]
     for bench, log, names in RECORDED:
         for corner in CORNERS:
             path = os.path.join(folder, "spec", bench, corner, log)
@@ -180,8 +180,8 @@ def plot_pulses(record, model, out):
                   color=COLOURS[corner], label=f"{corner}, model")
     axes.set_xlabel("ground pulse amplitude (V)")
     axes.set_ylabel("count in 500 ns")
-    axes.set_title("Count against 200 ps ground pulses: extracted core (run " + ", ".join(sorted(runs))
-                   + f"), model (run {model_run})", fontsize=9)
+    axes.set_title("Count against 200 ps ground pulses\nextracted core: run " + ", ".join(sorted(runs))
+                   + f"; model fitted in run {model_run}", fontsize=9)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()

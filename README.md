@@ -2,6 +2,8 @@
 
 suislew is an on-die slew-rate and ground-bounce monitor for the output-buffer ring of a 1.8 V SKY130 chip. Two digital sensors steer a 15-stage current-starved ring VCO, and a 10-bit ripple counter counts the ring's cycles over one 500 ns window. A slow edge on the monitored buffer, or a ground bounce above the ground sensor's trip, freezes the ring for a moment and so lowers the count. Every result is read against an idle count taken with the buffers quiet, and a SystemVerilog sequencer judges the difference as a share of that idle count. The method follows "Verification of I/O Buffers Using a Modified Oscillation Technique" (Santillán-Quiñonez and Champac), sections II and III, re-centred for SKY130.
 
+The datasheet, doc/datasheet.md, is the document for the monitor's users. This page is for its designers.
+
 ```
  stimulus ─► io_driver, monitored ──── pad, 5 pF ────────────┐
  stimulus ─► io_driver ×9, aggressors ─ pads, 5 pF           │
@@ -66,38 +68,39 @@ The sequencer (rtl/sequencer.sv) runs from a 100 MHz clock. A rising start runs 
 
 ## Results
 
-The table comes from spec/table.md of the sign-off run of commit c135aff (run sign-off-c135aff in doc/runs.md: `.ci/run`, which runs `make test`, in a clean clone with an empty HOME). The core is simulated as Magic extracts it from layout/core.tcl (capacitance only) in every row; the counter, the drivers and the package stay schematic, and so does the counter alone in counter_exact. The worst value is taken over tt, ss_cold and ff_hot, and over five mismatch seeds at tt for the mismatch rows. In that run signoff/core.toml and signoff/suislew.toml both ended SIGNOFF OPEN: every transistor row is met, and what is open is listed in signoff/pending (the model, logic and flow rows, two planted sensor slips that the trip rows do not catch, and the ring's lock to the stimulus, whose widest tread is 5 % at tt and 10 % at ss_cold by the fitted ratio in run sweep-ratio-2).
+The datasheet (doc/datasheet.md) describes the monitor for its users: operation, pins, operating conditions, the model, how to choose the sequencer's settings, and the curves. The table below is spec/table.md of the sign-off run of commit 60e381c (run sign-off-60e381c in doc/runs.md: `.ci/run`, which runs `make test`, in a clean clone with an empty HOME), with a column that says where each figure comes from. "Extracted core" means the core as Magic extracts it from layout/core.tcl (capacitance only), with the counter, the drivers and the package as schematics. The worst value is taken over tt, ss_cold and ff_hot, and over five mismatch seeds at tt for the mismatch rows. In that run signoff/suislew.toml ended SIGNOFF PASS and signoff/core.toml SIGNOFF OPEN. What is open is listed in signoff/pending: two planted slips of the ground sensor that the trip rows do not catch, and the ring's lock to the stimulus, whose widest tread is 5 % at tt and 10 % at ss_cold by the fitted ratio (run sweep-ratio-2).
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| idle count in 500 ns, slew mode | at least 120, at most 700 | 125 | counts | ss_cold | 125 | 257 | met | extracted core; counter, drivers and package schematic |
-| idle count in 500 ns, ground mode | at least 120, at most 700 | 125 | counts | ss_cold | 125 | 257 | met | extracted core; counter, drivers and package schematic |
-| idle count less the count at nominal slew | at least 20 | 67 | counts | ss_cold | 67 | 90 | met | extracted core; counter, drivers and package schematic |
-| count at 100 % slew less count at 90 %, and at 110 % less at 100 % | at least 1 | 3 | counts | ss_cold | 3 | 7 | met | extracted core; counter, drivers and package schematic |
-| count at 110 % slew less count at 90 % | at least 3 | 9 | counts | ss_cold | 9 | 13 | met | extracted core; counter, drivers and package schematic |
-| count moved by 200 ps ground pulses of 0.3 V, one per stimulus edge | at most 1 | 0 | counts | tt | 0 | 0 | met | extracted core; counter, drivers and package schematic |
-| idle count less the count under 200 ps ground pulses of 0.9 V | at least 3 | 125 | counts | ss_cold | 125 | 257 | met | extracted core; counter, drivers and package schematic |
-| count moved by ten drivers switching on 0.2 nH | at most 1 | 0 | counts | tt lb=0.2n | 0 | 0 | met | extracted core; counter, drivers and package schematic |
-| idle count less the count with ten drivers switching on 1.0 nH | at least 3 | 194 | counts | tt lb=1n | 194 | 194 | met | extracted core; counter, drivers and package schematic |
-| average monitor supply current during a slew count, drivers excluded | at most 0.5 | 0.45558 | mA | tt | 0.45558 | 0.45558 | met | extracted core; counter, drivers and package schematic |
-| model count less transistor count at nominal slew, over the larger of 3 % of the transistor count and 2 counts | at most 1 |  |  |  |  |  | not measured |  |
-| count moved by a 5 % slew change in a 300 ns window | at least 1 | 1 | counts | tt | 1 | 2 | met (stretch) | extracted core; counter, drivers and package schematic |
-| whole circuit with the sequencer: counts captured and verdicts as expected, 1.0 nH | at least 1 | 1 |  | tt lb=1n | 1 | 1 | met | extracted core; counter, drivers and package schematic |
-| whole circuit with the sequencer: counts captured and verdicts as expected, 0.2 nH | at least 1 | 1 |  | tt lb=0.2n | 1 | 1 | met | extracted core; counter, drivers and package schematic |
-| slew_drop_mismatch | at least 20 | 70 | counts | tt sample 4 | 70 | 76 | met | extracted core; counter, drivers and package schematic |
-| slew_order_mismatch | at least 1 | 1 | counts | tt sample 3 | 1 | 6 | met | extracted core; counter, drivers and package schematic |
-| slew_spread_mismatch | at least 3 | 7 | counts | tt sample 3 | 7 | 10 | met | extracted core; counter, drivers and package schematic |
-| pulses_low_mismatch | at most 1 | 0 | counts | tt sample 1 | 0 | 0 | met | extracted core; counter, drivers and package schematic |
-| pulses_high_mismatch | at least 3 | 193 | counts | tt sample 2 | 193 | 195 | met | extracted core; counter, drivers and package schematic |
-| failed checks of the self-checking sequencer bench | at most 0 |  |  |  |  |  | not measured |  |
-| outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |  |
-| worst setup slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |  |
-| worst hold slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |  |
-| routing violations after detailed routing | at most 0 |  |  |  |  |  | not measured |  |
-| counter read less the clock pin count, whole monitor, one nominal slew window and six run-fall windows | at most 0 | 0 | counts | tt | 0 | 0 | met | extracted core; counter, drivers and package schematic |
-| largest read less the smallest, run falling at six moments across stage 1's falling edge | at most 1 | 1 | counts | tt | 1 | 1 | met | extracted core; counter, drivers and package schematic |
+| idle count in 500 ns, slew mode | at least 120, at most 700 | 125 | counts | ss_cold | 125 | 257 | met | extracted core |
+| idle count in 500 ns, ground mode | at least 120, at most 700 | 125 | counts | ss_cold | 125 | 257 | met | extracted core |
+| idle count less the count at nominal slew | at least 20 | 67 | counts | ss_cold | 67 | 90 | met | extracted core |
+| count at 100 % slew less count at 90 %, and at 110 % less at 100 % | at least 1 | 3 | counts | ss_cold | 3 | 7 | met | extracted core |
+| count at 110 % slew less count at 90 % | at least 3 | 9 | counts | ss_cold | 9 | 13 | met | extracted core |
+| count moved by 200 ps ground pulses of 0.3 V, one per stimulus edge | at most 1 | 0 | counts | tt | 0 | 0 | met | extracted core |
+| idle count less the count under 200 ps ground pulses of 0.9 V | at least 3 | 125 | counts | ss_cold | 125 | 257 | met | extracted core |
+| count moved by ten drivers switching on 0.2 nH | at most 1 | 0 | counts | tt lb=0.2n | 0 | 0 | met | extracted core |
+| idle count less the count with ten drivers switching on 1.0 nH | at least 3 | 194 | counts | tt lb=1n | 194 | 194 | met | extracted core |
+| average monitor supply current during a slew count, drivers excluded | at most 0.5 | 0.45558 | mA | tt | 0.45558 | 0.45558 | met | extracted core |
+| model count less transistor count at nominal slew, over the larger of 3 % of the transistor count and 2 counts | at most 1 | 0.271 |  | tt | 0 | 0.271 | met | model against extracted core |
+| count moved by a 5 % slew change in a 300 ns window | at least 1 | 1 | counts | tt | 1 | 2 | met (stretch) | extracted core |
+| whole circuit with the sequencer: counts captured and verdicts as expected, 1.0 nH | at least 1 | 1 |  | tt lb=1n | 1 | 1 | met | extracted core |
+| whole circuit with the sequencer: counts captured and verdicts as expected, 0.2 nH | at least 1 | 1 |  | tt lb=0.2n | 1 | 1 | met | extracted core |
+| slew_drop_mismatch | at least 20 | 70 | counts | tt sample 4 | 70 | 76 | met | extracted core |
+| slew_order_mismatch | at least 1 | 1 | counts | tt sample 3 | 1 | 6 | met | extracted core |
+| slew_spread_mismatch | at least 3 | 7 | counts | tt sample 3 | 7 | 10 | met | extracted core |
+| pulses_low_mismatch | at most 1 | 0 | counts | tt sample 1 | 0 | 0 | met | extracted core |
+| pulses_high_mismatch | at least 3 | 193 | counts | tt sample 2 | 193 | 195 | met | extracted core |
+| failed checks of the self-checking sequencer bench | at most 0 | 0 |  | tt | 0 | 0 | met | RTL with the model |
+| outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | RTL with the model |
+| worst setup slack, slow and fast corners | at least 0 | 0.803 | ns | tt | 0.803 | 0.803 | met | routed sequencer, sky130hd |
+| worst hold slack, slow and fast corners | at least 0 | 0.131 | ns | tt | 0.131 | 0.131 | met | routed sequencer, sky130hd |
+| routing violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met | routed sequencer, sky130hd |
+| counter read less the clock pin count, whole monitor, one nominal slew window and six run-fall windows | at most 0 | 0 | counts | tt | 0 | 0 | met | extracted core |
+| largest read less the smallest, run falling at six moments across stage 1's falling edge | at most 1 | 1 | counts | tt | 1 | 1 | met | extracted core |
 | 512 pulses at 1.5 times the fastest idle ring rate counted exactly | at least 1 | 1 |  | tt | 1 | 1 | met | schematic (counter) |
-| whole circuit with the sequencer: a 10 % slower monitored edge raises fail_slew with the slew range set for the nominal part | at least 1 | 1 |  | tt lb=0.2n slew_only=1 slew_range=1 slew_scale=0.9 | 1 | 1 | met | extracted core; counter, drivers and package schematic |
+| the model's idle count in 500 ns | at least 120, at most 700 | 125 | counts | ss_cold | 125 | 257 | met | model |
+| whole circuit with the sequencer: a 10 % slower monitored edge raises fail_slew with the slew range set for the nominal part | at least 1 | 1 |  | tt lb=0.2n slew_only=1 slew_range=1 slew_scale=0.9 | 1 | 1 | met | extracted core |
 
 ## Model
 
@@ -161,4 +164,5 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 - doc/sweep_slew.txt, doc/sweep_pulses.txt, doc/sweep_run_fall.txt: the review's sweeps, recorded by the make targets `sweep-slew`, `sweep-pulses` and `sweep-run-fall`
 - doc/cosim_stop.txt: the cosimulation delays tried on the sequencer alone at every corner (make target `cosim-stop`)
 - doc/core_layout.png: the drawn core, from build/layout/core.gds by layout/png.py (make target `layout-png`)
+- doc/datasheet.md: the datasheet, with its curves doc/count_slew.png, doc/count_pulses.png and doc/idle_corners.png, drawn by scripts/datasheet_plots.py (make target `datasheet-plots`, which needs matplotlib) from the sweep records and doc/signoff_figures.txt (written by the same script through `make datasheet-record` from a sign-off run)
 - doc/runs.md: every run that a figure in the documents names

@@ -1,6 +1,6 @@
 # suislew slew-rate and ground-bounce monitor
 
-suislew watches one output buffer of a 1.8 V SKY130 I/O ring and the ring's internal ground while the chip runs. It turns the monitored buffer's edge rate, and ground bounce above a trip of about 0.6 V, into a 10-bit count taken over one 500 ns window. A SystemVerilog test sequencer runs an idle, a slew and a ground window, and flags a buffer whose edge has slowed or whose ground bounces. It tells a 10 % slew change from nominal on a buffer toggling at 435 MHz, and every figure is untrimmed.
+suislew watches one output buffer of a 1.8 V SKY130 I/O ring and the ring's internal ground while the chip runs. It turns the monitored buffer's edge rate, and ground bounce above a trip of 0.65 V at tt (0.50 to 0.70 V over the corners, run sweep-pulses-4), into a 10-bit count taken over one 500 ns window. A SystemVerilog test sequencer runs an idle, a slew and a ground window, and flags a buffer whose edge has slowed or whose ground bounces. It tells a 10 % slew change from nominal on a buffer toggling at 435 MHz, and every figure is untrimmed.
 
 The method follows "Verification of I/O Buffers Using a Modified Oscillation Technique" (Santillán-Quiñonez and Champac), sections II and III, re-centred for SKY130 at 1.8 V.
 
@@ -78,6 +78,60 @@ The sequencer runs from a 100 MHz clock. A rising start runs one test, and done 
 
 The stimulus is the fastest square wave that still swings the 5 pF pad rail to rail at the slow corner. Every figure below was taken at that one period, because the ring's count under a periodic stimulus depends on it.
 
+## Results
+
+The table is spec/table.md of the sign-off run of commit 60e381c (run sign-off-60e381c in doc/runs.md: `.ci/run`, which runs `make test`, in a clean clone with an empty HOME), with a column that says where each figure comes from. "Extracted core" means the core as Magic extracts it from layout/core.tcl (capacitance only), with the counter, the drivers and the package as schematics. The worst value is taken over tt, ss_cold and ff_hot, and over five mismatch seeds at tt for the mismatch rows. In that run signoff/suislew.toml ended SIGNOFF PASS. signoff/core.toml, which checks the drawn core alone (DRC, LVS, ring cycles and the two ground-trip rows), ended SIGNOFF OPEN, because two planted slips of the ground sensor are not caught by its trip rows and stand as listed misses in signoff/pending.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| idle count in 500 ns, slew mode | at least 120, at most 700 | 125 | counts | ss_cold | 125 | 257 | met | extracted core |
+| idle count in 500 ns, ground mode | at least 120, at most 700 | 125 | counts | ss_cold | 125 | 257 | met | extracted core |
+| idle count less the count at nominal slew | at least 20 | 67 | counts | ss_cold | 67 | 90 | met | extracted core |
+| count at 100 % slew less count at 90 %, and at 110 % less at 100 % | at least 1 | 3 | counts | ss_cold | 3 | 7 | met | extracted core |
+| count at 110 % slew less count at 90 % | at least 3 | 9 | counts | ss_cold | 9 | 13 | met | extracted core |
+| count moved by 200 ps ground pulses of 0.3 V, one per stimulus edge | at most 1 | 0 | counts | tt | 0 | 0 | met | extracted core |
+| idle count less the count under 200 ps ground pulses of 0.9 V | at least 3 | 125 | counts | ss_cold | 125 | 257 | met | extracted core |
+| count moved by ten drivers switching on 0.2 nH | at most 1 | 0 | counts | tt lb=0.2n | 0 | 0 | met | extracted core |
+| idle count less the count with ten drivers switching on 1.0 nH | at least 3 | 194 | counts | tt lb=1n | 194 | 194 | met | extracted core |
+| average monitor supply current during a slew count, drivers excluded | at most 0.5 | 0.45558 | mA | tt | 0.45558 | 0.45558 | met | extracted core |
+| model count less transistor count at nominal slew, over the larger of 3 % of the transistor count and 2 counts | at most 1 | 0.271 |  | tt | 0 | 0.271 | met | model against extracted core |
+| count moved by a 5 % slew change in a 300 ns window | at least 1 | 1 | counts | tt | 1 | 2 | met (stretch) | extracted core |
+| whole circuit with the sequencer: counts captured and verdicts as expected, 1.0 nH | at least 1 | 1 |  | tt lb=1n | 1 | 1 | met | extracted core |
+| whole circuit with the sequencer: counts captured and verdicts as expected, 0.2 nH | at least 1 | 1 |  | tt lb=0.2n | 1 | 1 | met | extracted core |
+| slew_drop_mismatch | at least 20 | 70 | counts | tt sample 4 | 70 | 76 | met | extracted core |
+| slew_order_mismatch | at least 1 | 1 | counts | tt sample 3 | 1 | 6 | met | extracted core |
+| slew_spread_mismatch | at least 3 | 7 | counts | tt sample 3 | 7 | 10 | met | extracted core |
+| pulses_low_mismatch | at most 1 | 0 | counts | tt sample 1 | 0 | 0 | met | extracted core |
+| pulses_high_mismatch | at least 3 | 193 | counts | tt sample 2 | 193 | 195 | met | extracted core |
+| failed checks of the self-checking sequencer bench | at most 0 | 0 |  | tt | 0 | 0 | met | RTL with the model |
+| outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | RTL with the model |
+| worst setup slack, slow and fast corners | at least 0 | 0.803 | ns | tt | 0.803 | 0.803 | met | routed sequencer, sky130hd |
+| worst hold slack, slow and fast corners | at least 0 | 0.131 | ns | tt | 0.131 | 0.131 | met | routed sequencer, sky130hd |
+| routing violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met | routed sequencer, sky130hd |
+| counter read less the clock pin count, whole monitor, one nominal slew window and six run-fall windows | at most 0 | 0 | counts | tt | 0 | 0 | met | extracted core |
+| largest read less the smallest, run falling at six moments across stage 1's falling edge | at most 1 | 1 | counts | tt | 1 | 1 | met | extracted core |
+| 512 pulses at 1.5 times the fastest idle ring rate counted exactly | at least 1 | 1 |  | tt | 1 | 1 | met | schematic (counter) |
+| the model's idle count in 500 ns | at least 120, at most 700 | 125 | counts | ss_cold | 125 | 257 | met | model |
+| whole circuit with the sequencer: a 10 % slower monitored edge raises fail_slew with the slew range set for the nominal part | at least 1 | 1 |  | tt lb=0.2n slew_only=1 slew_range=1 slew_scale=0.9 | 1 | 1 | met | extracted core |
+
+## Limits at every corner
+
+These limits hold at tt (1.8 V, 27 °C), ss_cold (1.62 V, −40 °C) and ff_hot (1.98 V, 125 °C) on the extracted core, untrimmed, in the sign-off run of the Results table. The ground trip comes from the pulse sweep (run sweep-pulses-4) and the core's own rows.
+
+| Quantity | Limit | Worst corner |
+|---|---|---|
+| Idle count in 500 ns | 120 to 700 | ss_cold, 125 |
+| Drop of the count at nominal slew | at least 20 | ss_cold, 67 |
+| Count step from 90 to 100 % and from 100 to 110 % slew | at least 1 | ss_cold, 3 |
+| Count spread from 90 to 110 % slew | at least 3 | ss_cold, 9 |
+| Count moved by 0.3 V ground pulses | at most 1 | 0 at every corner |
+| Count moved by 0.9 V ground pulses | at least 3 | ss_cold, 125 |
+| Trip of 200 ps ground pulse trains | 0.45 to 0.75 V | 0.70 V at ss_cold, 0.50 V at ff_hot |
+| Count moved by ten drivers on 0.2 nH | at most 1 | 0 at every corner |
+| Model count against transistors at nominal slew | within 3 % or 2 counts | tt, 0.27 of the allowance |
+
+The monitor's current (0.456 mA against at most 0.5 mA), the 1.0 nH bounce and the 5 % step in 300 ns are specified at tt only.
+
 ## Model
 
 The real-number model runs its ring at F0_MHZ and stops it for every freeze. Each monitored pad edge freezes it for T_FIXED_NS plus K_TRAVEL times the pad's 10 to 90 % time, and each ground pulse above V_TRIP for its time above the trip plus T_GROUND_NS. When run falls, the cycle under way finishes and is counted, because the run gate parks the ring only with stage 1 high.
@@ -89,7 +143,7 @@ The model bench (benches/model.py, bench `model`) fits the parameters at each co
 - V_TRIP by bisection, to 5 mV, of the amplitude at which one 200 ps pulse first drives vgn below VDD/2 on the ground sensor alone, loaded by the fifteen ground-pair gates and by the drawn wiring of vgn, vgp and sense.
 - T_GROUND_NS from four isolated 0.9 V pulses on the core in ground mode, each pulse's lost time less its time above V_TRIP.
 
-The figures come from runs model-tt, model-ss_cold and model-ff_hot (doc/runs.md). The transistor figures are from the extracted core, with the driver, the first counter flip-flop and the package as schematics. V_TRIP is from the ground sensor's schematic with the extracted wiring as load.
+The figures are those of the model bench in the sign-off run of the Results table (run sign-off-60e381c), equal to those of the bench's own runs model-tt, model-ss_cold and model-ff_hot. The transistor figures are from the extracted core, with the driver, the first counter flip-flop and the package as schematics. V_TRIP is from the ground sensor's schematic with the extracted wiring as load.
 
 | Figure | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
@@ -104,7 +158,7 @@ The figures come from runs model-tt, model-ss_cold and model-ff_hot (doc/runs.md
 | count at nominal slew, transistors | 123 | 58 | 167 | counts |
 | model_agreement (error ratio, at most 1) | 0.27 | 0 | 0.20 | |
 
-At ss_cold the loss per edge is convex in the pad travel, so the fitted line is a secant through the nominal point and its negative T_FIXED_NS means nothing on its own. The transistor count at ss_cold also lies in the ring's 4/15 lock to the stimulus, which the model does not reproduce.
+At ss_cold the loss per edge is convex in the pad travel, so the fitted line is a secant through the nominal point and its negative T_FIXED_NS means nothing on its own. The transistor count at ss_cold also lies in the ring's 4/15 lock to the stimulus, which the model does not reproduce. The model's defaults in model/monitor_model.sv are the fit at tt, and the logic bench drives the sequencer against instances of it at several ring rates. With the ring slip of tests/faults/vco_inverter_long.patch the fitted F0_MHZ falls to 100.7, 76.8 and 115.7 MHz and the model's idle count to 51, 39 and 58, below the idle range, so the own row model_idle catches the slip at every corner (runs model-fault-tt, model-fault-ss_cold and model-fault-ff_hot).
 
 ## Choosing the settings
 
@@ -115,3 +169,21 @@ The counts scale with the window and with the ring's speed, so the settings foll
 - slew_min and slew_max. Compute (idle − slew − slew_offset) · 1024 / idle for the nominal part at 90, 100 and 110 % slew: 322, 290 and 264 at tt. Setting each limit midway between the nominal value and its neighbour, 277 and 306, flags a 10 % slower or faster edge on that part. The ratio still changes with the corner (418 for the nominal edge at ss_cold), so a product that is tested over temperature or supply takes its range at the test condition, or uses a wide range (120 to 520) that holds the nominal edge at every corner and catches gross slips only.
 - ground_min and ground_max. Ground bounce below the trip moves no count, so the range is set by quantisation: −16 to 16 admits one count at an idle count of 125.
 - idle_min and idle_max. 120 to 700, the range in which the idle count lies at every corner. A dead ring, an empty window or a stuck counter falls outside it and raises invalid.
+
+## Curves
+
+The curves are drawn by scripts/datasheet_plots.py (`make datasheet-plots`) from the sweep records doc/sweep_slew.txt and doc/sweep_pulses.txt and from doc/signoff_figures.txt, which `make datasheet-record` copies from the sign-off run. Each plot names its run.
+
+![Count against slew](count_slew.png)
+
+The count in a 400 ns window of the slew sweep rises with the slew rate at tt and ss_cold. It does so in steps, because the ring locks to the periodic stimulus over bands of slew, which is the open row of the ring's lock. At 86 % slew and ss_cold the pad no longer reaches the Schmitt thresholds within a half period, the ring stays frozen and the count is 0, which flags the buffer as it should.
+
+![Count against ground pulse amplitude](count_pulses.png)
+
+Pulse trains below the trip leave the count at its idle value. Above the trip the sense node cannot recover between pulses and the ring stops for the whole window. The model's trip is the single-pulse trip of the ground sensor alone, which lies 0.05 to 0.1 V above the trip of a pulse train on the core, because the weak pull-up lets the sense node recover only partly between the pulses of a train.
+
+![Idle count at each corner](idle_corners.png)
+
+![Layout of the core](core_layout.png)
+
+The core is drawn in Magic by layout/core.tcl (`make layout`, picture by `make layout-png`): the folded ring row with the control straps on met2, the two sensors and the clock tap at the row's end.

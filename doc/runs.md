@@ -110,6 +110,7 @@ Every figure quoted in the documents names one of these runs. Their folders unde
 | freeze-2 | `make freeze FREEZE_JOBS=8` and `make freeze-record FREEZE_NAME=freeze-2` in the clean clone of run sign-off-c135aff (the ring with the run-gated keeper, the tap inverter and pairs at twice the inverter devices) | doc/freeze.txt: widest tread 1 % on the 1 % grid (4/3 at 101 and 102 %); extracted stack-node wiring 3.04 to 3.23 fF on pv and 2.76 to 3.40 fF on nv; 519 CPU s |
 | sign-off-081421d | `.ci/run` in a clean clone of commit 081421d (records after run sign-off-c135aff) with an empty HOME | exit 0; both configurations SIGNOFF OPEN with the same verdicts as run sign-off-c135aff; 121 CPU minutes for signoff/suislew.toml and 8 for signoff/core.toml, 1334 s of sign-off |
 | sweep-pulses-4 | `make -j3 sweep-pulses` at commit 31e141f (the core of run sign-off-c135aff), the three corners at once, recorded by `make sweep-pulses-record` | doc/sweep_pulses.txt: trip 0.65, 0.70 and 0.50 V at tt, ss_cold and ff_hot, as in run sweep-pulses-3; idle 194, 125 and 257; 0.65 V moves one count at ss_cold, 0.45 V one count upward and 0.50 V 111 counts at ff_hot; 773, 698 and 801 CPU s |
+| sign-off-60e381c | `.ci/run` (`make test`) in a clean clone of commit 60e381c with an empty HOME | exit 0. signoff/suislew.toml: SIGNOFF PASS, 28 of 28 spec items met (model_agreement 0.27, 0 and 0.20 at tt, ss_cold and ff_hot; logic_bench 0 failures, logic_reset 0 unknown outputs; flow setup 0.803 ns, hold 0.131 ns, 0 violations), both faults caught (sequencer_idle_unsigned by logic_bench, vco_inverter_long by model_idle). signoff/core.toml: SIGNOFF OPEN, DRC clean, LVS matched, 4 of 6 faults caught (ground_nor_pullup_wide and ground_sense_long listed). Function counts as in run sign-off-c135aff. 129 CPU minutes, 1357 s of sign-off (doc/runtime.md); the datasheet's figures and curves (doc/signoff_figures.txt) |
 
 ## Model bench
 
