@@ -1,4 +1,4 @@
-Trip bench: ring cycles of the core alone in ground mode, idle and under 200 ps pulses of 0.45 V and 0.75 V
+Trip bench: ring cycles of the core alone in ground mode, idle and under 200 ps pulses below and above the trip
 .include ../circuits/schmitt.spice
 .include ../circuits/slew_sensor.spice
 .include ../circuits/ground_sensor.spice
@@ -10,6 +10,10 @@ Trip bench: ring cycles of the core alone in ground mode, idle and under 200 ps 
 
 .param period=2.3n
 .param amplitude=0
+.param low=0.45
+.param high=0.75
+.csparam low={low}
+.csparam high={high}
 .param trun=20n
 .param window=100n
 
@@ -48,13 +52,13 @@ reset
 tran 20p 134n
 wrdata idle.txt v(clk)
 
-* PULSE TRAINS at the low and high ends of the allowed trip
-alterparam amplitude=0.45
+* PULSE TRAINS below and above the trip
+alterparam amplitude=$&low
 reset
 tran 20p 134n
 wrdata low.txt v(clk)
 
-alterparam amplitude=0.75
+alterparam amplitude=$&high
 reset
 tran 20p 134n
 wrdata high.txt v(clk)

@@ -55,10 +55,12 @@ module sequencer (
     logic         start_edge;
 
     // START SYNCHRONIZER
+    // Reset takes start as high, so a start held high through reset runs no test: only a rise
+    // after reset does.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            start_sync     <= 2'b00;
-            start_previous <= 1'b0;
+            start_sync     <= 2'b11;
+            start_previous <= 1'b1;
         end else begin
             start_sync     <= {start_sync[0], start};
             start_previous <= start_sync[1];

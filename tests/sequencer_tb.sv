@@ -646,6 +646,22 @@ module sequencer_tb;
               $sformatf("start held high runs one test, saw %0d more windows", run_rises - rises));
         start = 1'b0;
 
+        // Start high through reset
+        // Only a rise after reset starts a test.
+        function_settings();
+        case_name = "start_high_through_reset";
+        window_index = -1;
+        start = 1'b1;
+        rst_n = 1'b0;
+        #20 rst_n = 1'b1;
+        rises = run_rises;
+        repeat (300) @(posedge clk);
+        check(run_rises == rises && !done,
+              $sformatf("start held high through reset runs no test, saw %0d windows", run_rises - rises));
+        start = 1'b0;
+        repeat (5) @(posedge clk);
+        run_case("nominal_after_start_high", 0, 0, 0);
+
         // Reset during a window
         function_settings();
         fork

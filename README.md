@@ -48,7 +48,7 @@ The datasheet, doc/datasheet.md, is the document for the monitor's users. This p
 
 ## Sequencer settings
 
-The sequencer (rtl/sequencer.sv) runs from a 100 MHz clock. A rising start runs one test and done rises when its verdicts are ready.
+The sequencer (rtl/sequencer.sv) runs from a 100 MHz clock. A rising start runs one test and done rises when its verdicts are ready. A start held high through reset runs no test until it has been low once.
 
 | Input | Width | Meaning | Function bench |
 |---|---|---|---|
@@ -68,7 +68,7 @@ The sequencer (rtl/sequencer.sv) runs from a 100 MHz clock. A rising start runs 
 
 ## Results
 
-The datasheet (doc/datasheet.md) describes the monitor for its users: operation, pins, operating conditions, the model, how to choose the sequencer's settings, and the curves. The table below is spec/table.md of the sign-off run of commit 60e381c (run sign-off-60e381c in doc/runs.md: `.ci/run`, which runs `make test`, in a clean clone with an empty HOME), with a column that says where each figure comes from. "Extracted core" means the core as Magic extracts it from layout/core.tcl (capacitance only), with the counter, the drivers and the package as schematics. The worst value is taken over tt, ss_cold and ff_hot, and over five mismatch seeds at tt for the mismatch rows. In that run signoff/suislew.toml ended SIGNOFF PASS and signoff/core.toml SIGNOFF OPEN. What is open is listed in signoff/pending: two planted slips of the ground sensor that the trip rows do not catch, and the ring's lock to the stimulus, whose widest tread is 5 % at tt and 10 % at ss_cold by the fitted ratio (run sweep-ratio-2).
+The datasheet (doc/datasheet.md) describes the monitor for its users: operation, pins, operating conditions, the model, how to choose the sequencer's settings, and the curves. The table below is spec/table.md of the sign-off run of commit 60e381c (run sign-off-60e381c in doc/runs.md: `.ci/run`, which runs `make test`, in a clean clone with an empty HOME), with a column that says where each figure comes from. "Extracted core" means the core as Magic extracts it from layout/core.tcl (capacitance only), with the counter, the drivers and the package as schematics. The worst value is taken over tt, ss_cold and ff_hot, and over five mismatch seeds at tt for the mismatch rows. In that run signoff/suislew.toml ended SIGNOFF PASS and signoff/core.toml SIGNOFF OPEN. Since that run signoff/core.toml holds the trip at 0.6 V at tt as well (rows trip_centre_low and trip_centre_high, 0.55 and 0.65 V pulses, run core-signoff-6), which catches the planted slip of the gndi nMOS. What is open is listed in signoff/pending: the slip of the ground NOR's upper pull-up, which no trip row catches, and the ring's lock to the stimulus, whose widest tread is 5 % at tt and 10 % at ss_cold by the fitted ratio (run sweep-ratio-2).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -120,7 +120,7 @@ The project's own tests and the whole sign-off, as CI runs them:
 
     make test
 
-`make test` draws the core with Magic, builds the cosimulation object from source, runs the unit tests of the count decoders and the logic bench (tests/sequencer_tb.sv, which must end with no failed check and no unknown output), and then `signoff run` on every configuration in signoff/: signoff/suislew.toml for the monitor's rows and signoff/core.toml for the drawn core (DRC, LVS, extraction, its ring row and two ground-trip rows in short windows). It ends by printing the open items in signoff/pending, the CPU time of every ngspice run (also written to build/runtime.md) and the wall time.
+`make test` draws the core with Magic, builds the cosimulation object from source, runs the unit tests of the count decoders and the logic bench (tests/sequencer_tb.sv, which must end with no failed check and no unknown output), and then `signoff run` on every configuration in signoff/: signoff/suislew.toml for the monitor's rows and signoff/core.toml for the drawn core (DRC, LVS, extraction, its ring row and four ground-trip rows in short windows). It ends by printing the open items in signoff/pending, the CPU time of every ngspice run (also written to build/runtime.md) and the wall time.
 
 The model bench at one corner, which also prints the fitted parameters as lines to paste as the model's defaults:
 

@@ -44,7 +44,7 @@ Each test takes three windows: an idle count in slew mode with the buffers quiet
 
 ## Sequencer
 
-The sequencer runs from a 100 MHz clock. A rising start runs one test, and done rises when its verdicts are ready. In each window the mode is selected 50 ns ahead, the stimulus starts 30 ns ahead, preset is held for 20 ns, run is high for window_cycles clock cycles, and the count is captured 20 ns after run falls.
+The sequencer runs from a 100 MHz clock. A rising start runs one test, and done rises when its verdicts are ready. A start held high through reset runs no test until it has been low once. In each window the mode is selected 50 ns ahead, the stimulus starts 30 ns ahead, preset is held for 20 ns, run is high for window_cycles clock cycles, and the count is captured 20 ns after run falls.
 
 | Input | Width | Meaning |
 |---|---|---|
@@ -80,7 +80,7 @@ The stimulus is the fastest square wave that still swings the 5 pF pad rail to r
 
 ## Results
 
-The table is spec/table.md of the sign-off run of commit 60e381c (run sign-off-60e381c in doc/runs.md: `.ci/run`, which runs `make test`, in a clean clone with an empty HOME), with a column that says where each figure comes from. "Extracted core" means the core as Magic extracts it from layout/core.tcl (capacitance only), with the counter, the drivers and the package as schematics. The worst value is taken over tt, ss_cold and ff_hot, and over five mismatch seeds at tt for the mismatch rows. In that run signoff/suislew.toml ended SIGNOFF PASS. signoff/core.toml, which checks the drawn core alone (DRC, LVS, ring cycles and the two ground-trip rows), ended SIGNOFF OPEN, because two planted slips of the ground sensor are not caught by its trip rows and stand as listed misses in signoff/pending.
+The table is spec/table.md of the sign-off run of commit 60e381c (run sign-off-60e381c in doc/runs.md: `.ci/run`, which runs `make test`, in a clean clone with an empty HOME), with a column that says where each figure comes from. "Extracted core" means the core as Magic extracts it from layout/core.tcl (capacitance only), with the counter, the drivers and the package as schematics. The worst value is taken over tt, ss_cold and ff_hot, and over five mismatch seeds at tt for the mismatch rows. In that run signoff/suislew.toml ended SIGNOFF PASS. signoff/core.toml checks the drawn core alone: DRC, LVS, ring cycles, the ground trip between 0.45 and 0.75 V at every corner, and, since that run, the trip centred at 0.6 V at tt (0.55 V pulses move no count and 0.65 V pulses stop the ring, run core-signoff-6). It ends SIGNOFF OPEN, because one planted slip of the ground sensor, a tenfold wider upper pull-up of its NOR, moves the trip too little for any trip row to catch, and stands as a listed miss in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -130,7 +130,7 @@ These limits hold at tt (1.8 V, 27 °C), ss_cold (1.62 V, −40 °C) and ff_hot 
 | Count moved by ten drivers on 0.2 nH | at most 1 | 0 at every corner |
 | Model count against transistors at nominal slew | within 3 % or 2 counts | tt, 0.27 of the allowance |
 
-The monitor's current (0.456 mA against at most 0.5 mA), the 1.0 nH bounce and the 5 % step in 300 ns are specified at tt only.
+The monitor's current (0.456 mA against at most 0.5 mA), the 1.0 nH bounce, the trip's centre (between 0.55 and 0.65 V, run core-signoff-6) and the 5 % step in 300 ns are specified at tt only.
 
 ## Model
 

@@ -42,6 +42,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **d_cosim ports wider than 32 bits.** The Icarus shim keeps each port in one 32-bit word, so a wider port is corrupted. The wrapper has a 15-bit input vector and a 10-bit output vector, and the counts leave through its result line.
 - **Window counts read as negative.** In the first run of the logic bench every model count lay between −1024 and −1, because `~` on the 10-bit count in an int assignment inverts all 32 bits. The bench now takes 1023 − Q.
 - **Slips that the first logic bench missed.** Four slips in copies of the sequencer passed its first cut: the slew reversal test made unsigned, the lower comparison inclusive of the limit, ground_min judged in slew-only tests, and start taken as a level. The cases slew_range_from_negative, ranges_of_one_value, slew_only_ground_range_high and start_held were added, and each of these slips now fails the bench (run logic-slips).
+- **Start held high through reset ran a test.** The start synchroniser reset to low, so a start already high when reset was released looked like a rise, and the sequencer ran three windows (case start_high_through_reset, which the sequencer of commit 254ffda fails). The synchroniser now resets to high, so only a rise after reset starts a test.
 
 ## Function bench
 
@@ -78,7 +79,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **Sensor faults judged on the old layout.** In the sign-off run of commit c37ff89 neither sensor fault of the monitor's configuration changed pulses_high, and ground_sense_long counted as not caught. Their entries had no build step, so the copy in which each fault is planted kept the unpatched GDS, and the extracted core carried no slip; the core's own faults have always remade the layout. Both entries now remake it (`build = "make layout"`), as runs fsl_* and fpw_* did by hand. ground_nor_pullup_wide had been judged the same way since it was planted, but its runs with the core drawn again (fpw_*) miss it as well, so it stays a listed miss.
 
-- **Sensor faults not caught by the trip rows.** With the weak pull-up of commit 6b9fe94 both planted size slips were moved from the monitor's pulses_high to the core's short trip rows, and the patches were written again for the new lines: ground_nor_pullup_wide is now the upper pull-up typed w=4.2 in place of 0.42. Neither is caught (run core-signoff-4): 0.75 V pulses still stop the ring for the whole 100 ns window at every corner (shift 44, 29 and 57 at tt, ss_cold and ff_hot) and 0.45 V pulses move no count. Against a weak pull-up the trip follows the gndi nMOS only weakly, so a tenfold weaker nMOS raises it by 0.05 to 0.15 V, and a tenfold wider upper pull-up, still in series with the narrow gndi pMOS, by 0.025 to 0.05 V (sensor deck of run trip-sizing). Both stay in as listed misses in signoff/pending; a slip that moves the trip past 0.45 or 0.75 V has not been found.
+- **Sensor faults not caught by the trip rows.** With the weak pull-up of commit 6b9fe94 both planted size slips were moved from the monitor's pulses_high to the core's short trip rows, and the patches were written again for the new lines: ground_nor_pullup_wide is now the upper pull-up typed w=4.2 in place of 0.42. Neither is caught (run core-signoff-4): 0.75 V pulses still stop the ring for the whole 100 ns window at every corner (shift 44, 29 and 57 at tt, ss_cold and ff_hot) and 0.45 V pulses move no count. Against a weak pull-up the trip follows the gndi nMOS only weakly, so a tenfold weaker nMOS raises it by 0.05 to 0.15 V, and a tenfold wider upper pull-up, still in series with the narrow gndi pMOS, by 0.025 to 0.05 V (sensor deck of run trip-sizing). Both stay in as listed misses in signoff/pending; a slip that moves the trip past 0.45 or 0.75 V has not been found. The rows trip_centre_low and trip_centre_high, which hold the trip at tt between 0.55 and 0.65 V as the plan centres it at 0.6 V, catch the gndi nMOS slip (0.65 V pulses move 1 count of 39, against 39 without it, run trip-centre), and it is now aimed at trip_centre_high (run core-signoff-6). The pull-up slip leaves the trip at tt below 0.65 V and stays a listed miss.
 
 - **A sensor size slip that the trip rows catch.** Four size slips of circuits/ground_sensor.spice were tried on copies of commit ff8e5dc, each with the core drawn again (run restore-slips). The restoring nMOS (xmnr) at l=3.0 in place of 0.3 and the restoring pMOS (xmpr) at l=1.5 in place of 0.15 left both trip rows as without the slip. The gndi nMOS (xmn1) at w=240.0 in place of 24.0 failed trip_low at every corner, but it also froze the ring in part without any pulse (idle 30, 11 and 47 at tt, ss_cold and ff_hot against 44, 29 and 57), so it was not planted. The restoring pMOS at w=40.0 in place of 4.0 lets 0.45 V pulses take 5 of 58 counts at ff_hot and keeps DRC, LVS and ring_cycles (142 at ss_cold) as they were. It is planted as ground_restore_wide, aimed at trip_low, and run core-signoff-5 catches it.
 

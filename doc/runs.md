@@ -111,6 +111,9 @@ Every figure quoted in the documents names one of these runs. Their folders unde
 | sign-off-081421d | `.ci/run` in a clean clone of commit 081421d (records after run sign-off-c135aff) with an empty HOME | exit 0; both configurations SIGNOFF OPEN with the same verdicts as run sign-off-c135aff; 121 CPU minutes for signoff/suislew.toml and 8 for signoff/core.toml, 1334 s of sign-off |
 | sweep-pulses-4 | `make -j3 sweep-pulses` at commit 31e141f (the core of run sign-off-c135aff), the three corners at once, recorded by `make sweep-pulses-record` | doc/sweep_pulses.txt: trip 0.65, 0.70 and 0.50 V at tt, ss_cold and ff_hot, as in run sweep-pulses-3; idle 194, 125 and 257; 0.65 V moves one count at ss_cold, 0.45 V one count upward and 0.50 V 111 counts at ff_hot; 773, 698 and 801 CPU s |
 | sign-off-60e381c | `.ci/run` (`make test`) in a clean clone of commit 60e381c with an empty HOME | exit 0. signoff/suislew.toml: SIGNOFF PASS, 28 of 28 spec items met (model_agreement 0.27, 0 and 0.20 at tt, ss_cold and ff_hot; logic_bench 0 failures, logic_reset 0 unknown outputs; flow setup 0.803 ns, hold 0.131 ns, 0 violations), both faults caught (sequencer_idle_unsigned by logic_bench, vco_inverter_long by model_idle). signoff/core.toml: SIGNOFF OPEN, DRC clean, LVS matched, 4 of 6 faults caught (ground_nor_pullup_wide and ground_sense_long listed). Function counts as in run sign-off-c135aff. 129 CPU minutes, 1357 s of sign-off (doc/runtime.md); the datasheet's figures and curves (doc/signoff_figures.txt) |
+| trip-centre | in copies of commit 254ffda with benches/trip.sp set to 0.55 and 0.65 V: `make layout`, then `signoff sim signoff/core.toml trip --corner tt -j 1`, unchanged and with tests/faults/ground_sense_long.patch or tests/faults/ground_nor_pullup_wide.patch applied | idle 39 in 100 ns each; 0.55 V pulses move no count in any; 0.65 V pulses take 39, 1 and 39 counts: the gndi nMOS slip lifts the trip at tt above 0.65 V, the pull-up slip leaves it below |
+| core-signoff-6 | `signoff run signoff/core.toml -j 5` with trip.sp's amplitudes as parameters and the rows trip_centre_low and trip_centre_high (0.55 and 0.65 V at tt) | DRC clean, LVS matched, area 4785.7 um2; ring_cycles 194, 125 and 256 at tt, ss_cold and ff_hot; trip idle 39, 25 and 51, trip_low 0, 0 and 1, trip_high 39, 25 and 51; trip_centre_low 0 and trip_centre_high 39 at tt. ground_sense_long caught by trip_centre_high (39 idle, 38 under 0.65 V pulses, shift 1); 5 of 7 faults caught, ground_nor_pullup_wide not; SIGNOFF FAIL only because the pending row of the slip now caught was still listed, removed after the run |
+| flow-2 | `make flow` with the start synchroniser reset to high | setup_slack_ns = 0.930, hold_slack_ns = 0.136, violations = 0 |
 
 ## Model bench
 
