@@ -139,6 +139,7 @@ These runs simulate the sequencer's RTL around model/monitor_model.sv, with the 
 | logic-fault | `git apply --check tests/faults/sequencer_idle_unsigned.patch`, then run logicsim's command in a copy of commit 65ee0e2 with the patch applied | the patch applies; failures 21, each a case with ground_min at −16 in which fail_ground was raised, unknown_outputs 0: logic_bench missed, so the fault is caught; 30 s |
 | logic-slips | `scripts/logic.sh` at commit 65ee0e2 on copies of rtl/sequencer.sv, each with one slip that is not planted | failures (unknown outputs in brackets): capture one cycle early 256 (0), window end on the capture cycle 111, preset released a cycle late 224, slew_only ignored 15, window_cycles 0 left unclamped 3, start taken as a level 8, fail_slew reset high 2, done left out of the reset 1 (1), the slew reversal test unsigned 1, the ground reversal test judged in slew-only tests 1, ground_min judged in slew-only tests 1, the lower and the upper comparison inclusive of the limit 1 each |
 | logic-fit | `make logic` at commit 8bcaa9c, with the model's defaults from run model-tt and the model finishing the cycle under way when run falls (rates moved to 299, 599, 601, 899 and 1399 MHz so that the idle counts stay 150, 300, 301, 450 and 700) | 1477 checks: failures 0, unknown_outputs 0; with tests/faults/sequencer_idle_unsigned.patch applied in a copy, failures 21 |
+| logic-start | `make logic` at commit 285b4f7, with the case start_high_through_reset; the same bench on the sequencer of commit 254ffda | 1517 checks: failures 0, unknown_outputs 0; the older sequencer fails start_high_through_reset (three windows run after reset with start held high), 1 failure |
 
 ## Through the OpenROAD flow
 
