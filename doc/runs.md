@@ -114,6 +114,7 @@ Every figure quoted in the documents names one of these runs. Their folders unde
 | trip-centre | in copies of commit 254ffda with benches/trip.sp set to 0.55 and 0.65 V: `make layout`, then `signoff sim signoff/core.toml trip --corner tt -j 1`, unchanged and with tests/faults/ground_sense_long.patch or tests/faults/ground_nor_pullup_wide.patch applied | idle 39 in 100 ns each; 0.55 V pulses move no count in any; 0.65 V pulses take 39, 1 and 39 counts: the gndi nMOS slip lifts the trip at tt above 0.65 V, the pull-up slip leaves it below |
 | core-signoff-6 | `signoff run signoff/core.toml -j 5` with trip.sp's amplitudes as parameters and the rows trip_centre_low and trip_centre_high (0.55 and 0.65 V at tt) | DRC clean, LVS matched, area 4785.7 um2; ring_cycles 194, 125 and 256 at tt, ss_cold and ff_hot; trip idle 39, 25 and 51, trip_low 0, 0 and 1, trip_high 39, 25 and 51; trip_centre_low 0 and trip_centre_high 39 at tt. ground_sense_long caught by trip_centre_high (39 idle, 38 under 0.65 V pulses, shift 1); 5 of 7 faults caught, ground_nor_pullup_wide not; SIGNOFF FAIL only because the pending row of the slip now caught was still listed, removed after the run |
 | flow-2 | `make flow` with the start synchroniser reset to high | setup_slack_ns = 0.930, hold_slack_ns = 0.136, violations = 0 |
+| freeze-ss, freeze-ss-edge, freeze-ss-skew | `signoff sim signoff/suislew.toml freeze --corner ss_cold --schematic -j 8 --at third=620p --at scale=0.9,...,1.1` (the freeze of a nominal edge at ss_cold, run model-anchored), then with `--at edge=80p`, and with `--at skew=25p`, `50p` and `100p` (vsp's pulse later than vsn's), at commit 428ab62 with freeze.sp's skew parameter | the ring's schematic alone at ss_cold under ideal complementary freezes: one tread of 1 % (2/3 at 94 and 95 %) with 20 ps edges, none with 80 ps edges. With vsp lagging vsn: 2/3 over 5 % (93 to 98 %) at 25 ps, over 10 % (91 to 101 %) at 50 ps, and treads of 7 %, 2 %, 4 % and 5 % at 100 ps. About 440 CPU s a sweep |
 
 ## Model bench
 
