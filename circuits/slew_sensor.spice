@@ -30,24 +30,11 @@ xmnm2 m1 rise m2 gnd sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.
 xmnm3 m2 fallb gnd gnd sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 
 * STRAP DRIVERS
-* vsn and vsp each pass three stages after freeze: the buffer, then an inverter for vsn and an
-* always-on transmission gate for vsp, then the final drivers. The pMOS stage of one path is
-* sized against the pMOS stage of the other, and likewise the nMOS stages, so the two straps
-* keep their crossings together as the pMOS to nMOS strength moves over the corners.
-* buffer, no more load on freeze than the old drivers, so the short window survives
-xmpb freezeb freeze vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmnb freezeb freeze gnd gnd sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-* pull-up matched to the vsp driver's rise, pull-down to its fall
-xmpi vsn_in freezeb vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.46 as=0.46 pd=3.78 ps=3.78
-xmni vsn_in freezeb gnd gnd sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08
-* the gate's fall matches the vsn driver's fall and its rise the vsn driver's rise; the pMOS
-* sets the rise, which lags most at ss_cold
-xmnt vsp_in vdd freezeb gnd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmpt vsp_in gnd freezeb vdd sky130_fd_pr__pfet_01v8 w=1.75 l=0.15 ad=0.51 as=0.51 pd=4.08 ps=4.08
-* vsn drives 15 MNS gates and its strap, vsp 15 MPS gates and its strap; sized on the extracted
-* core for equal mid-rail crossings at tt and ss_cold (run strap-skew)
-xmpn vsn vsn_in vdd vdd sky130_fd_pr__pfet_01v8 w=6.9 l=0.15 ad=2.0 as=2.0 pd=14.38 ps=14.38
-xmnn vsn vsn_in gnd gnd sky130_fd_pr__nfet_01v8 w=3.9 l=0.15 ad=1.13 as=1.13 pd=8.38 ps=8.38
-xmpp vsp vsp_in vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.44 as=2.44 pd=17.38 ps=17.38
-xmnp vsp vsp_in gnd gnd sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* vsn drives 15 MNS gates and its strap, vsp 15 MPS gates; sized for edges near 60 ps
+xmpn vsn freeze vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmnn vsn freeze gnd gnd sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xmpb freezeb freeze vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnb freezeb freeze gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmpp vsp freezeb vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnp vsp freezeb gnd gnd sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends slew_sensor
