@@ -68,7 +68,7 @@ The sequencer (rtl/sequencer.sv) runs from a 100 MHz clock. A rising start runs 
 
 ## Results
 
-The datasheet (doc/datasheet.md) describes the monitor for its users: operation, pins, operating conditions, the model, how to choose the sequencer's settings, and the curves. The table below is spec/table.md of the sign-off run of commit 60e381c (run sign-off-60e381c in doc/runs.md: `.ci/run`, which runs `make test`, in a clean clone with an empty HOME), with a column that says where each figure comes from. "Extracted core" means the core as Magic extracts it from layout/core.tcl (capacitance only), with the counter, the drivers and the package as schematics. The worst value is taken over tt, ss_cold and ff_hot, and over five mismatch seeds at tt for the mismatch rows. In that run signoff/suislew.toml ended SIGNOFF PASS and signoff/core.toml SIGNOFF OPEN. Since that run signoff/core.toml holds the trip at 0.6 V at tt as well (rows trip_centre_low and trip_centre_high, 0.55 and 0.65 V pulses, run core-signoff-6), which catches the planted slip of the gndi nMOS. What is open is listed in signoff/pending: the slip of the ground NOR's upper pull-up, which no trip row catches, and the ring's lock to the stimulus, whose widest tread is 5 % at tt and 10 % at ss_cold by the fitted ratio (run sweep-ratio-2).
+The datasheet (doc/datasheet.md) describes the monitor for its users: operation, pins, operating conditions, the model, how to choose the sequencer's settings, and the curves. The table below is spec/table.md of the sign-off run of commit e2414e3 (run sign-off-e2414e3 in doc/runs.md: `.ci/run`, which runs `make test`, in a clean clone with an empty HOME), with a column that says where each figure comes from. "Extracted core" means the core as Magic extracts it from layout/core.tcl (capacitance only), with the counter, the drivers and the package as schematics. The worst value is taken over tt, ss_cold and ff_hot, and over five mismatch seeds at tt for the mismatch rows. In that run signoff/suislew.toml ended SIGNOFF PASS and signoff/core.toml SIGNOFF OPEN. signoff/core.toml holds the ground trip between 0.45 and 0.75 V at every corner and at 0.6 V at tt (rows trip_centre_low and trip_centre_high, 0.55 and 0.65 V pulses), which catches the planted slip of the gndi nMOS. What is open is listed in signoff/pending: the slip of the ground NOR's upper pull-up, which no trip row catches, and the ring's lock to the stimulus, whose widest tread is 5 % at tt and 10 % at ss_cold by the fitted ratio (run sweep-ratio-2).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -93,8 +93,8 @@ The datasheet (doc/datasheet.md) describes the monitor for its users: operation,
 | pulses_high_mismatch | at least 3 | 193 | counts | tt sample 2 | 193 | 195 | met | extracted core |
 | failed checks of the self-checking sequencer bench | at most 0 | 0 |  | tt | 0 | 0 | met | RTL with the model |
 | outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | RTL with the model |
-| worst setup slack, slow and fast corners | at least 0 | 0.803 | ns | tt | 0.803 | 0.803 | met | routed sequencer, sky130hd |
-| worst hold slack, slow and fast corners | at least 0 | 0.131 | ns | tt | 0.131 | 0.131 | met | routed sequencer, sky130hd |
+| worst setup slack, slow and fast corners | at least 0 | 0.93 | ns | tt | 0.93 | 0.93 | met | routed sequencer, sky130hd |
+| worst hold slack, slow and fast corners | at least 0 | 0.136 | ns | tt | 0.136 | 0.136 | met | routed sequencer, sky130hd |
 | routing violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met | routed sequencer, sky130hd |
 | counter read less the clock pin count, whole monitor, one nominal slew window and six run-fall windows | at most 0 | 0 | counts | tt | 0 | 0 | met | extracted core |
 | largest read less the smallest, run falling at six moments across stage 1's falling edge | at most 1 | 1 | counts | tt | 1 | 1 | met | extracted core |

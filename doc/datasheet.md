@@ -80,7 +80,7 @@ The stimulus is the fastest square wave that still swings the 5 pF pad rail to r
 
 ## Results
 
-The table is spec/table.md of the sign-off run of commit 60e381c (run sign-off-60e381c in doc/runs.md: `.ci/run`, which runs `make test`, in a clean clone with an empty HOME), with a column that says where each figure comes from. "Extracted core" means the core as Magic extracts it from layout/core.tcl (capacitance only), with the counter, the drivers and the package as schematics. The worst value is taken over tt, ss_cold and ff_hot, and over five mismatch seeds at tt for the mismatch rows. In that run signoff/suislew.toml ended SIGNOFF PASS. signoff/core.toml checks the drawn core alone: DRC, LVS, ring cycles, the ground trip between 0.45 and 0.75 V at every corner, and, since that run, the trip centred at 0.6 V at tt (0.55 V pulses move no count and 0.65 V pulses stop the ring, run core-signoff-6). It ends SIGNOFF OPEN, because one planted slip of the ground sensor, a tenfold wider upper pull-up of its NOR, moves the trip too little for any trip row to catch, and stands as a listed miss in signoff/pending.
+The table is spec/table.md of the sign-off run of commit e2414e3 (run sign-off-e2414e3 in doc/runs.md: `.ci/run`, which runs `make test`, in a clean clone with an empty HOME), with a column that says where each figure comes from. "Extracted core" means the core as Magic extracts it from layout/core.tcl (capacitance only), with the counter, the drivers and the package as schematics. The worst value is taken over tt, ss_cold and ff_hot, and over five mismatch seeds at tt for the mismatch rows. In that run signoff/suislew.toml ended SIGNOFF PASS. signoff/core.toml checks the drawn core alone: DRC, LVS, ring cycles, the ground trip between 0.45 and 0.75 V at every corner, and the trip centred at 0.6 V at tt (0.55 V pulses move no count and 0.65 V pulses stop the ring). It ended SIGNOFF OPEN, because one planted slip of the ground sensor, a tenfold wider upper pull-up of its NOR, moves the trip too little for any trip row to catch, and stands as a listed miss in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -105,8 +105,8 @@ The table is spec/table.md of the sign-off run of commit 60e381c (run sign-off-6
 | pulses_high_mismatch | at least 3 | 193 | counts | tt sample 2 | 193 | 195 | met | extracted core |
 | failed checks of the self-checking sequencer bench | at most 0 | 0 |  | tt | 0 | 0 | met | RTL with the model |
 | outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | RTL with the model |
-| worst setup slack, slow and fast corners | at least 0 | 0.803 | ns | tt | 0.803 | 0.803 | met | routed sequencer, sky130hd |
-| worst hold slack, slow and fast corners | at least 0 | 0.131 | ns | tt | 0.131 | 0.131 | met | routed sequencer, sky130hd |
+| worst setup slack, slow and fast corners | at least 0 | 0.93 | ns | tt | 0.93 | 0.93 | met | routed sequencer, sky130hd |
+| worst hold slack, slow and fast corners | at least 0 | 0.136 | ns | tt | 0.136 | 0.136 | met | routed sequencer, sky130hd |
 | routing violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met | routed sequencer, sky130hd |
 | counter read less the clock pin count, whole monitor, one nominal slew window and six run-fall windows | at most 0 | 0 | counts | tt | 0 | 0 | met | extracted core |
 | largest read less the smallest, run falling at six moments across stage 1's falling edge | at most 1 | 1 | counts | tt | 1 | 1 | met | extracted core |
@@ -130,7 +130,7 @@ These limits hold at tt (1.8 V, 27 °C), ss_cold (1.62 V, −40 °C) and ff_hot 
 | Count moved by ten drivers on 0.2 nH | at most 1 | 0 at every corner |
 | Model count against transistors at nominal slew | within 3 % or 2 counts | tt, 0.27 of the allowance |
 
-The monitor's current (0.456 mA against at most 0.5 mA), the 1.0 nH bounce, the trip's centre (between 0.55 and 0.65 V, run core-signoff-6) and the 5 % step in 300 ns are specified at tt only.
+The monitor's current (0.456 mA against at most 0.5 mA), the 1.0 nH bounce, the trip's centre (between 0.55 and 0.65 V) and the 5 % step in 300 ns are specified at tt only.
 
 ## Model
 
@@ -143,7 +143,7 @@ The model bench (benches/model.py, bench `model`) fits the parameters at each co
 - V_TRIP by bisection, to 5 mV, of the amplitude at which one 200 ps pulse first drives vgn below VDD/2 on the ground sensor alone, loaded by the fifteen ground-pair gates and by the drawn wiring of vgn, vgp and sense.
 - T_GROUND_NS from four isolated 0.9 V pulses on the core in ground mode, each pulse's lost time less its time above V_TRIP.
 
-The figures are those of the model bench in the sign-off run of the Results table (run sign-off-60e381c), equal to those of the bench's own runs model-tt, model-ss_cold and model-ff_hot. The transistor figures are from the extracted core, with the driver, the first counter flip-flop and the package as schematics. V_TRIP is from the ground sensor's schematic with the extracted wiring as load.
+The figures are those of the model bench in the sign-off run of the Results table (run sign-off-e2414e3), equal to those of the bench's own runs model-tt, model-ss_cold and model-ff_hot. The transistor figures are from the extracted core, with the driver, the first counter flip-flop and the package as schematics. V_TRIP is from the ground sensor's schematic with the extracted wiring as load.
 
 | Figure | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|

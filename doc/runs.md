@@ -115,6 +115,8 @@ Every figure quoted in the documents names one of these runs. Their folders unde
 | core-signoff-6 | `signoff run signoff/core.toml -j 5` with trip.sp's amplitudes as parameters and the rows trip_centre_low and trip_centre_high (0.55 and 0.65 V at tt) | DRC clean, LVS matched, area 4785.7 um2; ring_cycles 194, 125 and 256 at tt, ss_cold and ff_hot; trip idle 39, 25 and 51, trip_low 0, 0 and 1, trip_high 39, 25 and 51; trip_centre_low 0 and trip_centre_high 39 at tt. ground_sense_long caught by trip_centre_high (39 idle, 38 under 0.65 V pulses, shift 1); 5 of 7 faults caught, ground_nor_pullup_wide not; SIGNOFF FAIL only because the pending row of the slip now caught was still listed, removed after the run |
 | flow-2 | `make flow` with the start synchroniser reset to high | setup_slack_ns = 0.930, hold_slack_ns = 0.136, violations = 0 |
 | freeze-ss, freeze-ss-edge, freeze-ss-skew | `signoff sim signoff/suislew.toml freeze --corner ss_cold --schematic -j 8 --at third=620p --at scale=0.9,...,1.1` (the freeze of a nominal edge at ss_cold, run model-anchored), then with `--at edge=80p`, and with `--at skew=25p`, `50p` and `100p` (vsp's pulse later than vsn's), at commit 428ab62 with freeze.sp's skew parameter | the ring's schematic alone at ss_cold under ideal complementary freezes: one tread of 1 % (2/3 at 94 and 95 %) with 20 ps edges, none with 80 ps edges. With vsp lagging vsn: 2/3 over 5 % (93 to 98 %) at 25 ps, over 10 % (91 to 101 %) at 50 ps, and treads of 7 %, 2 %, 4 % and 5 % at 100 ps. About 440 CPU s a sweep |
+| sign-off-e2414e3 | `.ci/run` (`make test`) in a clean clone of commit e2414e3 with an empty HOME | exit 0. signoff/suislew.toml: SIGNOFF PASS, 28 of 28 spec items met with the figures of run sign-off-60e381c except the flow (setup 0.930 ns, hold 0.136 ns, 0 violations), both faults caught. signoff/core.toml: SIGNOFF OPEN, DRC clean, LVS matched, 6 of 6 spec items met (trip_centre_low 0, trip_centre_high 39), 5 of 6 faults caught (ground_nor_pullup_wide listed). Function counts and verdicts as in run sign-off-60e381c. 159 CPU minutes, 1723 s of sign-off (doc/runtime.md); the datasheet's figures and curves (doc/signoff_figures.txt) |
+| function-speed-check | `signoff sim signoff/suislew.toml function --corner tt --at lb=0.2n --at slew_scale=1 --at slew_range=0 --at slew_only=0 -j 1` at commit e2414e3 and in a copy with the sequencer of commit 254ffda, both at once and alone on the machine | counts and verdicts as in the sign-off; 683 and 697 CPU s (11.4 and 11.6 CPU minutes) |
 | strap-skew | a scratch deck with the stimulus, monitor supply and controls of benches/slew.sp at 100 % slew, 50 ns at a 4 ps step, writing vsn, vsp, pad and the monitor's supply pins; each strap's crossing of mid-rail (half-way between the local vdd and gnd) from 24 to 50 ns, vsp's crossing less vsn's at the start of each freeze (vsn falling, vsp rising) and at its end, averaged over the 11 or 12 windows of each kind; `signoff sim` at tt, ss_cold and ff_hot on the extracted core of commit a28b19f (ff_hot on its extracted netlist read as the schematic) and of commit 2e3e5ed | commit a28b19f: start 120 ps in both windows, end 56 ps in the short window and 77 ps in the long one at tt; start 230 and 242 ps, end 31 and 86 ps at ss_cold; start 77 and 78 ps, end 65 and 68 ps at ff_hot. vsn is below mid-rail for 275 and 532 ps at tt and 401 and 681 ps at ss_cold, and vsp rises only to 1.05 V in the short window at ss_cold. Commit 2e3e5ed: start −6 ps, end −12 ps in both windows at tt; start −5 and −4 ps, end +1 and +11 ps at ss_cold; start −23 and −22 ps, end −10 ps at ff_hot; vsn windows 318 and 570 ps at tt, 389 and 661 ps at ss_cold; vsp reaches 1.41 V in the short window at ss_cold; about 30 CPU s a corner |
 | strap-sizing | the deck of run strap-skew on the extracted core netlist of a trial layout, read as the core's schematic (`--schematic`), with the widths of the strap drivers edited in place, at tt and ss_cold (ff_hot where named); the supply current averaged over 11 stimulus periods of the same run stands in for the current bench (0.451 mA against the bench's 0.456 mA on commit a28b19f, 0.576 against 0.569 mA on one trial) | about 60 sizings. The old two drivers with a transmission gate between freeze and the vsn driver lost the short window at tt (vsn low for 98 ps) and vsn's crossing at ss_cold, because freeze then carries the gate and the driver behind it; a buffer inverter after freeze keeps both windows. In the three-stage paths each path holds one pMOS-led and one nMOS-led stage on each edge, and the straps track over the corners only when the pMOS-led stages of the two paths are equally slow, and likewise the nMOS-led ones. Weak cross-coupled inverters between vsn and vsp (1.0/0.5 and 2.0/1.0 um) pulled the end crossings together but moved the start by 20 to 45 ps, more at ss_cold. Every size of commit 2e3e5ed halved gave 0.488 mA, a short window in which vsp rose only to 1.1 V at tt and skews beyond 70 ps; the final drivers at three quarters saved 0.018 mA, the buffer, inverter and gate at their smallest 0.020 mA |
 | current_a6 | `signoff sim signoff/suislew.toml current --corner tt -j 1` at commit 2e3e5ed | 0.151 mA idle, 0.585 mA in the slew window (over the 0.5 mA limit), 0.245 mA in the ground window |
