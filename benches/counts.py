@@ -87,6 +87,18 @@ def read_text(path, kind=""):
         raise ReadoutError(f"cannot read {label}: {error.strerror}")
 
 
+def print_lines(script, produce, errors=(ReadoutError,)):
+    """Print the lines that produce() returns, or the error, and give the exit status."""
+    try:
+        lines = produce()
+    except errors as error:
+        print(f"{script}: error: {error}", file=sys.stderr)
+        return 1
+    for line in lines:
+        print(line)
+    return 0
+
+
 def supply(text):
     if text is None:
         text = os.environ.get("SIGNOFF_VDD")

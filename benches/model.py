@@ -8,7 +8,7 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
-from counts import ReadoutError, read_text, supply  # noqa: E402
+from counts import ReadoutError, print_lines, read_text, supply  # noqa: E402
 from cycles import count_rising, edge_travels, read_waveform, rising_edges  # noqa: E402
 from ratio import fitted_rate, lost_times  # noqa: E402
 
@@ -412,14 +412,7 @@ def main(argv=None):
     compare_parser.set_defaults(run=compare)
 
     options = parser.parse_args(argv)
-    try:
-        lines = options.run(options)
-    except ReadoutError as error:
-        print(f"model.py: error: {error}", file=sys.stderr)
-        return 1
-    for line in lines:
-        print(line)
-    return 0
+    return print_lines("model.py", lambda: options.run(options))
 
 
 if __name__ == "__main__":

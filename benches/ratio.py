@@ -8,7 +8,7 @@ from fractions import Fraction
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
-from counts import ReadoutError, read_text, supply  # noqa: E402
+from counts import ReadoutError, print_lines, read_text, supply  # noqa: E402
 from cycles import parse_time, read_waveform, rising_edges  # noqa: E402
 
 MIN_EDGES = 8        # fewer in the fitted span and the ring counts as frozen
@@ -311,16 +311,12 @@ def main(argv=None):
         command.add_argument("--vdd", help="supply in volts, default $SIGNOFF_VDD")
     options = parser.parse_args(argv)
 
-    try:
+    def produce():
         if options.command != "caps":
             times(options)
-        lines = options.run(options)
-    except ReadoutError as error:
-        print(f"ratio.py: error: {error}", file=sys.stderr)
-        return 1
-    for line in lines:
-        print(line)
-    return 0
+        return options.run(options)
+
+    return print_lines("ratio.py", produce)
 
 
 if __name__ == "__main__":

@@ -309,15 +309,8 @@ def main(argv=None):
                                            "the waveforms lie beside it")
         command.add_argument("--vdd", help="supply in volts, default $SIGNOFF_VDD")
     options = parser.parse_args(argv)
-
-    try:
-        lines = options.run(options)
-    except (ReadoutError, counts.ReadoutError) as error:
-        print(f"readout.py: error: {error}", file=sys.stderr)
-        return 1
-    for line in lines:
-        print(line)
-    return 0
+    return counts.print_lines("readout.py", lambda: options.run(options),
+                              (ReadoutError, counts.ReadoutError))
 
 
 if __name__ == "__main__":

@@ -70,15 +70,8 @@ def run_name(run, corner):
     return run[:-len(corner) - 1] if run.endswith("-" + corner) else run
 
 
-def slew_sweep(path, corner):
-    section = sections(path).get(corner)
-    if section is None:
-        raise TableError(f"{path}: no section for {corner}")
-    points = [(float(row[0]), int(row[1])) for row in section["rows"]]
-    return points, section["run"]
-
-
-def pulse_sweep(path, corner):
+def sweep(path, corner):
+    """(setting, count) points of one corner of a sweep record, and its run."""
     section = sections(path).get(corner)
     if section is None:
         raise TableError(f"{path}: no section for {corner}")
@@ -151,7 +144,7 @@ def plot_slew(record, out):
     figure, axes = plt.subplots(figsize=SIZE)
     runs = []
     for corner in ("tt", "ss_cold"):
-        points, run = slew_sweep(record, corner)
+        points, run = sweep(record, corner)
         runs.append(run_name(run, corner))
         axes.plot([p[0] for p in points], [p[1] for p in points], "o-", ms=3,
                   color=COLOURS[corner], label=corner)
@@ -171,7 +164,7 @@ def plot_pulses(record, model, out):
     figure, axes = plt.subplots(figsize=SIZE)
     runs = set()
     for corner in CORNERS:
-        points, run = pulse_sweep(record, corner)
+        points, run = sweep(record, corner)
         runs.add(run_name(run, corner))
         axes.plot([p[0] for p in points], [p[1] for p in points], "o", ms=4,
                   color=COLOURS[corner], label=f"{corner}, transistors")
