@@ -1,6 +1,6 @@
 # suislew slew-rate and ground-bounce monitor
 
-suislew watches one output buffer of a 1.8 V SKY130 I/O ring and the ring's internal ground while the chip runs. It turns the monitored buffer's edge rate, and ground bounce above a trip of 0.65 V at tt (0.50 to 0.70 V over the corners, run sweep-pulses-4), into a 10-bit count taken over one 500 ns window. A SystemVerilog test sequencer runs an idle, a slew and a ground window, and flags a buffer whose edge has slowed or whose ground bounces. It tells a 10 % slew change from nominal on a buffer toggling at 435 MHz, and every figure is untrimmed.
+suislew watches one output buffer of a 1.8 V SKY130 I/O ring and the ring's internal ground while the chip runs. It turns the monitored buffer's edge rate, and ground bounce above a trip of 0.61 V at tt (run trip-fine; 0.50 to 0.70 V over the corners in 0.05 V steps, run sweep-pulses-4), into a 10-bit count taken over one 500 ns window. A SystemVerilog test sequencer runs an idle, a slew and a ground window, and flags a buffer whose edge has slowed or whose ground bounces. It tells a 10 % slew change from nominal on a buffer toggling at 435 MHz, and every figure is untrimmed.
 
 The method follows "Verification of I/O Buffers Using a Modified Oscillation Technique" (Santillán-Quiñonez and Champac), sections II and III, re-centred for SKY130 at 1.8 V.
 
@@ -130,7 +130,7 @@ These limits hold at tt (1.8 V, 27 °C), ss_cold (1.62 V, −40 °C) and ff_hot 
 | Count moved by ten drivers on 0.2 nH | at most 1 | 0 at every corner |
 | Model count against transistors at nominal slew | within 3 % or 2 counts | tt, 0.27 of the allowance |
 
-The monitor's current (0.456 mA against at most 0.5 mA), the 1.0 nH bounce, the trip's centre (between 0.55 and 0.65 V) and the 5 % step in 300 ns are specified at tt only.
+The monitor's current (0.456 mA against at most 0.5 mA), the 1.0 nH bounce, the trip's centre (between 0.575 and 0.625 V) and the 5 % step in 300 ns are specified at tt only.
 
 ## Model
 

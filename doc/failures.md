@@ -80,7 +80,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **Sensor faults judged on the old layout.** In the sign-off run of commit c37ff89 neither sensor fault of the monitor's configuration changed pulses_high, and ground_sense_long counted as not caught. Their entries had no build step, so the copy in which each fault is planted kept the unpatched GDS, and the extracted core carried no slip; the core's own faults have always remade the layout. Both entries now remake it (`build = "make layout"`), as runs fsl_* and fpw_* did by hand. ground_nor_pullup_wide had been judged the same way since it was planted, but its runs with the core drawn again (fpw_*) miss it as well, so it stays a listed miss.
 
-- **Sensor faults not caught by the trip rows.** With the weak pull-up of commit 6b9fe94 both planted size slips were moved from the monitor's pulses_high to the core's short trip rows, and the patches were written again for the new lines: ground_nor_pullup_wide is now the upper pull-up typed w=4.2 in place of 0.42. Neither is caught (run core-signoff-4): 0.75 V pulses still stop the ring for the whole 100 ns window at every corner (shift 44, 29 and 57 at tt, ss_cold and ff_hot) and 0.45 V pulses move no count. Against a weak pull-up the trip follows the gndi nMOS only weakly, so a tenfold weaker nMOS raises it by 0.05 to 0.15 V, and a tenfold wider upper pull-up, still in series with the narrow gndi pMOS, by 0.025 to 0.05 V (sensor deck of run trip-sizing). Both stay in as listed misses in signoff/pending; a slip that moves the trip past 0.45 or 0.75 V has not been found. The rows trip_centre_low and trip_centre_high, which hold the trip at tt between 0.55 and 0.65 V as the plan centres it at 0.6 V, catch the gndi nMOS slip (0.65 V pulses move 1 count of 39, against 39 without it, run trip-centre), and it is now aimed at trip_centre_high (run core-signoff-6). The pull-up slip leaves the trip at tt below 0.65 V and stays a listed miss.
+- **Sensor faults not caught by the trip rows.** With the weak pull-up of commit 6b9fe94 both planted size slips were moved from the monitor's pulses_high to the core's short trip rows, and the patches were written again for the new lines: ground_nor_pullup_wide is now the upper pull-up typed w=4.2 in place of 0.42. Neither is caught (run core-signoff-4): 0.75 V pulses still stop the ring for the whole 100 ns window at every corner (shift 44, 29 and 57 at tt, ss_cold and ff_hot) and 0.45 V pulses move no count. Against a weak pull-up the trip follows the gndi nMOS only weakly, so a tenfold weaker nMOS raises it by 0.05 to 0.15 V, and a tenfold wider upper pull-up, still in series with the narrow gndi pMOS, by 0.025 to 0.05 V (sensor deck of run trip-sizing). Both stay in as listed misses in signoff/pending; a slip that moves the trip past 0.45 or 0.75 V has not been found. The rows trip_centre_low and trip_centre_high, which hold the trip at tt between 0.55 and 0.65 V as the plan centres it at 0.6 V, catch the gndi nMOS slip (0.65 V pulses move 1 count of 39, against 39 without it, run trip-centre), and it is now aimed at trip_centre_high (run core-signoff-6). The pull-up slip leaves the trip at tt below 0.65 V and stayed a listed miss. A 0.01 V sweep at tt then put the trip at 0.61 V (0.60 V moves no count, 0.61 V 6 counts, 0.62 V all 39) and the pull-up slip's at 0.64 V (0.63 V no count, 0.64 V 1, 0.65 V all 39), run trip-fine. The centre rows now hold the trip at tt within 0.025 V of 0.6 V (0.575 and 0.625 V), and both slips are caught by trip_centre_high (runs trip-fine and core-signoff-7).
 
 - **A sensor size slip that the trip rows catch.** Four size slips of circuits/ground_sensor.spice were tried on copies of commit ff8e5dc, each with the core drawn again (run restore-slips). The restoring nMOS (xmnr) at l=3.0 in place of 0.3 and the restoring pMOS (xmpr) at l=1.5 in place of 0.15 left both trip rows as without the slip. The gndi nMOS (xmn1) at w=240.0 in place of 24.0 failed trip_low at every corner, but it also froze the ring in part without any pulse (idle 30, 11 and 47 at tt, ss_cold and ff_hot against 44, 29 and 57), so it was not planted. The restoring pMOS at w=40.0 in place of 4.0 lets 0.45 V pulses take 5 of 58 counts at ff_hot and keeps DRC, LVS and ring_cycles (142 at ss_cold) as they were. It is planted as ground_restore_wide, aimed at trip_low, and run core-signoff-5 catches it.
 

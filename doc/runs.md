@@ -165,3 +165,5 @@ These runs take rtl/sequencer.sv through OpenROAD-flow-scripts on sky130hd with 
 | flow-drc-check | a copy of run flow-density with detailed routing stopped after its second iteration (`DETAILED_ROUTE_END_ITERATION=1`), then flow/report.tcl | violations = 502, equal to the flow's own metric `detailedroute__route__drc_errors` |
 | flow-1 | `make flow` at commit 2a18f74 | setup_slack_ns = 0.803, hold_slack_ns = 0.131, violations = 0. Setup 0.803 ns at slow and 5.663 ns at fast, hold 0.185 and 0.131 ns. 2379 cells (88 flip-flops, 255 timing-repair buffers, 10 clock buffers), 2153 after synthesis. 252 s user, 11 s system (4.4 CPU minutes), 165 s wall |
 | flowsim-1 | `signoff sim signoff/suislew.toml flow -j 1 --out build/flowsim` at commit 2a18f74 | flow_setup met with 0.803 ns, flow_hold with 0.131 ns, flow_route with 0 violations; 240 s user, 13 s system, 162 s wall |
+| trip-fine | `signoff sim signoff/core.toml trip --corner tt --at low=L --at high=H -j 1` at commit a01d93f after `make layout`, L and H from 0.60 to 0.65 V in 0.01 V steps and at 0.575 and 0.625 V, unchanged and in copies with tests/faults/ground_nor_pullup_wide.patch or tests/faults/ground_sense_long.patch applied and the core drawn again | idle 39 in 100 ns. Unchanged: 0.575 and 0.60 V pulses move no count, 0.61 V takes 6 counts, 0.62 V and above all 39, so the trip at tt is 0.61 V. Pull-up slip: no count up to 0.63 V, 1 at 0.64 V, 39 at 0.65 V, and none at 0.625 V. gndi nMOS slip: none at 0.625 V. Both slips miss trip_centre_high at 0.625 V, the unchanged core meets it with 39 |
+| core-signoff-7 | `signoff run signoff/core.toml -j 3` at commit a01d93f with trip_centre_low and trip_centre_high at 0.575 and 0.625 V and ground_nor_pullup_wide aimed at trip_centre_high | SIGNOFF PASS: DRC clean, LVS matched, area 4785.7 um2; worst figures ring_cycles 125, trip_low 1, trip_high 25, trip_centre_low 0 and trip_centre_high 39; 6 of 6 faults caught, both ground sensor size slips by trip_centre_high (0 counts at 0.625 V) |
