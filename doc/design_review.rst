@@ -106,7 +106,7 @@ The plan of suislew was reviewed before any design work by reviewers who had no 
      - The ground trip for 200 ps pulses lay between 0.8 and 0.9 V at ss_cold, less than 0.1 V below the 0.9 V pulse that must be caught.
      - medium
      - Both pull-up devices of the ratioed NOR at 0.42/1.0 and the gndi nMOS at 24 um.
-     - the pulse sweep in 0.05 V steps (runs sweep-pulses-3 and sweep-pulses-4, doc/sweep_pulses.txt): trip 0.65, 0.70 and 0.50 V at tt, ss_cold and ff_hot; trip_low and trip_high on the drawn core at every corner (run core-signoff-5), and trip_centre_low and trip_centre_high at tt (run core-signoff-6, since run trip-fine at 0.575 and 0.625 V); the 1.0 nH bounce still flagged by the function bench at tt (run fn_tt1n). At ff_hot 0.45 V pulses move the count by 1, the limit of trip_low.
+     - the pulse sweep in 0.05 V steps (runs sweep-pulses-3 and sweep-pulses-4, doc/sweep_pulses.txt): trip 0.65, 0.70 and 0.50 V at tt, ss_cold and ff_hot; trip_low and trip_high on the drawn core at every corner (run core-signoff-5), and trip_centre_low and trip_centre_high at tt, which hold the trip within 0.025 V of 0.6 V (trip 0.61 V, runs trip-fine and core-signoff-7); the 1.0 nH bounce still flagged by the function bench at tt (run fn_tt1n). At ff_hot 0.45 V pulses move the count by 1, the limit of trip_low.
    * - R17
      - The sign-off of the drawn core ended in a tail: function_slow_edge started last and ran alone, and six 534 ns fault runs of the pulses bench followed it.
      - medium
