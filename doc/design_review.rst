@@ -91,12 +91,12 @@ The plan of suislew was reviewed before any design work by reviewers who had no 
      - Fitting the ground sensor's trip from two pulse amplitudes is ill-conditioned, because one count moves the fitted trip by about 0.5 V.
      - medium
      - The trip is found by bisecting the amplitude at which the ground sensor alone drives vgn across VDD/2.
-     - The model bench bisects V_TRIP to 5 mV on the ground sensor alone with the drawn wiring as load: 0.701, 0.796 and 0.574 V at tt, ss_cold and ff_hot, and model_agreement is met at every corner (error ratio 0.27, 0 and 0.20, runs sign-off-60e381c and sign-off-e2414e3).
+     - The model bench bisects V_TRIP to 5 mV on the ground sensor alone with the drawn wiring as load: 0.701, 0.796 and 0.574 V at tt, ss_cold and ff_hot, and model_agreement is met at every corner (error ratio 0.27, 0 and 0.20, runs sign-off-60e381c, sign-off-e2414e3 and sign-off-c3e37b5).
    * - R14
      - The CPU budget did not follow from the listed runs: 260 to 318 CPU minutes before the counter, flow and layout checks.
      - medium
      - The budget is a CPU sum of at most 240 minutes, itemised per run, with the sensitivity benches on the core and one flip-flop, and faults aimed at short benches.
-     - doc/runtime.md, from the CPU time of every run of the sign-off: 129 and 159 CPU minutes with the model, logic and flow benches, 1357 and 1723 s of sign-off, and function runs of 8.2 to 9.0 and 12.7 to 13.3 CPU minutes, on this machine at two times of one day (runs sign-off-60e381c and sign-off-e2414e3); doc/failures.md (Run time) keeps the attempts and the cause. A machine 2.5 times slower would exceed the budget; that is not measured.
+     - doc/runtime.md, from the CPU time of every run of the sign-off: 143 CPU minutes with the model, logic and flow benches and 1525 s of sign-off (run sign-off-c3e37b5), and 129 to 159 CPU minutes and 1357 to 1723 s for the same design at other times of one day on this machine (runs sign-off-60e381c and sign-off-e2414e3); doc/failures.md (Run time) keeps the attempts and the cause. A machine 2.5 times slower would exceed the budget; that is not measured.
    * - R15
      - The freeze does not keep the ring's phase: the switching stage runs on into every freeze on the charge of its pv or nv, the stage-1 keeper pulls n1 back, and the drawn slew sensor turns the pMOS pair off 70 to 100 ps after the nMOS pair. The extracted core counted 145 from 95 to 109 % slew at tt, and three of five seeds left a slew step at 0.
      - high

@@ -68,7 +68,7 @@ The sequencer (rtl/sequencer.sv) runs from a 100 MHz clock. A rising start runs 
 
 ## Results
 
-The datasheet (doc/datasheet.md) describes the monitor for its users: operation, pins, operating conditions, the model, how to choose the sequencer's settings, and the curves. The table below is spec/table.md of the sign-off run of commit e2414e3 (run sign-off-e2414e3 in doc/runs.md: `.ci/run`, which runs `make test`, in a clean clone with an empty HOME), with a column that says where each figure comes from. "Extracted core" means the core as Magic extracts it from layout/core.tcl (capacitance only), with the counter, the drivers and the package as schematics. The worst value is taken over tt, ss_cold and ff_hot, and over five mismatch seeds at tt for the mismatch rows. In that run signoff/suislew.toml ended SIGNOFF PASS and signoff/core.toml SIGNOFF OPEN. signoff/core.toml holds the ground trip between 0.45 and 0.75 V at every corner and at 0.6 V at tt (rows trip_centre_low and trip_centre_high, 0.55 and 0.65 V pulses), which catches the planted slip of the gndi nMOS. What is open is listed in signoff/pending: the slip of the ground NOR's upper pull-up, which no trip row catches, and the ring's lock to the stimulus, whose widest tread is 5 % at tt and 10 % at ss_cold by the fitted ratio (run sweep-ratio-2).
+The datasheet (doc/datasheet.md) describes the monitor for its users: operation, pins, operating conditions, the model, how to choose the sequencer's settings, and the curves. The table below is spec/table.md of the sign-off run of commit c3e37b5 (run sign-off-c3e37b5 in doc/runs.md: `.ci/run`, which runs `make test`, in a clean clone beside the project with an empty HOME), with a column that says where each figure comes from. signoff marks the transistor rows "met on the schematic", because signoff/suislew.toml names no layout of its own; the core in those decks is the extracted one, as each run's cells.spice says (`* core, extracted by Magic`), so the table reads "met" with the source beside it. "Extracted core" means the core as Magic extracts it from layout/core.tcl (capacitance only), with the counter, the drivers and the package as schematics. The worst value is taken over tt, ss_cold and ff_hot, and over five mismatch seeds at tt for the mismatch rows. In that run both signoff/suislew.toml and signoff/core.toml ended SIGNOFF PASS. signoff/core.toml holds the ground trip between 0.45 and 0.75 V at every corner and within 0.025 V of 0.6 V at tt (rows trip_centre_low and trip_centre_high, 0.575 and 0.625 V pulses), which catches both planted size slips of the ground sensor. What is open is listed in signoff/pending: the ring's lock to the stimulus, whose widest tread is 5 % at tt and 10 % at ss_cold by the fitted ratio (run sweep-ratio-2) against at most 2 %.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|

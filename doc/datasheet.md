@@ -80,7 +80,7 @@ The stimulus is the fastest square wave that still swings the 5 pF pad rail to r
 
 ## Results
 
-The table is spec/table.md of the sign-off run of commit e2414e3 (run sign-off-e2414e3 in doc/runs.md: `.ci/run`, which runs `make test`, in a clean clone with an empty HOME), with a column that says where each figure comes from. "Extracted core" means the core as Magic extracts it from layout/core.tcl (capacitance only), with the counter, the drivers and the package as schematics. The worst value is taken over tt, ss_cold and ff_hot, and over five mismatch seeds at tt for the mismatch rows. In that run signoff/suislew.toml ended SIGNOFF PASS. signoff/core.toml checks the drawn core alone: DRC, LVS, ring cycles, the ground trip between 0.45 and 0.75 V at every corner, and the trip centred at 0.6 V at tt (0.55 V pulses move no count and 0.65 V pulses stop the ring). It ended SIGNOFF OPEN, because one planted slip of the ground sensor, a tenfold wider upper pull-up of its NOR, moves the trip too little for any trip row to catch, and stands as a listed miss in signoff/pending.
+The table is spec/table.md of the sign-off run of commit c3e37b5 (run sign-off-c3e37b5 in doc/runs.md: `.ci/run`, which runs `make test`, in a clean clone beside the project with an empty HOME), with a column that says where each figure comes from. signoff marks the transistor rows "met on the schematic", because signoff/suislew.toml names no layout of its own; the core in those decks is the extracted one, as each run's cells.spice says (`* core, extracted by Magic`), so the table reads "met" with the source beside it. "Extracted core" means the core as Magic extracts it from layout/core.tcl (capacitance only), with the counter, the drivers and the package as schematics. The worst value is taken over tt, ss_cold and ff_hot, and over five mismatch seeds at tt for the mismatch rows. In that run signoff/suislew.toml ended SIGNOFF PASS. signoff/core.toml checks the drawn core alone: DRC, LVS, ring cycles, the ground trip between 0.45 and 0.75 V at every corner, and the trip within 0.025 V of 0.6 V at tt (0.575 V pulses move no count and 0.625 V pulses stop the ring). It ended SIGNOFF PASS as well.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -143,7 +143,7 @@ The model bench (benches/model.py, bench `model`) fits the parameters at each co
 - V_TRIP by bisection, to 5 mV, of the amplitude at which one 200 ps pulse first drives vgn below VDD/2 on the ground sensor alone, loaded by the fifteen ground-pair gates and by the drawn wiring of vgn, vgp and sense.
 - T_GROUND_NS from four isolated 0.9 V pulses on the core in ground mode, each pulse's lost time less its time above V_TRIP.
 
-The figures are those of the model bench in the sign-off run of the Results table (run sign-off-e2414e3), equal to those of the bench's own runs model-tt, model-ss_cold and model-ff_hot. The transistor figures are from the extracted core, with the driver, the first counter flip-flop and the package as schematics. V_TRIP is from the ground sensor's schematic with the extracted wiring as load.
+The figures are those of the model bench in the sign-off run of the Results table (run sign-off-c3e37b5), equal to those of the bench's own runs model-tt, model-ss_cold and model-ff_hot. The transistor figures are from the extracted core, with the driver, the first counter flip-flop and the package as schematics. V_TRIP is from the ground sensor's schematic with the extracted wiring as load.
 
 | Figure | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
