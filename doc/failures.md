@@ -14,7 +14,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   - Attempt 4 (commit 3533b3c, kept): attempt 2's ring, pairs and strap spacing with the committed slew sensor. Widest tread 3 % at tt and at least 6 % at ss_cold (runs tread-b, tread-b-hi, tread-b-ss), 0.456 mA (run current_b), idle 125 at ss_cold (run core-signoff-b), readout exact with the tap's extra inversion (run readout_ss_b). The sensor still turns the pMOS pair off about 105 ps after the nMOS pair (run sensor-split).
   - Attempt 5 (not committed): attempt 4 with a faster merge gate and matched drivers, the pairs off within 11 to 14 ps. Widest tread 2 % at tt but at least 8 % at ss_cold, 0.493 mA, and equal counts at 100 and 110 % slew at ss_cold, so slew_order failed (runs tread-cc2, tread-cc2-ss, current_cc2, slew_cc2).
   - Attempt 6 (commit 2e3e5ed, not kept): both straps pass three stages after freeze, a buffer inverter, then an inverter for vsn or an always-on transmission gate for vsp, then drivers of 6.9/3.9 um (vsn) and 8.4/3.0 um (vsp). The stages were sized on the extracted core so that the pMOS-led stages of the two paths are equally slow, and likewise the nMOS-led ones. vsp then crosses mid-rail within 6 and 12 ps of vsn at the start and end of a freeze at tt, 5 and 11 ps at ss_cold and 23 ps at ff_hot, against 120, 242 and 78 ps on the committed core (run strap-skew). Widest tread 3 % at tt and 7 % at ss_cold (run sweep-ratio-3), so the skew is not the whole lock at ss_cold. The slew rows hold at every corner (steps 4 and 4 at tt, 3 and 1 at ss_cold, 6 and 4 at ff_hot, run slew_a6), the five tt seeds step by 3 to 5 (run slew_mm_a6), and the core rows are as before (run core-signoff-a6). The slew window draws 0.585 mA (run current_a6), over the limit: the new nodes' wiring and the larger drivers add about 0.13 mA, and smaller sizes lost the matching or the short window before the current came within 0.5 mA (run strap-sizing).
-- **Lock measured by the fitted rate.** On the extracted core of commit 37496d5 the ring runs at exactly 2/3 of the stimulus rate from 94 to 108 % slew at tt and at 1/3 from 104 to 114 % at ss_cold, widest treads of 14 and 10 % against at most 2 % (runs sweep-ratio-tt and sweep-ratio-ss_cold). With attempt 4 the ring steps through locks of small width across the sweep instead: widest treads of 5 % at tt (87 to 92 %, 3 % nearer nominal) and 10 % at ss_cold (91 to 101 %), still against at most 2 % (run sweep-ratio-2). After the attempts recorded above the lock stays open in signoff/pending with these figures. The ring alone at ss_cold under ideal freezes of a nominal edge's length shows a tread of 1 % at most with 20 or 80 ps edges, but 5 % once vsp lags vsn by 25 ps and 10 % at 50 ps (runs freeze-ss, freeze-ss-edge, freeze-ss-skew), so the skew between the two straps, not their edge rate, sets the lock at ss_cold, and 10 ps of skew is too much there. The drawn ring keeps its phase as well as the schematic one: under ideal straps at ss_cold its widest tread is 1 %, also with vsp 12 ps late, and none without the stack nodes' wiring (run xfreeze-ss). The committed strap drivers fed by an ideal freeze pulse widen it to 3 %, because each strap's pMOS-led edge is 90 to 100 ps slower than its nMOS-led edge there (run xfreeze-ss); the same drivers with narrower nMOS, matched within 10 ps there, leave 2 %, edges of up to 300 ps under ideal straps leave 1 %, and ideal straps with the sensor's unequal short and long freezes 2 % (run xfreeze-ss). The ring hardly acts back on the sensor: with it running, the freeze edges move by at most 0.4 ps from period to period (run sensor-feedback). So the rest of the 10 % must come from the real strap pulses themselves, which keep the pMOS pair off for 198 ps in the short window against 399 ps for the nMOS pair (run sensor-feedback). Attempt 6 shows that matching their mid-rail crossings is not enough at ss_cold. Its strap pulses, recorded with the ring parked and replayed onto the ring, give its treads again (8 %), so the lock follows from the pulses alone; with vsp made the exact complement of vsn they give 3 %, and sharp pulses at vsn's crossings 11 % (run a6-replay). So the pulses' whole shape sets the tread, not their mid-rail timing alone, and the averaged pulses suggest that how far the windows move with slew matters as well, and no rule for a strap pulse that keeps the tread within 2 % has been found.
+- **Lock measured by the fitted rate.** On the extracted core of commit 37496d5 the ring runs at exactly 2/3 of the stimulus rate from 94 to 108 % slew at tt and at 1/3 from 104 to 114 % at ss_cold, widest treads of 14 and 10 % against at most 2 % (runs sweep-ratio-tt and sweep-ratio-ss_cold). With attempt 4 the ring steps through locks of small width across the sweep instead: widest treads of 5 % at tt (87 to 92 %, 3 % nearer nominal) and 10 % at ss_cold (91 to 101 %), still against at most 2 % (run sweep-ratio-2). After the attempts recorded above the lock stays open in signoff/pending. Diagnostics at ss_cold (runs freeze-ss, freeze-ss-edge, freeze-ss-skew, xfreeze-ss, sensor-feedback and a6-replay): the ring, schematic or drawn, keeps its phase under ideal straps (widest tread 1 %), but vsp lagging vsn by 25 ps gives 5 %. The ring does not act back on the sensor, and attempt 6's strap pulses replayed onto the ring give its treads again, so the lock follows from the strap pulses alone. Their mid-rail timing does not settle it: the exact complement of vsn as vsp gives 3 %, and sharp pulses at the same crossings 11 %. No rule for a strap pulse that keeps the tread within 2 % has been found.
 - **Freeze-path changes on the schematic ring alone (attempts, not landed).** Under ideal freeze pulses the committed ring holds 4/3 over 3.25 % of freeze length (runs freeze and freeze-fine). The keeper in series with a run-gated pMOS cuts that to 1.25 %, a minimum inverter before the tap Schmitt leaves 3/2 over 1.75 %, and both together 3/2 over 1.5 % (runs freeze-keeper, freeze-buffer, freeze-both, freeze-fine). None was tried with the real sensor or on the drawn core.
 - **Slew step lost in mismatch samples.** In run sign-off-354099e three of the five tt seeds left one slew step at 0 (seed 2 at 90 and 100 %, seeds 3 and 4 at 100 and 110 %), while the nominal part stepped by 6 and 5. The cause is the lock above, whose edge a seed's mismatch moves across 90 or 110 %. The solver setting is not the cause (run bs_samples). With the ring and straps of attempt 4 the five seeds step by 3 to 8 (run slew_mm_b), and the row is met.
 - **Monitor current over its limit on the extracted core.** 0.507 mA in the slew window at tt against at most 0.5, with 0.157 mA idle and 0.248 mA in the ground window (run current_tt). The straps vsn and vsp, each with fifteen starving-pair gates and its met2 track, switch at every monitored edge and take more than the 0.15 mA first budgeted. Pairs at twice the inverter devices and an empty slot beside each strap took each slew strap's wiring from 42 to 37 fF and the slew window to 0.456 mA (attempt 4, run current_b), within the limit but above the plan's 0.45 mA. Drivers at the middle of the folded row were not tried.
@@ -80,7 +80,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **Sensor faults judged on the old layout.** In the sign-off run of commit c37ff89 neither sensor fault of the monitor's configuration changed pulses_high, and ground_sense_long counted as not caught. Their entries had no build step, so the copy in which each fault is planted kept the unpatched GDS, and the extracted core carried no slip; the core's own faults have always remade the layout. Both entries now remake it (`build = "make layout"`), as runs fsl_* and fpw_* did by hand. ground_nor_pullup_wide had been judged the same way since it was planted, but its runs with the core drawn again (fpw_*) miss it as well, so it stays a listed miss.
 
-- **Sensor faults not caught by the trip rows.** With the weak pull-up of commit 6b9fe94 both planted size slips were moved from the monitor's pulses_high to the core's short trip rows, and the patches were written again for the new lines: ground_nor_pullup_wide is now the upper pull-up typed w=4.2 in place of 0.42. Neither is caught (run core-signoff-4): 0.75 V pulses still stop the ring for the whole 100 ns window at every corner (shift 44, 29 and 57 at tt, ss_cold and ff_hot) and 0.45 V pulses move no count. Against a weak pull-up the trip follows the gndi nMOS only weakly, so a tenfold weaker nMOS raises it by 0.05 to 0.15 V, and a tenfold wider upper pull-up, still in series with the narrow gndi pMOS, by 0.025 to 0.05 V (sensor deck of run trip-sizing). Both stay in as listed misses in signoff/pending; a slip that moves the trip past 0.45 or 0.75 V has not been found. The rows trip_centre_low and trip_centre_high, which hold the trip at tt between 0.55 and 0.65 V as the plan centres it at 0.6 V, catch the gndi nMOS slip (0.65 V pulses move 1 count of 39, against 39 without it, run trip-centre), and it is now aimed at trip_centre_high (run core-signoff-6). The pull-up slip leaves the trip at tt below 0.65 V and stayed a listed miss. A 0.01 V sweep at tt then put the trip at 0.61 V (0.60 V moves no count, 0.61 V 6 counts, 0.62 V all 39) and the pull-up slip's at 0.64 V (0.63 V no count, 0.64 V 1, 0.65 V all 39), run trip-fine. The centre rows now hold the trip at tt within 0.025 V of 0.6 V (0.575 and 0.625 V), and both slips are caught by trip_centre_high (runs trip-fine and core-signoff-7).
+- **Sensor faults not caught by the trip rows.** With the weak pull-up of commit 6b9fe94 both planted size slips were moved from the monitor's pulses_high to the core's short trip rows, and the patches were written again for the new lines: ground_nor_pullup_wide is now the upper pull-up typed w=4.2 in place of 0.42. Neither is caught (run core-signoff-4): 0.75 V pulses still stop the ring for the whole 100 ns window at every corner (shift 44, 29 and 57 at tt, ss_cold and ff_hot) and 0.45 V pulses move no count. Against a weak pull-up the trip follows the gndi nMOS only weakly, so a tenfold weaker nMOS raises it by 0.05 to 0.15 V, and a tenfold wider upper pull-up, still in series with the narrow gndi pMOS, by 0.025 to 0.05 V (sensor deck of run trip-sizing). Both stay in as listed misses in signoff/pending; a slip that moves the trip past 0.45 or 0.75 V has not been found. The rows trip_centre_low and trip_centre_high, which hold the trip at tt between 0.55 and 0.65 V as the plan centres it at 0.6 V, catch the gndi nMOS slip (0.65 V pulses move 1 count of 39, against 39 without it, run trip-centre), and it is now aimed at trip_centre_high (run core-signoff-6). The pull-up slip leaves the trip at tt below 0.65 V and stayed a listed miss. A 0.01 V sweep at tt then put the trip at 0.61 V and the pull-up slip's at 0.64 V (run trip-fine). The centre rows now hold the trip at tt within 0.025 V of 0.6 V (0.575 and 0.625 V), and both slips are caught by trip_centre_high (runs trip-fine and core-signoff-7).
 
 - **A sensor size slip that the trip rows catch.** Four size slips of circuits/ground_sensor.spice were tried on copies of commit ff8e5dc, each with the core drawn again (run restore-slips). The restoring nMOS (xmnr) at l=3.0 in place of 0.3 and the restoring pMOS (xmpr) at l=1.5 in place of 0.15 left both trip rows as without the slip. The gndi nMOS (xmn1) at w=240.0 in place of 24.0 failed trip_low at every corner, but it also froze the ring in part without any pulse (idle 30, 11 and 47 at tt, ss_cold and ff_hot against 44, 29 and 57), so it was not planted. The restoring pMOS at w=40.0 in place of 4.0 lets 0.45 V pulses take 5 of 58 counts at ff_hot and keeps DRC, LVS and ring_cycles (142 at ss_cold) as they were. It is planted as ground_restore_wide, aimed at trip_low, and run core-signoff-5 catches it.
 
