@@ -124,6 +124,7 @@ Every figure quoted in the documents names one of these runs. Their folders unde
 | slew_a6 | `signoff sim signoff/suislew.toml slew --corner C --samples 0 -j 1` at commit 2e3e5ed, C = tt, ss_cold and ff_hot | tt: idle 194; counts 112, 116 and 120: drop 78, steps 4 and 4, spread 8. ss_cold: idle 125; counts 57, 60 and 61: drop 65, steps 3 and 1, spread 4. ff_hot: idle 257; counts 154, 160 and 164: drop 97, steps 6 and 4, spread 10; 150 to 200 CPU s a corner |
 | slew_mm_a6 | `signoff sim signoff/suislew.toml slew --corner tt --samples 5 -j 5` at commit 2e3e5ed | nominal part as in run slew_a6; the five seeds: idle 194 to 197, drop 77 to 82, every step 3 to 5, spread 7 to 8; every mismatch row met |
 | core-signoff-a6 | `signoff run signoff/core.toml -j 3` at commit 2e3e5ed | DRC clean, LVS matched, area 5520.8 um2; ring_cycles 194, 125 and 256 at tt, ss_cold and ff_hot; trip_low 0 to 1, trip_high 25 to 51, trip_centre_low 0 and trip_centre_high 39 at tt; SIGNOFF OPEN on the listed miss ground_nor_pullup_wide alone |
+| mm-ss-base | `signoff sim signoff/suislew.toml slew --corner ss_cold --samples 5 -j 5` at commit 00b0801 with the rows slew_order_mismatch_ss and slew_spread_mismatch_ss added, before any change to the core | nominal part: idle 125, counts 55, 58 and 64, steps 3 and 6, spread 9. Seeds 1 to 5: counts 55, 58, 58 (steps 3 and 0, spread 3); 52, 55, 58 (3, 3, 6); 52, 55, 58 (3, 3, 6); 58, 60, 63 (2, 3, 5); 37, 58, 60 (21, 2, 23), where the 90 % edge left the ring frozen for most of the window. slew_order_mismatch_ss missed by seed 1, slew_spread_mismatch_ss met at 3; 921 CPU s for the six runs |
 
 ## Model bench
 
