@@ -2,6 +2,7 @@ Counter bench: 512 clock pulses at 1.5 times the fastest idle ring rate, counted
 
 .include ../circuits/dff.spice
 .include ../circuits/counter.spice
+.include ../circuits/monitor_wires.spice
 
 * The fastest idle ring is the ff_hot one, about 420 cycles in 500 ns (840 MHz) for the core
 * with its estimated wire loads, and 1.5 times that is 1.26 GHz, rounded up to 1.3 GHz. Every
@@ -34,6 +35,7 @@ xpreset2 preset_mid preset bench 0 bench_inverter
 
 * COUNTER
 xcounter clk preset count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 supply 0 counter
+xwires clk preset count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 0 monitor_wires
 
 * READ-OUT LOADS
 xload0 count0 load0 bench 0 bench_inverter

@@ -7,6 +7,7 @@ Readout bench: counter read against the clock pin, one slew window and six run-f
 .include ../circuits/core.spice
 .include ../circuits/dff.spice
 .include ../circuits/counter.spice
+.include ../circuits/monitor_wires.spice
 .include package.spice
 .include ../circuits/io_driver.spice
 
@@ -49,6 +50,7 @@ rrun run_src run 100
 * probe onto the extracted core, which it does for cells instantiated at the top level only.
 xcore pad gndi slew_en ground_en run clk vddc gndc core
 xcounter clk preset count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 vddc gndc counter
+xwires clk preset count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 gndc monitor_wires
 * next stage, the sequencer's capture flops
 cq0 count0 0 2f
 cq1 count1 0 2f

@@ -6,6 +6,7 @@ Slew bench: idle count and counts at 90, 100 and 110 percent slew
 .include ../circuits/vco.spice
 .include ../circuits/core.spice
 .include ../circuits/dff.spice
+.include ../circuits/monitor_wires.spice
 .include package.spice
 .include ../circuits/io_driver.spice
 .include solver.spice
@@ -48,6 +49,7 @@ rrun run_src run 100
 * and a capture flop, as in the counter.
 xcore pad gndi slew_en ground_en run clk vddc gndc core
 xbit0 clk bit0n preset count0 bit0n vddc gndc dff
+xwires clk preset count0 gndc bit0_wires
 xnext_p next count0 vddc vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnext_n next count0 gndc gndc sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cq0 count0 0 2f

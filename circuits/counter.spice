@@ -13,4 +13,28 @@ xbit7 count6 bit7n preset count7 bit7n vdd gnd dff
 xbit8 count7 bit8n preset count8 bit8n vdd gnd dff
 xbit9 count8 bit9n preset count9 bit9n vdd gnd dff
 
+* ESTIMATED WIRE LOADS
+* met1 at its minimum width, 0.085 fF/um, from the PDK's Magic tech file as in the flip-flop
+* qb back to d runs the length of the cell, 10 um
+cwbit0n bit0n gnd 0.85f
+cwbit1n bit1n gnd 0.85f
+cwbit2n bit2n gnd 0.85f
+cwbit3n bit3n gnd 0.85f
+cwbit4n bit4n gnd 0.85f
+cwbit5n bit5n gnd 0.85f
+cwbit6n bit6n gnd 0.85f
+cwbit7n bit7n gnd 0.85f
+cwbit8n bit8n gnd 0.85f
+cwbit9n bit9n gnd 0.85f
+* q to the clock pin of the next cell in the row, 4 um
+cwcount0 count0 gnd 0.34f
+cwcount1 count1 gnd 0.34f
+cwcount2 count2 gnd 0.34f
+cwcount3 count3 gnd 0.34f
+cwcount4 count4 gnd 0.34f
+cwcount5 count5 gnd 0.34f
+cwcount6 count6 gnd 0.34f
+cwcount7 count7 gnd 0.34f
+cwcount8 count8 gnd 0.34f
+
 .ends counter

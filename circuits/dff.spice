@@ -44,4 +44,20 @@ xq_n q s2 gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 xqb_p qb s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xqb_n qb s1 gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* ESTIMATED WIRE LOADS
+* Cell wiring on li1 and met1, taken as met1 at its 0.14 um minimum width: 0.085 fF/um from
+* 25.78 aF/um2 of area and 40.57 aF/um of fringe on each edge (extraction section of the PDK's
+* Magic tech file, sky130A.tech, nominal style). Lengths are for a cell the size of
+* sky130_fd_sc_hd__dfsbp_1, 10.6 by 2.7 um.
+* clock phases and set cross the cell, 8 um each
+cwclkn clkn gnd 0.68f
+cwclkp clkp gnd 0.68f
+cwset set gnd 0.68f
+* latch nodes that reach the other half of their latch, 5 um each
+cwm2 m2 gnd 0.42f
+cws1 s1 gnd 0.42f
+* latch nodes kept local, 3 um each
+cwm1 m1 gnd 0.25f
+cws2 s2 gnd 0.25f
+
 .ends dff

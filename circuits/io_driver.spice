@@ -19,4 +19,15 @@ xmn3 gate n2 gndi gndi sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 * 16 mA each at Vgs = VDD, Vds = VDD/2, tt
 xmpo pad gate vddi vddi sky130_fd_pr__pfet_01v8 w=106.5 l=0.15 ad=30.89 as=30.89 pd=213.58 ps=213.58
 xmno pad gate gndi gndi sky130_fd_pr__nfet_01v8 w=35.3 l=0.15 ad=10.24 as=10.24 pd=71.18 ps=71.18
+* ESTIMATED WIRE LOADS
+* 0.085 fF/um of met1 and 0.078 fF/um of met2 at the 0.14 um minimum width (area and fringe from
+* the extraction section of the PDK's Magic tech file, sky130A.tech, nominal style)
+* input stage to the first pre-driver stage, 4 um of met1
+cwn1 n1 gndi 0.34f
+* first pre-driver stage to the second, 8 um of met1
+cwn2 n2 gndi 0.68f
+* gate strap along the folded output stage, 40 um of met1
+cwgate gate gndi 3.39f
+* drain strap of the output stage to the pad, 40 um of met2
+cwpad pad gndi 3.12f
 .ends io_driver
