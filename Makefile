@@ -57,33 +57,61 @@ clean:
 	rm -rf build
 
 # CORNER CROSSINGS
-# Slow and cold at the high supply, fast and hot at the low supply, outside CI.
+# Slow and cold at the high supply, fast and hot at the low supply, outside CI. Every bench at
+# every crossing is its own target, so `make -j3 crossings` runs three at a time. The trip bench
+# is the drawn core's own (signoff/core.toml); the others are the monitor's.
 # crossings-record copies the figures from the runs' post-script logs (cycles.py, ring cycles at
-# the first flip-flop's clock pin) into doc/crossings.txt.
+# the first flip-flop's clock pin) into doc/crossings.txt, with the core that each run simulated.
 CROSSINGS := ss_cold:1.98 ff_hot:1.62
-CROSSING_BENCHES := pulses slew
+CROSSING_BENCHES := pulses slew trip
+CROSSINGS_NAME := crossings-extracted
+crossing_points := $(subst :,-,$(CROSSINGS))
+crossing_runs := $(foreach point,$(crossing_points),$(addsuffix -$(point),$(addprefix crossing-,$(CROSSING_BENCHES))))
 
-crossings: build
-	@mkdir -p build/crossings
-	@for pair in $(CROSSINGS); do \
-	  corner=$${pair%%:*}; volts=$${pair##*:}; \
-	  for bench in $(CROSSING_BENCHES); do \
-	    supplies="--at vdd=$$volts"; [ $$bench = pulses ] || supplies="$$supplies --at vddb=$$volts"; \
-	    signoff sim signoff/suislew.toml $$bench --corner $$corner $$supplies --samples 0 -j 1 \
-	      --out build/crossings/$$bench-$$corner-$$volts > build/crossings/$$bench-$$corner-$$volts.txt 2>&1; \
-	  done; \
-	done
+crossings: $(crossing_runs)
 	$(MAKE) --no-print-directory crossings-record
 
+# crossing-BENCH-CORNER-VOLTS; never a file, so it always runs
+# signoff sim exits 1 when a row is missed, and a miss at a crossing is a result to record, so
+# only a run that leaves no post log stops here.
+crossing-%: layout
+	@mkdir -p build/crossings
+	@set -- $(subst -, ,$*); bench=$$1; corner=$$2; volts=$$3; run=build/crossings/$*; \
+	config=signoff/suislew.toml; supplies="--at vdd=$$volts"; \
+	case $$bench in \
+	  trip) config=signoff/core.toml ;; \
+	  slew) supplies="$$supplies --at vddb=$$volts" ;; \
+	esac; \
+	command="signoff sim $$config $$bench --corner $$corner $$supplies --samples 0 -j 1 --out $$run"; \
+	commit=$$(git rev-parse --short HEAD) || exit 1; \
+	if git status --porcelain -- benches circuits layout signoff | grep -q .; then \
+	  commit="$$commit with uncommitted changes in benches, circuits, layout or signoff"; fi; \
+	echo "$$commit" > $$run.commit; echo "$$command" > $$run.command; \
+	echo "$$command"; rm -rf $$run; \
+	/usr/bin/time -f '%U %S' -o $$run.cpu $$command > $$run.log 2>&1; \
+	ls $$run/spec/$$bench/*/post.log > /dev/null 2>&1 || { tail -n 20 $$run.log; exit 1; }; \
+	grep '^row ' $$run.log || true
+
 crossings-record:
-	@rm -f doc/crossings.txt.new
-	@for pair in $(CROSSINGS); do \
-	  corner=$${pair%%:*}; volts=$${pair##*:}; \
-	  for bench in $(CROSSING_BENCHES); do \
-	    run=build/crossings/$$bench-$$corner-$$volts; \
-	    { echo "# $$bench at $$corner with every supply at $$volts V, schematic, run $$run (written by make crossings-record)"; \
-	      grep -h -E '^(count_[a-z0-9]+|idle|drop|step|spread|shift_low|shift_high) = ' $$run/spec/$$bench/*/post.log; \
-	    } >> doc/crossings.txt.new || exit 1; \
-	  done; \
-	done
+	@{ echo "# Corner crossings: ring cycles at the first flip-flop's clock pin, slow and cold at the high supply"; \
+	  echo "# and fast and hot at the low supply; run $(CROSSINGS_NAME), written by make crossings-record"; \
+	  for point in $(crossing_points); do \
+	    for bench in $(CROSSING_BENCHES); do \
+	      set -- $$(echo $$point | tr - ' '); corner=$$1; volts=$$2; run=build/crossings/$$bench-$$point; \
+	      logs=$$(ls $$run/spec/$$bench/*/post.log 2>/dev/null); \
+	      cells=$$(ls $$run/spec/$$bench/*/cells.spice 2>/dev/null); \
+	      [ $$(echo $$logs | wc -w) = 1 ] && [ $$(echo $$cells | wc -w) = 1 ] \
+	        && [ -s $$run.cpu ] && [ -s $$run.commit ] && [ -s $$run.command ] \
+	        || { echo "crossings: no single post log, cells, CPU time or commit in $$run" >&2; exit 1; }; \
+	      core=$$(grep -m1 '^\* core' $$cells | sed 's/^\* //'); \
+	      echo; \
+	      echo "## $$bench at $$corner with every supply at $$volts V"; \
+	      echo "# $$(cat $$run.command)"; \
+	      echo "# commit $$(cat $$run.commit), $$(awk '{ printf "%.0f", $$1 + $$2 }' $$run.cpu) s CPU"; \
+	      echo "# $${core:-core schematic}"; \
+	      grep '^row ' $$run.log | sed 's/^/# /'; \
+	      grep -h -E '^(count_[a-z0-9]+|idle|drop|step|spread|shift_low|shift_high) = ' $$logs \
+	        || { echo "crossings: no figures in $$logs" >&2; exit 1; }; \
+	    done; \
+	  done; } > doc/crossings.txt.new || { rm -f doc/crossings.txt.new; exit 1; }
 	mv doc/crossings.txt.new doc/crossings.txt
