@@ -5,10 +5,10 @@ xmpi out in pv vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 
 xmni out in nv gnd sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
 
 * STARVING PAIRS
-* twice the inverter devices, which keeps the straps' charge in the current budget; both
-* pairs drawn alike
-xmps pv vsp vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.70 as=0.70 pd=5.38 ps=5.38
-xmns nv vsn gnd gnd sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98
-xmpg pv vgp vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.70 as=0.70 pd=5.38 ps=5.38
-xmng nv vgn gnd gnd sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98
+* at the inverter widths: a narrower pair leaves less charge on pv and nv to carry a stage on
+* into a freeze, and less gate charge for the straps to move; both pairs drawn alike
+xmps pv vsp vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98
+xmns nv vsn gnd gnd sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xmpg pv vgp vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98
+xmng nv vgn gnd gnd sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
 .ends vco_stage
