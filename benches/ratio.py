@@ -9,11 +9,13 @@ from fractions import Fraction
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 from counts import ReadoutError, print_lines, read_text, supply  # noqa: E402
-from cycles import parse_time, read_waveform, rising_edges  # noqa: E402
+from cycles import crossing, parse_time, read_waveform, rising_edges  # noqa: E402
 
 MIN_EDGES = 8        # fewer in the fitted span and the ring counts as frozen
 LOCKED_SHARE = 10    # a tread moves by less than a tenth of the unlocked change
 LABEL_DENOMINATOR = 24
+MIN_FREEZES = 20     # a phase response needs this many freezes
+PHASE_GAP = 1 / 15   # largest gap between freeze phases, two of the ring's 30 transitions
 STACK_NODE = re.compile(r"^xvco_(x([0-9]+)_)?([pn]v)$")
 
 
@@ -31,12 +33,12 @@ def fitted_rate(times):
                for number, time in enumerate(times)) / spread
 
 
-def lost_times(times, events, guard):
-    """Ring time lost at each event, from edges numbered in order: (period, [lost at each event]).
+def span_offsets(times, events, guard):
+    """One period for all spans between events and each span's offset: (period, [offsets]).
 
     Every span between events keeps its own offset and all share one period, fitted by least
-    squares; an event's loss is the step in offset across it. Edges within guard after an event
-    are left out, because the freeze may still be under way.
+    squares. An offset is the time of edge number 0 on its span's line. Edges within guard after
+    an event are left out, because the freeze may still be under way.
     """
     events = sorted(events)
     spans = [[] for _ in range(len(events) + 1)]
@@ -55,7 +57,12 @@ def lost_times(times, events, guard):
         raise ReadoutError("every span between events holds a single edge, so no period can be fitted")
     period = sum((n - mean_n) * (t - mean_t)
                  for span, (mean_n, mean_t) in zip(spans, means) for n, t in span) / spread
-    offsets = [mean_t - period * mean_n for mean_n, mean_t in means]
+    return period, [mean_t - period * mean_n for mean_n, mean_t in means]
+
+
+def lost_times(times, events, guard):
+    """Ring time lost at each event: (period, [lost at each event]), the step in offset across it."""
+    period, offsets = span_offsets(times, sorted(events), guard)
     return period, [second - first for first, second in zip(offsets, offsets[1:])]
 
 
@@ -67,6 +74,26 @@ def measure(path, options, vdd):
     if len(fitted) < MIN_EDGES:
         return len(edges), None, len(fitted)
     return len(edges), fitted_rate(fitted) * options.period, len(fitted)
+
+
+def freezes(samples, start, stop, vdd, name="strap"):
+    """Each freeze of an active-low strap inside the window: (start, end) at its VDD/2 crossings."""
+    if samples[0][0] > start or samples[-1][0] < stop:
+        raise ReadoutError(f"{name} covers {samples[0][0]:.4g} s to {samples[-1][0]:.4g} s, "
+                           f"not the window {start:.4g} s to {stop:.4g} s")
+    middle = vdd / 2
+    found, onset = [], None
+    for previous, sample in zip(samples, samples[1:]):
+        if previous[1] > middle >= sample[1]:
+            onset = crossing(previous, sample, middle)
+        elif previous[1] < middle <= sample[1] and onset is not None:
+            end = crossing(previous, sample, middle)
+            if start < onset and end <= stop:
+                found.append((onset, end))
+            onset = None
+    if onset is not None and start < onset:
+        found.append((onset, stop))
+    return found
 
 
 def label(ratio):
@@ -201,6 +228,62 @@ def sweep(options):
     return lines
 
 
+def phase(options):
+    """Phase response: ring time lost by each freeze, less the freeze, against the phase it starts at."""
+    vdd = supply(options.vdd)
+    start, stop = parse_time(options.start_text), parse_time(options.stop_text)
+    guard = parse_time(options.guard_text)
+    if not start < stop:
+        raise ReadoutError("the window must end after it starts")
+    folder = options.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise ReadoutError("no folder given, set SIGNOFF_DIR or pass --dir")
+    edges = rising_edges(read_waveform(os.path.join(folder, f"{options.clock}.txt")), start, stop, vdd,
+                         options.clock)
+    events = freezes(read_waveform(os.path.join(folder, f"{options.strap}.txt")), start, stop, vdd,
+                     options.strap)
+    if not edges:
+        raise ReadoutError(f"no rising edge of {options.clock} in the window")
+    # A freeze needs clock edges before it and after its guard up to the next freeze to be
+    # measured. Leading freezes without edges before them are dropped with the edges they touch,
+    # and the edges end where the first later freeze that is not measured begins.
+    while events and not any(edge < events[0][0] for edge in edges):
+        edges = [edge for edge in edges if edge > events[0][0] + guard]
+        events = events[1:]
+    kept = []
+    for index, event in enumerate(events):
+        following = events[index + 1][0] if index + 1 < len(events) else stop
+        if not any(event[0] + guard < edge < following for edge in edges):
+            break
+        kept.append(event)
+    if len(kept) < len(events):
+        edges = [edge for edge in edges if edge < events[len(kept)][0]]
+    events = kept
+    if len(events) < MIN_FREEZES:
+        raise ReadoutError(f"{len(events)} freezes in the window, a phase response needs {MIN_FREEZES}")
+    period, offsets = span_offsets(edges, [onset for onset, _ in events], guard)
+
+    rows = []
+    for index, (onset, end) in enumerate(events):
+        lost = offsets[index + 1] - offsets[index]
+        rows.append((((onset - offsets[index]) / period) % 1.0, lost - (end - onset), end - onset))
+    rows.sort()
+    phases = [row[0] for row in rows]
+    gap = max([second - first for first, second in zip(phases, phases[1:])] + [phases[0] + 1 - phases[-1]])
+    if gap > PHASE_GAP:
+        raise ReadoutError(f"the freezes start at too few phases of the ring, a gap of {gap:.3f} of its "
+                           f"period is left; choose another spacing")
+
+    run_on = [row[1] * 1e12 for row in rows]
+    lines = [f"{'phase':>7} {'freeze (ps)':>11} {'lost less freeze (ps)':>21}"]
+    lines += [f"{where:>7.4f} {length * 1e12:>11.1f} {value:>21.2f}" for (where, _, length), value in zip(rows, run_on)]
+    lines += ["", f"freezes = {len(rows)}", f"ring_period_ps = {period * 1e12:.2f}",
+              f"phase_gap = {gap:.4f}", f"run_on_median_ps = {statistics.median(run_on):.2f}",
+              f"run_on_min_ps = {min(run_on):.2f}", f"run_on_max_ps = {max(run_on):.2f}",
+              f"run_on_spread_ps = {max(run_on) - min(run_on):.2f}"]
+    return lines
+
+
 def stack_nodes(path):
     """Wire capacitance and junction area and perimeter of every pv and nv of an extracted core."""
     text = read_text(path, "netlist")
@@ -296,6 +379,17 @@ def main(argv=None):
     sweep_parser.add_argument("--limit", type=float, help="widest tread allowed, a miss above it")
     sweep_parser.set_defaults(run=sweep)
 
+    phase_parser = commands.add_parser("phase", help="time lost per freeze against the ring phase it starts at")
+    phase_parser.add_argument("clock", help="ring clock waveform, read from NAME.txt")
+    phase_parser.add_argument("strap", help="active-low freeze strap waveform, read from NAME.txt")
+    phase_parser.add_argument("--dir", help="folder of the waveforms, default $SIGNOFF_DIR")
+    phase_parser.add_argument("--from", dest="start_text", required=True, help="window start, as 20n")
+    phase_parser.add_argument("--to", dest="stop_text", required=True, help="window end, as 600n")
+    phase_parser.add_argument("--guard", dest="guard_text", required=True,
+                              help="clock edges this long after a freeze starts are not fitted, as 1.5n")
+    phase_parser.add_argument("--vdd", help="supply in volts, default $SIGNOFF_VDD")
+    phase_parser.set_defaults(run=phase)
+
     caps_parser = commands.add_parser("caps", help="wire capacitance of every pv and nv, extracted core")
     caps_parser.add_argument("netlist", help="the core as Magic extracts it")
     caps_parser.set_defaults(run=caps)
@@ -312,7 +406,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     def produce():
-        if options.command != "caps":
+        if options.command in ("point", "sweep"):
             times(options)
         return options.run(options)
 

@@ -1,3 +1,4 @@
+import math
 import os
 import subprocess
 import sys
@@ -195,6 +196,68 @@ class StackNodes(unittest.TestCase):
         result = run_ratio("caps", os.path.join(CASES, "stack_nodes_none.spice"))
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("cannot read", result.stderr)
+
+
+# PHASE RESPONSE
+# Written by tests/cases/make_phase_cases.py: a 1.2 ns ring that loses each 400 ps freeze plus
+# 10 + 5 sin(2 pi phase) ps, from 20 ns on. phase_known steps the phases by the golden section,
+# phase_double doubles the run-on, phase_few has 12 freezes and phase_one_phase starts every
+# freeze near one phase.
+def phase(case, *swap):
+    names = list(swap) or ["clk", "vsn"]
+    return run_ratio("phase", *names, "--dir", os.path.join(CASES, case), "--from", "10n", "--to", "320n",
+                     "--guard", "1.5n")
+
+
+def phase_rows(result):
+    rows = []
+    for line in result.stdout.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] != "=" and not words[0].isalpha():
+            rows.append(tuple(float(word) for word in words))
+    return rows
+
+
+class PhaseResponse(unittest.TestCase):
+    def assertFails(self, result, message):
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn(message, result.stderr)
+
+    def test_known(self):
+        result = phase("phase_known")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        values = figures(result)
+        self.assertEqual(values["freezes"], "50")
+        self.assertAlmostEqual(float(values["ring_period_ps"]), 1200.0, delta=0.01)
+        self.assertAlmostEqual(float(values["run_on_spread_ps"]), 10.0, delta=0.1)
+        rows = phase_rows(result)
+        self.assertEqual(len(rows), 50)
+        for where, length, run_on in rows:
+            self.assertAlmostEqual(length, 400.0, delta=0.1)
+            self.assertAlmostEqual(run_on, 10 + 5 * math.sin(2 * math.pi * where), delta=0.05)
+
+    def test_double_run_on(self):
+        known = figures(phase("phase_known"))
+        double = figures(phase("phase_double"))
+        self.assertAlmostEqual(float(double["run_on_spread_ps"]), 2 * float(known["run_on_spread_ps"]), delta=0.2)
+        self.assertAlmostEqual(float(double["run_on_median_ps"]), 20.0, delta=1.0)
+
+    def test_one_phase(self):
+        self.assertFails(phase("phase_one_phase"), "too few phases")
+
+    def test_few_freezes(self):
+        self.assertFails(phase("phase_few"), "12 freezes")
+
+    def test_swapped(self):
+        self.assertFails(phase("phase_known", "vsn", "clk"), "freezes in the window")
+
+    def test_missing(self):
+        self.assertFails(phase("phase_absent"), "cannot read")
+
+    def test_garbled(self):
+        result = run_ratio("phase", "ratio_garbled", "vsn", "--dir", CASES, "--from", "10n", "--to", "320n",
+                           "--guard", "1.5n")
+        self.assertNotEqual(result.returncode, 0)
 
 
 if __name__ == "__main__":
