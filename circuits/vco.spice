@@ -1,19 +1,22 @@
 * Fifteen-stage starved ring with run gate and clock tap
 .subckt vco run vsn vsp vgn vgp clk vdd gnd
 * STAGE 1, RUN GATE
-* run low opens the series nMOS, so the running wavefront finishes and the ring parks with n1 high
+* run low opens the nMOS under the pairs, so the running wavefront finishes and the ring parks
+* with n1 high. The run nMOS stands below the pairs, not between the inverter and the pairs: a
+* node inside the stack would feed stage 1 on into a freeze by more than the other stages.
 xmpi n1 n15 pv vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98
-xmni n1 n15 nr gnd sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
-* twice the inverter nMOS, so the extra series device costs little speed
-xmnr nr run nv gnd sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98
+xmni n1 n15 nv gnd sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
 xmps pv vsp vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98
-xmns nv vsn gnd gnd sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xmns nv vsn gr gnd sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
 xmpg pv vgp vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98
-xmng nv vgn gnd gnd sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xmng nv vgn gr gnd sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
+* twice both pairs, so the series device costs stage 1 little speed
+xmnr gr run gnd gnd sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.70 as=0.70 pd=5.38 ps=5.38
 * keeper holds the parked n1 high; long and narrow, so it cannot lift a low n1 within half a period
-* Its series pMOS is off while run is high, so the keeper cannot pull n1 back during a freeze.
-xmk n1 n2 kx vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmkr kx run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Its series pMOS sits at n1 and is off while run is high, so no keeper charge reaches n1 during
+* a run.
+xmkr n1 run kx vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmk kx n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * STAGES 2 TO 15
 x2 n1 n2 vsn vsp vgn vgp vdd gnd vco_stage
