@@ -1,6 +1,6 @@
 # SWEEPS
 SWEEP_CONFIG := signoff/suislew.toml
-SWEEP_SLEW_CORNERS := tt ss_cold
+SWEEP_SLEW_CORNERS := tt ss_cold ff_hot
 SWEEP_PULSES_CORNERS := tt ss_cold ff_hot
 SWEEP_RUN_FALL_CORNERS := ss_cold ff_hot
 

@@ -26,6 +26,10 @@ Every figure quoted in the documents names one of these runs. Their folders unde
 | freeze-buffer | the same in a copy with a minimum inverter (pMOS 0.84/0.15, nMOS 0.42/0.15) between n15 and the tap Schmitt | widest tread 1 %, 3/2 from 96 to 97 %; ratio 1.470629 at 100 % against 1.391328 in run freeze, a ring 5.7 % faster; 457 CPU s |
 | freeze-both | the same in a copy with both changes | widest tread 1 %, 3/2 from 97 to 98 %; ratio 1.481490 at 100 %; 471 CPU s |
 | freeze-fine | the freeze bench at 0.25 % steps of freeze length around each widest tread (`--at scale=` 1.06 to 1.1, and in the copies of runs freeze-keeper, freeze-buffer and freeze-both 1.09 to 1.12, 0.95 to 0.98 and 0.96 to 0.99), fitted with `benches/ratio.py sweep` over each 0.25 % grid | committed ring 4/3 from 106.5 to 109.75 %, widest tread 3.25 %; keeper gated by run 4/3 from 109.25 to 110.5 %, 1.25 %; tap buffer 3/2 from 95.25 to 97 %, 1.75 %; both 3/2 from 96.75 to 98.25 %, 1.5 %; 374, 303, 296 and 322 CPU s |
+| phase-base | `make phase PHASE_NAME=phase-base` in a copy of commit 8b8742d (pairs at twice the inverter devices, run nMOS between the stage-1 inverter and its pairs) | spread of the time lost per freeze over the ring's phase 22.0 ps at ss_cold, 12.3 ps at tt and 10.6 ps at ff_hot; ring periods 1739, 1159 and 903 ps; about 45 CPU s a corner |
+| phase-1 | `make phase PHASE_NAME=phase-1` at commit 824ca7a (pairs at the inverter widths) | doc/phase.txt of that commit: spread 24.1, 9.3 and 11.4 ps at ss_cold, tt and ff_hot; ring periods 2333, 1515 and 1161 ps; 41 to 47 CPU s a corner. At ss_cold the responses lie between 13 and 23 ps except near phase 0.9 of the clock, where they dip to 3.4 ps and peak at 27.5 ps |
+| stack-caps | a scratch deck at tt: one vco_stage driving a second, pairs off (vsn low, vsp high), 1 A AC into pv (input high), nv (input low) or the output (input high, so less nv) at 1 MHz, each node biased through 1 Gohm | pairs at twice the inverter: pv 4.02 fF, nv 2.85 fF, output 2.46 fF, so pv/output 1.64 and nv/output 1.16; pairs at the inverter widths: pv 2.50, nv 1.72, output 2.65 fF, ratios 0.94 and 0.65. No wiring |
+| phase-stage1 | the phase bench (`signoff sim signoff/suislew.toml phase --corner C --schematic -j 1`) in scratch copies of commit 824ca7a with stage 1 changed; spreads at ss_cold, tt and ff_hot | run nMOS shorted: 13.0 ps at ss_cold. Keeper removed: 23.0 ps at ss_cold. Run nMOS (2.4 um) below the pairs, between their sources and gnd: 13.1, 12.9 and 15.5 ps; the same without keeper 11.1 ps at ff_hot; with the run nMOS at 4.8 um 12.2, 9.3 and 15.3 ps; 4.8 um and the keeper's series pMOS moved to n1: 16.9, 12.8 and 11.8 ps; 2.4 um and the series pMOS at n1 (kept): 14.6, 12.3 and 12.2 ps. Other probes: a pMOS of 0.6 um on pv gated by vsn and an nMOS of 0.42 um on nv gated by vsp, each with source and drain on the stack node, to cancel the gate kick: 21.3 ps at ss_cold and 12.0 ps at tt; strap edges of 300 ps in place of 60 ps: 47.6 ps at ss_cold (150 ps left too few phases covered) |
 
 ## On the extracted core
 
