@@ -30,6 +30,8 @@ Every figure quoted in the documents names one of these runs. Their folders unde
 | phase-1 | `make phase PHASE_NAME=phase-1` at commit 824ca7a (pairs at the inverter widths) | doc/phase.txt of that commit: spread 24.1, 9.3 and 11.4 ps at ss_cold, tt and ff_hot; ring periods 2333, 1515 and 1161 ps; 41 to 47 CPU s a corner. At ss_cold the responses lie between 13 and 23 ps except near phase 0.9 of the clock, where they dip to 3.4 ps and peak at 27.5 ps |
 | stack-caps | a scratch deck at tt: one vco_stage driving a second, pairs off (vsn low, vsp high), 1 A AC into pv (input high), nv (input low) or the output (input high, so less nv) at 1 MHz, each node biased through 1 Gohm | pairs at twice the inverter: pv 4.02 fF, nv 2.85 fF, output 2.46 fF, so pv/output 1.64 and nv/output 1.16; pairs at the inverter widths: pv 2.50, nv 1.72, output 2.65 fF, ratios 0.94 and 0.65. No wiring |
 | phase-stage1 | the phase bench (`signoff sim signoff/suislew.toml phase --corner C --schematic -j 1`) in scratch copies of commit 824ca7a with stage 1 changed; spreads at ss_cold, tt and ff_hot | run nMOS shorted: 13.0 ps at ss_cold. Keeper removed: 23.0 ps at ss_cold. Run nMOS (2.4 um) below the pairs, between their sources and gnd: 13.1, 12.9 and 15.5 ps; the same without keeper 11.1 ps at ff_hot; with the run nMOS at 4.8 um 12.2, 9.3 and 15.3 ps; 4.8 um and the keeper's series pMOS moved to n1: 16.9, 12.8 and 11.8 ps; 2.4 um and the series pMOS at n1 (kept): 14.6, 12.3 and 12.2 ps. Other probes: a pMOS of 0.6 um on pv gated by vsn and an nMOS of 0.42 um on nv gated by vsp, each with source and drain on the stack node, to cancel the gate kick: 21.3 ps at ss_cold and 12.0 ps at tt; strap edges of 300 ps in place of 60 ps: 47.6 ps at ss_cold (150 ps left too few phases covered) |
+| phase-2 | `make phase PHASE_NAME=phase-2` at commit c29646c (stage 1 with its run nMOS below the pairs and the keeper's series pMOS at n1, the variant kept from run phase-stage1) | doc/phase.txt: spread 14.6, 12.3 and 12.2 ps at ss_cold, tt and ff_hot; ring periods 2314, 1500 and 1149 ps; about 45 CPU s a corner |
+| sweep-sch-ss | `signoff sim signoff/suislew.toml sweep_slew --corner ss_cold --schematic -j 3 --at scale=0.86,...,1.14` at commit 0049327 (the core's schematic, with the stage 1 of run phase-2 and the landed sensor), fitted as `make sweep-slew-record` does | widest tread 9 %, 2/3 from 99 to 108 %; treads of 1 and 2 % at 7/11, 9/14 and 8/13 and 4 % at 9/13; ratio 0.6667 at 100 %, unlocked change 0.0040 for each 1 %; count 115 at 100 % in the 400 ns window |
 
 ## On the extracted core
 
