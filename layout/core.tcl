@@ -28,8 +28,18 @@ proc snap5 {value} {
     return [format %.3f [expr {round($value * 200.0) / 200.0}]]
 }
 
+# Ring cells are painted through a frame: origin, then a mirror in x and in y (1 or -1).
+set frame {0 0 1 1}
+set painting 1
 proc rect {layer x1 y1 x2 y2} {
-    box values [snap5 $x1] [snap5 $y1] [snap5 $x2] [snap5 $y2]
+    if {!$::painting} return
+    lassign $::frame ox oy sx sy
+    set ax1 [expr {$ox + $sx * $x1}]
+    set ax2 [expr {$ox + $sx * $x2}]
+    set ay1 [expr {$oy + $sy * $y1}]
+    set ay2 [expr {$oy + $sy * $y2}]
+    box values [snap5 [expr {min($ax1, $ax2)}]] [snap5 [expr {min($ay1, $ay2)}]] \
+        [snap5 [expr {max($ax1, $ax2)}]] [snap5 [expr {max($ay1, $ay2)}]]
     paint $layer
 }
 
@@ -396,71 +406,6 @@ proc block {name spec} {
     }
 }
 
-# RING CELLS
-# Stage 1, vco_stage and the tap share one grid, so straps, rails and the ring track run
-# straight through abutting cells. The ring track is the lowest gate track: a stage's input
-# comes in on its left and its output, brought down and up past the gate contacts, leaves
-# on its right. The run and keeper tracks are spare in vco_stage. Each strap has an empty
-# slot or a spare track on both sides, because the coupling to the neighbouring strap was a
-# third of each slew strap's wiring charge.
-set ring_nmos_height 0.0
-set ring_pmos_height 0.0
-foreach {type subckt inst} {n vco_stage xmns n vco_stage xmni n vco xmnr n schmitt xmn1
-                            p vco_stage xmps p vco_stage xmpi p vco xmk p schmitt xmp1} {
-    lassign [device_size $subckt $inst 1] w l
-    set cell [device_cell $type $w $l]
-    lassign $device_box($cell) bx1 by1 bx2 by2
-    if {$type eq "n"} {
-        set ring_nmos_height [expr {max($ring_nmos_height, $by2 - $by1)}]
-    } else {
-        set ring_pmos_height [expr {max($ring_pmos_height, $by2 - $by1)}]
-    }
-}
-set ring_grid [dict create aligned 1 gate_p {} nmos_height $ring_nmos_height pmos_height $ring_pmos_height \
-    gate_n {{in out} run vsn {} vgn n2 {} vgp {} vsp} bottom {nv nr} top {pv spare} jumpers {}]
-set straps {vsn vgn vgp vsp}
-
-proc strap_edges {} {
-    set edges {}
-    foreach net $::straps {
-        lappend edges [list $net gate_n left] [list $net gate_n right]
-    }
-    return $edges
-}
-
-# The inverter pair stands first, then the slew pair and the ground pair side by side, alike.
-block vco_stage [dict merge $ring_grid [dict create \
-    pmos {{vco_stage xmpi 1 pv in out 1} {vco_stage xmps 1 vdd vsp pv} {vco_stage xmpg 1 vdd vgp pv}} \
-    nmos {{vco_stage xmni 1 nv in out 1} {vco_stage xmns 1 gnd vsn nv} {vco_stage xmng 1 gnd vgn nv}} \
-    edges [concat [strap_edges] {{in gate_n left} {out gate_n right}}]]]
-set stage_pitch $block_width(vco_stage)
-
-# Stage 1 takes the run nMOS under its keeper, so its inverter stands third and its input
-# lies close to stage 15 across the rail.
-block stage1 [dict merge $ring_grid [dict create \
-    top {pv kx} \
-    pmos {{vco xmps 1 vdd vsp pv} {vco xmpg 1 vdd vgp pv} {vco xmpi 1 pv in out 1} {vco xmkr 1 vdd run kx} {vco xmk 1 kx n2 out 1}} \
-    nmos {{vco xmns 1 gnd vsn nv} {vco xmng 1 gnd vgn nv} {vco xmni 1 nr in out 1} {vco xmnr 1 nv run nr}} \
-    edges [concat [strap_edges] {{in gate_n left} {out gate_n right} {run gate_n left} {n2 gate_n right}}]]]
-set first_width $block_width(stage1)
-
-# Clock tap, on the ring grid: the inverter next to stage 15, then the Schmitt. Its input track
-# runs the whole width, so stage 15 and the first stage both reach it. The Schmitt's input
-# sits on the run track and its output on the keeper track. The supply jumpers stand beside
-# the last Schmitt column, so the cell is drawn once to find its width.
-set tap_spec [dict merge $ring_grid [dict create \
-    gate_n {in mid vsn {} vgn out {} vgp {} vsp} \
-    bottom {x vdd} \
-    top {y gnd} \
-    pmos {{vco xmtp 1 vdd in mid 1} {schmitt xmp1 1 vdd mid y} {schmitt xmp2 1 y mid out 1} {schmitt xmp3 1 y out gnd}} \
-    nmos {{vco xmtn 1 gnd in mid 1} {schmitt xmn1 1 gnd mid x} {schmitt xmn2 1 x mid out 1} {schmitt xmn3 1 x out vdd}} \
-    jumpers {{vdd 0.0} {gnd 0.8}} \
-    edges [concat [strap_edges] {{in gate_n left} {in gate_n right}}]]]
-block tap_probe $tap_spec
-set tap_width $block_width(tap_probe)
-cellname delete tap_probe
-block tap [dict merge $tap_spec [dict create \
-    jumpers [list [list vdd [expr {$tap_width - 0.43}]] [list gnd [expr {$tap_width - 1.23}]]]]]
 
 # SENSORS
 # Gate tracks are split, nMOS gates below and pMOS gates above, so gate stubs never meet.
@@ -513,16 +458,16 @@ set slew_spec [dict create \
     gate_n $slew_gates gate_p $slew_gates \
     top {y gnd no vsn vsp} \
     jumpers $slew_jumpers \
-    edges {{pad gate_n left} {slew_en gate_n left} {vsn top right} {vsp top right}}]
+    edges {{pad gate_n left} {slew_en gate_n left} {vsn bottom right} {vsp bottom right}}]
 set ground_spec [dict create \
     pmos $ground_pmos nmos $ground_nmos \
     bottom {vgn spare vgp} \
     gate_n $ground_gates gate_p $ground_gates \
     top {p1 vgn spare vgp} \
     jumpers $ground_jumpers \
-    edges {{gndi gate_n left} {ground_en gate_n left} {vgn top right} {vgp top right}}]
+    edges {{gndi gate_n left} {ground_en gate_n left} {vgn bottom right} {vgp bottom right}}]
 
-# Both sensors take the taller one's vdd height, so their rails meet.
+# Both sensors take the taller one's vdd height.
 block slew_probe $slew_spec
 block ground_probe $ground_spec
 set sensor_vdd [expr {max($block_vdd(slew_probe), $block_vdd(ground_probe))}]
@@ -531,109 +476,662 @@ cellname delete ground_probe
 block slew_sensor [dict merge $slew_spec [dict create vdd_y $sensor_vdd]]
 block ground_sensor [dict merge $ground_spec [dict create vdd_y $sensor_vdd]]
 
-# TOP CELL
-# Folded row: stages 1 to 8 run right along y > 0, stages 9 to 15 come back, turned by
-# 180 degrees, along y < 0 and end at the tap. Both rows share the gnd rail at y = 0. The
-# return row is shifted so that stage 9's input gate lies right under stage 8's output, and
-# the fold and the return to stage 1 cross little more than the rail.
-load core
-proc slot_x {slot} {
-    return [expr {$::first_width + ($slot - 1) * $::stage_pitch}]
+
+# RING GEOMETRY
+# The ring is painted device by device in two rows that share the gnd rail at y = 0. Every
+# row is drawn in the frame of the top row (nMOS next to the rail, pMOS above it) and is
+# mirrored into place by the frame. Heights are fixed by the straps: each row has a band of
+# two strap tracks between the rail and its nMOS and another between its pMOS and its vdd
+# rail, and nothing else runs in these bands.
+set diff_gap 0.27      ;# between diffusions of different nets
+set contact_width 0.29 ;# licon with 0.06 to the gate on either side
+set endcap 0.13
+set low_pad 0.54       ;# vgn track, the lower one in the band
+set high_pad 0.89      ;# vsn track, 0.35 over vgn so that via2 pads clear the other track
+set band_gap 0.51      ;# diffusion edge to the high track
+
+proc ring_width {type list} {
+    set width 0.0
+    foreach {subckt inst} $list {
+        lassign [device_size $subckt $inst 1] w l
+        set width [expr {max($width, $w)}]
+    }
+    return $width
 }
-lassign [dict get $track vco_stage gate_n in] ring_y in_start in_end
-lassign [dict get $track vco_stage gate_n out] ring_y out_start out_end
-set stage_gate [expr {$in_end - 0.16}]
-set stage_output [expr {$out_start + 0.16}]
-set shift [expr {$stage_output + $stage_gate - $stage_pitch}]
+set nmos_width [ring_width n {vco_stage xmni vco_stage xmns vco_stage xmng vco xmni vco xmns vco xmng}]
+set pmos_width [ring_width p {vco_stage xmpi vco_stage xmps vco_stage xmpg vco xmpi vco xmps vco xmpg}]
+set nmos_top [expr {$high_pad + $band_gap + $nmos_width}]
+set pmos_bottom [expr {$nmos_top + 0.72}]
+set pmos_top [expr {$pmos_bottom + $pmos_width}]
+set vdd_y [expr {$pmos_top + $band_gap + $high_pad}]
+# middle of the row: ring track (li) and input pads above, poly jogs below
+set ring_y [expr {$nmos_top + 0.36}]
 
-box values 0 0 0 0
-getcell stage1 child 0 0 parent 0 0
-for {set stage 2} {$stage <= 8} {incr stage} {
-    getcell vco_stage child 0 0 parent [snap5 [slot_x [expr {$stage - 1}]]] 0
+# FRAME
+proc frame {ox oy sx sy} {
+    set ::frame [list $ox $oy $sx $sy]
 }
-set return_x [expr {[slot_x 7] + $shift}]
-for {set stage 9} {$stage <= 15} {incr stage} {
-    set x [expr {$return_x - ($stage - 9) * $stage_pitch}]
-    getcell vco_stage 180 child 0 0 parent [snap5 [expr {$x + $stage_pitch}]] 0
+
+# DEVICE CHAIN
+# items: {r NET CONTACT ?WIDTH?} for a diffusion region, {g NET SUBCKT INST} for a gate.
+# CONTACT is 0, 1, left or right. nMOS hang down from nmos_top, pMOS stand on pmos_bottom, so
+# a wider device grows away from the middle of the row. Where a region joins a narrow and a
+# wide gate, its wide part keeps 0.075 from the narrow gate's endcap.
+# Returns one list per item: kind net x1 x2 y1 y2 and, for a contacted region, its licon box.
+proc chain {type x0 items} {
+    set placed {}
+    set x $x0
+    foreach item $items {
+        if {[lindex $item 0] eq "g"} {
+            lassign $item kind net subckt inst
+            lassign [device_size $subckt $inst 1] w l
+            if {$type eq "n"} {
+                set y1 [expr {$::nmos_top - $w}]
+                set y2 $::nmos_top
+            } else {
+                set y1 $::pmos_bottom
+                set y2 [expr {$::pmos_bottom + $w}]
+            }
+            lappend placed [list g $net $x [expr {$x + $l}] $y1 $y2]
+            set x [expr {$x + $l}]
+        } else {
+            lassign $item kind net contact width
+            lappend placed [list r $net $x $width $contact]
+            set x [expr {$x + ($width eq "" ? 0.0 : $width)}]
+        }
+    }
+
+    # region widths that were left open depend on the neighbouring gates
+    set result {}
+    set count [llength $placed]
+    set x $x0
+    for {set index 0} {$index < $count} {incr index} {
+        set item [lindex $placed $index]
+        if {[lindex $item 0] eq "g"} {
+            lassign $item kind net gx1 gx2 y1 y2
+            set l [expr {$gx2 - $gx1}]
+            lappend result [list g $net $x [expr {$x + $l}] $y1 $y2]
+            set x [expr {$x + $l}]
+            continue
+        }
+        lassign $item kind net rx width contact
+        set left [expr {$index > 0 ? [lindex $placed [expr {$index - 1}]] : ""}]
+        set right [expr {$index < $count - 1 ? [lindex $placed [expr {$index + 1}]] : ""}]
+        set ranges {}
+        foreach gate [list $left $right] {
+            if {$gate ne ""} {lappend ranges [lrange $gate 4 5]}
+        }
+        set stepped [expr {[llength $ranges] == 2 && [lindex $ranges 0] ne [lindex $ranges 1]}]
+        if {$width eq ""} {
+            set width [expr {$stepped ? 0.325 : ($contact ne "0" ? $::contact_width : 0.21)}]
+        }
+        lappend result [list r $net $x [expr {$x + $width}] $ranges $contact $stepped]
+        set x [expr {$x + $width}]
+    }
+
+    # paint
+    set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
+    set contact_layer [expr {$type eq "n" ? "ndiffc" : "pdiffc"}]
+    set out {}
+    foreach item $result {
+        if {[lindex $item 0] eq "g"} {
+            lassign $item kind net x1 x2 y1 y2
+            rect $diff $x1 $y1 $x2 $y2
+            rect poly $x1 [expr {$y1 - $::endcap}] $x2 [expr {$y2 + $::endcap}]
+            lappend out $item
+            continue
+        }
+        lassign $item kind net x1 x2 ranges contact stepped
+        set y1 [tcl::mathfunc::max {*}[lmap range $ranges {lindex $range 0}]]
+        set y2 [tcl::mathfunc::min {*}[lmap range $ranges {lindex $range 1}]]
+        rect $diff $x1 $y1 $x2 $y2
+        if {$stepped} {
+            lassign $ranges left right
+            set wide_width [expr {min($x2 - $x1 - 0.075, $::contact_width)}]
+            if {[lindex $left 1] - [lindex $left 0] > [lindex $right 1] - [lindex $right 0]} {
+                rect $diff $x1 [lindex $left 0] [expr {$x1 + $wide_width}] [lindex $left 1]
+            } else {
+                rect $diff [expr {$x2 - $wide_width}] [lindex $right 0] $x2 [lindex $right 1]
+            }
+        }
+        set box {}
+        if {$contact ne "0"} {
+            switch -- $contact {
+                left {set cx1 [expr {$x1 + 0.06}]}
+                right {set cx1 [expr {$x2 - 0.23}]}
+                default {set cx1 [expr {($x1 + $x2) / 2.0 - 0.085}]}
+            }
+            set box [list $cx1 [expr {$y1 + 0.06}] [expr {$cx1 + 0.17}] [expr {$y2 - 0.06}]]
+            lassign $box bx1 by1 bx2 by2
+            rect $contact_layer $bx1 $by1 $bx2 $by2
+            rect locali $bx1 [expr {$by1 - 0.08}] $bx2 [expr {$by2 + 0.08}]
+        }
+        lappend out [list r $net $x1 $x2 $y1 $y2 $box]
+    }
+    return $out
 }
-set tap_end [expr {$return_x - 6 * $stage_pitch}]
-set tap_x [expr {$tap_end - $tap_width}]
-getcell tap 180 child 0 0 parent [snap5 $tap_end] 0
 
-proc riser {x y1 y2} {
-    via2 $x $y1
-    via2 $x $y2
-    vline metal3 $x [expr {min($y1, $y2) - 0.2}] [expr {max($y1, $y2) + 0.2}] $::jumper_w
+proc item {placed net {kind r} {which 0}} {
+    set found [lsearch -all -inline -index 1 [lsearch -all -inline -index 0 $placed $kind] $net]
+    if {[llength $found] <= $which} {error "no $kind $net in chain"}
+    return [lindex $found $which]
 }
-# fold, n8
-riser [expr {[slot_x 7] + $stage_output + 0.4}] $ring_y [expr {-$ring_y}]
-# return, n15 to stage 1 and the tap, clear of the gate vias on both sides
-lassign [dict get $track stage1 gate_n in] ring_y first_start first_end
-riser [expr {$first_end - 0.16 - 0.95}] $ring_y [expr {-$ring_y}]
-# keeper gate, n2, along the spare track of stage 2 and down to its output
-set n2_y $track_y(stage1,gate_n,n2)
-set n2_x [expr {[slot_x 1] + ($out_start + $out_end) / 2.0}]
-hline metal2 $n2_y $first_width [expr {$n2_x + 0.19}] $track_w
-riser $n2_x $n2_y $ring_y
 
-# SENSOR PLACEMENT
-# The gap between the sensors and the rows holds the strap and vdd risers, measured from
-# the left end of the rows.
-set row_left [expr {min(0.0, $tap_x)}]
-set gap_width 6.6
-set slew_x [expr {$row_left - $gap_width - $block_width(slew_sensor)}]
-set sensor_gap 2.0
-set ground_x [expr {$slew_x - $sensor_gap - $block_width(ground_sensor)}]
-getcell slew_sensor child 0 0 parent [snap5 $slew_x] 0
-getcell ground_sensor child 0 0 parent [snap5 $ground_x] 0
+proc chain_end {placed} {
+    return [lindex $placed end 3]
+}
 
-# rails
-hline metal2 0.0 [expr {$ground_x + $block_width(ground_sensor)}] $slew_x $rail_w
-hline metal2 $sensor_vdd [expr {$ground_x + $block_width(ground_sensor)}] $slew_x 0.4
-hline metal2 0.0 [expr {$slew_x + $block_width(slew_sensor)}] 0 $rail_w
+# centre of a region's licon
+proc contact_x {region} {
+    lassign [lindex $region 6] x1 y1 x2 y2
+    return [expr {($x1 + $x2) / 2.0}]
+}
 
-set ring_vdd $block_vdd(vco_stage)
-set vdd_x [expr {$row_left - 5.0}]
-hline metal2 $ring_vdd $vdd_x 0 0.4
-hline metal2 [expr {-$ring_vdd}] $vdd_x $tap_x 0.4
-hline metal2 $sensor_vdd [expr {$slew_x + $block_width(slew_sensor)}] $vdd_x 0.4
-via2 $vdd_x $ring_vdd
-via2 $vdd_x [expr {-$ring_vdd}]
-via2 $vdd_x $sensor_vdd
-vline metal3 $vdd_x [expr {-$ring_vdd - 0.2}] [expr {$sensor_vdd + 0.2}] $jumper_w
+proc contact_y {region} {
+    lassign [lindex $region 6] x1 y1 x2 y2
+    return [expr {($y1 + $y2) / 2.0}]
+}
 
-# STRAPS
-# Each strap leaves both rows on met2 to its own met3 riser in the gap. The sensor outputs
-# reach the risers on met4, the ground sensor's across the slew sensor. A strap never runs
-# beside its complement (vsn and vsp, vgn and vgp), which swings the other way.
-set riser_x [dict create vsn [expr {$row_left - 1.0}] vgn [expr {$row_left - 1.8}] \
-    vsp [expr {$row_left - 2.6}] vgp [expr {$row_left - 3.4}]]
-set feed_y [dict create vsn 1.5 vgn 2.5 vsp 3.5 vgp 4.5]
-set feed_x [dict create vsn [expr {$row_left - 4.2}] vsp [expr {$row_left - 5.8}] \
-    vgn [expr {$slew_x - 1.6}] vgp [expr {$slew_x - 0.4}]]
-set sensor_of [dict create vsn slew_sensor vsp slew_sensor vgn ground_sensor vgp ground_sensor]
-set sensor_x [dict create slew_sensor $slew_x ground_sensor $ground_x]
-foreach net $straps {
-    set x [dict get $riser_x $net]
-    set y $track_y(vco_stage,gate_n,$net)
-    hline metal2 $y 0 [expr {$x - 0.19}] $track_w
-    hline metal2 [expr {-$y}] $tap_x [expr {$x - 0.19}] $track_w
+# POLY AND METAL PADS
+# A poly pad: licon, poly around it and li over it. Poly reaches 0.08 past the licon on the
+# two sides across poly_wide (x or y) and 0.05 on the others; li reaches 0.08 past it on the
+# two sides across li_wide.
+proc poly_pad {x y {poly_wide x} {li_wide x}} {
+    set px [expr {$poly_wide eq "x" ? 0.165 : 0.135}]
+    set py [expr {$poly_wide eq "x" ? 0.135 : 0.165}]
+    rect poly [expr {$x - $px}] [expr {$y - $py}] [expr {$x + $px}] [expr {$y + $py}]
+    rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    set lx [expr {$li_wide eq "x" ? 0.165 : 0.085}]
+    set ly [expr {$li_wide eq "x" ? 0.085 : 0.165}]
+    rect locali [expr {$x - $lx}] [expr {$y - $ly}] [expr {$x + $lx}] [expr {$y + $ly}]
+}
+
+# mcon whose met1 is wide rather than tall, and via1 likewise, next to the rails
+proc mcon_wide {x y} {
+    rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+}
+
+proc via1_wide {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# poly, li and met1 up to a met2 strap pad
+proc strap_pad {x y} {
+    poly_pad $x $y
+    mcon $x $y
+    via1 $x $y
+}
+
+# gate column from the edge of the diffusion to a pad at height y
+proc gate_to {gate y} {
+    lassign $gate kind net x1 x2 y1 y2
+    if {$y < $y1} {
+        rect poly $x1 [expr {$y - 0.1}] $x2 $y1
+    } else {
+        rect poly $x1 $y2 $x2 [expr {$y + 0.1}]
+    }
+}
+
+# li from a region's licon to the rail at height y
+proc rail_column {region y} {
+    lassign [lindex $region 6] x1 y1 x2 y2
+    rect locali $x1 [expr {min($y, $y1)}] $x2 [expr {max($y, $y2)}]
+}
+
+# met1 link between the licons of two regions of one node
+proc stack_link {first second} {
+    set y [contact_y $first]
+    set x1 [contact_x $first]
+    set x2 [contact_x $second]
+    mcon $x1 $y
+    mcon $x2 $y
+    rect metal1 [expr {min($x1, $x2) - 0.145}] [expr {$y - 0.115}] [expr {max($x1, $x2) + 0.145}] [expr {$y + 0.115}]
+}
+
+# li column joining the nMOS and pMOS licons of one output
+proc output_column {nregion pregion} {
+    lassign [lindex $nregion 6] x1 ny1 x2 ny2
+    lassign [lindex $pregion 6] px1 py1 px2 py2
+    rect locali $x1 [expr {$ny1 - 0.08}] $x2 [expr {$py2 + 0.08}]
+}
+
+# Input pad in the gap left of the output column, fed by the ring track from the left, and the
+# poly jog under the output column to the gate.
+proc input_pad {pad_x gate} {
+    lassign $gate kind net gx1 gx2
+    rect polycont [expr {$pad_x - 0.085}] [expr {$::ring_y - 0.085}] [expr {$pad_x + 0.085}] [expr {$::ring_y + 0.085}]
+    rect poly [expr {$pad_x - 0.135}] [expr {$::nmos_top + 0.075}] [expr {$pad_x + 0.135}] [expr {$::ring_y + 0.165}]
+    rect locali [expr {$pad_x - 0.085}] [expr {$::ring_y - 0.165}] [expr {$pad_x + 0.085}] [expr {$::ring_y + 0.165}]
+    rect poly [expr {min($pad_x - 0.135, $gx1)}] [expr {$::nmos_top + 0.075}] [expr {max($pad_x + 0.135, $gx2)}] [expr {$::nmos_top + 0.225}]
+}
+
+# shared gate of an nMOS and a pMOS across the middle
+proc gate_bridge {ngate pgate} {
+    set x1 [expr {max([lindex $ngate 2], [lindex $pgate 2])}]
+    set x2 [expr {min([lindex $ngate 3], [lindex $pgate 3])}]
+    if {$x2 - $x1 < 0.15} {
+        set x1 [lindex $pgate 2]
+        set x2 [lindex $pgate 3]
+    }
+    rect poly $x1 $::nmos_top $x2 $::pmos_bottom
+}
+
+# li track along the middle of the row
+proc ring_track {x1 x2} {
+    rect locali [expr {min($x1, $x2)}] [expr {$::ring_y - 0.085}] [expr {max($x1, $x2)}] [expr {$::ring_y + 0.085}]
+}
+
+# STAGE
+# Drawn with the signal running right: output column, inverter gate, stack node, slew gate,
+# rail, ground-bounce gate, stack node. The input pad stands in the gap left of the output
+# column and the ring track runs from the output column to the next stage's pad. The stack
+# nodes need no li: a met1 link over each row joins their two licons. Strap pads hang below
+# and above the rows, each offset away from the rail column between them.
+proc stage {subckt names} {
+    lassign $names pv nv
+    set n [chain n 0 [list {r out 1} [list g in $subckt xmni] {r nv 1} [list g vsn $subckt xmns] \
+        {r gnd 1} [list g vgn $subckt xmng] {r nv 1}]]
+    set p [chain p 0 [list {r out 1} [list g in $subckt xmpi] {r pv 1} [list g vsp $subckt xmps] \
+        {r vdd 1} [list g vgp $subckt xmpg] {r pv 1}]]
+    output_column [item $n out] [item $p out]
+    gate_bridge [item $n in g] [item $p in g]
+    stack_link [item $n nv] [item $n nv r 1]
+    stack_link [item $p pv] [item $p pv r 1]
+    rail_column [item $n gnd] 0.0
+    rail_column [item $p vdd] $::vdd_y
+    return [list $n $p]
+}
+
+# strap pads of a stage: slew pair beside its rail column on the stack node side, ground pair
+# on the far side
+proc stage_straps {n p} {
+    set pads {}
+    lassign [lindex [item $n gnd] 6] gx1 gy1 gx2 gy2
+    set x [expr {$gx1 - 0.335}]
+    gate_to [item $n vsn g] $::high_pad
+    strap_pad $x $::high_pad
+    dict set pads vsn $x
+    set x [expr {$gx2 + 0.335}]
+    gate_to [item $n vgn g] $::low_pad
+    strap_pad $x $::low_pad
+    dict set pads vgn $x
+    lassign [lindex [item $p vdd] 6] vx1 vy1 vx2 vy2
+    set x [expr {$vx1 - 0.335}]
+    gate_to [item $p vsp g] [expr {$::vdd_y - $::high_pad}]
+    strap_pad $x [expr {$::vdd_y - $::high_pad}]
+    dict set pads vsp $x
+    set x [expr {$vx2 + 0.335}]
+    gate_to [item $p vgp g] [expr {$::vdd_y - $::low_pad}]
+    strap_pad $x [expr {$::vdd_y - $::low_pad}]
+    dict set pads vgp $x
+    return $pads
+}
+
+# STAGE 1
+# As a stage, with the run nMOS between the inverter and the stack node. It is 1.2 um wide
+# against 0.6, so it grows down into the band, where no strap track reaches: the tracks end
+# at this stage's own strap pads. Its gate pad sits below it, clear of the gnd rail.
+proc first_stage {} {
+    set n [chain n 0 {{r n1 1} {g n15 vco xmni} {r nr 0} {g run vco xmnr} {r nv left 0.72}
+        {g vsn vco xmns} {r gnd 1} {g vgn vco xmng} {r nv 1}}]
+    set p [chain p 0 {{r n1 1} {g n15 vco xmpi} {r pv 1} {g vsp vco xmps} {r vdd 1}
+        {g vgp vco xmpg} {r pv 1}}]
+    output_column [item $n n1] [item $p n1]
+    gate_bridge [item $n n15 g] [item $p n15 g]
+    stack_link [item $n nv] [item $n nv r 1]
+    stack_link [item $p pv] [item $p pv r 1]
+    rail_column [item $n gnd] 0.0
+    rail_column [item $p vdd] $::vdd_y
+    set run [item $n run g]
+    set x [expr {([lindex $run 2] + [lindex $run 3]) / 2.0}]
+    set y [expr {min(0.51, [lindex $run 4] - 0.275)}]
+    if {$y < 0.51} {error "the run nMOS leaves no room for its gate pad"}
+    gate_to $run $y
+    poly_pad $x $y
+    mcon_wide $x $y
+    via1_wide $x $y
     via2 $x $y
-    via2 $x [expr {-$y}]
-
-    set sensor [dict get $sensor_of $net]
-    set out_y $track_y($sensor,top,$net)
-    set out_start [expr {[dict get $sensor_x $sensor] + $block_width($sensor)}]
-    set fx [dict get $feed_x $net]
-    set fy [dict get $feed_y $net]
-    hline metal2 $out_y $out_start [expr {$fx + 0.19}] $track_w
-    via2 $fx $out_y
-    vline metal3 $fx $out_y $fy $jumper_w
-    via3 $fx $fy
-    hline metal4 $fy $fx $x 0.3
-    via3 $x $fy
-    vline metal3 $x [expr {-$y - 0.2}] [expr {max($y, $fy) + 0.2}] $jumper_w
+    return [list $n $p $x $y]
 }
+
+# KEEPER
+# Its own pMOS chain between stage 2 and stage 1, drawn with the signal running left. The
+# keeper drain reaches the ring track, which passes underneath on its way from stage 1 to
+# stage 2. Both gate pads stand above the narrow devices, clear of the vdd column: kx is
+# widened to keep the run pad off the keeper gate.
+proc keeper {} {
+    set p [chain p 0 {{r n1 1} {g n2 vco xmk} {r kx 0 0.5} {g run vco xmkr} {r vdd 1}}]
+    set top [expr {max([lindex [item $p n2 g] 5], [lindex [item $p run g] 5])}]
+    set y [expr {$top + 0.32}]
+    set keeper_gate [item $p n2 g]
+    set n2_x [expr {[lindex $keeper_gate 2] + 0.165}]
+    gate_to $keeper_gate $y
+    poly_pad $n2_x $y
+    set run_gate [item $p run g]
+    set run_x [expr {[lindex $run_gate 2] - 0.055}]
+    gate_to $run_gate $y
+    poly_pad $run_x $y x y
+    mcon $run_x $y
+    via1 $run_x $y
+    via2 $run_x $y
+    lassign [lindex [item $p n1] 6] x1 y1 x2 y2
+    rect locali $x1 [expr {$::ring_y - 0.085}] $x2 $y1
+    rail_column [item $p vdd] $::vdd_y
+    return [list $p $n2_x $run_x $y]
+}
+
+# CLOCK TAP
+# The inverter stands first, like a stage; the Schmitt follows with its input pair in one
+# column and its feedback pair in another. The feedback nMOS drain (vdd) and pMOS drain (gnd)
+# share a column, each on a wide region whose licon sits on the opposite side, so their li
+# columns pass each other.
+proc clock_tap {} {
+    set n [chain n 0 {{r tapin 1} {g n15 vco xmtn} {r gnd 1} {g tapin schmitt xmn1} {r x 1}
+        {g tapin schmitt xmn2} {r clk 1}}]
+    set p [chain p 0 {{r tapin 1} {g n15 vco xmtp} {r vdd 1} {g tapin schmitt xmp1} {r y 1}
+        {g tapin schmitt xmp2} {r clk 1}}]
+    set x0 [expr {max([chain_end $n], [chain_end $p]) + $::diff_gap}]
+    set n2 [chain n $x0 {{r x 1} {g clk schmitt xmn3} {r vdd left 0.65}}]
+    set p2 [chain p $x0 {{r y 1} {g clk schmitt xmp3} {r gnd right 0.65}}]
+
+    output_column [item $n tapin] [item $p tapin]
+    output_column [item $n clk] [item $p clk]
+    foreach index {0 1} {
+        gate_bridge [item $n tapin g $index] [item $p tapin g $index]
+    }
+    gate_bridge [item $n n15 g] [item $p n15 g]
+    gate_bridge [item $n2 clk g] [item $p2 clk g]
+    rail_column [item $n gnd] 0.0
+    rail_column [item $p vdd] $::vdd_y
+    rail_column [item $n2 vdd] $::vdd_y
+    rail_column [item $p2 gnd] 0.0
+    stack_link [item $n x] [item $n2 x]
+    stack_link [item $p y] [item $p2 y]
+
+    # Schmitt input: pad on the first column, poly jog to the second
+    set first [item $n tapin g 0]
+    set second [item $n tapin g 1]
+    set pad_x [expr {([lindex $first 2] + [lindex $first 3]) / 2.0}]
+    poly_pad $pad_x $::ring_y y y
+    rect poly [lindex $first 2] [expr {$::nmos_top + 0.075}] [lindex $second 3] [expr {$::nmos_top + 0.225}]
+    ring_track [contact_x [item $n tapin]] $pad_x
+
+    # feedback gate: pad over the x region, left of the gate
+    set feedback [item $n2 clk g]
+    set clk_pad [expr {[lindex $feedback 2] - 0.135}]
+    input_pad $clk_pad $feedback
+    ring_track [contact_x [item $n clk]] $clk_pad
+    set clk_x [contact_x [item $n clk]]
+    mcon $clk_x $::ring_y
+    return [list $n $p $n2 $p2 $clk_x]
+}
+
+# stage geometry from a drawing that paints nothing
+proc dry {script} {
+    set ::painting 0
+    set result [uplevel 1 $script]
+    set ::painting 1
+    return $result
+}
+
+# TOP CELL
+# Top row, signal running left: stage 1 at the right end, the keeper left of it, then stages
+# 2 to 7, each drawn mirrored. The fold drops from stage 7 at the left end to stage 8, and the
+# bottom row runs right, mirrored about the gnd rail, from stage 8 to stage 15 and the clock
+# tap. n15 climbs from the tap's input pad to stage 1's input pad at the right end. Both ring
+# crossings pass the rail on li under its met1, and the strap tracks end before either, so
+# the ring node nearest a strap is a gate endcap 0.3 um from a track.
+load core
+frame 0 0 1 1
+
+lassign [dry {stage vco_stage {pv nv}}] n p
+set stage_width [expr {max([chain_end $n], [chain_end $p])}]
+set pitch [expr {$stage_width + $diff_gap}]
+lassign [dry {first_stage}] n p
+set first_width [expr {max([chain_end $n], [chain_end $p])}]
+lassign [dry {keeper}] p
+set keeper_width [chain_end $p]
+lassign [dry {clock_tap}] n p n2 p2
+set tap_width [expr {max([chain_end $n2], [chain_end $p2])}]
+
+# Stage 1's input pad lies 0.195 right of its origin and the tap's 0.195 left of its own.
+# The top row holds as many stages as leaves the tap at least 0.12 um of li spacing beyond
+# stage 15; what is left over is split between the fold and the n15 track.
+set first_x 0.0
+set keeper_x [expr {$first_x - $first_width - $diff_gap - $keeper_width}]
+set second_x [expr {$keeper_x - $diff_gap}]
+set tap_x [expr {$first_x + 0.39}]
+for {set top_stages 1} {$top_stages < 13} {incr top_stages} {
+    set last_x [expr {$second_x - ($top_stages - 1) * $pitch}]
+    set fold_x [expr {$last_x - $stage_width - 0.195}]
+    set slack [expr {$tap_x - ($fold_x + 0.195 + (13 - $top_stages) * $pitch + $pitch)}]
+    if {$slack >= 0.12} break
+}
+set fold_x [snap5 [expr {$fold_x - ($slack - 0.12) / 2.0}]]
+set bottom_x [expr {$fold_x + 0.195}]
+set last_top [expr {$top_stages + 1}]
+
+# stage origins and frames: x origin, mirror in x, mirror in y
+set origin [dict create]
+for {set stage 2} {$stage <= $last_top} {incr stage} {
+    dict set origin $stage [list [expr {$second_x - ($stage - 2) * $pitch}] -1 1]
+}
+for {set stage [expr {$last_top + 1}]} {$stage <= 15} {incr stage} {
+    dict set origin $stage [list [expr {$bottom_x + ($stage - $last_top - 1) * $pitch}] 1 -1]
+}
+
+proc to_global {stage x} {
+    lassign [dict get $::origin $stage] ox sx sy
+    return [expr {$ox + $sx * $x}]
+}
+
+# STAGES
+set pads [dict create]
+
+for {set stage 2} {$stage <= 15} {incr stage} {
+    lassign [dict get $origin $stage] ox sx sy
+    frame $ox 0 $sx $sy
+    lassign [stage vco_stage {pv nv}] n p
+    set row [expr {$sy > 0 ? "top" : "bottom"}]
+    dict for {net x} [stage_straps $n $p] {
+        dict lappend pads $row,$net [to_global $stage $x]
+    }
+    input_pad -0.195 [item $n in g]
+    # ring track to the next stage's pad, 0.195 left of the next origin
+    set out_x [contact_x [item $n out]]
+    if {$stage == $last_top} {
+        set end [expr {$sx * ($fold_x - $ox)}]
+    } elseif {$stage == 15} {
+        set end [expr {$tap_x - 0.195 - $ox}]
+    } else {
+        set end [expr {$pitch - 0.195}]
+    }
+    ring_track $out_x [expr {$end + 0.085}]
+}
+
+frame $first_x 0 -1 1
+lassign [first_stage] n p run_x run_y
+dict for {net x} [stage_straps $n $p] {
+    dict lappend pads top,$net [expr {$first_x - $x}]
+}
+input_pad -0.195 [item $n n15 g]
+set n1_x [expr {$first_x - [contact_x [item $n n1]]}]
+set run_x [expr {$first_x - $run_x}]
+
+frame $keeper_x 0 1 1
+lassign [keeper] p n2_x keeper_run_x keeper_y
+set keeper_run_x [expr {$keeper_x + $keeper_run_x}]
+set n2_x [expr {$keeper_x + $n2_x}]
+
+frame $tap_x 0 1 -1
+lassign [clock_tap] n p n2 p2 clk_x
+input_pad -0.195 [item $n n15 g]
+set clk_x [expr {$tap_x + $clk_x}]
+frame 0 0 1 1
+
+# n1 from stage 1 to stage 2's pad, under the keeper, whose drain column joins it
+ring_track $n1_x [expr {$second_x + 0.11}]
+rect locali [expr {$second_x + 0.11}] [expr {$ring_y - 0.085}] [expr {$keeper_x + 0.23}] [expr {$ring_y + 0.165}]
+# keeper gate to stage 2's output column
+set stage2_out [to_global 2 0.145]
+rect locali [expr {$stage2_out - 0.085}] [expr {$keeper_y - 0.085}] $n2_x [expr {$keeper_y + 0.085}]
+# fold and return, li from pad to pad
+vline locali $fold_x [expr {-$ring_y - 0.085}] [expr {$ring_y + 0.085}] 0.17
+set n15_x [expr {$tap_x - 0.195}]
+vline locali $n15_x [expr {-$ring_y - 0.085}] [expr {$ring_y + 0.085}] 0.17
+
+# RAILS
+# gnd: met1 over li over a ptap strip, shared by both rows; vdd likewise over an ntap strip
+# along the outer edge of each row. The li and the tap stop short of the two ring crossings.
+set row_left [snap5 [expr {$fold_x - 0.6}]]
+set row_right [snap5 [expr {max($tap_x + $tap_width, $first_x + 0.5) + 1.2}]]
+set crossings [list $fold_x $n15_x]
+proc rail_pieces {x1 x2 crossings} {
+    set pieces {}
+    foreach x [lsort -real $crossings] {
+        lappend pieces [list $x1 [expr {$x - 0.6}]]
+        set x1 [expr {$x + 0.6}]
+    }
+    lappend pieces [list $x1 $x2]
+    return $pieces
+}
+foreach piece [rail_pieces $row_left $row_right $crossings] {
+    lassign $piece x1 x2
+    if {$x2 - $x1 < 1.0} continue
+    rect psubdiff $x1 -0.125 $x2 0.125
+    rect psubdiffcont [expr {$x1 + 0.12}] -0.085 [expr {$x2 - 0.12}] 0.085
+    rect locali $x1 -0.17 $x2 0.17
+    rect viali [expr {$x1 + 0.12}] -0.085 [expr {$x2 - 0.12}] 0.085
+}
+hline metal1 0.0 $row_left $row_right 0.48
+foreach side {1 -1} {
+    set y [expr {$side * $vdd_y}]
+    set x1 [expr {$row_left + 0.2}]
+    set x2 [expr {$row_right - 0.2}]
+    rect nsubdiff $x1 [expr {$y - 0.125}] $x2 [expr {$y + 0.125}]
+    rect nsubdiffcont [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    rect locali $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
+    rect viali [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    hline metal1 $y $row_left $row_right 0.48
+    rect nwell $row_left [expr {$side * ($pmos_bottom - 0.18)}] $row_right [expr {$side * ($vdd_y + 0.305)}]
+}
+rect pwell $row_left [expr {0.18 - $pmos_bottom}] $row_right [expr {$pmos_bottom - 0.18}]
+# vdd of both rows joined past the right end
+set vdd_riser [expr {$row_right - 0.4}]
+via1 $vdd_riser $vdd_y
+via1 $vdd_riser [expr {-$vdd_y}]
+vline metal2 $vdd_riser [expr {-$vdd_y}] $vdd_y 0.3
+
+# RUN
+# met3 along the gnd rail, which shields it from the rows, from the keeper to the right end
+vline metal3 $keeper_run_x 0.0 [expr {$keeper_y + 0.2}] 0.3
+vline metal3 $run_x 0.0 [expr {$run_y + 0.2}] 0.4
+hline metal3 0.0 [expr {$keeper_run_x - 0.15}] $row_right 0.3
+
+# STRAP TRACKS
+# met2 along each band from the far pad to the near one. At the left end the slew and ground
+# tracks next to the gnd rail drop onto it, vsn on met3 and vgn on met2, and run over its met1
+# past the fold, which crosses below on li. The outer tracks stay outside the ring and meet
+# their other row on met4 risers.
+set strap_y [dict create vsn $high_pad vgn $low_pad vsp [expr {$vdd_y - $high_pad}] vgp [expr {$vdd_y - $low_pad}]]
+set feed [dict create vgp_riser [expr {$row_left - 0.6}] vsp_riser [expr {$row_left - 1.4}] \
+    outer [expr {$row_left - 2.2}] inner [expr {$row_left - 3.0}] vdd [expr {$row_left - 3.8}]]
+set sensor_edge [expr {$row_left - 4.6}]
+foreach row {top bottom} {
+    set side [expr {$row eq "top" ? 1 : -1}]
+    foreach net {vsn vgn vsp vgp} {
+        set xs [dict get $pads $row,$net]
+        set y [expr {$side * [dict get $strap_y $net]}]
+        set x1 [tcl::mathfunc::min {*}$xs]
+        set x2 [tcl::mathfunc::max {*}$xs]
+        switch -- $net {
+            vsn {
+                via2 $x1 $y
+                vline metal3 $x1 [expr {min($y, 0.0)}] [expr {max($y, 0.3)}] 0.3
+            }
+            vgn {
+                vline metal2 $x1 [expr {min($y, -0.15)}] [expr {max($y, -0.15)}] 0.14
+            }
+            vsp {
+                if {$row eq "top"} {
+                    set x1 [dict get $feed outer]
+                } else {
+                    set x1 [dict get $feed vsp_riser]
+                }
+            }
+            vgp {
+                if {$row eq "top"} {
+                    set x1 [dict get $feed vgp_riser]
+                } else {
+                    set x1 [dict get $feed outer]
+                }
+            }
+        }
+        hline metal2 $y [expr {$x1 - 0.07}] $x2 0.14
+        dict set strap_end $row $net $x1
+    }
+}
+set vsn_end [expr {max([dict get $strap_end top vsn], [dict get $strap_end bottom vsn])}]
+set vgn_end [expr {max([dict get $strap_end top vgn], [dict get $strap_end bottom vgn])}]
+hline metal3 0.15 [expr {[dict get $feed inner] - 0.15}] $vsn_end 0.3
+hline metal2 -0.15 [expr {[dict get $feed inner] - 0.07}] [expr {$vgn_end + 0.07}] 0.14
+foreach net {vsp vgp} {
+    set x [dict get $feed ${net}_riser]
+    set y [dict get $strap_y $net]
+    foreach side {1 -1} {
+        via2 $x [expr {$side * $y}]
+        via3 $x [expr {$side * $y}]
+        rect metal3 [expr {$x - 0.25}] [expr {$side * $y - 0.25}] [expr {$x + 0.25}] [expr {$side * $y + 0.25}]
+    }
+    vline metal4 $x [expr {-$y - 0.225}] [expr {$y + 0.225}] 0.3
+}
+
+# SENSORS
+# Both blocks stand left of the rows with their right edges in line: the slew sensor upright
+# above the gnd rail, the ground sensor turned upside down below it, so their nMOS rows and
+# strap outputs lie next to the rail and the ring.
+load core
+set slew_x [expr {$sensor_edge - $block_width(slew_sensor)}]
+set ground_x [expr {$sensor_edge - $block_width(ground_sensor)}]
+box values 0 0 0 0
+getcell slew_sensor child 0 0 parent [snap5 $slew_x] 0
+box values 0 0 0 0
+getcell ground_sensor v child 0 0 parent [snap5 $ground_x] 0
+
+# gnd and vdd from the sensors to the rows
+hline metal1 0.0 [expr {$sensor_edge - 0.8}] $row_left 0.48
+via1 [expr {$sensor_edge - 0.4}] 0.0
+set x [dict get $feed vdd]
+foreach side {1 -1} {
+    set y [expr {$side * $vdd_y}]
+    set top [expr {$side * $sensor_vdd}]
+    hline metal1 $y [expr {$x - 0.2}] $row_left 0.48
+    via1 $x $y
+    via2 $x $y
+    vline metal3 $x [expr {min($y, $top) - 0.2}] [expr {max($y, $top) + 0.2}] 0.4
+    via2 $x $top
+    hline metal2 $top $sensor_edge $x 0.4
+}
+
+# strap outputs to the feeds
+set inner [dict get $feed inner]
+set outer [dict get $feed outer]
+set y $track_y(slew_sensor,bottom,vsn)
+hline metal2 $y $sensor_edge $inner $track_w
+via2 $inner $y
+vline metal3 $inner 0.0 [expr {$y + 0.2}] 0.3
+set y $track_y(slew_sensor,bottom,vsp)
+hline metal2 $y $sensor_edge [expr {$outer + 0.07}] $track_w
+vline metal2 $outer $y [dict get $strap_y vsp] 0.14
+set y [expr {-$track_y(ground_sensor,bottom,vgn)}]
+hline metal2 $y $sensor_edge [expr {$inner + 0.07}] $track_w
+vline metal2 $inner $y -0.15 0.14
+set y [expr {-$track_y(ground_sensor,bottom,vgp)}]
+hline metal2 $y $sensor_edge [expr {$outer + 0.07}] $track_w
+vline metal2 $outer $y [expr {-[dict get $strap_y vgp]}] 0.14
 
 # PORTS
 proc port_label {name layer x1 y1 x2 y2 index} {
@@ -645,25 +1143,22 @@ proc port_label {name layer x1 y1 x2 y2 index} {
 
 set y $track_y(slew_sensor,gate_n,pad)
 port_label pad metal2 $slew_x [expr {$y - 0.1}] [expr {$slew_x + 0.3}] [expr {$y + 0.1}] 1
-set y $track_y(ground_sensor,gate_n,gndi)
+set y [expr {-$track_y(ground_sensor,gate_n,gndi)}]
 port_label gndi metal2 $ground_x [expr {$y - 0.1}] [expr {$ground_x + 0.3}] [expr {$y + 0.1}] 2
 set y $track_y(slew_sensor,gate_n,slew_en)
 port_label slew_en metal2 $slew_x [expr {$y - 0.1}] [expr {$slew_x + 0.3}] [expr {$y + 0.1}] 3
-set y $track_y(ground_sensor,gate_n,ground_en)
+set y [expr {-$track_y(ground_sensor,gate_n,ground_en)}]
 port_label ground_en metal2 $ground_x [expr {$y - 0.1}] [expr {$ground_x + 0.3}] [expr {$y + 0.1}] 4
-set y $track_y(stage1,gate_n,run)
-port_label run metal2 0 [expr {$y - 0.1}] 0.3 [expr {$y + 0.1}] 5
-# clk is the tap output track, turned with the tap
-set clk_y [expr {-$track_y(tap,gate_n,out)}]
-set clk_x [expr {$tap_end - [lindex [dict get $track tap gate_n out] 1]}]
-port_label clk metal2 [expr {$clk_x - 0.3}] [expr {$clk_y - 0.14}] $clk_x [expr {$clk_y + 0.14}] 6
-port_label vdd metal2 [expr {$row_left - 1.0}] [expr {$ring_vdd - 0.2}] [expr {$row_left - 0.4}] [expr {$ring_vdd + 0.2}] 7
-port_label gnd metal2 [expr {$row_left - 1.0}] -0.2 [expr {$row_left - 0.4}] 0.2 8
+port_label run metal3 [expr {$row_right - 0.4}] -0.15 $row_right 0.15 5
+port_label clk metal1 [expr {$clk_x - 0.145}] [expr {-$ring_y - 0.145}] [expr {$clk_x + 0.145}] [expr {-$ring_y + 0.145}] 6
+port_label vdd metal1 [expr {$row_right - 0.6}] [expr {$vdd_y - 0.2}] [expr {$row_right - 0.2}] [expr {$vdd_y + 0.2}] 7
+port_label gnd metal1 [expr {$row_right - 0.6}] -0.2 [expr {$row_right - 0.2}] 0.2 8
 
 # OUTPUT
 cellname delete devices
 writeall force {*}[lsearch -all -inline -not -exact [cellname list allcells] (UNNAMED)]
 gds write core.gds
 select top cell
+puts "ring: pitch $pitch, top stages $top_stages, slack $slack, fold $fold_x, first $first_width, keeper $keeper_width, tap $tap_width"
 puts "core box: [box values]"
 quit -noprompt
