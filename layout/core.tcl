@@ -486,8 +486,8 @@ block ground_sensor [dict merge $ground_spec [dict create vdd_y $sensor_vdd]]
 set diff_gap 0.27      ;# between diffusions of different nets
 set contact_width 0.29 ;# licon with 0.06 to the gate on either side
 set endcap 0.13
-set low_pad 0.54       ;# vgn track, the lower one in the band
-set high_pad 0.89      ;# vsn track, 0.35 over vgn so that via2 pads clear the other track
+set low_pad 0.47       ;# vgn track, the lower one in the band
+set high_pad 0.82      ;# vsn track, 0.35 over vgn so that via2 pads clear the other track
 set band_gap 0.51      ;# diffusion edge to the high track
 
 proc ring_width {type list} {
@@ -513,8 +513,9 @@ proc frame {ox oy sx sy} {
 }
 
 # DEVICE CHAIN
-# items: {r NET CONTACT ?WIDTH?} for a diffusion region, {g NET SUBCKT INST} for a gate.
-# CONTACT is 0, 1, left or right. nMOS hang down from nmos_top, pMOS stand on pmos_bottom, so
+# items: {r NET CONTACT ?WIDTH? ?SHORT?} for a diffusion region, {g NET SUBCKT INST} for a gate.
+# CONTACT is 0, 1, left or right. A short contact is one licon at the edge next to the middle
+# of the row, which keeps the li of ring nodes short. nMOS hang down from nmos_top, pMOS stand on pmos_bottom, so
 # a wider device grows away from the middle of the row. Where a region joins a narrow and a
 # wide gate, its wide part keeps 0.075 from the narrow gate's endcap.
 # Returns one list per item: kind net x1 x2 y1 y2 and, for a contacted region, its licon box.
@@ -535,8 +536,8 @@ proc chain {type x0 items} {
             lappend placed [list g $net $x [expr {$x + $l}] $y1 $y2]
             set x [expr {$x + $l}]
         } else {
-            lassign $item kind net contact width
-            lappend placed [list r $net $x $width $contact]
+            lassign $item kind net contact width short
+            lappend placed [list r $net $x $width $contact $short]
             set x [expr {$x + ($width eq "" ? 0.0 : $width)}]
         }
     }
@@ -554,7 +555,7 @@ proc chain {type x0 items} {
             set x [expr {$x + $l}]
             continue
         }
-        lassign $item kind net rx width contact
+        lassign $item kind net rx width contact short
         set left [expr {$index > 0 ? [lindex $placed [expr {$index - 1}]] : ""}]
         set right [expr {$index < $count - 1 ? [lindex $placed [expr {$index + 1}]] : ""}]
         set ranges {}
@@ -565,7 +566,7 @@ proc chain {type x0 items} {
         if {$width eq ""} {
             set width [expr {$stepped ? 0.325 : ($contact ne "0" ? $::contact_width : 0.21)}]
         }
-        lappend result [list r $net $x [expr {$x + $width}] $ranges $contact $stepped]
+        lappend result [list r $net $x [expr {$x + $width}] $ranges $contact $stepped $short]
         set x [expr {$x + $width}]
     }
 
@@ -581,7 +582,7 @@ proc chain {type x0 items} {
             lappend out $item
             continue
         }
-        lassign $item kind net x1 x2 ranges contact stepped
+        lassign $item kind net x1 x2 ranges contact stepped short
         set y1 [tcl::mathfunc::max {*}[lmap range $ranges {lindex $range 0}]]
         set y2 [tcl::mathfunc::min {*}[lmap range $ranges {lindex $range 1}]]
         rect $diff $x1 $y1 $x2 $y2
@@ -601,7 +602,12 @@ proc chain {type x0 items} {
                 right {set cx1 [expr {$x2 - 0.23}]}
                 default {set cx1 [expr {($x1 + $x2) / 2.0 - 0.085}]}
             }
-            set box [list $cx1 [expr {$y1 + 0.06}] [expr {$cx1 + 0.17}] [expr {$y2 - 0.06}]]
+            set cy1 [expr {$y1 + 0.06}]
+            set cy2 [expr {$y2 - 0.06}]
+            if {$short eq "short"} {
+                if {$type eq "n"} {set cy1 [expr {$cy2 - 0.17}]} else {set cy2 [expr {$cy1 + 0.17}]}
+            }
+            set box [list $cx1 $cy1 [expr {$cx1 + 0.17}] $cy2]
             lassign $box bx1 by1 bx2 by2
             rect $contact_layer $bx1 $by1 $bx2 $by2
             rect locali $bx1 [expr {$by1 - 0.08}] $bx2 [expr {$by2 + 0.08}]
@@ -659,8 +665,8 @@ proc via1_wide {x y} {
 }
 
 # poly, li and met1 up to a met2 strap pad
-proc strap_pad {x y} {
-    poly_pad $x $y
+proc strap_pad {x y {wide x}} {
+    poly_pad $x $y $wide $wide
     mcon $x $y
     via1 $x $y
 }
@@ -708,6 +714,19 @@ proc input_pad {pad_x gate} {
     rect poly [expr {min($pad_x - 0.135, $gx1)}] [expr {$::nmos_top + 0.075}] [expr {max($pad_x + 0.135, $gx2)}] [expr {$::nmos_top + 0.225}]
 }
 
+# Input pad in the band below the output column, the gate reaching it by a poly jog under the
+# output diffusion. Used where n15 crosses between the rows and no strap track runs.
+proc band_pad {gate} {
+    set bottom [lindex $gate 4]
+    set pad_y [expr {$bottom - 0.3}]
+    rect poly -0.33 [expr {$bottom - 0.225}] [lindex $gate 3] [expr {$bottom - 0.075}]
+    rect poly [lindex $gate 2] [expr {$bottom - 0.225}] [lindex $gate 3] $bottom
+    rect polycont -0.28 [expr {$pad_y - 0.085}] -0.11 [expr {$pad_y + 0.085}]
+    rect poly -0.33 [expr {$pad_y - 0.165}] -0.06 [expr {$bottom - 0.075}]
+    rect locali -0.28 [expr {$pad_y - 0.165}] -0.11 [expr {$pad_y + 0.165}]
+    return $pad_y
+}
+
 # shared gate of an nMOS and a pMOS across the middle
 proc gate_bridge {ngate pgate} {
     set x1 [expr {max([lindex $ngate 2], [lindex $pgate 2])}]
@@ -732,10 +751,10 @@ proc ring_track {x1 x2} {
 # and above the rows, each offset away from the rail column between them.
 proc stage {subckt names} {
     lassign $names pv nv
-    set n [chain n 0 [list {r out 1} [list g in $subckt xmni] {r nv 1} [list g vsn $subckt xmns] \
-        {r gnd 1} [list g vgn $subckt xmng] {r nv 1}]]
-    set p [chain p 0 [list {r out 1} [list g in $subckt xmpi] {r pv 1} [list g vsp $subckt xmps] \
-        {r vdd 1} [list g vgp $subckt xmpg] {r pv 1}]]
+    set n [chain n 0 [list {r out 1 {} short} [list g in $subckt xmni] {r nv 1 {} short} \
+        [list g vsn $subckt xmns] {r gnd 1} [list g vgn $subckt xmng] {r nv 1 {} short}]]
+    set p [chain p 0 [list {r out 1 {} short} [list g in $subckt xmpi] {r pv 1 {} short} \
+        [list g vsp $subckt xmps] {r vdd 1} [list g vgp $subckt xmpg] {r pv 1 {} short}]]
     output_column [item $n out] [item $p out]
     gate_bridge [item $n in g] [item $p in g]
     stack_link [item $n nv] [item $n nv r 1]
@@ -746,22 +765,23 @@ proc stage {subckt names} {
 }
 
 # strap pads of a stage: slew pair beside its rail column on the stack node side, ground pair
-# on the far side
+# on the far side. The slew pads stand high in their band, so their li can reach up and down
+# rather than sideways, which moves them 0.08 um further from the inverter gate.
 proc stage_straps {n p} {
     set pads {}
     lassign [lindex [item $n gnd] 6] gx1 gy1 gx2 gy2
-    set x [expr {$gx1 - 0.335}]
+    set x [expr {$gx1 - 0.255}]
     gate_to [item $n vsn g] $::high_pad
-    strap_pad $x $::high_pad
+    strap_pad $x $::high_pad y
     dict set pads vsn $x
     set x [expr {$gx2 + 0.335}]
     gate_to [item $n vgn g] $::low_pad
     strap_pad $x $::low_pad
     dict set pads vgn $x
     lassign [lindex [item $p vdd] 6] vx1 vy1 vx2 vy2
-    set x [expr {$vx1 - 0.335}]
+    set x [expr {$vx1 - 0.255}]
     gate_to [item $p vsp g] [expr {$::vdd_y - $::high_pad}]
-    strap_pad $x [expr {$::vdd_y - $::high_pad}]
+    strap_pad $x [expr {$::vdd_y - $::high_pad}] y
     dict set pads vsp $x
     set x [expr {$vx2 + 0.335}]
     gate_to [item $p vgp g] [expr {$::vdd_y - $::low_pad}]
@@ -773,12 +793,13 @@ proc stage_straps {n p} {
 # STAGE 1
 # As a stage, with the run nMOS between the inverter and the stack node. It is 1.2 um wide
 # against 0.6, so it grows down into the band, where no strap track reaches: the tracks end
-# at this stage's own strap pads. Its gate pad sits below it, clear of the gnd rail.
+# at this stage's own strap pads. Its gate pad sits below it, clear of the gnd rail. The
+# input pad also sits in the band, below the output column, to shorten the climb of n15.
 proc first_stage {} {
-    set n [chain n 0 {{r n1 1} {g n15 vco xmni} {r nr 0} {g run vco xmnr} {r nv left 0.72}
-        {g vsn vco xmns} {r gnd 1} {g vgn vco xmng} {r nv 1}}]
-    set p [chain p 0 {{r n1 1} {g n15 vco xmpi} {r pv 1} {g vsp vco xmps} {r vdd 1}
-        {g vgp vco xmpg} {r pv 1}}]
+    set n [chain n 0 {{r n1 1 {} short} {g n15 vco xmni} {r nr 0} {g run vco xmnr}
+        {r nv left 0.72 short} {g vsn vco xmns} {r gnd 1} {g vgn vco xmng} {r nv 1 {} short}}]
+    set p [chain p 0 {{r n1 1 {} short} {g n15 vco xmpi} {r pv 1 {} short} {g vsp vco xmps} {r vdd 1}
+        {g vgp vco xmpg} {r pv 1 {} short}}]
     output_column [item $n n1] [item $p n1]
     gate_bridge [item $n n15 g] [item $p n15 g]
     stack_link [item $n nv] [item $n nv r 1]
@@ -787,14 +808,16 @@ proc first_stage {} {
     rail_column [item $p vdd] $::vdd_y
     set run [item $n run g]
     set x [expr {([lindex $run 2] + [lindex $run 3]) / 2.0}]
-    set y [expr {min(0.51, [lindex $run 4] - 0.275)}]
-    if {$y < 0.51} {error "the run nMOS leaves no room for its gate pad"}
+    set y [expr {min($::low_pad, [lindex $run 4] - 0.275)}]
+    if {$y < $::low_pad - 0.03} {error "the run nMOS leaves no room for its gate pad"}
     gate_to $run $y
     poly_pad $x $y
     mcon_wide $x $y
     via1_wide $x $y
     via2 $x $y
-    return [list $n $p $x $y]
+
+    set pad_y [band_pad [item $n n15 g]]
+    return [list $n $p $x $y $pad_y]
 }
 
 # KEEPER
@@ -803,7 +826,7 @@ proc first_stage {} {
 # stage 2. Both gate pads stand above the narrow devices, clear of the vdd column: kx is
 # widened to keep the run pad off the keeper gate.
 proc keeper {} {
-    set p [chain p 0 {{r n1 1} {g n2 vco xmk} {r kx 0 0.5} {g run vco xmkr} {r vdd 1}}]
+    set p [chain p 0 {{r n1 1 {} short} {g n2 vco xmk} {r kx 0 0.5} {g run vco xmkr} {r vdd 1}}]
     set top [expr {max([lindex [item $p n2 g] 5], [lindex [item $p run g] 5])}]
     set y [expr {$top + 0.32}]
     set keeper_gate [item $p n2 g]
@@ -829,13 +852,13 @@ proc keeper {} {
 # share a column, each on a wide region whose licon sits on the opposite side, so their li
 # columns pass each other.
 proc clock_tap {} {
-    set n [chain n 0 {{r tapin 1} {g n15 vco xmtn} {r gnd 1} {g tapin schmitt xmn1} {r x 1}
-        {g tapin schmitt xmn2} {r clk 1}}]
-    set p [chain p 0 {{r tapin 1} {g n15 vco xmtp} {r vdd 1} {g tapin schmitt xmp1} {r y 1}
-        {g tapin schmitt xmp2} {r clk 1}}]
+    set n [chain n 0 {{r tapin 1 {} short} {g n15 vco xmtn} {r gnd 1} {g tapin schmitt xmn1}
+        {r x 1 {} short} {g tapin schmitt xmn2} {r clk 1 {} short}}]
+    set p [chain p 0 {{r tapin 1 {} short} {g n15 vco xmtp} {r vdd 1} {g tapin schmitt xmp1}
+        {r y 1 {} short} {g tapin schmitt xmp2} {r clk 1 {} short}}]
     set x0 [expr {max([chain_end $n], [chain_end $p]) + $::diff_gap}]
-    set n2 [chain n $x0 {{r x 1} {g clk schmitt xmn3} {r vdd left 0.65}}]
-    set p2 [chain p $x0 {{r y 1} {g clk schmitt xmp3} {r gnd right 0.65}}]
+    set n2 [chain n $x0 {{r x 1 {} short} {g clk schmitt xmn3} {r vdd left 0.65}}]
+    set p2 [chain p $x0 {{r y 1 {} short} {g clk schmitt xmp3} {r gnd right 0.65}}]
 
     output_column [item $n tapin] [item $p tapin]
     output_column [item $n clk] [item $p clk]
@@ -866,7 +889,8 @@ proc clock_tap {} {
     ring_track [contact_x [item $n clk]] $clk_pad
     set clk_x [contact_x [item $n clk]]
     mcon $clk_x $::ring_y
-    return [list $n $p $n2 $p2 $clk_x]
+    set pad_y [band_pad [item $n n15 g]]
+    return [list $n $p $n2 $p2 $clk_x $pad_y]
 }
 
 # stage geometry from a drawing that paints nothing
@@ -897,20 +921,23 @@ set keeper_width [chain_end $p]
 lassign [dry {clock_tap}] n p n2 p2
 set tap_width [expr {max([chain_end $n2], [chain_end $p2])}]
 
-# Stage 1's input pad lies 0.195 right of its origin and the tap's 0.195 left of its own.
-# The top row holds as many stages as leaves the tap at least 0.12 um of li spacing beyond
-# stage 15; what is left over is split between the fold and the n15 track.
+# Stage 1's input pad lies 0.195 right of its origin and the tap's 0.35 um further right. The
+# fold and n15 li keep 0.33 from the strap pads of stage 7 and stage 15, which reach 0.085
+# past their diffusion. The top row holds as many stages as leaves that room beyond stage 15.
 set first_x 0.0
 set keeper_x [expr {$first_x - $first_width - $diff_gap - $keeper_width}]
 set second_x [expr {$keeper_x - $diff_gap}]
-set tap_x [expr {$first_x + 0.39}]
+set n15_x [expr {$first_x + 0.195}]
+set last_x [expr {$n15_x + 0.145}]
+set tap_x [expr {$last_x + 0.5}]
 for {set top_stages 1} {$top_stages < 13} {incr top_stages} {
-    set last_x [expr {$second_x - ($top_stages - 1) * $pitch}]
-    set fold_x [expr {$last_x - $stage_width - 0.195}]
-    set slack [expr {$tap_x - ($fold_x + 0.195 + (13 - $top_stages) * $pitch + $pitch)}]
-    if {$slack >= 0.12} break
+    set fold_x [expr {$second_x - ($top_stages - 1) * $pitch - $stage_width - 0.5}]
+    set span [expr {$last_x - $stage_width - ($fold_x + 0.195)}]
+    if {$span >= (13 - $top_stages) * $pitch} break
 }
-set fold_x [snap5 [expr {$fold_x - ($slack - 0.12) / 2.0}]]
+# What is left over widens the pitch of the bottom row, a little on every stage.
+set bottom_pitch [expr {floor($span / (13 - $top_stages) * 200.0) / 200.0}]
+set slack [expr {$span - (13 - $top_stages) * $pitch}]
 set bottom_x [expr {$fold_x + 0.195}]
 set last_top [expr {$top_stages + 1}]
 
@@ -919,9 +946,10 @@ set origin [dict create]
 for {set stage 2} {$stage <= $last_top} {incr stage} {
     dict set origin $stage [list [expr {$second_x - ($stage - 2) * $pitch}] -1 1]
 }
-for {set stage [expr {$last_top + 1}]} {$stage <= 15} {incr stage} {
-    dict set origin $stage [list [expr {$bottom_x + ($stage - $last_top - 1) * $pitch}] 1 -1]
+for {set stage [expr {$last_top + 1}]} {$stage < 15} {incr stage} {
+    dict set origin $stage [list [expr {$bottom_x + ($stage - $last_top - 1) * $bottom_pitch}] 1 -1]
 }
+dict set origin 15 [list $last_x -1 -1]
 
 proc to_global {stage x} {
     lassign [dict get $::origin $stage] ox sx sy
@@ -936,6 +964,9 @@ for {set stage 2} {$stage <= 15} {incr stage} {
     frame $ox 0 $sx $sy
     lassign [stage vco_stage {pv nv}] n p
     set row [expr {$sy > 0 ? "top" : "bottom"}]
+    if {$stage == $last_top || $stage == $last_top + 1} {
+        dict set gnd_column $row [to_global $stage [contact_x [item $n gnd]]]
+    }
     dict for {net x} [stage_straps $n $p] {
         dict lappend pads $row,$net [to_global $stage $x]
     }
@@ -943,21 +974,25 @@ for {set stage 2} {$stage <= 15} {incr stage} {
     # ring track to the next stage's pad, 0.195 left of the next origin
     set out_x [contact_x [item $n out]]
     if {$stage == $last_top} {
-        set end [expr {$sx * ($fold_x - $ox)}]
-    } elseif {$stage == 15} {
-        set end [expr {$tap_x - 0.195 - $ox}]
-    } else {
-        set end [expr {$pitch - 0.195}]
+        ring_track $out_x [expr {$sx * ($fold_x - $ox) + 0.085}]
+    } elseif {$stage == 14} {
+        # over stage 15's output column on met1 to its pad beyond
+        set hop [expr {$last_x - 0.4 - $ox}]
+        ring_track $out_x $hop
+        mcon [expr {$hop - 0.085}] $ring_y
+        mcon [expr {$last_x + 0.195 - $ox}] $ring_y
+        rect metal1 [expr {$hop - 0.2}] [expr {$ring_y - 0.115}] [expr {$last_x + 0.31 - $ox}] [expr {$ring_y + 0.115}]
+    } elseif {$stage < 15} {
+        set end [expr {$sx > 0 ? $bottom_pitch - 0.195 : $pitch - 0.195}]
+        ring_track $out_x [expr {$end + 0.085}]
     }
-    ring_track $out_x [expr {$end + 0.085}]
 }
 
 frame $first_x 0 -1 1
-lassign [first_stage] n p run_x run_y
+lassign [first_stage] n p run_x run_y n15_y
 dict for {net x} [stage_straps $n $p] {
     dict lappend pads top,$net [expr {$first_x - $x}]
 }
-input_pad -0.195 [item $n n15 g]
 set n1_x [expr {$first_x - [contact_x [item $n n1]]}]
 set run_x [expr {$first_x - $run_x}]
 
@@ -967,8 +1002,7 @@ set keeper_run_x [expr {$keeper_x + $keeper_run_x}]
 set n2_x [expr {$keeper_x + $n2_x}]
 
 frame $tap_x 0 1 -1
-lassign [clock_tap] n p n2 p2 clk_x
-input_pad -0.195 [item $n n15 g]
+lassign [clock_tap] n p n2 p2 clk_x tap_pad_y
 set clk_x [expr {$tap_x + $clk_x}]
 frame 0 0 1 1
 
@@ -978,10 +1012,11 @@ rect locali [expr {$second_x + 0.11}] [expr {$ring_y - 0.085}] [expr {$keeper_x 
 # keeper gate to stage 2's output column
 set stage2_out [to_global 2 0.145]
 rect locali [expr {$stage2_out - 0.085}] [expr {$keeper_y - 0.085}] $n2_x [expr {$keeper_y + 0.085}]
-# fold and return, li from pad to pad
+rect locali [expr {$stage2_out - 0.085}] $ring_y [expr {$stage2_out + 0.085}] [expr {$keeper_y + 0.085}]
+# fold from pad to pad; n15 from stage 15's output column to the band pads of stage 1 and the tap
 vline locali $fold_x [expr {-$ring_y - 0.085}] [expr {$ring_y + 0.085}] 0.17
-set n15_x [expr {$tap_x - 0.195}]
-vline locali $n15_x [expr {-$ring_y - 0.085}] [expr {$ring_y + 0.085}] 0.17
+vline locali $n15_x [expr {0.31 - $nmos_top}] $n15_y 0.17
+rect locali [expr {$n15_x - 0.085}] [expr {-$tap_pad_y - 0.085}] [expr {$tap_x - 0.11}] [expr {-$tap_pad_y + 0.085}]
 
 # RAILS
 # gnd: met1 over li over a ptap strip, shared by both rows; vdd likewise over an ntap strip
@@ -1006,7 +1041,10 @@ foreach piece [rail_pieces $row_left $row_right $crossings] {
     rect locali $x1 -0.17 $x2 0.17
     rect viali [expr {$x1 + 0.12}] -0.085 [expr {$x2 - 0.12}] 0.085
 }
-hline metal1 0.0 $row_left $row_right 0.48
+hline metal1 0.0 $row_left $row_right 0.34
+# wider over the crossings, so that the li below is shielded from the straps and run above
+rect metal1 [expr {$fold_x - 0.8}] -0.5 [expr {$fold_x + 0.2}] 0.5
+rect metal1 [expr {$n15_x - 0.2}] -0.5 [expr {$n15_x + 0.6}] 0.5
 foreach side {1 -1} {
     set y [expr {$side * $vdd_y}]
     set x1 [expr {$row_left + 0.2}]
@@ -1015,7 +1053,7 @@ foreach side {1 -1} {
     rect nsubdiffcont [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
     rect locali $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
     rect viali [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
-    hline metal1 $y $row_left $row_right 0.48
+    hline metal1 $y $row_left $row_right 0.34
     rect nwell $row_left [expr {$side * ($pmos_bottom - 0.18)}] $row_right [expr {$side * ($vdd_y + 0.305)}]
 }
 rect pwell $row_left [expr {0.18 - $pmos_bottom}] $row_right [expr {$pmos_bottom - 0.18}]
@@ -1049,11 +1087,15 @@ foreach row {top bottom} {
         set x2 [tcl::mathfunc::max {*}$xs]
         switch -- $net {
             vsn {
-                via2 $x1 $y
-                vline metal3 $x1 [expr {min($y, 0.0)}] [expr {max($y, 0.3)}] 0.3
+                set jog $x1
+                via2 $jog $y
+                vline metal3 $jog [expr {min($y, 0.0)}] [expr {max($y, 0.3)}] 0.3
+                set x1 [expr {min($x1, $jog)}]
             }
             vgn {
-                vline metal2 $x1 [expr {min($y, -0.15)}] [expr {max($y, -0.15)}] 0.14
+                set jog [expr {$row eq "top" ? [dict get $gnd_column top] : $x1}]
+                vline metal2 $jog [expr {min($y, -0.08)}] [expr {max($y, -0.08)}] 0.14
+                set x1 [expr {min($x1, $jog)}]
             }
             vsp {
                 if {$row eq "top"} {
@@ -1071,13 +1113,13 @@ foreach row {top bottom} {
             }
         }
         hline metal2 $y [expr {$x1 - 0.07}] $x2 0.14
-        dict set strap_end $row $net $x1
+        dict set strap_end $row $net [expr {$net in {vsn vgn} ? $jog : $x1}]
     }
 }
 set vsn_end [expr {max([dict get $strap_end top vsn], [dict get $strap_end bottom vsn])}]
 set vgn_end [expr {max([dict get $strap_end top vgn], [dict get $strap_end bottom vgn])}]
 hline metal3 0.15 [expr {[dict get $feed inner] - 0.15}] $vsn_end 0.3
-hline metal2 -0.15 [expr {[dict get $feed inner] - 0.07}] [expr {$vgn_end + 0.07}] 0.14
+hline metal2 -0.08 [expr {[dict get $feed inner] - 0.07}] [expr {$vgn_end + 0.07}] 0.14
 foreach net {vsp vgp} {
     set x [dict get $feed ${net}_riser]
     set y [dict get $strap_y $net]
@@ -1128,7 +1170,7 @@ hline metal2 $y $sensor_edge [expr {$outer + 0.07}] $track_w
 vline metal2 $outer $y [dict get $strap_y vsp] 0.14
 set y [expr {-$track_y(ground_sensor,bottom,vgn)}]
 hline metal2 $y $sensor_edge [expr {$inner + 0.07}] $track_w
-vline metal2 $inner $y -0.15 0.14
+vline metal2 $inner $y -0.08 0.14
 set y [expr {-$track_y(ground_sensor,bottom,vgp)}]
 hline metal2 $y $sensor_edge [expr {$outer + 0.07}] $track_w
 vline metal2 $outer $y [expr {-[dict get $strap_y vgp]}] 0.14
@@ -1159,6 +1201,6 @@ cellname delete devices
 writeall force {*}[lsearch -all -inline -not -exact [cellname list allcells] (UNNAMED)]
 gds write core.gds
 select top cell
-puts "ring: pitch $pitch, top stages $top_stages, slack $slack, fold $fold_x, first $first_width, keeper $keeper_width, tap $tap_width"
+puts "ring: pitch $pitch, bottom pitch $bottom_pitch, top stages $top_stages, slack $slack, fold $fold_x, first $first_width, keeper $keeper_width, tap $tap_width"
 puts "core box: [box values]"
 quit -noprompt
