@@ -964,9 +964,6 @@ for {set stage 2} {$stage <= 15} {incr stage} {
     frame $ox 0 $sx $sy
     lassign [stage vco_stage {pv nv}] n p
     set row [expr {$sy > 0 ? "top" : "bottom"}]
-    if {$stage == $last_top || $stage == $last_top + 1} {
-        dict set gnd_column $row [to_global $stage [contact_x [item $n gnd]]]
-    }
     dict for {net x} [stage_straps $n $p] {
         dict lappend pads $row,$net [to_global $stage $x]
     }
@@ -1064,65 +1061,63 @@ via1 $vdd_riser [expr {-$vdd_y}]
 vline metal2 $vdd_riser [expr {-$vdd_y}] $vdd_y 0.3
 
 # RUN
-# met3 along the gnd rail, which shields it from the rows, from the keeper to the right end
-vline metal3 $keeper_run_x 0.0 [expr {$keeper_y + 0.2}] 0.3
+# met3 along the gnd rail, which shields it from the rows, from the keeper to the right end,
+# clear of the vgn track below
+vline metal3 $keeper_run_x 0.15 [expr {$keeper_y + 0.2}] 0.3
 vline metal3 $run_x 0.0 [expr {$run_y + 0.2}] 0.4
-hline metal3 0.0 [expr {$keeper_run_x - 0.15}] $row_right 0.3
+hline metal3 0.15 [expr {$keeper_run_x - 0.15}] $row_right 0.3
 
 # STRAP TRACKS
-# met2 along each band from the far pad to the near one. At the left end the slew and ground
-# tracks next to the gnd rail drop onto it, vsn on met3 and vgn on met2, and run over its met1
-# past the fold, which crosses below on li. The outer tracks stay outside the ring and meet
-# their other row on met4 risers.
-set strap_y [dict create vsn $high_pad vgn $low_pad vsp [expr {$vdd_y - $high_pad}] vgp [expr {$vdd_y - $low_pad}]]
+# The slew straps run on met2 along the band of each row, the ground straps on met2 over the
+# rails: vgn over the shared gnd rail, one track for both rows, and vgp over each vdd rail,
+# each pad reaching its track by a met2 stub. The two straps of a band then lie 0.6 um or more
+# apart rather than side by side. At the left end the vsn tracks drop onto the gnd rail on met3
+# and run beside vgn past the fold, which crosses below on li. The vsp and vgp tracks stay
+# outside the ring and meet their other row on met4 risers.
+set rail_track 0.1 ;# ground strap tracks sit this far off the rail centre, away from the band
+set strap_y [dict create vsn $high_pad vsp [expr {$vdd_y - $high_pad}]]
+set pad_y [dict create vgn $low_pad vgp [expr {$vdd_y - $low_pad}]]
+set track_at [dict create vgn [expr {-$rail_track}] vgp [expr {$vdd_y + $rail_track}]]
 set feed [dict create vgp_riser [expr {$row_left - 0.6}] vsp_riser [expr {$row_left - 1.4}] \
     outer [expr {$row_left - 2.2}] inner [expr {$row_left - 3.0}] vdd [expr {$row_left - 3.8}]]
 set sensor_edge [expr {$row_left - 4.6}]
 foreach row {top bottom} {
     set side [expr {$row eq "top" ? 1 : -1}]
-    foreach net {vsn vgn vsp vgp} {
+    foreach net {vsn vsp} {
         set xs [dict get $pads $row,$net]
         set y [expr {$side * [dict get $strap_y $net]}]
         set x1 [tcl::mathfunc::min {*}$xs]
         set x2 [tcl::mathfunc::max {*}$xs]
-        switch -- $net {
-            vsn {
-                set jog $x1
-                via2 $jog $y
-                vline metal3 $jog [expr {min($y, 0.0)}] [expr {max($y, 0.3)}] 0.3
-                set x1 [expr {min($x1, $jog)}]
-            }
-            vgn {
-                set jog [expr {$row eq "top" ? [dict get $gnd_column top] : $x1}]
-                vline metal2 $jog [expr {min($y, -0.08)}] [expr {max($y, -0.08)}] 0.14
-                set x1 [expr {min($x1, $jog)}]
-            }
-            vsp {
-                if {$row eq "top"} {
-                    set x1 [dict get $feed outer]
-                } else {
-                    set x1 [dict get $feed vsp_riser]
-                }
-            }
-            vgp {
-                if {$row eq "top"} {
-                    set x1 [dict get $feed vgp_riser]
-                } else {
-                    set x1 [dict get $feed outer]
-                }
-            }
+        if {$net eq "vsn"} {
+            via2 $x1 $y
+            vline metal3 $x1 [expr {min($y, 0.0)}] [expr {max($y, 0.3)}] 0.3
+            dict set strap_end $row $x1
+        } elseif {$row eq "top"} {
+            set x1 [dict get $feed outer]
+        } else {
+            set x1 [dict get $feed vsp_riser]
         }
         hline metal2 $y [expr {$x1 - 0.07}] $x2 0.14
-        dict set strap_end $row $net [expr {$net in {vsn vgn} ? $jog : $x1}]
+    }
+    foreach net {vgn vgp} {
+        set track [expr {$net eq "vgn" ? [dict get $track_at vgn] : $side * [dict get $track_at vgp]}]
+        foreach x [dict get $pads $row,$net] {
+            vline metal2 $x $track [expr {$side * [dict get $pad_y $net]}] 0.14
+        }
+        dict lappend ground_pads $net {*}[dict get $pads $row,$net]
     }
 }
-set vsn_end [expr {max([dict get $strap_end top vsn], [dict get $strap_end bottom vsn])}]
-set vgn_end [expr {max([dict get $strap_end top vgn], [dict get $strap_end bottom vgn])}]
+set vsn_end [expr {max([dict get $strap_end top], [dict get $strap_end bottom])}]
 hline metal3 0.15 [expr {[dict get $feed inner] - 0.15}] $vsn_end 0.3
-hline metal2 -0.08 [expr {[dict get $feed inner] - 0.07}] [expr {$vgn_end + 0.07}] 0.14
-foreach net {vsp vgp} {
+set vgn_x2 [tcl::mathfunc::max {*}[dict get $ground_pads vgn]]
+hline metal2 [dict get $track_at vgn] [expr {[dict get $feed inner] - 0.07}] [expr {$vgn_x2 + 0.07}] 0.14
+foreach side {1 -1} row {top bottom} {
+    set x2 [tcl::mathfunc::max {*}[dict get $pads $row,vgp]]
+    set x1 [dict get $feed [expr {$row eq "top" ? "vgp_riser" : "outer"}]]
+    hline metal2 [expr {$side * [dict get $track_at vgp]}] [expr {$x1 - 0.07}] [expr {$x2 + 0.07}] 0.14
+}
+foreach net {vsp vgp} y [list [dict get $strap_y vsp] [dict get $track_at vgp]] {
     set x [dict get $feed ${net}_riser]
-    set y [dict get $strap_y $net]
     foreach side {1 -1} {
         via2 $x [expr {$side * $y}]
         via3 $x [expr {$side * $y}]
@@ -1170,10 +1165,10 @@ hline metal2 $y $sensor_edge [expr {$outer + 0.07}] $track_w
 vline metal2 $outer $y [dict get $strap_y vsp] 0.14
 set y [expr {-$track_y(ground_sensor,bottom,vgn)}]
 hline metal2 $y $sensor_edge [expr {$inner + 0.07}] $track_w
-vline metal2 $inner $y -0.08 0.14
+vline metal2 $inner $y [dict get $track_at vgn] 0.14
 set y [expr {-$track_y(ground_sensor,bottom,vgp)}]
 hline metal2 $y $sensor_edge [expr {$outer + 0.07}] $track_w
-vline metal2 $outer $y [expr {-[dict get $strap_y vgp]}] 0.14
+vline metal2 $outer $y [expr {-[dict get $track_at vgp]}] 0.14
 
 # PORTS
 proc port_label {name layer x1 y1 x2 y2 index} {
@@ -1191,7 +1186,7 @@ set y $track_y(slew_sensor,gate_n,slew_en)
 port_label slew_en metal2 $slew_x [expr {$y - 0.1}] [expr {$slew_x + 0.3}] [expr {$y + 0.1}] 3
 set y [expr {-$track_y(ground_sensor,gate_n,ground_en)}]
 port_label ground_en metal2 $ground_x [expr {$y - 0.1}] [expr {$ground_x + 0.3}] [expr {$y + 0.1}] 4
-port_label run metal3 [expr {$row_right - 0.4}] -0.15 $row_right 0.15 5
+port_label run metal3 [expr {$row_right - 0.4}] 0.0 $row_right 0.3 5
 port_label clk metal1 [expr {$clk_x - 0.145}] [expr {-$ring_y - 0.145}] [expr {$clk_x + 0.145}] [expr {-$ring_y + 0.145}] 6
 port_label vdd metal1 [expr {$row_right - 0.6}] [expr {$vdd_y - 0.2}] [expr {$row_right - 0.2}] [expr {$vdd_y + 0.2}] 7
 port_label gnd metal1 [expr {$row_right - 0.6}] -0.2 [expr {$row_right - 0.2}] 0.2 8
