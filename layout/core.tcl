@@ -501,11 +501,11 @@ proc ring_width {type list} {
 set nmos_width [ring_width n {vco_stage xmni vco_stage xmns vco_stage xmng vco xmni vco xmns vco xmng}]
 set pmos_width [ring_width p {vco_stage xmpi vco_stage xmps vco_stage xmpg vco xmpi vco xmps vco xmpg}]
 set nmos_top [expr {$high_pad + $band_gap + $nmos_width}]
-set pmos_bottom [expr {$nmos_top + 0.72}]
+set pmos_bottom [expr {$nmos_top + 0.6}]
 set pmos_top [expr {$pmos_bottom + $pmos_width}]
 set vdd_y [expr {$pmos_top + $band_gap + $high_pad}]
 # middle of the row: ring track (li) and input pads above, poly jogs below
-set ring_y [expr {$nmos_top + 0.36}]
+set ring_y [expr {$nmos_top + 0.275}]
 
 # FRAME
 proc frame {ox oy sx sy} {
@@ -513,11 +513,12 @@ proc frame {ox oy sx sy} {
 }
 
 # DEVICE CHAIN
-# items: {r NET CONTACT ?WIDTH? ?SHORT?} for a diffusion region, {g NET SUBCKT INST} for a gate.
-# CONTACT is 0, 1, left or right. A short contact is one licon at the edge next to the middle
-# of the row, which keeps the li of ring nodes short. nMOS hang down from nmos_top, pMOS stand on pmos_bottom, so
-# a wider device grows away from the middle of the row. Where a region joins a narrow and a
-# wide gate, its wide part keeps 0.075 from the narrow gate's endcap.
+# items: {r NET CONTACT ?WIDTH? ?EDGE?} for a diffusion region, {g NET SUBCKT INST} for a gate.
+# CONTACT is 0, 1, left or right. EDGE inner or outer makes the contact a single licon at the
+# edge next to the middle of the row or at the far edge, to keep li short: outputs meet in the
+# middle, stack nodes and rails need none there. nMOS hang down from nmos_top, pMOS stand on
+# pmos_bottom, so a wider device grows away from the middle of the row. Where a region joins a
+# narrow and a wide gate, its wide part keeps 0.075 from the narrow gate's endcap.
 # Returns one list per item: kind net x1 x2 y1 y2 and, for a contacted region, its licon box.
 proc chain {type x0 items} {
     set placed {}
@@ -536,8 +537,8 @@ proc chain {type x0 items} {
             lappend placed [list g $net $x [expr {$x + $l}] $y1 $y2]
             set x [expr {$x + $l}]
         } else {
-            lassign $item kind net contact width short
-            lappend placed [list r $net $x $width $contact $short]
+            lassign $item kind net contact width edge
+            lappend placed [list r $net $x $width $contact $edge]
             set x [expr {$x + ($width eq "" ? 0.0 : $width)}]
         }
     }
@@ -555,7 +556,7 @@ proc chain {type x0 items} {
             set x [expr {$x + $l}]
             continue
         }
-        lassign $item kind net rx width contact short
+        lassign $item kind net rx width contact edge
         set left [expr {$index > 0 ? [lindex $placed [expr {$index - 1}]] : ""}]
         set right [expr {$index < $count - 1 ? [lindex $placed [expr {$index + 1}]] : ""}]
         set ranges {}
@@ -566,7 +567,7 @@ proc chain {type x0 items} {
         if {$width eq ""} {
             set width [expr {$stepped ? 0.325 : ($contact ne "0" ? $::contact_width : 0.21)}]
         }
-        lappend result [list r $net $x [expr {$x + $width}] $ranges $contact $stepped $short]
+        lappend result [list r $net $x [expr {$x + $width}] $ranges $contact $stepped $edge]
         set x [expr {$x + $width}]
     }
 
@@ -582,7 +583,7 @@ proc chain {type x0 items} {
             lappend out $item
             continue
         }
-        lassign $item kind net x1 x2 ranges contact stepped short
+        lassign $item kind net x1 x2 ranges contact stepped edge
         set y1 [tcl::mathfunc::max {*}[lmap range $ranges {lindex $range 0}]]
         set y2 [tcl::mathfunc::min {*}[lmap range $ranges {lindex $range 1}]]
         rect $diff $x1 $y1 $x2 $y2
@@ -604,8 +605,10 @@ proc chain {type x0 items} {
             }
             set cy1 [expr {$y1 + 0.06}]
             set cy2 [expr {$y2 - 0.06}]
-            if {$short eq "short"} {
-                if {$type eq "n"} {set cy1 [expr {$cy2 - 0.17}]} else {set cy2 [expr {$cy1 + 0.17}]}
+            if {($edge eq "inner") == ($type eq "n") && $edge ne ""} {
+                set cy1 [expr {$cy2 - 0.17}]
+            } elseif {$edge ne ""} {
+                set cy2 [expr {$cy1 + 0.17}]
             }
             set box [list $cx1 $cy1 [expr {$cx1 + 0.17}] $cy2]
             lassign $box bx1 by1 bx2 by2
@@ -751,10 +754,10 @@ proc ring_track {x1 x2} {
 # and above the rows, each offset away from the rail column between them.
 proc stage {subckt names} {
     lassign $names pv nv
-    set n [chain n 0 [list {r out 1 {} short} [list g in $subckt xmni] {r nv 1 {} short} \
-        [list g vsn $subckt xmns] {r gnd 1} [list g vgn $subckt xmng] {r nv 1 {} short}]]
-    set p [chain p 0 [list {r out 1 {} short} [list g in $subckt xmpi] {r pv 1 {} short} \
-        [list g vsp $subckt xmps] {r vdd 1} [list g vgp $subckt xmpg] {r pv 1 {} short}]]
+    set n [chain n 0 [list {r out 1 {} inner} [list g in $subckt xmni] {r nv 1 {} outer} \
+        [list g vsn $subckt xmns] {r gnd 1 {} outer} [list g vgn $subckt xmng] {r nv 1 {} outer}]]
+    set p [chain p 0 [list {r out 1 {} inner} [list g in $subckt xmpi] {r pv 1 {} outer} \
+        [list g vsp $subckt xmps] {r vdd 1 {} outer} [list g vgp $subckt xmpg] {r pv 1 {} outer}]]
     output_column [item $n out] [item $p out]
     gate_bridge [item $n in g] [item $p in g]
     stack_link [item $n nv] [item $n nv r 1]
@@ -796,10 +799,10 @@ proc stage_straps {n p} {
 # at this stage's own strap pads. Its gate pad sits below it, clear of the gnd rail. The
 # input pad also sits in the band, below the output column, to shorten the climb of n15.
 proc first_stage {} {
-    set n [chain n 0 {{r n1 1 {} short} {g n15 vco xmni} {r nr 0} {g run vco xmnr}
-        {r nv left 0.72 short} {g vsn vco xmns} {r gnd 1} {g vgn vco xmng} {r nv 1 {} short}}]
-    set p [chain p 0 {{r n1 1 {} short} {g n15 vco xmpi} {r pv 1 {} short} {g vsp vco xmps} {r vdd 1}
-        {g vgp vco xmpg} {r pv 1 {} short}}]
+    set n [chain n 0 {{r n1 1 {} inner} {g n15 vco xmni} {r nr 0} {g run vco xmnr}
+        {r nv left 0.72 outer} {g vsn vco xmns} {r gnd 1 {} outer} {g vgn vco xmng} {r nv 1 {} outer}}]
+    set p [chain p 0 {{r n1 1 {} inner} {g n15 vco xmpi} {r pv 1 {} outer} {g vsp vco xmps}
+        {r vdd 1 {} outer} {g vgp vco xmpg} {r pv 1 {} outer}}]
     output_column [item $n n1] [item $p n1]
     gate_bridge [item $n n15 g] [item $p n15 g]
     stack_link [item $n nv] [item $n nv r 1]
@@ -826,7 +829,7 @@ proc first_stage {} {
 # stage 2. Both gate pads stand above the narrow devices, clear of the vdd column: kx is
 # widened to keep the run pad off the keeper gate.
 proc keeper {} {
-    set p [chain p 0 {{r n1 1 {} short} {g n2 vco xmk} {r kx 0 0.5} {g run vco xmkr} {r vdd 1}}]
+    set p [chain p 0 {{r n1 1 {} inner} {g n2 vco xmk} {r kx 0 0.5} {g run vco xmkr} {r vdd 1 {} outer}}]
     set top [expr {max([lindex [item $p n2 g] 5], [lindex [item $p run g] 5])}]
     set y [expr {$top + 0.32}]
     set keeper_gate [item $p n2 g]
@@ -852,13 +855,13 @@ proc keeper {} {
 # share a column, each on a wide region whose licon sits on the opposite side, so their li
 # columns pass each other.
 proc clock_tap {} {
-    set n [chain n 0 {{r tapin 1 {} short} {g n15 vco xmtn} {r gnd 1} {g tapin schmitt xmn1}
-        {r x 1 {} short} {g tapin schmitt xmn2} {r clk 1 {} short}}]
-    set p [chain p 0 {{r tapin 1 {} short} {g n15 vco xmtp} {r vdd 1} {g tapin schmitt xmp1}
-        {r y 1 {} short} {g tapin schmitt xmp2} {r clk 1 {} short}}]
+    set n [chain n 0 {{r tapin 1 {} inner} {g n15 vco xmtn} {r gnd 1 {} outer} {g tapin schmitt xmn1}
+        {r x 1 {} outer} {g tapin schmitt xmn2} {r clk 1 {} inner}}]
+    set p [chain p 0 {{r tapin 1 {} inner} {g n15 vco xmtp} {r vdd 1 {} outer} {g tapin schmitt xmp1}
+        {r y 1 {} outer} {g tapin schmitt xmp2} {r clk 1 {} inner}}]
     set x0 [expr {max([chain_end $n], [chain_end $p]) + $::diff_gap}]
-    set n2 [chain n $x0 {{r x 1 {} short} {g clk schmitt xmn3} {r vdd left 0.65}}]
-    set p2 [chain p $x0 {{r y 1 {} short} {g clk schmitt xmp3} {r gnd right 0.65}}]
+    set n2 [chain n $x0 {{r x 1 {} outer} {g clk schmitt xmn3} {r vdd left 0.65 inner}}]
+    set p2 [chain p $x0 {{r y 1 {} outer} {g clk schmitt xmp3} {r gnd right 0.65 inner}}]
 
     output_column [item $n tapin] [item $p tapin]
     output_column [item $n clk] [item $p clk]
