@@ -480,15 +480,15 @@ block ground_sensor [dict merge $ground_spec [dict create vdd_y $sensor_vdd]]
 # RING GEOMETRY
 # The ring is painted device by device in two rows that share the gnd rail at y = 0. Every
 # row is drawn in the frame of the top row (nMOS next to the rail, pMOS above it) and is
-# mirrored into place by the frame. Heights are fixed by the straps: each row has a band of
-# two strap tracks between the rail and its nMOS and another between its pMOS and its vdd
-# rail, and nothing else runs in these bands.
+# mirrored into place by the frame. Heights are fixed by the straps: between the rail and its
+# nMOS each row has a band for the gate pads of its slew and ground pairs and the slew strap's
+# track, and another between its pMOS and its vdd rail, and no ring node runs in these bands.
 set diff_gap 0.27      ;# between diffusions of different nets
 set contact_width 0.29 ;# licon with 0.06 to the gate on either side
 set endcap 0.13
-set low_pad 0.47       ;# vgn track, the lower one in the band
-set high_pad 0.82      ;# vsn track, 0.35 over vgn so that via2 pads clear the other track
-set band_gap 0.51      ;# diffusion edge to the high track
+set low_pad 0.47       ;# ground pair pads, clear of the rail's met1
+set high_pad 0.82      ;# slew pair pads and track, 0.35 over the ground pads so that met2 clears
+set band_gap 0.51      ;# diffusion edge to the slew pads, clear of the inverter gate's endcap
 
 proc ring_width {type list} {
     set width 0.0
@@ -501,7 +501,7 @@ proc ring_width {type list} {
 set nmos_width [ring_width n {vco_stage xmni vco_stage xmns vco_stage xmng vco xmni vco xmns vco xmng}]
 set pmos_width [ring_width p {vco_stage xmpi vco_stage xmps vco_stage xmpg vco xmpi vco xmps vco xmpg}]
 set nmos_top [expr {$high_pad + $band_gap + $nmos_width}]
-set pmos_bottom [expr {$nmos_top + 0.6}]
+set pmos_bottom [expr {$nmos_top + 0.6}] ;# input pad licons keep 0.19 from ndiff, 0.235 from pdiff
 set pmos_top [expr {$pmos_bottom + $pmos_width}]
 set vdd_y [expr {$pmos_top + $band_gap + $high_pad}]
 # middle of the row: ring track (li) and input pads above, poly jogs below
@@ -906,11 +906,12 @@ proc dry {script} {
 
 # TOP CELL
 # Top row, signal running left: stage 1 at the right end, the keeper left of it, then stages
-# 2 to 7, each drawn mirrored. The fold drops from stage 7 at the left end to stage 8, and the
-# bottom row runs right, mirrored about the gnd rail, from stage 8 to stage 15 and the clock
-# tap. n15 climbs from the tap's input pad to stage 1's input pad at the right end. Both ring
-# crossings pass the rail on li under its met1, and the strap tracks end before either, so
-# the ring node nearest a strap is a gate endcap 0.3 um from a track.
+# 2 onward, each drawn mirrored. The fold drops from the last of them at the left end to the
+# bottom row, which runs right, mirrored about the gnd rail, up to stage 14. Stage 15 is
+# turned round at the right end, so n15 leaves its output column straight down through the
+# band and under the rail to the input pads of stage 1 and the tap, which sit in the bands
+# where no strap track runs. Both ring crossings pass the rail on li under its met1, which is
+# widened there to shield them from the straps and run above.
 load core
 frame 0 0 1 1
 
@@ -924,9 +925,11 @@ set keeper_width [chain_end $p]
 lassign [dry {clock_tap}] n p n2 p2
 set tap_width [expr {max([chain_end $n2], [chain_end $p2])}]
 
-# Stage 1's input pad lies 0.195 right of its origin and the tap's 0.35 um further right. The
-# fold and n15 li keep 0.33 from the strap pads of stage 7 and stage 15, which reach 0.085
-# past their diffusion. The top row holds as many stages as leaves that room beyond stage 15.
+# n15 climbs 0.195 right of stage 1's origin, under its band pad and 0.145 left of stage 15's
+# origin, through its output column; the tap's band pad keeps its licon 0.19 from stage 15's
+# diffusion. The fold li keeps 0.33 from the strap pads of the last top stage, which reach
+# 0.085 past its diffusion. The top row holds as many stages as leaves room for the bottom
+# row between the fold and stage 15.
 set first_x 0.0
 set keeper_x [expr {$first_x - $first_width - $diff_gap - $keeper_width}]
 set second_x [expr {$keeper_x - $diff_gap}]
@@ -940,7 +943,6 @@ for {set top_stages 1} {$top_stages < 13} {incr top_stages} {
 }
 # What is left over widens the pitch of the bottom row, a little on every stage.
 set bottom_pitch [expr {floor($span / (13 - $top_stages) * 200.0) / 200.0}]
-set slack [expr {$span - (13 - $top_stages) * $pitch}]
 set bottom_x [expr {$fold_x + 0.195}]
 set last_top [expr {$top_stages + 1}]
 
@@ -1199,6 +1201,6 @@ cellname delete devices
 writeall force {*}[lsearch -all -inline -not -exact [cellname list allcells] (UNNAMED)]
 gds write core.gds
 select top cell
-puts "ring: pitch $pitch, bottom pitch $bottom_pitch, top stages $top_stages, slack $slack, fold $fold_x, first $first_width, keeper $keeper_width, tap $tap_width"
+puts [format "ring: stage pitch %.3f, bottom row pitch %.3f, %d stages in the top row" $pitch $bottom_pitch [expr {$top_stages + 1}]]
 puts "core box: [box values]"
 quit -noprompt
