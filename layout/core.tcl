@@ -490,7 +490,7 @@ set low_pad 0.47       ;# ground pair pads, clear of the rail's met1
 set high_pad 0.82      ;# slew pair pads and track, 0.35 over the ground pads so that met2 clears
 set band_gap 0.51      ;# diffusion edge to the slew pads, clear of the inverter gate's endcap
 
-proc ring_width {type list} {
+proc ring_width {list} {
     set width 0.0
     foreach {subckt inst} $list {
         lassign [device_size $subckt $inst 1] w l
@@ -498,8 +498,8 @@ proc ring_width {type list} {
     }
     return $width
 }
-set nmos_width [ring_width n {vco_stage xmni vco_stage xmns vco_stage xmng vco xmni vco xmns vco xmng}]
-set pmos_width [ring_width p {vco_stage xmpi vco_stage xmps vco_stage xmpg vco xmpi vco xmps vco xmpg}]
+set nmos_width [ring_width {vco_stage xmni vco_stage xmns vco_stage xmng vco xmni vco xmns vco xmng}]
+set pmos_width [ring_width {vco_stage xmpi vco_stage xmps vco_stage xmpg vco xmpi vco xmps vco xmpg}]
 set nmos_top [expr {$high_pad + $band_gap + $nmos_width}]
 set pmos_bottom [expr {$nmos_top + 0.6}] ;# input pad licons keep 0.19 from ndiff, 0.235 from pdiff
 set pmos_top [expr {$pmos_bottom + $pmos_width}]

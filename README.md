@@ -26,7 +26,7 @@ The datasheet, doc/datasheet.md, is the document for the monitor's users. This p
 | ground_sensor | circuits/ground_sensor.spice | ratioed NOR on gndi, restoring inverter, strap drivers |
 | vco_stage | circuits/vco_stage.spice | starved inverter with a slew pair and a ground pair, each twice the inverter's devices |
 | vco | circuits/vco.spice | run-gated first stage with a keeper that acts only while the ring is parked, 14 stages, clock tap (inverter and Schmitt) |
-| core | circuits/core.spice, layout/core.tcl | sensors and VCO; drawn in Magic by layout/core.tcl (folded ring row, met2 control straps), checked by signoff/core.toml and simulated extracted in every sensitivity bench |
+| core | circuits/core.spice, layout/core.tcl | sensors and VCO; drawn in Magic by layout/core.tcl (ring painted device by device in two rows on a shared gnd rail, straps in their own bands and over the rails), checked by signoff/core.toml and simulated extracted in every sensitivity bench |
 | dff, counter | circuits/dff.spice, circuits/counter.spice | ten-bit ripple down counter, preset to all ones |
 | monitor | circuits/monitor.spice | the IP: core and counter |
 | io_driver | circuits/io_driver.spice | 16 mA output driver for the test chip |

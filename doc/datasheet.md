@@ -186,4 +186,4 @@ Pulse trains below the trip leave the count at its idle value. Above the trip th
 
 ![Layout of the core](core_layout.png)
 
-The core is drawn in Magic by layout/core.tcl (`make layout`, picture by `make layout-png`): the folded ring row with the control straps on met2, the two sensors and the clock tap at the row's end.
+The core is drawn in Magic by layout/core.tcl (`make layout`, picture by `make layout-png`): the two sensors on the left, and the ring in two rows on a shared gnd rail, its devices painted without guard rings and its control straps in bands of their own beside and over the rails, with the clock tap at the right end.

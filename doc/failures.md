@@ -93,6 +93,9 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Ring fault caught for the wrong reason.** The first planted ring fault made a short besides the slip it was meant to plant, so ring_cycles failed for that short. The ring fault now planted is an inverter nMOS of vco_stage at l=1.5 in place of 0.15, which slows every falling edge and shorts nothing; the layout script follows the size, and ring_cycles catches it.
 - **Ring frozen under every ground pulse.** With the extracted wiring the ground sensor's `sense` node carried about 30 fF, so it recovered too slowly between pulses and 0.9 V pulses stopped the ring for the whole window. The sense wiring was shortened to 9.1 fF; 0.9 V pulses at tt now take away about two thirds of the count.
 - **Complementary straps side by side.** vsn and vsp (and vgn and vgp) ran on adjacent met2 tracks, 14 fF of coupling between two lines that switch in opposite directions on every sensor event. The gate channel's track order is now vsn, vgn, n2, vsp, vgp, two lines between the two of each pair, which took the coupling to 5.3 fF.
+- **Crossing nodes over their wiring limit.** The first hand-painted ring (run layout-compact-1) carried 1.59 fF of wiring on n7 and 2.03 fF on n15, against at most 1.5 fF: the li where they cross between the rows, drain contacts the full height of the device, and the difference in length between the rows, all put on those two tracks. Drains and stack nodes now take a single licon, the difference widens the bottom row's pitch, and stage 15 is drawn turned round, so that n15 leaves its output column straight through the band to input pads of stage 1 and the tap that sit in the bands.
+- **Keeper gate on a net of its own.** Once a drain took a single licon, stage 2's output column ended below the keeper's gate link, and LVS found the keeper gate unconnected. A li column now joins the link to stage 2's output column from the ring track up.
+- **n15 still over its limit.** With stage 1's input pad moved into the band, n15 carried 1.53 to 1.57 fF, since the track from stage 15's output column to the crossing and the climb from the bottom row's middle remained. Fixed by the turned stage 15 above (1.25 fF at most on any output, run layout-compact).
 
 ## Run time
 

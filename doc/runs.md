@@ -125,6 +125,34 @@ Every figure quoted in the documents names one of these runs. Their folders unde
 | slew_mm_a6 | `signoff sim signoff/suislew.toml slew --corner tt --samples 5 -j 5` at commit 2e3e5ed | nominal part as in run slew_a6; the five seeds: idle 194 to 197, drop 77 to 82, every step 3 to 5, spread 7 to 8; every mismatch row met |
 | core-signoff-a6 | `signoff run signoff/core.toml -j 3` at commit 2e3e5ed | DRC clean, LVS matched, area 5520.8 um2; ring_cycles 194, 125 and 256 at tt, ss_cold and ff_hot; trip_low 0 to 1, trip_high 25 to 51, trip_centre_low 0 and trip_centre_high 39 at tt; SIGNOFF OPEN on the listed miss ground_nor_pullup_wide alone |
 | mm-ss-base | `signoff sim signoff/suislew.toml slew --corner ss_cold --samples 5 -j 5` at commit 00b0801 with the rows slew_order_mismatch_ss and slew_spread_mismatch_ss added, before any change to the core | nominal part: idle 125, counts 55, 58 and 64, steps 3 and 6, spread 9. Seeds 1 to 5: counts 55, 58, 58 (steps 3 and 0, spread 3); 52, 55, 58 (3, 3, 6); 52, 55, 58 (3, 3, 6); 58, 60, 63 (2, 3, 5); 37, 58, 60 (21, 2, 23), where the 90 % edge left the ring frozen for most of the window. slew_order_mismatch_ss missed by seed 1, slew_spread_mismatch_ss met at 3; 921 CPU s for the six runs |
+| layout-old | `make layout`, `signoff run signoff/core.toml --only drc,lvs,pex -j 1`, `python3 benches/wiring.py build/signoff/core/netlists/core.spice`, and `signoff sim signoff/core.toml core --corner C -j 1` at C = ss_cold and tt, also with `--schematic`, at commit 37e657e (benches/wiring.py of commit e17c1ad), before the ring was drawn again | DRC clean, LVS matched. Wiring in the table below. Core bench: 94 cycles at ss_cold (ring_cycles missed) and 149 at tt extracted, 214 and 328 on the schematic; 37, 39, 42 and 43 CPU s |
+| layout-compact-1 | `make layout`, `signoff run signoff/core.toml --only drc,lvs,pex -j 1`, `python3 benches/wiring.py build/signoff/core/netlists/core.spice`, and `signoff sim signoff/core.toml core --corner C -j 1` at C = ss_cold and tt at commit 32d0076, the first hand-painted ring | DRC clean, LVS matched. Wiring on stage outputs 0.96 fF on a plain stage, 1.38 on n1 and n2, 1.59 on n7 and 2.03 on n15 (over the 1.5 fF limit, doc/failures.md, Layout), 0.57 to 0.61 fF on pv, 0.41 to 0.45 on nv; straps 17.6 (vsn), 20.0 (vsp), 17.7 (vgn) and 22.2 fF (vgp). 161 cycles at ss_cold and 251 at tt, 0.75 and 0.77 of the schematic's count (run layout-old); 39 and 41 CPU s |
+| layout-compact-2 | as layout-compact-1 at commit ec1c62c (a single licon on drains and stack nodes, stage 15 turned round) | DRC clean, LVS matched. Stage outputs 0.80 to 1.39 fF, pv 0.34 to 0.36, nv 0.34 to 0.39; straps 17.6, 19.7, 17.8 and 22.1 fF. 167 and 259 cycles; 45 and 42 CPU s |
+| layout-compact-3 | as layout-compact-1 at commit bad2ffb (ground straps over the rails) | straps 16.6, 18.3, 16.6 and 21.8 fF, ring nodes as in layout-compact-2. 167 and 260 cycles; 37 and 38 CPU s |
+| layout-compact | as layout-compact-1 at commit b1d5b21 (stack-node and rail licons at the outer edge, middle of each row 0.6 um) | DRC clean, LVS matched. Wiring in the table below. 171 cycles at ss_cold and 265 at tt, 0.80 and 0.81 of the schematic's 214 and 328 (run layout-old); 42 and 47 CPU s |
+| layout-compact-rows | layout/core.tcl of commit b1d5b21 with the two sensor cells left out and labels on the straps' feeds, extracted by Magic (`extract all`, `ext2spice` with `cthresh 0`) | wiring in the rows, feeds and risers alone: vsn 10.1, vsp 11.2, vgn 10.0, vgp 13.8 fF |
+| core-signoff-compact | `signoff run signoff/core.toml -j 2` at commit b1d5b21 | SIGNOFF PASS: DRC clean, LVS matched, area 3080.5 um2; ring_cycles 265, 171 and 347 at tt, ss_cold and ff_hot; trip idle 53, 35 and 70, trip_low 0, trip_high 53, 35 and 70 (the ring stops for the whole window); trip_centre_low 0 and trip_centre_high 53 at tt; 6 of 6 faults caught, ground_nor_pullup_wide among them (by trip_centre_high); 544 CPU s, 312 s wall |
+
+### Wiring by net class
+
+Wiring capacitance of the extracted core in fF, by benches/wiring.py: every capacitor that touches a net counts in full for it. "To ring" is a strap's coupling to all stage outputs, pv and nv together, and "largest" its largest coupling to one of them.
+
+| Class | layout-old: min | max | mean | layout-compact: min | max | mean |
+|---|---|---|---|---|---|---|
+| stage outputs n1 to n15 | 3.87 | 8.57 | 4.48 | 0.69 | 1.25 | 0.85 |
+| pv | 2.40 | 2.60 | 2.58 | 0.32 | 0.33 | 0.33 |
+| nv | 2.60 | 3.24 | 2.66 | 0.32 | 0.38 | 0.33 |
+| slew sensor nets | 2.50 | 11.21 | 5.60 | 2.45 | 11.18 | 5.57 |
+| ground sensor nets | 1.57 | 12.85 | 5.61 | 1.57 | 12.85 | 5.61 |
+
+| Strap | layout-old: total | to ground straps | to ring | largest | layout-compact: total | to ground straps | to ring | largest |
+|---|---|---|---|---|---|---|---|---|
+| vsn | 36.67 | 9.22 | 8.459 | 0.853 | 16.77 | 3.05 | 1.504 | 0.068 |
+| vsp | 33.86 | 10.50 | 3.997 | 0.226 | 18.57 | 3.86 | 1.448 | 0.058 |
+| vgn | 40.88 | | 4.672 | 0.869 | 16.64 | | 0.744 | 0.043 |
+| vgp | 40.68 | | 3.376 | 0.507 | 21.75 | | 0.787 | 0.041 |
+
+Of each strap's wiring in run layout-compact, 10 to 14 fF lie in the rows, the feeds and the risers (run layout-compact-rows) and the rest, 6.6 to 8.0 fF, inside the sensor blocks. Most of a strap's coupling to the ring is between the inverter gate and the starving gates beside it in the same diffusion, 0.02 to 0.04 fF for each pair.
 
 ## Model bench
 
