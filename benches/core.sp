@@ -1,4 +1,4 @@
-Core bench: ring cycles of the core alone in slew mode, with the first counter flip-flop on clk
+Core bench: ring cycles of the core alone in slew mode, with the counter's low bits on clk
 .include ../circuits/schmitt.spice
 .include ../circuits/slew_sensor.spice
 .include ../circuits/ground_sensor.spice
@@ -6,6 +6,8 @@ Core bench: ring cycles of the core alone in slew mode, with the first counter f
 .include ../circuits/vco.spice
 .include ../circuits/core.spice
 .include ../circuits/dff.spice
+.include ../circuits/counter.spice
+.include ../circuits/monitor_wires.spice
 .option klu
 
 .param trun=20n
@@ -28,9 +30,10 @@ rpreset preset_src preset 100
 vrun run_src 0 pwl(0 0 {trun} 0 {trun+100p} {vdd} {trun+window} {vdd} {trun+window+100p} 0)
 rrun run_src run 100
 
-xcore pad gndi slew_en ground_en run clk vdd 0 core
-* first counter bit, toggling on its own inverted output
-xflop clk flop_d preset flop_q flop_d vdd 0 dff
+xcore pad gndi slew_en ground_en run clk count3 vdd 0 core
+* counter bits 0 to 3, bit 3 switching the ring's dither load
+xlow clk preset count0 count1 count2 count3 vdd 0 counter_low
+xwires clk preset count0 count1 count2 count3 0 low_wires
 
 .control
 set num_threads=1

@@ -48,7 +48,7 @@ rrun run_src run 100
 * MONITOR
 * The monitor's two blocks are placed here as in monitor.spice, so that signoff maps the stage 1
 * probe onto the extracted core, which it does for cells instantiated at the top level only.
-xcore pad gndi slew_en ground_en run clk vddc gndc core
+xcore pad gndi slew_en ground_en run clk count3 vddc gndc core
 xcounter clk preset count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 vddc gndc counter
 xwires clk preset count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 gndc monitor_wires
 * next stage, the sequencer's capture flops

@@ -10,7 +10,7 @@
 .include monitor_wires.spice
 
 .subckt monitor pad gndi slew_en ground_en run preset count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 vddc gndc
-xcore pad gndi slew_en ground_en run clk vddc gndc core
+xcore pad gndi slew_en ground_en run clk count3 vddc gndc core
 xcounter clk preset count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 vddc gndc counter
 xwires clk preset count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 gndc monitor_wires
 .ends monitor

@@ -15,6 +15,7 @@ cwcount6 count6 gnd 0.78f
 cwcount7 count7 gnd 0.78f
 cwcount8 count8 gnd 0.78f
 cwcount9 count9 gnd 0.78f
+xdither count3 gnd dither_wire
 .ends monitor_wires
 
 * FIRST BIT
@@ -27,3 +28,21 @@ cwpreset preset gnd 9.75f
 * q of bit 0 to its monitor pin, 10 um of met2
 cwcount0 count0 gnd 0.78f
 .ends bit0_wires
+
+* DITHER
+* q of bit 3, 32 um along the row from the clock tap, back to the core's dither pin beside n8,
+* 40 um of met2
+.subckt dither_wire dither gnd
+cwdither dither gnd 3.12f
+.ends dither_wire
+
+* LOW BITS
+* Benches that place bits 0 to 3 alone take these: the first bit's wires, each further q to its
+* monitor pin and the dither wire.
+.subckt low_wires clk preset count0 count1 count2 count3 gnd
+xfirst clk preset count0 gnd bit0_wires
+cwcount1 count1 gnd 0.78f
+cwcount2 count2 gnd 0.78f
+cwcount3 count3 gnd 0.78f
+xdither count3 gnd dither_wire
+.ends low_wires
