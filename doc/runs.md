@@ -32,6 +32,8 @@ Every figure quoted in the documents names one of these runs. Their folders unde
 | phase-stage1 | the phase bench (`signoff sim signoff/suislew.toml phase --corner C --schematic -j 1`) in scratch copies of commit 824ca7a with stage 1 changed; spreads at ss_cold, tt and ff_hot | run nMOS shorted: 13.0 ps at ss_cold. Keeper removed: 23.0 ps at ss_cold. Run nMOS (2.4 um) below the pairs, between their sources and gnd: 13.1, 12.9 and 15.5 ps; the same without keeper 11.1 ps at ff_hot; with the run nMOS at 4.8 um 12.2, 9.3 and 15.3 ps; 4.8 um and the keeper's series pMOS moved to n1: 16.9, 12.8 and 11.8 ps; 2.4 um and the series pMOS at n1 (kept): 14.6, 12.3 and 12.2 ps. Other probes: a pMOS of 0.6 um on pv gated by vsn and an nMOS of 0.42 um on nv gated by vsp, each with source and drain on the stack node, to cancel the gate kick: 21.3 ps at ss_cold and 12.0 ps at tt; strap edges of 300 ps in place of 60 ps: 47.6 ps at ss_cold (150 ps left too few phases covered) |
 | phase-2 | `make phase PHASE_NAME=phase-2` at commit c29646c (stage 1 with its run nMOS below the pairs and the keeper's series pMOS at n1, the variant kept from run phase-stage1) | doc/phase.txt: spread 14.6, 12.3 and 12.2 ps at ss_cold, tt and ff_hot; ring periods 2314, 1500 and 1149 ps; about 45 CPU s a corner |
 | sweep-sch-ss | `signoff sim signoff/suislew.toml sweep_slew --corner ss_cold --schematic -j 3 --at scale=0.86,...,1.14` at commit 0049327 (the core's schematic, with the stage 1 of run phase-2 and the landed sensor), fitted as `make sweep-slew-record` does | widest tread 9 %, 2/3 from 99 to 108 %; treads of 1 and 2 % at 7/11, 9/14 and 8/13 and 4 % at 9/13; ratio 0.6667 at 100 %, unlocked change 0.0040 for each 1 %; count 115 at 100 % in the 400 ns window |
+| dither-sch-ss | the slew sweep at ss_cold on the core's schematic as in run sweep-sch-ss, in a scratch copy of commit 0049327 whose ring has an nMOS switch (0.42/0.15) from n8 to a plate and a pMOS gate capacitor (W/0.5) from the plate to vdd, the switch's gate on bit 3 of the counter (bits 0 to 4 in the deck), W = 1.0 um from 90 to 112 % and W = 2.0 um from 96 to 112 % | W = 1.0 um: widest tread 3 %, 2/3 from 107 to 110 %, ratio 0.6371 at 100 %; W = 2.0 um: widest tread 2 %, 15/23 from 107 to 109 %, 2/3 only from 110 to 111 %, ratio 0.6367 at 100 %; against 9 % without the dither (run sweep-sch-ss) |
+| counter-wires | `signoff sim signoff/suislew.toml counter --corner ss_cold -j 1` at commit 41458cb, the counter with its estimated wire loads | counter_exact met: 512 pulses counted exactly, settled 5.97 ns after the last edge (4.99 ns without the wire loads, run counter-corners); 65 CPU s |
 
 ## On the extracted core
 
