@@ -1,0 +1,63 @@
+Straps bench: vsn and vsp across the freeze windows of a nominal slew, with the local supplies
+.include ../circuits/schmitt.spice
+.include ../circuits/slew_sensor.spice
+.include ../circuits/ground_sensor.spice
+.include ../circuits/vco_stage.spice
+.include ../circuits/vco.spice
+.include ../circuits/core.spice
+.include ../circuits/dff.spice
+.include ../circuits/monitor_wires.spice
+.include package.spice
+.include ../circuits/io_driver.spice
+.include solver.spice
+
+.param lb=0.2n
+.param period=2.3n
+.param edge=50p
+.param scale=1
+.param trun=20n
+.param window=500n
+
+* MONITOR SUPPLY, its own pins on 0.2 nH
+vboardc vddcb 0 {vdd}
+xpinc_vdd vddcb vddc 0 package lb=0.2n
+xpinc_gnd 0 gndc 0 package lb=0.2n
+
+* MONITORED DRIVER, 100 % slew
+vboardb vddbb 0 {vddb}
+xpinb_vdd vddbb vddi 0 package lb={lb}
+xpinb_gnd 0 gndi 0 package lb={lb}
+vstim stim 0 pulse(0 {vddb} {period/4} {edge} {edge} {period/2-edge} {period})
+rstim stim a 50
+xdriver a pad vddi gndi io_driver
+cpad pad 0 {5p/scale}
+
+* CONTROLS, 100 ohm sources with 100 ps edges
+vslew slew_src 0 pwl(0 0 1n 0 1.1n {vdd})
+rslew slew_src slew_en 100
+vground ground_src 0 0
+rground ground_src ground_en 100
+vpreset preset_src 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
+rpreset preset_src preset 100
+vrun run_src 0 pwl(0 0 {trun} 0 {trun+100p} {vdd} {trun+window} {vdd} {trun+window+100p} 0)
+rrun run_src run 100
+
+* CORE AND FIRST COUNTER STAGE, loaded as in the slew bench
+xcore pad gndi slew_en ground_en run clk vddc gndc core
+xbit0 clk bit0n preset count0 bit0n vddc gndc dff
+xwires clk preset count0 gndc bit0_wires
+xnext_p next count0 vddc vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnext_n next count0 gndc gndc sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cq0 count0 0 2f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save xcore.vsn xcore.vsp vddc gndc
+
+* The 2 ps step keeps the linear interpolation of a 60 ps strap edge well inside 1 ps.
+tran 2p 50n
+wrdata straps.txt v(xcore.vsn) v(xcore.vsp) v(vddc) v(gndc)
+.endc
+.end
