@@ -472,7 +472,8 @@ set slew_pmos {
     {slew_sensor xmpo1 2 vdd pad no} {slew_sensor xmpo2 2 no sch fall 1}
     {slew_sensor xmpf 1 vdd fall fallb 1}
     {slew_sensor xmpm1 1 vdd slew_en freeze 1} {slew_sensor xmpm2 1 vdd rise freeze 1} {slew_sensor xmpm3 1 vdd fallb freeze 1}
-    {slew_sensor xmpn 1 vdd freeze vsn} {slew_sensor xmpb 1 vdd freeze freezeb 1} {slew_sensor xmpp 2 vdd freezeb vsp}
+    {slew_sensor xmpb 1 vdd freeze freezeb 1} {slew_sensor xmpi 1 vdd freezeb vsn_in 1} {slew_sensor xmpt 1 freezeb gnd vsp_in 1}
+    {slew_sensor xmpn 2 vdd vsn_in vsn} {slew_sensor xmpp 2 vdd vsp_in vsp}
 }
 set slew_nmos {
     {schmitt xmn1 1 gnd pad x} {schmitt xmn2 1 x pad sch 1} {schmitt xmn3 1 x sch vdd}
@@ -480,7 +481,8 @@ set slew_nmos {
     {slew_sensor xmno1 1 gnd pad fall 1} {slew_sensor xmno2 1 gnd sch fall 1}
     {slew_sensor xmnf 1 gnd fall fallb 1}
     {slew_sensor xmnm1 1 m1 slew_en freeze 1} {slew_sensor xmnm2 1 m2 rise m1} {slew_sensor xmnm3 1 gnd fallb m2}
-    {slew_sensor xmnn 1 gnd freeze vsn} {slew_sensor xmnb 1 gnd freeze freezeb 1} {slew_sensor xmnp 1 gnd freezeb vsp}
+    {slew_sensor xmnb 1 gnd freeze freezeb 1} {slew_sensor xmni 1 gnd freezeb vsn_in 1} {slew_sensor xmnt 1 freezeb vdd vsp_in 1}
+    {slew_sensor xmnn 1 gnd vsn_in vsn} {slew_sensor xmnp 1 gnd vsp_in vsp}
 }
 set slew_gates {pad sch slew_en rise fall fallb freeze freezeb}
 set ground_pmos {
@@ -499,7 +501,7 @@ set slew_jumpers {
     {vdd schmitt xmn1} {sch schmitt xmn2} {gnd schmitt xmp3} {pad slew_sensor xmpa1}
     {rise slew_sensor xmpa2} {fall slew_sensor xmno2} {fallb slew_sensor xmnf}
     {slew_en slew_sensor xmnm1} {freeze slew_sensor xmnm3} {vsn slew_sensor xmnn}
-    {vsp slew_sensor xmnp} {freezeb slew_sensor xmpb}
+    {vsp slew_sensor xmnp} {freezeb slew_sensor xmpb} {vsn_in slew_sensor xmni} {vsp_in slew_sensor xmnt}
 }
 set ground_jumpers {
     {ground_en ground_sensor xmne} {enb ground_sensor xmp1} {gndi ground_sensor xmp2}
@@ -509,9 +511,9 @@ set ground_jumpers {
 
 set slew_spec [dict create \
     pmos $slew_pmos nmos $slew_nmos \
-    bottom {x vdd na m1 m2 vsn vsp} \
-    gate_n $slew_gates gate_p $slew_gates \
-    top {y gnd no vsn vsp} \
+    bottom {{x freezeb} vdd na m1 m2 vsn vsp} \
+    gate_n [concat $slew_gates vsn_in vsp_in vdd] gate_p [concat $slew_gates vsn_in vsp_in gnd] \
+    top {{y freezeb} gnd no vsn vsp} \
     jumpers $slew_jumpers \
     edges {{pad gate_n left} {slew_en gate_n left} {vsn top right} {vsp top right}}]
 set ground_spec [dict create \
