@@ -56,8 +56,9 @@ set wr_singlescale
 set wr_vecnames
 save xcore.vsn xcore.vsp vddc gndc
 
-* The 2 ps step keeps the linear interpolation of a 60 ps strap edge well inside 1 ps.
-tran 2p 50n
+* A 2.5 ps step keeps the interpolated crossings of a 60 ps strap edge well inside 1 ps. At
+* 2 ps one sizing stopped under signoff on a step of 2.5e-24 s at the rise of run.
+tran 2.5p 50n
 wrdata straps.txt v(xcore.vsn) v(xcore.vsp) v(vddc) v(gndc)
 .endc
 .end
