@@ -14,6 +14,23 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   - Attempt 4 (commit 3533b3c, kept): attempt 2's ring, pairs and strap spacing with the committed slew sensor. Widest tread 3 % at tt and at least 6 % at ss_cold (runs tread-b, tread-b-hi, tread-b-ss), 0.456 mA (run current_b), idle 125 at ss_cold (run core-signoff-b), readout exact with the tap's extra inversion (run readout_ss_b). The sensor still turns the pMOS pair off about 105 ps after the nMOS pair (run sensor-split).
   - Attempt 5 (not committed): attempt 4 with a faster merge gate and matched drivers, the pairs off within 11 to 14 ps. Widest tread 2 % at tt but at least 8 % at ss_cold, 0.493 mA, and equal counts at 100 and 110 % slew at ss_cold, so slew_order failed (runs tread-cc2, tread-cc2-ss, current_cc2, slew_cc2).
   - Attempt 6 (commit 2e3e5ed, not kept): both straps pass three stages after freeze, a buffer inverter, then an inverter for vsn or an always-on transmission gate for vsp, then drivers of 6.9/3.9 um (vsn) and 8.4/3.0 um (vsp). The stages were sized on the extracted core so that the pMOS-led stages of the two paths are equally slow, and likewise the nMOS-led ones. vsp then crosses mid-rail within 6 and 12 ps of vsn at the start and end of a freeze at tt, 5 and 11 ps at ss_cold and 23 ps at ff_hot, against 120, 242 and 78 ps on the committed core (run strap-skew). Widest tread 3 % at tt and 7 % at ss_cold (run sweep-ratio-3), so the skew is not the whole lock at ss_cold. The slew rows hold at every corner (steps 4 and 4 at tt, 3 and 1 at ss_cold, 6 and 4 at ff_hot, run slew_a6), the five tt seeds step by 3 to 5 (run slew_mm_a6), and the core rows are as before (run core-signoff-a6). The slew window draws 0.585 mA (run current_a6), over the limit: the new nodes' wiring and the larger drivers add about 0.13 mA, and smaller sizes lost the matching or the short window before the current came within 0.5 mA (run strap-sizing).
+- **Straps crossing apart after the pairs were narrowed (attempt 7, open at the landed wiring).** On the core of commit 37e657e vsp crossed mid-rail 112 ps after vsn at tt and 207 ps at ss_cold and rose only to 1.31 V in the short window at ss_cold (run straps-landed). Attempt 7 (commit dfb870e) buffers freeze (3.0/1.5 um) into freezeb, passes vsn's path through an inverter (3.8/0.96 um) and vsp's through an always-on transmission gate (pMOS 4.0, nMOS 1.1 um), and ends in drivers of 3.4/2.3 um for vsn and 6.6/1.2 um for vsp, each driver's nMOS as strong as the other's pMOS. With 15 fF of strap wiring the straps cross within 7 ps at every corner and swing fully (run straps_a7-15). On the landed core, with 37 to 40 fF, the start of the short window at ss_cold is 12.9 ps apart and every other crossing within 10 ps (run straps_a7), and the slew window draws 0.487 mA (run current_a7). The sizings below, on the straps bench at 15 fF unless named (run strap-sizing-7), give start and end skews at tt, ss_cold and ff_hot; the current was run on the final sizes only.
+  - 7a, the gate fed by freeze into the vsn driver, a 0.84/0.42 um freezeb inverter into the vsp driver, both drivers 2.4/1.2 um: the short window shrank to 57 ps at tt, where vsn fell only to 0.86 V and vsp rose to 1.20 V, and at ss_cold the straps did not cross.
+  - 7b, 7a with the merge gate doubled (1.68 and 2.52 um): +43 and +49 ps at tt, +43 and +63 ps at ss_cold, vsp 0.05 V short of its rail at ss_cold.
+  - 7c, freezeb inverter 1.68/0.6 um: +12 and −18 ps at tt, −28 and −42 ps at ss_cold, +25 and +4 ps at ff_hot. The gate fed by the slow freeze lags 60 ps at tt and 135 ps at ss_cold.
+  - 7d, the gate at 1.68/0.84 um: +53 and +24, +54 and +26, +51 and +27 ps, a spread over the corners of only 9 and 10 ps.
+  - 7e, both driver pMOS at 3.4 um: +25 and +51, +5 and +65, +24 and +54 ps.
+  - 7f, freezeb inverter 3.0/0.84 um: −4 and +15, −50 and +24, +8 and +25 ps.
+  - 7g, freeze buffered (1.5/0.75 um), inverter 0.84/0.42 um, gate 0.84/0.42 um, drivers 3.4/1.2 um: −76 and +13, −168 and +71, −64 and +8 ps.
+  - 7h, inverter pMOS 1.26 um, vsn driver nMOS 1.8 um: +2 and −14, −63 and +28, −10 and −7 ps. The chain took about 400 ps at ss_cold and did not settle between windows, so the short and long windows differed by 65 ps.
+  - 7i, buffer 3.0/1.5 um, inverter 2.0/1.0 um, gate 2.0/1.0 um: −14 and +19, −21 and +41, −16 and +17 ps.
+  - 7j, gate 3.0/1.5 um, inverter pMOS 2.6 um: −7 and +1, −9 and +13, −9 and +4 ps.
+  - 7k, vsn driver nMOS 2.3 um: +1 and −5, +1 and +7, −3 and 0 ps, but on the landed core +19 and −15 ps at tt and +37 and −42 ps at ss_cold, with vsp only 1.68 and 1.38 V in the short window, because vsp's 3.4 um pMOS was weaker than vsn's 2.3 um nMOS.
+  - 7l, vsp driver pMOS 6.6 um: −30 and +12 ps at tt, −48 and +29 ps at ss_cold, and on the landed core −31 and +18, −48 and +23 ps, so the wiring now moves the skew by at most 8 ps.
+  - 7m, gate 4.0/0.8 um, inverter pMOS 3.4 um: +11 and +6, +20 and +15 ps; landed +14 and +12, +30 and +7 ps.
+  - 7n, gate nMOS 1.1 um: −3 and +3, −7 and +12 ps; landed −3 and +9, +3 and +5 ps.
+  - 7o, inverter nMOS 0.8 um: −3 and −21, −6 and −23 ps; landed −2 and −17, +5 and −32 ps.
+  - 7p, inverter nMOS 0.96 um: −3 and −1, −7 and +7, −12 and +4 ps; landed −3 and +5, +3 and −2 ps at tt and ss_cold. Attempt 7 then raises the inverter pMOS to 3.8 um.
 - **Lock measured by the fitted rate.** On the extracted core of commit 37496d5 the ring runs at exactly 2/3 of the stimulus rate from 94 to 108 % slew at tt and at 1/3 from 104 to 114 % at ss_cold, widest treads of 14 and 10 % against at most 2 % (runs sweep-ratio-tt and sweep-ratio-ss_cold). With attempt 4 the ring steps through locks of small width across the sweep instead: widest treads of 5 % at tt (87 to 92 %, 3 % nearer nominal) and 10 % at ss_cold (91 to 101 %), still against at most 2 % (run sweep-ratio-2). After the attempts recorded above the lock stays open in signoff/pending. Diagnostics at ss_cold (runs freeze-ss, freeze-ss-edge, freeze-ss-skew, xfreeze-ss, sensor-feedback and a6-replay): the ring, schematic or drawn, keeps its phase under ideal straps (widest tread 1 %), but vsp lagging vsn by 25 ps gives 5 %. The ring does not act back on the sensor, and attempt 6's strap pulses replayed onto the ring give its treads again, so the lock follows from the strap pulses alone. Their mid-rail timing does not settle it: the exact complement of vsn as vsp gives 3 %, and sharp pulses at the same crossings 11 %. No rule for a strap pulse that keeps the tread within 2 % has been found.
 - **Freeze-path changes on the schematic ring alone (attempts, not landed).** Under ideal freeze pulses the committed ring holds 4/3 over 3.25 % of freeze length (runs freeze and freeze-fine). The keeper in series with a run-gated pMOS cuts that to 1.25 %, a minimum inverter before the tap Schmitt leaves 3/2 over 1.75 %, and both together 3/2 over 1.5 % (runs freeze-keeper, freeze-buffer, freeze-both, freeze-fine). None was tried with the real sensor or on the drawn core.
 - **Slew step lost in mismatch samples.** In run sign-off-354099e three of the five tt seeds left one slew step at 0 (seed 2 at 90 and 100 %, seeds 3 and 4 at 100 and 110 %), while the nominal part stepped by 6 and 5. The cause is the lock above, whose edge a seed's mismatch moves across 90 or 110 %. The solver setting is not the cause (run bs_samples). With the ring and straps of attempt 4 the five seeds step by 3 to 8 (run slew_mm_b), and the row is met.

@@ -172,3 +172,39 @@ These runs take rtl/sequencer.sv through OpenROAD-flow-scripts on sky130hd with 
 | sensor-feedback | the deck of run sweep-ratio-2-ss_cold at 100 % slew (commit 7451a67) for 120 ns at a 5 ps step, once as it is and once with run held low so that the ring stays parked, writing freeze, vsn and vsp; each crossing of mid-rail from 30 ns on, taken modulo the 2.3 ns period | with the ring parked every crossing repeats exactly. With the ring running, freeze's crossings move by at most 0.4 ps from period to period and vsn's by at most 2.6 ps, and the monitor's local supply swings between 1.6187 and 1.6215 V against 1.6188 and 1.6214 V parked, so the ring hardly acts back on the sensor. vsn is low from 1031 to 1430 ps and from 2000 to 2680 ps of the period, vsp high from about 1262 to 1460 ps and 2242 to 2766 ps: the pMOS pair is off for 198 ps in the short window against 399 ps for the nMOS pair |
 | sign-off-c3e37b5 | `.ci/run` (`make test`) in a clean clone of commit c3e37b5 beside the project (so that signoff compares the locked limits) with an empty HOME | exit 0. signoff/core.toml: SIGNOFF PASS, DRC clean, LVS matched, ring_cycles, trip_low, trip_high, trip_centre_low and trip_centre_high met, 6 of 6 faults caught (both ground sensor size slips by trip_centre_high). signoff/suislew.toml: SIGNOFF PASS, lock compared, 28 of 28 spec items met with the figures of run sign-off-e2414e3, both faults caught. 143 CPU minutes (137 and 6), 1525 s of sign-off, 1573 s for the whole `.ci/run` (doc/runtime.md) |
 | a6-replay | scratch decks outside the repository at ss_cold. First the deck of run sweep-ratio-2-ss_cold with the extracted core of commit 2e3e5ed (attempt 6) and run held low, 30 ns at a 2 ps step, at s from 0.90 to 1.10 in steps of 0.01, writing vsn and vsp; then one period of those straps (from 20.7 ns, every 4 ps) repeated as voltage sources onto the straps of the extracted ring of run xfreeze-ss (deck (a)), fitted by `benches/ratio.py sweep` from 100 to 400 ns: as recorded, with vsp replaced by VDD less vsn, with both replaced by 20 ps complementary pulses at vsn's mid-rail crossings, and with vsn averaged over 100 ps and vsp its complement | as recorded: 4/15 from 92 to 97 % and 3/11 from 99 to 107 %, widest tread 8 %, the treads of run sweep-ratio-3-ss_cold (4/15 from 92 to 98 %, 3/11 from 100 to 107 %), so the lock of attempt 6 follows from its strap pulses alone. vsp as VDD less vsn: widest 3 % (3/11 from 92 to 95 %). Sharp pulses at vsn's crossings: 1/3 from 99 to 110 %, 11 %. vsn averaged over 100 ps: widest 7 % (3/11 from 95 to 102 %), the ratio moving 0.0012 per point between treads against 0.0023 as recorded. About 10 CPU s for each sensor run and 30 to 60 for each replay |
+
+## Strap drivers
+
+These runs size the slew sensor's strap drivers on the extracted core. The straps bench (benches/straps.sp, benches/straps.py) runs benches/slew.sp's stimulus, monitor supply and controls at 100 % slew for 50 ns at a 2.5 ps step and judges the freeze windows from 24 to 50 ns. A skew is vsp's mid-rail crossing less vsn's, mid-rail being half-way between the local vdd and gnd. The ring is being redrawn with much shorter straps, so the drivers are sized with each strap's wiring scaled to 15 fF and checked on the landed core, whose straps carry 37 to 40 fF. The 15 fF netlist is the extracted core with every capacitor on vsn or vsp scaled by one factor per strap (a capacitor between the two takes the smaller), given to a scratch copy of signoff/suislew.toml as the core's `extracted` netlist.
+
+### Charge budget
+
+Each strap and each driver node makes one full swing per freeze window, and the bench's stimulus opens 870 million windows a second (two per 2.3 ns period). The window gates' nodes swing once per period. Device capacitance is the charge of a full 1.8 V swing at tt (run strap-budget): 1.26 fF/um of nMOS gate and 1.05 fF/um of pMOS gate at L = 0.15 um, junctions of 0.98 and 0.56 fF/um² and 0.035 and 0.076 fF/um of perimeter, and 0.40 and 0.23 fF/um of drain overlap. Wiring is every extracted capacitor on the node. Current is C × 1.8 V × swings per second.
+
+| Node | Devices (fF) | Wiring, landed (fF) | Swings per window | Charge per window, landed (fC) | Current, landed (uA) | Current at 15 fF straps (uA) |
+|---|---|---|---|---|---|---|
+| Schmitt, window gates and merge inputs (sch, x, y, rise, na, fall, no, fallb, m1, m2) | 52 | 60 | 0.5 | 101 | 88 | 88 |
+| freeze | 7.6 | 7.2 | 1 | 27 | 23 | 23 |
+| freezeb | 11.1 | 11.2 | 1 | 40 | 35 | 34 |
+| vsn_in | 9.3 | 7.7 | 1 | 31 | 27 | 26 |
+| vsp_in | 11.6 | 7.5 | 1 | 34 | 30 | 28 |
+| vsn (15 nMOS pair gates 11.4, driver drains 3.7) | 15.1 | 39.9 | 1 | 99 | 86 | 47 |
+| vsp (15 pMOS pair gates 19.0, driver drains 4.6) | 23.6 | 37.0 | 1 | 109 | 95 | 60 |
+| Sum, switched capacitance | | | | 440 | 383 | 306 |
+| Ring and counter's first flip-flop, running about half the window | | | | | 60 | 60 |
+| Total against 0.5 mA | | | | | 443 | 366 |
+
+The landed drivers of commit 37e657e switch 297 uA by the same count (freeze 26, freezeb 18, vsn 80, vsp 89), and the current bench gives 0.394 mA in the slew window against 0.120 mA idle (run current-landed). The matched drivers add 86 uA of switched charge, 57 uA of it in the two new nodes vsn_in and vsp_in, and the bench gives 0.487 mA (run current_a7). The 44 uA above the budget's total is shoot-through in the driver chain and the ring's share, which the budget takes from the idle current scaled by the count in the window. At 15 fF the straps save 74 uA.
+
+### Runs
+
+| Run | Command | Result |
+|---|---|---|
+| strap-budget | a scratch deck at tt (10 um devices, each terminal swung 0 to 1.8 V by a ramp source, the charge integrated) for the unit capacitances above; a scratch script that sums gates, junctions and wiring per node from the extracted netlist of commit 37e657e and of the final sizes, as extracted and at 15 fF | the table above |
+| straps-landed | `signoff sim signoff/suislew.toml straps --corner C -j 1` at tt, ss_cold and ff_hot on the landed core of commit 37e657e (with the bench of commit 009aaf0) | start and end skew 112 and 81 ps at tt, 207 and 102 ps at ss_cold, 78 and 69 ps at ff_hot, vsp late at every crossing. vsp rises to 1.70 V at tt and only 1.31 V at ss_cold in the short window; vsn reaches 0.04 and 0.03 V. Windows at vsn's mid-rail 290 and 536 ps at tt, 398 and 665 ps at ss_cold. 33 to 34 CPU s a corner |
+| straps-landed-15 | the same at tt and ss_cold with the straps' wiring at 15 fF | start and end skew 122 and 100 ps at tt, 197 and 138 ps at ss_cold; both straps swing fully |
+| current-landed | `signoff sim signoff/suislew.toml current --corner tt -j 1` at commit 37e657e | 0.120 mA idle, 0.394 mA in the slew window, 0.212 mA in the ground window; 127 CPU s |
+| strap-sizing-7 | the straps bench at 15 fF on about 20 sizings, each drawn, checked for DRC and LVS and extracted (`make layout`, `signoff run signoff/core.toml --only drc,lvs,pex`), two corners at a time, and from the eighth sizing on also on the landed core; a scratch copy of the bench writing freeze, freezeb, vsn_in and vsp_in for the stage delays | the sizings that missed are in doc/failures.md (Sensors and ring, attempt 7). A transmission gate fed straight from freeze passes its slow swing with a lag that grows from 60 ps at tt to 135 ps at ss_cold, so the gate must follow a buffer. With the stages too small the chain takes about 400 ps at ss_cold, the nodes do not settle between windows, and the short and long windows differ by up to 65 ps in skew. Drivers sized for 15 fF alone (vsp's pMOS 3.4 um against vsn's nMOS 2.3 um) moved the start skew by 20 to 35 ps at the landed wiring; drivers of equal strength moved it by at most 6 ps. 25 to 31 CPU s a corner |
+| straps_a7-15 | the straps bench at 15 fF at tt, ss_cold and ff_hot on the sizes of commit dfb870e | start and end skew +3.4 and −3.1 ps at tt, +2.4 and +4.9 ps at ss_cold, −6.6 and +2.0 ps at ff_hot (worst of the windows of each kind); both straps reach their rails in every window (vsn_short and vsp_short 0) |
+| straps_a7 | `signoff sim signoff/suislew.toml straps --corner C -j 1` at tt, ss_cold and ff_hot at commit dfb870e | start and end skew +5.4 and +2.9 ps at tt, +12.9 (short window, 8.5 in the long one) and −5.0 ps at ss_cold, −7.0 and +9.8 ps at ff_hot. Lowest vsp in a window 1.82, 1.64 and 2.00 V, highest vsn −0.012, −0.021 and −0.004 V, so strap_low and strap_high are met with shortfalls of 0. Windows at vsn's mid-rail 408 and 642 ps at tt, 558 and 794 ps at ss_cold, 443 and 551 ps at ff_hot. 26 CPU s a corner |
+| current_a7 | `signoff sim signoff/suislew.toml current --corner tt -j 1` at commit dfb870e | 0.120 mA idle, 0.487 mA in the slew window, 0.215 mA in the ground window: monitor_current met by 13 uA; 120 CPU s |
