@@ -14,7 +14,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   - Attempt 4 (commit 3533b3c, kept): attempt 2's ring, pairs and strap spacing with the committed slew sensor. Widest tread 3 % at tt and at least 6 % at ss_cold (runs tread-b, tread-b-hi, tread-b-ss), 0.456 mA (run current_b), idle 125 at ss_cold (run core-signoff-b), readout exact with the tap's extra inversion (run readout_ss_b). The sensor still turns the pMOS pair off about 105 ps after the nMOS pair (run sensor-split).
   - Attempt 5 (not committed): attempt 4 with a faster merge gate and matched drivers, the pairs off within 11 to 14 ps. Widest tread 2 % at tt but at least 8 % at ss_cold, 0.493 mA, and equal counts at 100 and 110 % slew at ss_cold, so slew_order failed (runs tread-cc2, tread-cc2-ss, current_cc2, slew_cc2).
   - Attempt 6 (commit 2e3e5ed, not kept): both straps pass three stages after freeze, a buffer inverter, then an inverter for vsn or an always-on transmission gate for vsp, then drivers of 6.9/3.9 um (vsn) and 8.4/3.0 um (vsp). The stages were sized on the extracted core so that the pMOS-led stages of the two paths are equally slow, and likewise the nMOS-led ones. vsp then crosses mid-rail within 6 and 12 ps of vsn at the start and end of a freeze at tt, 5 and 11 ps at ss_cold and 23 ps at ff_hot, against 120, 242 and 78 ps on the committed core (run strap-skew). Widest tread 3 % at tt and 7 % at ss_cold (run sweep-ratio-3), so the skew is not the whole lock at ss_cold. The slew rows hold at every corner (steps 4 and 4 at tt, 3 and 1 at ss_cold, 6 and 4 at ff_hot, run slew_a6), the five tt seeds step by 3 to 5 (run slew_mm_a6), and the core rows are as before (run core-signoff-a6). The slew window draws 0.585 mA (run current_a6), over the limit: the new nodes' wiring and the larger drivers add about 0.13 mA, and smaller sizes lost the matching or the short window before the current came within 0.5 mA (run strap-sizing).
-- **Straps crossing apart after the pairs were narrowed (attempt 7, open at the landed wiring).** On the core of commit 37e657e vsp crossed mid-rail 112 ps after vsn at tt and 207 ps at ss_cold and rose only to 1.31 V in the short window at ss_cold (run straps-landed). Attempt 7 (commit dfb870e) buffers freeze (3.0/1.5 um) into freezeb, passes vsn's path through an inverter (3.8/0.96 um) and vsp's through an always-on transmission gate (pMOS 4.0, nMOS 1.1 um), and ends in drivers of 3.4/2.3 um for vsn and 6.6/1.2 um for vsp, each driver's nMOS as strong as the other's pMOS. With 15 fF of strap wiring the straps cross within 7 ps at every corner and swing fully (run straps_a7-15). On the landed core, with 37 to 40 fF, the start of the short window at ss_cold is 12.9 ps apart and every other crossing within 10 ps (run straps_a7), and the slew window draws 0.487 mA (run current_a7). The sizings below, on the straps bench at 15 fF unless named (run strap-sizing-7), give start and end skews at tt, ss_cold and ff_hot; the current was run on the final sizes only.
+- **Straps crossing apart after the pairs were narrowed (attempt 7, open at the landed wiring).** On the core of commit 37e657e vsp crossed mid-rail 112 ps after vsn at tt and 207 ps at ss_cold and rose only to 1.31 V in the short window at ss_cold (run straps-landed). Attempt 7 (commit dfb870e) buffers freeze (3.0/1.5 um) into freezeb, passes vsn's path through an inverter (3.8/0.96 um) and vsp's through an always-on transmission gate (pMOS 4.0, nMOS 1.1 um), and ends in drivers of 3.4/2.3 um for vsn and 6.6/1.2 um for vsp, each driver's nMOS as strong as the other's pMOS. With 15 fF of strap wiring the straps cross within 7 ps at every corner and swing fully (run straps_a7-15). On the landed core, with 37 to 40 fF, the start of the short window at ss_cold is 12.9 ps apart and every other crossing within 10 ps (run straps_a7), and the slew window draws 0.487 mA (run current_a7). The vsn path's inverter is skewed (3.8 um pMOS against 0.96 um nMOS), so it starts each window early and ends it late: the windows at vsn's mid-rail widen from 290 and 536 ps to 408 and 642 ps at tt. The drop grows from 60 to 75 counts at tt, and at ss_cold the counts at 90, 100 and 110 % slew fall from 43, 44 and 46 to 29, 30 and 30, so slew_order and slew_spread are missed there (runs slew-landed and slew_a7). Drivers whose inverter and buffer keep the windows' width were not found in the time given. The sizings below, on the straps bench at 15 fF unless named (run strap-sizing-7), give start and end skews at tt, ss_cold and ff_hot; the current was run on the final sizes only.
   - 7a, the gate fed by freeze into the vsn driver, a 0.84/0.42 um freezeb inverter into the vsp driver, both drivers 2.4/1.2 um: the short window shrank to 57 ps at tt, where vsn fell only to 0.86 V and vsp rose to 1.20 V, and at ss_cold the straps did not cross.
   - 7b, 7a with the merge gate doubled (1.68 and 2.52 um): +43 and +49 ps at tt, +43 and +63 ps at ss_cold, vsp 0.05 V short of its rail at ss_cold.
   - 7c, freezeb inverter 1.68/0.6 um: +12 and −18 ps at tt, −28 and −42 ps at ss_cold, +25 and +4 ps at ff_hot. The gate fed by the slow freeze lags 60 ps at tt and 135 ps at ss_cold.

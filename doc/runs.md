@@ -208,3 +208,5 @@ The landed drivers of commit 37e657e switch 297 uA by the same count (freeze 26,
 | straps_a7-15 | the straps bench at 15 fF at tt, ss_cold and ff_hot on the sizes of commit dfb870e | start and end skew +3.4 and −3.1 ps at tt, +2.4 and +4.9 ps at ss_cold, −6.6 and +2.0 ps at ff_hot (worst of the windows of each kind); both straps reach their rails in every window (vsn_short and vsp_short 0) |
 | straps_a7 | `signoff sim signoff/suislew.toml straps --corner C -j 1` at tt, ss_cold and ff_hot at commit dfb870e | start and end skew +5.4 and +2.9 ps at tt, +12.9 (short window, 8.5 in the long one) and −5.0 ps at ss_cold, −7.0 and +9.8 ps at ff_hot. Lowest vsp in a window 1.82, 1.64 and 2.00 V, highest vsn −0.012, −0.021 and −0.004 V, so strap_low and strap_high are met with shortfalls of 0. Windows at vsn's mid-rail 408 and 642 ps at tt, 558 and 794 ps at ss_cold, 443 and 551 ps at ff_hot. 26 CPU s a corner |
 | current_a7 | `signoff sim signoff/suislew.toml current --corner tt -j 1` at commit dfb870e | 0.120 mA idle, 0.487 mA in the slew window, 0.215 mA in the ground window: monitor_current met by 13 uA; 120 CPU s |
+| slew-landed | `signoff sim signoff/suislew.toml slew --corner C --samples 0 -j 1` at tt and ss_cold in an export of commit 37e657e, drawn again; `signoff sim signoff/core.toml core --corner ss_cold -j 1` there and at commit dfb870e | tt: idle 150, counts 87, 90 and 94 at 90, 100 and 110 %: drop 60, steps 3 and 4, spread 7. ss_cold: idle 94, below idle_slew's 120, counts 43, 44 and 46: drop 50, steps 1 and 2, spread 3. The core bench counts 94 ring cycles at ss_cold on both commits, so ring_cycles and idle_slew were already missed at ss_cold before the drivers changed. 188 and 197 CPU s |
+| slew_a7 | `signoff sim signoff/suislew.toml slew --corner C --samples 0 -j 1` at tt and ss_cold at commit dfb870e | tt: idle 150, counts 72, 75 and 77: drop 75, steps 3 and 2, spread 5. ss_cold: idle 94, counts 29, 30 and 30: drop 64, steps 1 and 0, spread 1, so slew_order and slew_spread are missed there. 197 and 188 CPU s |
