@@ -14,10 +14,15 @@ CLASSES = (
     ("pv", re.compile(r"^xvco_(x[0-9]+_)?pv$")),
     ("nv", re.compile(r"^xvco_(x[0-9]+_)?nv$")),
     ("straps", re.compile(r"^(vsn|vsp|vgn|vgp)$")),
+    ("gr", re.compile(r"^xvco_gr$")),
+    ("dither plate", re.compile(r"^xvco_plate$")),
+    ("dither", re.compile(r"^dither$")),
     ("slew sensor", re.compile(r"^xslew_")),
     ("ground sensor", re.compile(r"^xground_")),
 )
 RING = ("stage outputs", "pv", "nv")
+# nets that carry a load of their own: stage 1's output, the dithered node, the crossing nodes
+NAMED = ("xvco_n1", "xvco_n7", "xvco_n8", "xvco_n15", "xvco_gr", "xvco_plate", "dither")
 
 
 def farads(text):
@@ -98,6 +103,13 @@ def report(options):
         key = "output" if name == "stage outputs" else name
         lines += [f"{key}_wire_min = {min(values):.2f}", f"{key}_wire_max = {max(values):.2f}",
                   f"{key}_wire_mean = {sum(values) / len(values):.2f}"]
+    for net in NAMED:
+        if net in totals:
+            lines.append(f"{net.removeprefix('xvco_')}_wire = {totals[net] * 1e15:.2f}")
+    if "dither" in totals:
+        coupling = sum(value for first, second, value in capacitors
+                       if {first, second} == {"dither", "xvco_n8"})
+        lines.append(f"n8_to_dither = {coupling * 1e15:.3f}")
     return lines
 
 

@@ -506,6 +506,9 @@ set pmos_top [expr {$pmos_bottom + $pmos_width}]
 set vdd_y [expr {$pmos_top + $band_gap + $high_pad}]
 # middle of the row: ring track (li) and input pads above, poly jogs below
 set ring_y [expr {$nmos_top + 0.275}]
+# gr runs along the top band at the height of the run nMOS licons, clear of the ground pads
+set gr_y [expr {$nmos_top - [lindex [device_size vco xmnr 2] 0] + 0.145}]
+if {$gr_y - 0.085 < $low_pad + 0.255} {error "gr has no room above the ground pair's pads"}
 
 # FRAME
 proc frame {ox oy sx sy} {
@@ -513,7 +516,8 @@ proc frame {ox oy sx sy} {
 }
 
 # DEVICE CHAIN
-# items: {r NET CONTACT ?WIDTH? ?EDGE?} for a diffusion region, {g NET SUBCKT INST} for a gate.
+# items: {r NET CONTACT ?WIDTH? ?EDGE?} for a diffusion region, {g NET SUBCKT INST ?PARTS?} for
+# a gate, PARTS being the number of fingers the device is split into.
 # CONTACT is 0, 1, left or right. EDGE inner or outer makes the contact a single licon at the
 # edge next to the middle of the row or at the far edge, to keep li short: outputs meet in the
 # middle, stack nodes and rails need none there. nMOS hang down from nmos_top, pMOS stand on
@@ -525,8 +529,9 @@ proc chain {type x0 items} {
     set x $x0
     foreach item $items {
         if {[lindex $item 0] eq "g"} {
-            lassign $item kind net subckt inst
-            lassign [device_size $subckt $inst 1] w l
+            lassign $item kind net subckt inst parts
+            if {$parts eq ""} {set parts 1}
+            lassign [device_size $subckt $inst $parts] w l
             if {$type eq "n"} {
                 set y1 [expr {$::nmos_top - $w}]
                 set y2 $::nmos_top
@@ -770,9 +775,9 @@ proc stage {subckt names} {
 # strap pads of a stage: slew pair beside its rail column on the stack node side, ground pair
 # on the far side. The slew pads stand high in their band, so their li can reach up and down
 # rather than sideways, which moves them 0.08 um further from the inverter gate.
-proc stage_straps {n p} {
+proc stage_straps {n p {source gnd}} {
     set pads {}
-    lassign [lindex [item $n gnd] 6] gx1 gy1 gx2 gy2
+    lassign [lindex [item $n $source] 6] gx1 gy1 gx2 gy2
     set x [expr {$gx1 - 0.255}]
     gate_to [item $n vsn g] $::high_pad
     strap_pad $x $::high_pad y
@@ -794,42 +799,35 @@ proc stage_straps {n p} {
 }
 
 # STAGE 1
-# As a stage, with the run nMOS between the inverter and the stack node. It is 1.2 um wide
-# against 0.6, so it grows down into the band, where no strap track reaches: the tracks end
-# at this stage's own strap pads. Its gate pad sits below it, clear of the gnd rail. The
-# input pad also sits in the band, below the output column, to shorten the climb of n15.
+# As a stage, with the pairs' sources on gr in place of the rail. The run nMOS stands under
+# the keeper, and gr reaches it along the band on li, above the ground pair's pad. The input
+# pad sits in the band, below the output column, to shorten the climb of n15. Its poly jog
+# would come within 0.21 of the slew pad, so the first nv region is 0.1 wider.
 proc first_stage {} {
-    set n [chain n 0 {{r n1 1 {} inner} {g n15 vco xmni} {r nr 0} {g run vco xmnr}
-        {r nv left 0.72 outer} {g vsn vco xmns} {r gnd 1 {} outer} {g vgn vco xmng} {r nv 1 {} outer}}]
+    set n [chain n 0 {{r n1 1 {} inner} {g n15 vco xmni} {r nv 1 0.39 outer} {g vsn vco xmns}
+        {r gr 1 {} outer} {g vgn vco xmng} {r nv 1 {} outer}}]
     set p [chain p 0 {{r n1 1 {} inner} {g n15 vco xmpi} {r pv 1 {} outer} {g vsp vco xmps}
         {r vdd 1 {} outer} {g vgp vco xmpg} {r pv 1 {} outer}}]
     output_column [item $n n1] [item $p n1]
     gate_bridge [item $n n15 g] [item $p n15 g]
     stack_link [item $n nv] [item $n nv r 1]
     stack_link [item $p pv] [item $p pv r 1]
-    rail_column [item $n gnd] 0.0
+    rail_column [item $n gr] [expr {$::gr_y - 0.085}]
     rail_column [item $p vdd] $::vdd_y
-    set run [item $n run g]
-    set x [expr {([lindex $run 2] + [lindex $run 3]) / 2.0}]
-    set y [expr {min($::low_pad, [lindex $run 4] - 0.275)}]
-    if {$y < $::low_pad - 0.03} {error "the run nMOS leaves no room for its gate pad"}
-    gate_to $run $y
-    poly_pad $x $y
-    mcon_wide $x $y
-    via1_wide $x $y
-    via2 $x $y
-
     set pad_y [band_pad [item $n n15 g]]
-    return [list $n $p $x $y $pad_y]
+    return [list $n $p $pad_y]
 }
 
 # KEEPER
-# Its own pMOS chain between stage 2 and stage 1, drawn with the signal running left. The
-# keeper drain reaches the ring track, which passes underneath on its way from stage 1 to
-# stage 2. Both gate pads stand above the narrow devices, clear of the vdd column: kx is
-# widened to keep the run pad off the keeper gate.
+# Its own pMOS chain between stage 2 and stage 1, drawn with the signal running left: vdd next
+# to stage 2, the series pMOS at the n1 end. The n1 drain drops to the ring track, which passes
+# underneath on its way from stage 1 to stage 2. Both gate pads stand above the narrow devices,
+# and kx is widened to keep the run pad off the keeper gate. The n2 link crosses the vdd
+# column, so vdd climbs to its rail on met1.
+# The run nMOS of stage 1 takes the free nMOS row below, in two fingers that share a gnd
+# column, gr at both ends. Their gate pad sits below them on the run track.
 proc keeper {} {
-    set p [chain p 0 {{r n1 1 {} inner} {g n2 vco xmk} {r kx 0 0.5} {g run vco xmkr} {r vdd 1 {} outer}}]
+    set p [chain p 0 {{r vdd 1 {} outer} {g n2 vco xmk} {r kx 0 0.5} {g run vco xmkr} {r n1 1 {} inner}}]
     set top [expr {max([lindex [item $p n2 g] 5], [lindex [item $p run g] 5])}]
     set y [expr {$top + 0.32}]
     set keeper_gate [item $p n2 g]
@@ -845,8 +843,76 @@ proc keeper {} {
     via2 $run_x $y
     lassign [lindex [item $p n1] 6] x1 y1 x2 y2
     rect locali $x1 [expr {$::ring_y - 0.085}] $x2 $y1
+    set vdd [item $p vdd]
+    mcon [contact_x $vdd] [contact_y $vdd]
+    vline metal1 [contact_x $vdd] [contact_y $vdd] $::vdd_y 0.23
+
+    # RUN NMOS
+    lassign [device_size vco xmnr 2] w l
+    set x0 [expr {[chain_end $p] - 3 * $::contact_width - 2 * $l}]
+    set n [chain n $x0 {{r gr 1 {} outer} {g run vco xmnr 2} {r gnd 1 {} outer} {g run vco xmnr 2}
+        {r gr 1 {} outer}}]
+    stack_link [item $n gr] [item $n gr r 1]
+    rail_column [item $n gnd] 0.0
+    set first [item $n run g]
+    set second [item $n run g 1]
+    set pad_x [contact_x [item $n gr]]
+    set pad_y [expr {min($::low_pad, [lindex $first 4] - 0.275)}]
+    if {$pad_y < $::low_pad - 0.03} {error "the run nMOS leaves no room for its gate pad"}
+    gate_to $first $pad_y
+    gate_to $second $pad_y
+    rect poly [expr {$pad_x - 0.165}] [expr {$pad_y - 0.1}] [lindex $second 3] [expr {$pad_y + 0.1}]
+    poly_pad $pad_x $pad_y
+    mcon_wide $pad_x $pad_y
+    via1_wide $pad_x $pad_y
+    via2 $pad_x $pad_y
+    rect metal3 [expr {$pad_x - 0.2}] 0.0 [expr {$run_x + 0.15}] [expr {$pad_y + 0.2}]
+    set gr_x [contact_x [item $n gr r 1]]
+    return [list $p $n $n2_x $run_x $y $pad_x $gr_x]
+}
+
+# DITHER
+# Switch and gate capacitor in a cell of their own between stage 8 and stage 9, drawn with the
+# signal running right. The switch's n8 drain drops straight onto the ring track, which passes
+# over the cell on its way to stage 9. The plate climbs from the switch to the capacitor's gate
+# pad on met1. dither leaves from a pad below the plate on met3, straight across the row to its
+# outer edge, so that it runs beside no ring node and no strap.
+proc dither {} {
+    set n [chain n 0 {{r n8 1 {} inner} {g dither vco xmdsw} {r plate 1 {} inner}}]
+    set p [chain p 0 {{r vdd 1 {} outer} {g plate vco xmdc} {r vdd 1 {} outer}}]
+    lassign [lindex [item $n n8] 6] x1 y1 x2 y2
+    rect locali $x1 $y2 $x2 $::ring_y
     rail_column [item $p vdd] $::vdd_y
-    return [list $p $n2_x $run_x $y]
+    rail_column [item $p vdd r 1] $::vdd_y
+
+    # plate to the capacitor's gate
+    set cap [item $p plate g]
+    set plate [item $n plate]
+    set cap_x [expr {([lindex $cap 2] + [lindex $cap 3]) / 2.0}]
+    set cap_y [expr {[lindex $cap 5] + 0.32}]
+    gate_to $cap $cap_y
+    poly_pad $cap_x $cap_y x y
+    mcon $cap_x $cap_y
+    set plate_x [contact_x $plate]
+    set plate_y [contact_y $plate]
+    mcon $plate_x $plate_y
+    vline metal1 $plate_x $plate_y $cap_y 0.23
+    hline metal1 $cap_y $cap_x $plate_x 0.23
+
+    # dither pad, clear of the slew track below and of the switch above
+    set switch [item $n dither g]
+    set pad_x [expr {max([chain_end $n], [chain_end $p]) - 0.18}]
+    set pad_y [expr {[lindex $switch 4] - 0.275}]
+    if {$pad_y < $::high_pad + 0.35} {error "the dither switch leaves no room for its gate pad"}
+    gate_to $switch $pad_y
+    rect poly [lindex $switch 2] [expr {$pad_y - 0.1}] $pad_x [expr {$pad_y + 0.1}]
+    poly_pad $pad_x $pad_y
+    mcon_wide $pad_x $pad_y
+    via1_wide $pad_x $pad_y
+    via2 $pad_x $pad_y
+    set edge_y [expr {$::vdd_y + 0.6}]
+    vline metal3 $pad_x [expr {$pad_y - 0.2}] $edge_y 0.3
+    return [list $n $p $pad_x $edge_y]
 }
 
 # CLOCK TAP
@@ -920,8 +986,10 @@ set stage_width [expr {max([chain_end $n], [chain_end $p])}]
 set pitch [expr {$stage_width + $diff_gap}]
 lassign [dry {first_stage}] n p
 set first_width [expr {max([chain_end $n], [chain_end $p])}]
-lassign [dry {keeper}] p
-set keeper_width [chain_end $p]
+lassign [dry {keeper}] p n
+set keeper_width [expr {max([chain_end $n], [chain_end $p])}]
+lassign [dry {dither}] n p
+set dither_space [expr {max([chain_end $n], [chain_end $p]) + $diff_gap}]
 lassign [dry {clock_tap}] n p n2 p2
 set tap_width [expr {max([chain_end $n2], [chain_end $p2])}]
 
@@ -929,7 +997,7 @@ set tap_width [expr {max([chain_end $n2], [chain_end $p2])}]
 # origin, through its output column; the tap's band pad keeps its licon 0.19 from stage 15's
 # diffusion. The fold li keeps 0.33 from the strap pads of the last top stage, which reach
 # 0.085 past its diffusion. The top row holds as many stages as leaves room for the bottom
-# row between the fold and stage 15.
+# row and the dither cell between the fold and stage 15.
 set first_x 0.0
 set keeper_x [expr {$first_x - $first_width - $diff_gap - $keeper_width}]
 set second_x [expr {$keeper_x - $diff_gap}]
@@ -939,12 +1007,13 @@ set tap_x [expr {$last_x + 0.5}]
 for {set top_stages 1} {$top_stages < 13} {incr top_stages} {
     set fold_x [expr {$second_x - ($top_stages - 1) * $pitch - $stage_width - 0.5}]
     set span [expr {$last_x - $stage_width - ($fold_x + 0.195)}]
-    if {$span >= (13 - $top_stages) * $pitch} break
+    if {$span >= (13 - $top_stages) * $pitch + $dither_space} break
 }
 # What is left over widens the pitch of the bottom row, a little on every stage.
-set bottom_pitch [expr {floor($span / (13 - $top_stages) * 200.0) / 200.0}]
+set bottom_pitch [expr {floor(($span - $dither_space) / (13 - $top_stages) * 200.0) / 200.0}]
 set bottom_x [expr {$fold_x + 0.195}]
 set last_top [expr {$top_stages + 1}]
+if {$last_top >= 8} {error "stage 8 must stand in the bottom row, next to the dither cell"}
 
 # stage origins and frames: x origin, mirror in x, mirror in y
 set origin [dict create]
@@ -952,8 +1021,11 @@ for {set stage 2} {$stage <= $last_top} {incr stage} {
     dict set origin $stage [list [expr {$second_x - ($stage - 2) * $pitch}] -1 1]
 }
 for {set stage [expr {$last_top + 1}]} {$stage < 15} {incr stage} {
-    dict set origin $stage [list [expr {$bottom_x + ($stage - $last_top - 1) * $bottom_pitch}] 1 -1]
+    set x [expr {$bottom_x + ($stage - $last_top - 1) * $bottom_pitch}]
+    if {$stage > 8} {set x [expr {$x + $dither_space}]}
+    dict set origin $stage [list $x 1 -1]
 }
+set dither_x [expr {[lindex [dict get $origin 8] 0] + $stage_width + $diff_gap}]
 dict set origin 15 [list $last_x -1 -1]
 
 proc to_global {stage x} {
@@ -985,23 +1057,30 @@ for {set stage 2} {$stage <= 15} {incr stage} {
         mcon [expr {$last_x + 0.195 - $ox}] $ring_y
         rect metal1 [expr {$hop - 0.2}] [expr {$ring_y - 0.115}] [expr {$last_x + 0.31 - $ox}] [expr {$ring_y + 0.115}]
     } elseif {$stage < 15} {
-        set end [expr {$sx > 0 ? $bottom_pitch - 0.195 : $pitch - 0.195}]
+        set end [expr {$sx * ([lindex [dict get $origin [expr {$stage + 1}]] 0] - $ox) - 0.195}]
         ring_track $out_x [expr {$end + 0.085}]
     }
 }
 
 frame $first_x 0 -1 1
-lassign [first_stage] n p run_x run_y n15_y
-dict for {net x} [stage_straps $n $p] {
+lassign [first_stage] n p n15_y
+dict for {net x} [stage_straps $n $p gr] {
     dict lappend pads top,$net [expr {$first_x - $x}]
 }
 set n1_x [expr {$first_x - [contact_x [item $n n1]]}]
-set run_x [expr {$first_x - $run_x}]
+set gr_column [expr {$first_x - [contact_x [item $n gr]]}]
 
 frame $keeper_x 0 1 1
-lassign [keeper] p n2_x keeper_run_x keeper_y
+lassign [keeper] p n n2_x keeper_run_x keeper_y run_pad_x gr_x
 set keeper_run_x [expr {$keeper_x + $keeper_run_x}]
+set run_pad_x [expr {$keeper_x + $run_pad_x}]
 set n2_x [expr {$keeper_x + $n2_x}]
+set gr_x [expr {$keeper_x + $gr_x}]
+
+frame $dither_x 0 1 -1
+lassign [dither] n p dither_pad_x dither_edge_y
+set dither_x [expr {$dither_x + $dither_pad_x}]
+set dither_y [expr {-$dither_edge_y}]
 
 frame $tap_x 0 1 -1
 lassign [clock_tap] n p n2 p2 clk_x tap_pad_y
@@ -1015,6 +1094,8 @@ rect locali [expr {$second_x + 0.11}] [expr {$ring_y - 0.085}] [expr {$keeper_x 
 set stage2_out [to_global 2 0.145]
 rect locali [expr {$stage2_out - 0.085}] [expr {$keeper_y - 0.085}] $n2_x [expr {$keeper_y + 0.085}]
 rect locali [expr {$stage2_out - 0.085}] $ring_y [expr {$stage2_out + 0.085}] [expr {$keeper_y + 0.085}]
+# gr from stage 1's column to the run nMOS
+rect locali [expr {$gr_x - 0.085}] [expr {$gr_y - 0.085}] [expr {$gr_column + 0.085}] [expr {$gr_y + 0.085}]
 # fold from pad to pad; n15 from stage 15's output column to the band pads of stage 1 and the tap
 vline locali $fold_x [expr {-$ring_y - 0.085}] [expr {$ring_y + 0.085}] 0.17
 vline locali $n15_x [expr {0.31 - $nmos_top}] $n15_y 0.17
@@ -1069,8 +1150,7 @@ vline metal2 $vdd_riser [expr {-$vdd_y}] $vdd_y 0.3
 # met3 along the gnd rail, which shields it from the rows, from the keeper to the right end,
 # clear of the vgn track below
 vline metal3 $keeper_run_x 0.15 [expr {$keeper_y + 0.2}] 0.3
-vline metal3 $run_x 0.0 [expr {$run_y + 0.2}] 0.4
-hline metal3 0.15 [expr {$keeper_run_x - 0.15}] $row_right 0.3
+hline metal3 0.15 [expr {$run_pad_x - 0.2}] $row_right 0.3
 
 # STRAP TRACKS
 # The slew straps run on met2 along the band of each row, the ground straps on met2 over the
@@ -1193,8 +1273,9 @@ set y [expr {-$track_y(ground_sensor,gate_n,ground_en)}]
 port_label ground_en metal2 $ground_x [expr {$y - 0.1}] [expr {$ground_x + 0.3}] [expr {$y + 0.1}] 4
 port_label run metal3 [expr {$row_right - 0.4}] 0.0 $row_right 0.3 5
 port_label clk metal1 [expr {$clk_x - 0.145}] [expr {-$ring_y - 0.145}] [expr {$clk_x + 0.145}] [expr {-$ring_y + 0.145}] 6
-port_label vdd metal1 [expr {$row_right - 0.6}] [expr {$vdd_y - 0.2}] [expr {$row_right - 0.2}] [expr {$vdd_y + 0.2}] 7
-port_label gnd metal1 [expr {$row_right - 0.6}] -0.2 [expr {$row_right - 0.2}] 0.2 8
+port_label dither metal3 [expr {$dither_x - 0.15}] $dither_y [expr {$dither_x + 0.15}] [expr {$dither_y + 0.4}] 7
+port_label vdd metal1 [expr {$row_right - 0.6}] [expr {$vdd_y - 0.2}] [expr {$row_right - 0.2}] [expr {$vdd_y + 0.2}] 8
+port_label gnd metal1 [expr {$row_right - 0.6}] -0.2 [expr {$row_right - 0.2}] 0.2 9
 
 # OUTPUT
 cellname delete devices

@@ -1,5 +1,5 @@
 * Hand-written core for benches/wiring.py: two stages, both straps of each sensor
-.subckt core pad gndi slew_en ground_en run clk vdd gnd
+.subckt core pad gndi slew_en ground_en run clk dither vdd gnd
 X0 xvco_n2 xvco_n1 xvco_x2_nv gnd sky130_fd_pr__nfet_01v8 ad=0.174 pd=1.78 as=0.174 ps=1.78 w=0.6 l=0.15
 C0 xvco_n1 gnd 0.5f
 C1 xvco_n2 gnd 1.05e-15
@@ -17,6 +17,10 @@ C12 vgp vdd 9f
 C13 vgp xvco_x2_pv 0.02f
 C14 xslew_freeze vsn 0.6f
 C15 xground_sense gnd 9f
+C16 xvco_gr gnd 0.4f
+C17 xvco_plate vdd 0.6f
+C18 dither xvco_plate 0.03f
+C19 dither gnd 1f
 .ends core
 * outside the core, not counted
 C99 xvco_n1 gnd 5f
