@@ -1094,12 +1094,12 @@ rect locali [expr {$second_x + 0.11}] [expr {$ring_y - 0.085}] [expr {$keeper_x 
 set stage2_out [to_global 2 0.145]
 rect locali [expr {$stage2_out - 0.085}] [expr {$keeper_y - 0.085}] $n2_x [expr {$keeper_y + 0.085}]
 rect locali [expr {$stage2_out - 0.085}] $ring_y [expr {$stage2_out + 0.085}] [expr {$keeper_y + 0.085}]
-# gr from stage 1's column to the run nMOS
-rect locali [expr {$gr_x - 0.085}] [expr {$gr_y - 0.085}] [expr {$gr_column + 0.085}] [expr {$gr_y + 0.085}]
 # fold from pad to pad; n15 from stage 15's output column to the band pads of stage 1 and the tap
 vline locali $fold_x [expr {-$ring_y - 0.085}] [expr {$ring_y + 0.085}] 0.17
 vline locali $n15_x [expr {0.31 - $nmos_top}] $n15_y 0.17
 rect locali [expr {$n15_x - 0.085}] [expr {-$tap_pad_y - 0.085}] [expr {$tap_x - 0.11}] [expr {-$tap_pad_y + 0.085}]
+# gr from stage 1's column to the run nMOS
+rect locali [expr {$gr_x - 0.085}] [expr {$gr_y - 0.085}] [expr {$gr_column + 0.085}] [expr {$gr_y + 0.085}]
 
 # RAILS
 # gnd: met1 over li over a ptap strip, shared by both rows; vdd likewise over an ntap strip
