@@ -1005,27 +1005,31 @@ set n15_x [expr {$first_x + 0.195}]
 set last_x [expr {$n15_x + 0.145}]
 set tap_x [expr {$last_x + 0.5}]
 for {set top_stages 1} {$top_stages < 13} {incr top_stages} {
-    set fold_x [expr {$second_x - ($top_stages - 1) * $pitch - $stage_width - 0.5}]
+    set top_space [expr {$top_stages + 1 >= 8 ? $dither_space : 0.0}]
+    set fold_x [expr {$second_x - ($top_stages - 1) * $pitch - $stage_width - 0.5 - $top_space}]
     set span [expr {$last_x - $stage_width - ($fold_x + 0.195)}]
-    if {$span >= (13 - $top_stages) * $pitch + $dither_space} break
+    if {$span >= (13 - $top_stages) * $pitch + $dither_space - $top_space} break
 }
 # What is left over widens the pitch of the bottom row, a little on every stage.
-set bottom_pitch [expr {floor(($span - $dither_space) / (13 - $top_stages) * 200.0) / 200.0}]
+set bottom_pitch [expr {floor(($span - $dither_space + $top_space) / (13 - $top_stages) * 200.0) / 200.0}]
 set bottom_x [expr {$fold_x + 0.195}]
 set last_top [expr {$top_stages + 1}]
-if {$last_top >= 8} {error "stage 8 must stand in the bottom row, next to the dither cell"}
 
 # stage origins and frames: x origin, mirror in x, mirror in y
 set origin [dict create]
+# The dither cell follows stage 8 in its row, and the later stages of that row make way.
 for {set stage 2} {$stage <= $last_top} {incr stage} {
-    dict set origin $stage [list [expr {$second_x - ($stage - 2) * $pitch}] -1 1]
+    set x [expr {$second_x - ($stage - 2) * $pitch}]
+    if {$stage > 8} {set x [expr {$x - $dither_space}]}
+    dict set origin $stage [list $x -1 1]
 }
 for {set stage [expr {$last_top + 1}]} {$stage < 15} {incr stage} {
     set x [expr {$bottom_x + ($stage - $last_top - 1) * $bottom_pitch}]
-    if {$stage > 8} {set x [expr {$x + $dither_space}]}
+    if {$stage > 8 && $last_top < 8} {set x [expr {$x + $dither_space}]}
     dict set origin $stage [list $x 1 -1]
 }
-set dither_x [expr {[lindex [dict get $origin 8] 0] + $stage_width + $diff_gap}]
+lassign [dict get $origin 8] x sx sy
+set dither_frame [list [expr {$x + $sx * ($stage_width + $diff_gap)}] $sx $sy]
 dict set origin 15 [list $last_x -1 -1]
 
 proc to_global {stage x} {
@@ -1077,10 +1081,11 @@ set run_pad_x [expr {$keeper_x + $run_pad_x}]
 set n2_x [expr {$keeper_x + $n2_x}]
 set gr_x [expr {$keeper_x + $gr_x}]
 
-frame $dither_x 0 1 -1
+lassign $dither_frame x sx dither_side
+frame $x 0 $sx $dither_side
 lassign [dither] n p dither_pad_x dither_edge_y
-set dither_x [expr {$dither_x + $dither_pad_x}]
-set dither_y [expr {-$dither_edge_y}]
+set dither_x [expr {$x + $sx * $dither_pad_x}]
+set dither_y [expr {$dither_side * $dither_edge_y}]
 
 frame $tap_x 0 1 -1
 lassign [clock_tap] n p n2 p2 clk_x tap_pad_y
@@ -1273,7 +1278,8 @@ set y [expr {-$track_y(ground_sensor,gate_n,ground_en)}]
 port_label ground_en metal2 $ground_x [expr {$y - 0.1}] [expr {$ground_x + 0.3}] [expr {$y + 0.1}] 4
 port_label run metal3 [expr {$row_right - 0.4}] 0.0 $row_right 0.3 5
 port_label clk metal1 [expr {$clk_x - 0.145}] [expr {-$ring_y - 0.145}] [expr {$clk_x + 0.145}] [expr {-$ring_y + 0.145}] 6
-port_label dither metal3 [expr {$dither_x - 0.15}] $dither_y [expr {$dither_x + 0.15}] [expr {$dither_y + 0.4}] 7
+set y1 [expr {min($dither_y, $dither_y - $dither_side * 0.4)}]
+port_label dither metal3 [expr {$dither_x - 0.15}] $y1 [expr {$dither_x + 0.15}] [expr {$y1 + 0.4}] 7
 port_label vdd metal1 [expr {$row_right - 0.6}] [expr {$vdd_y - 0.2}] [expr {$row_right - 0.2}] [expr {$vdd_y + 0.2}] 8
 port_label gnd metal1 [expr {$row_right - 0.6}] -0.2 [expr {$row_right - 0.2}] 0.2 9
 
