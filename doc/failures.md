@@ -96,6 +96,10 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Crossing nodes over their wiring limit.** The first hand-painted ring (run layout-compact-1) carried 1.59 fF of wiring on n7 and 2.03 fF on n15, against at most 1.5 fF: the li where they cross between the rows, drain contacts the full height of the device, and the difference in length between the rows, all put on those two tracks. Drains and stack nodes now take a single licon, the difference widens the bottom row's pitch, and stage 15 is drawn turned round, so that n15 leaves its output column straight through the band to input pads of stage 1 and the tap that sit in the bands.
 - **Keeper gate on a net of its own.** Once a drain took a single licon, stage 2's output column ended below the keeper's gate link, and LVS found the keeper gate unconnected. A li column now joins the link to stage 2's output column from the ring track up.
 - **n15 still over its limit.** With stage 1's input pad moved into the band, n15 carried 1.53 to 1.57 fF, since the track from stage 15's output column to the crossing and the climb from the bottom row's middle remained. Fixed by the turned stage 15 above (1.25 fF at most on any output, run layout-compact).
+- **Run nMOS of stage 1 too wide for its row.** Once the run nMOS moved below the pairs at w=2.4, layout/core.tcl stopped with no room for its gate pad. It is now drawn under the keeper in two fingers of 1.2 um, which LVS merges, and gr reaches it on li along the band.
+- **Input jog of stage 1 too close to its slew pad (poly.2).** Without the run nMOS between them, the poly jog of the n15 band pad came within 0.16 um of stage 1's slew pad. The first nv region of stage 1 is 0.1 um wider.
+- **Keeper fault patch lost its context.** The first gr link was drawn between the keeper link and the fold, the trailing context of tests/faults/core_keeper_link.patch. The gr link now follows the crossings.
+- **Ring fault broke the dither cell.** With tests/faults/vco_inverter_long.patch the wider stages put stage 8 in the top row, where the first dither cell could not stand, so the fault's build failed instead of ring_cycles (run core-signoff-stage1). The cell now follows stage 8 in either row.
 
 ## Run time
 

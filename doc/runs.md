@@ -138,6 +138,8 @@ Every figure quoted in the documents names one of these runs. Their folders unde
 | layout-compact | as layout-compact-1 at commit b1d5b21 (stack-node and rail licons at the outer edge, middle of each row 0.6 um) | DRC clean, LVS matched. Wiring in the table below. 171 cycles at ss_cold and 265 at tt, 0.80 and 0.81 of the schematic's 214 and 328 (run layout-old); 42 and 47 CPU s |
 | layout-compact-rows | layout/core.tcl of commit b1d5b21 with the two sensor cells left out and labels on the straps' feeds, extracted by Magic (`extract all`, `ext2spice` with `cthresh 0`) | wiring in the rows, feeds and risers alone: vsn 10.1, vsp 11.2, vgn 10.0, vgp 13.8 fF |
 | core-signoff-compact | `signoff run signoff/core.toml -j 2` at commit b1d5b21 | SIGNOFF PASS: DRC clean, LVS matched, area 3080.5 um2; ring_cycles 265, 171 and 347 at tt, ss_cold and ff_hot; trip idle 53, 35 and 70, trip_low 0, trip_high 53, 35 and 70 (the ring stops for the whole window); trip_centre_low 0 and trip_centre_high 53 at tt; 6 of 6 faults caught, ground_nor_pullup_wide among them (by trip_centre_high); 544 CPU s, 312 s wall |
+| layout-stage1 | `make layout`, `signoff run signoff/core.toml --only drc,lvs,pex -j 1`, `python3 benches/wiring.py build/signoff/core/netlists/core.spice`, and `signoff sim signoff/core.toml core --corner C -j 1` at C = ss_cold and tt, also with `--schematic`, at commit 5a73cc3 (stage 1 with its run nMOS under the pairs, the dither cell after stage 8) | DRC clean, LVS matched with the run nMOS in two fingers of 1.2 um. Wiring: stage outputs 0.69 to 1.26 fF (mean 0.86), n1 1.00, n7 and n15 1.26; pv 0.33 to 0.35 and nv 0.32 to 0.35 fF, stage 1 as the others; n8 0.97 fF with the dither cell, 0.28 over a plain stage, of which 0.051 to dither; gr 0.67, plate 0.68, dither 0.97 fF. Straps 16.80 (vsn), 18.53 (vsp), 16.57 (vgn) and 21.61 fF (vgp); vsn and vsp 2.98 and 3.79 fF to the ground straps; to the ring 1.532, 1.448, 0.739 and 0.793 fF, at most 0.068 to one node. Core bench 168 cycles at ss_cold and 262 at tt extracted, 211 and 324 on the schematic (0.80 and 0.81); 60 and 62 CPU s for the extracted runs |
+| core-signoff-stage1 | `signoff run signoff/core.toml -j 2` at commit 2dddcc7 | SIGNOFF PASS: DRC clean, LVS matched, area 3040.8 um2; ring_cycles 262, 168 and 344 at tt, ss_cold and ff_hot; trip_low 0, 0 and 1, trip_high 53, 34 and 69; trip_centre_low 0 and trip_centre_high 53 at tt; 6 of 6 faults caught, core_keeper_link by LVS (keeper gate on n1) and vco_inverter_long by ring_cycles (45 to 68); 751 CPU s, 436 s wall. The same run at commit 332ca0f caught 5 of 6, because the ring fault's build failed (doc/failures.md, Layout) |
 
 ### Wiring by net class
 
