@@ -38,7 +38,7 @@ x15 n14 n15 vsn vsp vgn vgp vdd gnd vco_stage
 * A counter bit switches a gate capacitor onto n8 and moves the ring rate by a few per cent, so the
 * ring cannot stay locked to the stimulus over a range of slew narrower than that shift.
 xmdsw n8 dither plate gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmdc vdd plate vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdc vdd plate vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CLOCK TAP
 * A minimum inverter loads n15 in place of the Schmitt, so the tap adds little charge to the
