@@ -33,7 +33,8 @@ xmnm3 m2 fallb gnd gnd sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=
 * Each strap passes one pMOS-led and one nMOS-led stage after freezeb on every edge, vsn
 * through an inverter and vsp through an always-on transmission gate, so the two paths keep
 * their crossings together as the pMOS to nMOS strength moves over the corners. Sized on the
-* extracted core with the straps' wiring scaled to 15 fF (Runs, Strap drivers).
+* extracted core with the straps' wiring scaled to 15 fF, then trimmed on the vsp side for the
+* compact ring's 17 to 19 fF (Runs, Strap drivers).
 * buffer, the only load on freeze, so its slow swing is common to both straps
 xmpb freezeb freeze vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmnb freezeb freeze gnd gnd sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -41,12 +42,12 @@ xmnb freezeb freeze gnd gnd sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.4
 xmpi vsn_in freezeb vdd vdd sky130_fd_pr__pfet_01v8 w=3.8 l=0.15 ad=1.102 as=1.102 pd=8.18 ps=8.18
 xmni vsn_in freezeb gnd gnd sky130_fd_pr__nfet_01v8 w=0.96 l=0.15 ad=0.278 as=0.278 pd=2.5 ps=2.5
 * vsp path, a slow rising pass at ss_cold unless the pMOS is wide
-xmnt vsp_in vdd freezeb gnd sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xmnt vsp_in vdd freezeb gnd sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.08 ps=3.08
 xmpt vsp_in gnd freezeb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * final drivers: the vsn nMOS is as strong as the vsp pMOS, and the vsn pMOS as the vsp nMOS,
 * so a change of strap wiring moves both crossings alike
 xmpn vsn vsn_in vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
 xmnn vsn vsn_in gnd gnd sky130_fd_pr__nfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18
 xmpp vsp vsp_in vdd vdd sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 ad=1.914 as=1.914 pd=13.78 ps=13.78
-xmnp vsp vsp_in gnd gnd sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xmnp vsp vsp_in gnd gnd sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.363 as=0.363 pd=3.08 ps=3.08
 .ends slew_sensor

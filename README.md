@@ -22,10 +22,10 @@ The datasheet, doc/datasheet.md, is the document for the monitor's users. This p
 | Block | File | Contents |
 |---|---|---|
 | schmitt | circuits/schmitt.spice | inverting six-transistor Schmitt trigger, VT+ 0.73 VDD, VT− 0.26 VDD |
-| slew_sensor | circuits/slew_sensor.spice | Schmitt, rise-window NAND, fall-window NOR, merge gate, strap drivers |
+| slew_sensor | circuits/slew_sensor.spice | Schmitt, rise-window NAND, fall-window NOR, merge gate, matched strap drivers (an inverter path for vsn, a transmission-gate path for vsp) |
 | ground_sensor | circuits/ground_sensor.spice | ratioed NOR on gndi, restoring inverter, strap drivers |
-| vco_stage | circuits/vco_stage.spice | starved inverter with a slew pair and a ground pair, each twice the inverter's devices |
-| vco | circuits/vco.spice | run-gated first stage with a keeper that acts only while the ring is parked, 14 stages, clock tap (inverter and Schmitt) |
+| vco_stage | circuits/vco_stage.spice | starved inverter with a slew pair and a ground pair, each at the inverter's widths |
+| vco | circuits/vco.spice | first stage with its run nMOS below the pairs and a keeper that acts only while the ring is parked, 14 stages, a dither load on n8 switched by bit 3 of the counter, clock tap (inverter and Schmitt) |
 | core | circuits/core.spice, layout/core.tcl | sensors and VCO; drawn in Magic by layout/core.tcl (ring painted device by device in two rows on a shared gnd rail, straps in their own bands and over the rails), checked by signoff/core.toml and simulated extracted in every sensitivity bench |
 | dff, counter | circuits/dff.spice, circuits/counter.spice | ten-bit ripple down counter, preset to all ones |
 | monitor | circuits/monitor.spice | the IP: core and counter |
