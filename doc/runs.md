@@ -34,6 +34,7 @@ Every figure quoted in the documents names one of these runs. Their folders unde
 | sweep-sch-ss | `signoff sim signoff/suislew.toml sweep_slew --corner ss_cold --schematic -j 3 --at scale=0.86,...,1.14` at commit 0049327 (the core's schematic, with the stage 1 of run phase-2 and the landed sensor), fitted as `make sweep-slew-record` does | widest tread 9 %, 2/3 from 99 to 108 %; treads of 1 and 2 % at 7/11, 9/14 and 8/13 and 4 % at 9/13; ratio 0.6667 at 100 %, unlocked change 0.0040 for each 1 %; count 115 at 100 % in the 400 ns window |
 | dither-sch-ss | the slew sweep at ss_cold on the core's schematic as in run sweep-sch-ss, in a scratch copy of commit 0049327 whose ring has an nMOS switch (0.42/0.15) from n8 to a plate and a pMOS gate capacitor (W/0.5) from the plate to vdd, the switch's gate on bit 3 of the counter (bits 0 to 4 in the deck), W = 1.0 um from 90 to 112 % and W = 2.0 um from 96 to 112 % | W = 1.0 um: widest tread 3 %, 2/3 from 107 to 110 %, ratio 0.6371 at 100 %; W = 2.0 um: widest tread 2 %, 15/23 from 107 to 109 %, 2/3 only from 110 to 111 %, ratio 0.6367 at 100 %; against 9 % without the dither (run sweep-sch-ss) |
 | counter-wires | `signoff sim signoff/suislew.toml counter --corner ss_cold -j 1` at commit 41458cb, the counter with its estimated wire loads | counter_exact met: 512 pulses counted exactly, settled 5.97 ns after the last edge (4.99 ns without the wire loads, run counter-corners); 65 CPU s |
+| sweep-sch-ff | the slew sweep at ff_hot on the core's schematic (`--schematic -j 2 --at scale=0.86,...,1.14`) at commit 04e43f6 (stage 1 of run phase-2, the dither on bit 3 with its 2.0/0.5 capacitor, the landed strap drivers) | widest tread 1 % (4/3 at 90 and 91 %, 15/11 at 97 and 98 %, 24/17 at 110 and 111 %); ratio 1.36 near 100 % |
 
 ## On the extracted core
 
@@ -248,3 +249,6 @@ The landed drivers of commit 37e657e switch 297 uA by the same count (freeze 26,
 | current_a7 | `signoff sim signoff/suislew.toml current --corner tt -j 1` at commit dfb870e | 0.120 mA idle, 0.487 mA in the slew window, 0.215 mA in the ground window: monitor_current met by 13 uA; 120 CPU s |
 | slew-landed | `signoff sim signoff/suislew.toml slew --corner C --samples 0 -j 1` at tt and ss_cold in an export of commit 37e657e, drawn again; `signoff sim signoff/core.toml core --corner ss_cold -j 1` there and at commit dfb870e | tt: idle 150, counts 87, 90 and 94 at 90, 100 and 110 %: drop 60, steps 3 and 4, spread 7. ss_cold: idle 94, below idle_slew's 120, counts 43, 44 and 46: drop 50, steps 1 and 2, spread 3. The core bench counts 94 ring cycles at ss_cold on both commits, so ring_cycles and idle_slew were already missed at ss_cold before the drivers changed. 188 and 197 CPU s |
 | slew_a7 | `signoff sim signoff/suislew.toml slew --corner C --samples 0 -j 1` at tt and ss_cold at commit dfb870e | tt: idle 150, counts 72, 75 and 77: drop 75, steps 3 and 2, spread 5. ss_cold: idle 94, counts 29, 30 and 30: drop 64, steps 1 and 0, spread 1, so slew_order and slew_spread are missed there. 197 and 188 CPU s |
+| straps-compact | `signoff sim signoff/suislew.toml straps --corner C -j 1` at tt, ss_cold and ff_hot at commit 871657a (the compact ring with the new stage 1 and the dither, straps of 16.8 and 18.5 fF) | start and end skew +7.7 and +5.6 ps at tt, +10.4 and +13.9 ps at ss_cold (short window), −3.7 and +9.8 ps at ff_hot; vsn down to −0.017, −0.030 and −0.007 V and vsp up to 1.828, 1.660 and 2.006 V; windows at vsn's mid-rail 395 and 628 ps at tt, 529 and 760 ps at ss_cold, 434 and 542 ps at ff_hot |
+| current-compact | `signoff sim signoff/suislew.toml current --corner tt -j 1` at commit 871657a | 0.139 mA idle, 0.446 mA in the slew window, 0.233 mA in the ground window: monitor_current met; 131 CPU s |
+| strap-trim | the straps bench at the three corners in scratch copies of commit 871657a, each drawn again: (1) vsp driver pMOS 7.2 and nMOS 1.5 um; (2) driver nMOS 1.35 um and transmission-gate nMOS 1.4 um; (3) driver nMOS 1.25 um and transmission-gate nMOS 1.4 um (kept, commit d62133d) | (1) start +6.2 and end −13.1 ps at tt, +8.5 and −7.7 ps at ss_cold, ff_hot stopped with 'timestep too small' in the operating point; (2) −1.6 and −9.0 ps at tt, −5.1 and −4.8 ps at ss_cold, −7.1 and −2.9 ps at ff_hot; (3) −2.0 and −1.3 ps at tt, −6.1 and +6.7 ps at ss_cold, −7.6 and +4.4 ps at ff_hot; both straps swing fully in each; about 30 CPU s a corner |
