@@ -164,6 +164,7 @@ Wiring capacitance of the extracted core in fF, by benches/wiring.py: every capa
 | vgp | 40.68 | | 3.376 | 0.507 | 21.75 | | 0.787 | 0.041 |
 
 Of each strap's wiring in run layout-compact, 10 to 14 fF lie in the rows, the feeds and the risers (run layout-compact-rows) and the rest, 6.6 to 8.0 fF, inside the sensor blocks. Most of a strap's coupling to the ring is between the inverter gate and the starving gates beside it in the same diffusion, 0.02 to 0.04 fF for each pair.
+| sweep-ratio-4 | `make -j3 sweep-slew SWEEP_SLEW_JOBS=2 SWEEP_SLEW_NAME=sweep-ratio-4` at commit d62133d (compact ring, stage 1 below its pairs, the dither on bit 3, trimmed matched straps) | doc/sweep_slew.txt: widest tread 0 % at tt (ratio 0.5821 at 86 % to 0.6413 at 114 %, 0.0022 for each 1 %), 5 % at ss_cold (0.2679 from 102 to 107 %; 0.0009 for each 1 %; frozen at 86 %, counts 44 to 47 from 90 to 114 %) and 0 % at ff_hot (0.8204 to 0.9113, 0.0034 for each 1 %); 1926, 1976 and 2068 CPU s |
 
 ## Model bench
 
@@ -252,3 +253,5 @@ The landed drivers of commit 37e657e switch 297 uA by the same count (freeze 26,
 | straps-compact | `signoff sim signoff/suislew.toml straps --corner C -j 1` at tt, ss_cold and ff_hot at commit 871657a (the compact ring with the new stage 1 and the dither, straps of 16.8 and 18.5 fF) | start and end skew +7.7 and +5.6 ps at tt, +10.4 and +13.9 ps at ss_cold (short window), −3.7 and +9.8 ps at ff_hot; vsn down to −0.017, −0.030 and −0.007 V and vsp up to 1.828, 1.660 and 2.006 V; windows at vsn's mid-rail 395 and 628 ps at tt, 529 and 760 ps at ss_cold, 434 and 542 ps at ff_hot |
 | current-compact | `signoff sim signoff/suislew.toml current --corner tt -j 1` at commit 871657a | 0.139 mA idle, 0.446 mA in the slew window, 0.233 mA in the ground window: monitor_current met; 131 CPU s |
 | strap-trim | the straps bench at the three corners in scratch copies of commit 871657a, each drawn again: (1) vsp driver pMOS 7.2 and nMOS 1.5 um; (2) driver nMOS 1.35 um and transmission-gate nMOS 1.4 um; (3) driver nMOS 1.25 um and transmission-gate nMOS 1.4 um (kept, commit d62133d) | (1) start +6.2 and end −13.1 ps at tt, +8.5 and −7.7 ps at ss_cold, ff_hot stopped with 'timestep too small' in the operating point; (2) −1.6 and −9.0 ps at tt, −5.1 and −4.8 ps at ss_cold, −7.1 and −2.9 ps at ff_hot; (3) −2.0 and −1.3 ps at tt, −6.1 and +6.7 ps at ss_cold, −7.6 and +4.4 ps at ff_hot; both straps swing fully in each; about 30 CPU s a corner |
+| straps-scale | the straps bench at ss_cold with `--at scale=0.9,1.1` at commit d62133d, and at 0.9, 1.0 and 1.1 in two scratch copies with the vsn-path inverter nMOS at 1.9 um, one of them with the transmission-gate pMOS at 6.0 um and the vsp driver nMOS at 1.5 um | commit d62133d: windows at vsn's mid-rail 539 and 776 ps at 90 %, 528 and 759 ps at 100 % (run straps-final), 517 and 757 ps at 110 %. Inverter nMOS 1.9 um: 464, 453 and 441 ps and 702, 684 and 681 ps, vsp 83 to 88 ps late at every freeze's end; with the vsp path strengthened as well, 55 to 60 ps late |
+| straps-final | `signoff sim signoff/suislew.toml straps --corner C -j 1` at tt, ss_cold and ff_hot at commit d62133d | strap_skew met: start and end skew −2.0 and −1.3 ps at tt, −6.1 and +6.7 ps at ss_cold, −7.6 and +4.4 ps at ff_hot; strap_low and strap_high met, vsn down to −0.018, −0.032 and −0.007 V, vsp up to 1.828, 1.661 and 2.007 V; windows 394 and 627 ps at tt, 528 and 759 ps at ss_cold, 434 and 542 ps at ff_hot; 117 CPU s for the three |
