@@ -6,8 +6,6 @@ Trip bench: ring cycles of the core alone in ground mode, idle and under 200 ps 
 .include ../circuits/vco.spice
 .include ../circuits/core.spice
 .include ../circuits/dff.spice
-.include ../circuits/counter.spice
-.include ../circuits/monitor_wires.spice
 .option klu
 
 .param period=2.3n
@@ -38,10 +36,11 @@ rpreset preset_src preset 100
 vrun run_src 0 pwl(0 0 {trun} 0 {trun+100p} {vdd} {trun+window} {vdd} {trun+window+100p} 0)
 rrun run_src run 100
 
-xcore pad gndi slew_en ground_en run clk count3 vdd 0 core
-* counter bits 0 to 3, bit 3 switching the ring's dither load
-xlow clk preset count0 count1 count2 count3 vdd 0 counter_low
-xwires clk preset count0 count1 count2 count3 0 low_wires
+* The dither is held off: the trip rows compare counts within this bench, and bits 1 to 3
+* would add about 40 % to every run (run core-cost).
+xcore pad gndi slew_en ground_en run clk 0 vdd 0 core
+* first counter bit, toggling on its own inverted output
+xflop clk flop_d preset flop_q flop_d vdd 0 dff
 
 .control
 set num_threads=1

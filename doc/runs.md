@@ -165,6 +165,9 @@ Wiring capacitance of the extracted core in fF, by benches/wiring.py: every capa
 
 Of each strap's wiring in run layout-compact, 10 to 14 fF lie in the rows, the feeds and the risers (run layout-compact-rows) and the rest, 6.6 to 8.0 fF, inside the sensor blocks. Most of a strap's coupling to the ring is between the inverter gate and the starving gates beside it in the same diffusion, 0.02 to 0.04 fF for each pair.
 | sweep-ratio-4 | `make -j3 sweep-slew SWEEP_SLEW_JOBS=2 SWEEP_SLEW_NAME=sweep-ratio-4` at commit d62133d (compact ring, stage 1 below its pairs, the dither on bit 3, trimmed matched straps) | doc/sweep_slew.txt: widest tread 0 % at tt (ratio 0.5821 at 86 % to 0.6413 at 114 %, 0.0022 for each 1 %), 5 % at ss_cold (0.2679 from 102 to 107 %; 0.0009 for each 1 %; frozen at 86 %, counts 44 to 47 from 90 to 114 %) and 0 % at ff_hot (0.8204 to 0.9113, 0.0034 for each 1 %); 1926, 1976 and 2068 CPU s |
+| core-cost | `signoff sim signoff/core.toml core --corner tt -j 1` at commit d62133d, and in a scratch copy whose core bench has the first flip-flop alone and the dither held off | 258 cycles in 60 CPU s with bits 0 to 3 and the dither, 264 in 42 CPU s without; the ground-mode benches (pulses, bounce, trip, the model's ground deck) therefore run with the first flip-flop alone |
+| core-rc-compact | `make core-rc` at commit d62133d | ring cycles at ss_cold on the core extracted with resistance and capacitance: 149, against 168 with capacitance alone (run layout-stage1); 167 CPU s |
+| fine-corners | `signoff sim signoff/suislew.toml fine --corner C -j 1` at ss_cold, ff_hot and tt at commit d62133d | fine_step 0 at ss_cold (35, 35 and 35 at 95, 100 and 105 % slew), 2 at ff_hot (112, 114, 116) and 1 to 2 at tt (79, 81, 82); 452 CPU s for the three |
 
 ## Model bench
 
