@@ -168,6 +168,9 @@ Of each strap's wiring in run layout-compact, 10 to 14 fF lie in the rows, the f
 | core-cost | `signoff sim signoff/core.toml core --corner tt -j 1` at commit d62133d, and in a scratch copy whose core bench has the first flip-flop alone and the dither held off | 258 cycles in 60 CPU s with bits 0 to 3 and the dither, 264 in 42 CPU s without; the ground-mode benches (pulses, bounce, trip, the model's ground deck) therefore run with the first flip-flop alone |
 | core-rc-compact | `make core-rc` at commit d62133d | ring cycles at ss_cold on the core extracted with resistance and capacitance: 149, against 168 with capacitance alone (run layout-stage1); 167 CPU s |
 | fine-corners | `signoff sim signoff/suislew.toml fine --corner C -j 1` at ss_cold, ff_hot and tt at commit d62133d | fine_step 0 at ss_cold (35, 35 and 35 at 95, 100 and 105 % slew), 2 at ff_hot (112, 114, 116) and 1 to 2 at tt (79, 81, 82); 452 CPU s for the three |
+| slew-ss-mm | `signoff sim signoff/suislew.toml slew --corner ss_cold -j 1` at commit d62133d, the nominal part and the five fixed seeds | nominal: idle 167, counts 56, 58 and 59 at 90, 100 and 110 %, steps 2 and 1, spread 3. Seeds 1 to 5: (50, 48, 47), (0, 55, 57), (49, 48, 47), (0, 53, 53), (50, 52, 53), idle 164 to 167; seeds 2 and 4 stay frozen at 90 % (the pad no longer crosses VT+ within its half period); 1861 CPU s for the six runs |
+| slew-tt-mm | `signoff sim signoff/suislew.toml slew --corner tt -j 3` at commit d62133d | nominal: idle 260, counts 129, 134 and 138, steps 5 and 4, spread 9. Seeds 1 to 5: steps 3 to 6, spreads 8 and 9; 1937 CPU s for the six runs |
+| slew-ff | `signoff sim signoff/suislew.toml slew --corner ff_hot -j 1` at commit d62133d, the nominal part (the seeds, which no row reads at ff_hot, were stopped after the first) | idle 343, counts 183, 190 and 196, steps 7 and 6, spread 13; seed 1 steps 8 and 6 |
 
 ## Model bench
 
