@@ -87,6 +87,43 @@ def read_text(path, kind=""):
         raise ReadoutError(f"cannot read {label}: {error.strerror}")
 
 
+UNIT = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def farads(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([afpnum]?)", text.lower())
+    if not match:
+        raise ValueError(text)
+    return float(match.group(1)) * UNIT.get(match.group(2), 1.0)
+
+
+def core_elements(path, text):
+    """(line number, line, fields) of every element inside the netlist's core subcircuit."""
+    inside, found = False, False
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            inside = len(fields) > 1 and fields[1] == "core"
+            found = found or inside
+        elif keyword == ".ends":
+            inside = False
+        elif inside and not keyword.startswith("*"):
+            yield number, line, fields
+    if not found:
+        raise ReadoutError(f"{path} has no core subcircuit")
+
+
+def capacitor(path, number, line, fields):
+    """(first net, second net, farads) of a capacitor line."""
+    try:
+        return fields[1], fields[2], farads(fields[3])
+    except (IndexError, ValueError):
+        raise ReadoutError(f"{path} line {number}: '{line.strip()}' is not a capacitor")
+
+
 def print_lines(script, produce, errors=(ReadoutError,)):
     """Print the lines that produce() returns, or the error, and give the exit status."""
     try:

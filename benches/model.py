@@ -8,7 +8,7 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
-from counts import ReadoutError, print_lines, read_text, supply  # noqa: E402
+from counts import ReadoutError, capacitor, core_elements, print_lines, read_text, supply  # noqa: E402
 from cycles import count_rising, edge_travels, read_waveform, rising_edges  # noqa: E402
 from ratio import fitted_rate, lost_times  # noqa: E402
 
@@ -175,28 +175,14 @@ def wire_loads(netlist):
     """Capacitance on vgn, vgp and the sensor's sense node in the core's netlist, in farads."""
     text = read_text(netlist, "netlist")
     loads = dict.fromkeys(SENSOR_NODES, 0.0)
-    inside, found_core, capacitors = False, False, 0
-    for number, line in enumerate(text.splitlines(), start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        keyword = fields[0].lower()
-        if keyword == ".subckt":
-            inside = len(fields) > 1 and fields[1] == "core"
-            found_core = found_core or inside
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword.startswith("c"):
-            try:
-                farads = float(fields[3])
-            except (IndexError, ValueError):
-                raise ReadoutError(f"{netlist} line {number}: '{line.strip()}' is not a capacitor")
+    capacitors = 0
+    for number, line, fields in core_elements(netlist, text):
+        if fields[0].lower().startswith("c"):
+            first, second, farads = capacitor(netlist, number, line, fields)
             capacitors += 1
-            for node in fields[1:3]:
+            for node in (first, second):
                 if node in loads:
                     loads[node] += farads
-    if not found_core:
-        raise ReadoutError(f"{netlist} has no core subcircuit")
     if capacitors and not all(loads.values()):
         empty = ", ".join(node for node, farads in loads.items() if not farads)
         raise ReadoutError(f"{netlist} is extracted but carries no capacitance on {empty}")

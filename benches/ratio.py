@@ -8,7 +8,7 @@ from fractions import Fraction
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
-from counts import ReadoutError, print_lines, read_text, supply  # noqa: E402
+from counts import ReadoutError, capacitor, core_elements, print_lines, read_text, supply  # noqa: E402
 from cycles import crossing, parse_time, read_waveform, rising_edges  # noqa: E402
 
 MIN_EDGES = 8        # fewer in the fitted span and the ring counts as frozen
@@ -292,26 +292,11 @@ def stack_nodes(path):
     def node(name):
         return nodes.setdefault(name, {"wire": 0.0, "area": 0.0, "perimeter": 0.0})
 
-    inside = False
-    for number, line in enumerate(text.splitlines(), start=1):
-        fields = line.split()
-        if not fields:
-            continue
+    for number, line, fields in core_elements(path, text):
         keyword = fields[0].lower()
-        if keyword == ".subckt":
-            inside = len(fields) > 1 and fields[1] == "core"
-            continue
-        if keyword == ".ends":
-            inside = False
-            continue
-        if not inside or keyword.startswith("*"):
-            continue
         if keyword.startswith("c"):
-            try:
-                farads = float(fields[3])
-            except (IndexError, ValueError):
-                raise ReadoutError(f"{path} line {number}: '{line.strip()}' is not a capacitor")
-            for name in fields[1:3]:
+            first, second, farads = capacitor(path, number, line, fields)
+            for name in (first, second):
                 if STACK_NODE.match(name):
                     node(name)["wire"] += farads
         elif keyword.startswith("x"):

@@ -5,9 +5,8 @@ import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
-from counts import ReadoutError, print_lines, read_text  # noqa: E402
+from counts import ReadoutError, capacitor, core_elements, print_lines, read_text  # noqa: E402
 
-SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 STRAPS = ("vsn", "vsp", "vgn", "vgp")
 CLASSES = (
     ("stage outputs", re.compile(r"^xvco_n([0-9]+)$")),
@@ -25,33 +24,14 @@ RING = ("stage outputs", "pv", "nv")
 NAMED = ("xvco_n1", "xvco_n7", "xvco_n8", "xvco_n15", "xvco_gr", "xvco_plate", "dither")
 
 
-def farads(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)([afpnum]?)", text.lower())
-    if not match:
-        raise ValueError(text)
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
-
-
 def wiring(path):
     """Wiring capacitance of every net of the core, and every capacitor as (net, net, farads)."""
     text = read_text(path, "netlist")
     totals = {}
     capacitors = []
-    inside = False
-    for number, line in enumerate(text.splitlines(), start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        keyword = fields[0].lower()
-        if keyword == ".subckt":
-            inside = len(fields) > 1 and fields[1] == "core"
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword.startswith("c"):
-            try:
-                first, second, value = fields[1], fields[2], farads(fields[3])
-            except (IndexError, ValueError):
-                raise ReadoutError(f"{path} line {number}: '{line.strip()}' is not a capacitor")
+    for number, line, fields in core_elements(path, text):
+        if fields[0].lower().startswith("c"):
+            first, second, value = capacitor(path, number, line, fields)
             capacitors.append((first, second, value))
             for net in (first, second):
                 totals[net] = totals.get(net, 0.0) + value

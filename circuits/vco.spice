@@ -38,7 +38,9 @@ x15 n14 n15 vsn vsp vgn vgp vdd gnd vco_stage
 * A counter bit switches a gate capacitor onto n8 and moves the ring rate by a few per cent, so the
 * ring cannot stay locked to the stimulus over a range of slew narrower than that shift.
 xmdsw n8 dither plate gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmdc vdd plate vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* nearly the gate area of the 2.0/0.5 device of the schematic sweeps; wider devices break the
+* dither cell, and longer ones lengthen the track of n8
+xmdc vdd plate vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.6 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * CLOCK TAP
 * A minimum inverter loads n15 in place of the Schmitt, so the tap adds little charge to the

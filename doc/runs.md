@@ -171,6 +171,7 @@ Of each strap's wiring in run layout-compact, 10 to 14 fF lie in the rows, the f
 | slew-ss-mm | `signoff sim signoff/suislew.toml slew --corner ss_cold -j 1` at commit d62133d, the nominal part and the five fixed seeds | nominal: idle 167, counts 56, 58 and 59 at 90, 100 and 110 %, steps 2 and 1, spread 3. Seeds 1 to 5: (50, 48, 47), (0, 55, 57), (49, 48, 47), (0, 53, 53), (50, 52, 53), idle 164 to 167; seeds 2 and 4 stay frozen at 90 % (the pad no longer crosses VT+ within its half period); 1861 CPU s for the six runs |
 | slew-tt-mm | `signoff sim signoff/suislew.toml slew --corner tt -j 3` at commit d62133d | nominal: idle 260, counts 129, 134 and 138, steps 5 and 4, spread 9. Seeds 1 to 5: steps 3 to 6, spreads 8 and 9; 1937 CPU s for the six runs |
 | slew-ff | `signoff sim signoff/suislew.toml slew --corner ff_hot -j 1` at commit d62133d, the nominal part (the seeds, which no row reads at ff_hot, were stopped after the first) | idle 343, counts 183, 190 and 196, steps 7 and 6, spread 13; seed 1 steps 8 and 6 |
+| dither-size | `make layout`, `signoff run signoff/core.toml --only drc,lvs,pex -j 2` and `python3 benches/wiring.py` on the extracted core with the dither capacitor at 1.0/1.0 (commit d62133d), 1.4/0.7, 1.6/0.6 and 2.0/0.5 um | n8 wiring 1.55, 1.52 and 1.50 fF; 2.0/0.5 fails DRC in the dither cell; 1.6/0.6 kept (commit after d62133d), every other stage output at most 1.26 fF, straps 20.6 (vsn) and 21.8 fF (vsp) with the matched drivers' larger sensor |
 
 ## Model bench
 
