@@ -12,7 +12,7 @@ Two digital sensors steer a 15-stage current-starved ring oscillator. Every stag
 - Ground mode. A ratioed NOR compares gndi with its trip and freezes the ring through the ground pair while gndi stays above it. Bounce below the trip leaves the count alone.
 - Neither mode. Both pairs are off and the ring rests.
 
-Stage 1 holds the run gate. When run falls the wavefront already under way finishes and the ring parks with stage 1 high, so every window starts from the same phase. The count is 1023 − Q, Q being the counter's state.
+Stage 1 holds the run gate. When run falls the wavefront already under way finishes and the ring parks with stage 1 high, so every window starts from the same phase. The count is 1023 − Q, Q being the counter's state. Bit 3 of the counter switches a small gate capacitor onto the middle of the ring, which moves the ring's rate by a few per cent every eight cycles. A ring that runs at a simple fraction of the stimulus rate could otherwise hold its phase to the monitored edges over a range of slew and read one count for several slews.
 
 Each test takes three windows: an idle count in slew mode with the buffers quiet, a slew count with the monitored buffer toggling, and a ground count in ground mode with every buffer toggling. The sequencer judges each difference against the idle count as a share of it, so process, supply and temperature cancel to first order.
 
