@@ -143,6 +143,14 @@ Every figure quoted in the documents names one of these runs. Their folders unde
 | core-signoff-compact | `signoff run signoff/core.toml -j 2` at commit b1d5b21 | SIGNOFF PASS: DRC clean, LVS matched, area 3080.5 um2; ring_cycles 265, 171 and 347 at tt, ss_cold and ff_hot; trip idle 53, 35 and 70, trip_low 0, trip_high 53, 35 and 70 (the ring stops for the whole window); trip_centre_low 0 and trip_centre_high 53 at tt; 6 of 6 faults caught, ground_nor_pullup_wide among them (by trip_centre_high); 544 CPU s, 312 s wall |
 | layout-stage1 | `make layout`, `signoff run signoff/core.toml --only drc,lvs,pex -j 1`, `python3 benches/wiring.py build/signoff/core/netlists/core.spice`, and `signoff sim signoff/core.toml core --corner C -j 1` at C = ss_cold and tt, also with `--schematic`, at commit 5a73cc3 (stage 1 with its run nMOS under the pairs, the dither cell after stage 8) | DRC clean, LVS matched with the run nMOS in two fingers of 1.2 um. Wiring: stage outputs 0.69 to 1.26 fF (mean 0.86), n1 1.00, n7 and n15 1.26; pv 0.33 to 0.35 and nv 0.32 to 0.35 fF, stage 1 as the others; n8 0.97 fF with the dither cell, 0.28 over a plain stage, of which 0.051 to dither; gr 0.67, plate 0.68, dither 0.97 fF. Straps 16.80 (vsn), 18.53 (vsp), 16.57 (vgn) and 21.61 fF (vgp); vsn and vsp 2.98 and 3.79 fF to the ground straps; to the ring 1.532, 1.448, 0.739 and 0.793 fF, at most 0.068 to one node. Core bench 168 cycles at ss_cold and 262 at tt extracted, 211 and 324 on the schematic (0.80 and 0.81); 60 and 62 CPU s for the extracted runs |
 | core-signoff-stage1 | `signoff run signoff/core.toml -j 2` at commit 2dddcc7 | SIGNOFF PASS: DRC clean, LVS matched, area 3040.8 um2; ring_cycles 262, 168 and 344 at tt, ss_cold and ff_hot; trip_low 0, 0 and 1, trip_high 53, 34 and 69; trip_centre_low 0 and trip_centre_high 53 at tt; 6 of 6 faults caught, core_keeper_link by LVS (keeper gate on n1) and vco_inverter_long by ring_cycles (45 to 68); 751 CPU s, 436 s wall. The same run at commit 332ca0f caught 5 of 6, because the ring fault's build failed (doc/failures.md, Layout) |
+| sweep-ratio-4 | `make -j3 sweep-slew SWEEP_SLEW_JOBS=2 SWEEP_SLEW_NAME=sweep-ratio-4` at commit d62133d (compact ring, stage 1 below its pairs, the dither on bit 3, trimmed matched straps) | doc/sweep_slew.txt: widest tread 0 % at tt (ratio 0.5821 at 86 % to 0.6413 at 114 %, 0.0022 for each 1 %), 5 % at ss_cold (0.2679 from 102 to 107 %; 0.0009 for each 1 %; frozen at 86 %, counts 44 to 47 from 90 to 114 %) and 0 % at ff_hot (0.8204 to 0.9113, 0.0034 for each 1 %); 1926, 1976 and 2068 CPU s |
+| core-cost | `signoff sim signoff/core.toml core --corner tt -j 1` at commit d62133d, and in a scratch copy whose core bench has the first flip-flop alone and the dither held off | 258 cycles in 60 CPU s with bits 0 to 3 and the dither, 264 in 42 CPU s without; the ground-mode benches (pulses, bounce, trip, the model's ground deck) therefore run with the first flip-flop alone |
+| core-rc-compact | `make core-rc` at commit d62133d | ring cycles at ss_cold on the core extracted with resistance and capacitance: 149, against 168 with capacitance alone (run layout-stage1); 167 CPU s |
+| fine-corners | `signoff sim signoff/suislew.toml fine --corner C -j 1` at ss_cold, ff_hot and tt at commit d62133d | fine_step 0 at ss_cold (35, 35 and 35 at 95, 100 and 105 % slew), 2 at ff_hot (112, 114, 116) and 1 to 2 at tt (79, 81, 82); 452 CPU s for the three |
+| slew-ss-mm | `signoff sim signoff/suislew.toml slew --corner ss_cold -j 1` at commit d62133d, the nominal part and the five fixed seeds | nominal: idle 167, counts 56, 58 and 59 at 90, 100 and 110 %, steps 2 and 1, spread 3. Seeds 1 to 5: (50, 48, 47), (0, 55, 57), (49, 48, 47), (0, 53, 53), (50, 52, 53), idle 164 to 167; seeds 2 and 4 stay frozen at 90 % (the pad no longer crosses VT+ within its half period); 1861 CPU s for the six runs |
+| slew-tt-mm | `signoff sim signoff/suislew.toml slew --corner tt -j 3` at commit d62133d | nominal: idle 260, counts 129, 134 and 138, steps 5 and 4, spread 9. Seeds 1 to 5: steps 3 to 6, spreads 8 and 9; 1937 CPU s for the six runs |
+| slew-ff | `signoff sim signoff/suislew.toml slew --corner ff_hot -j 1` at commit d62133d, the nominal part (the seeds, which no row reads at ff_hot, were stopped after the first) | idle 343, counts 183, 190 and 196, steps 7 and 6, spread 13; seed 1 steps 8 and 6 |
+| dither-size | `make layout`, `signoff run signoff/core.toml --only drc,lvs,pex -j 2` and `python3 benches/wiring.py` on the extracted core with the dither capacitor at 1.0/1.0 (commit d62133d), 1.4/0.7, 1.6/0.6 and 2.0/0.5 um | n8 wiring 1.55, 1.52 and 1.50 fF; 2.0/0.5 fails DRC in the dither cell; 1.6/0.6 kept (commit after d62133d), every other stage output at most 1.26 fF, straps 20.6 (vsn) and 21.8 fF (vsp) with the matched drivers' larger sensor |
 
 ### Wiring by net class
 
@@ -164,14 +172,8 @@ Wiring capacitance of the extracted core in fF, by benches/wiring.py: every capa
 | vgp | 40.68 | | 3.376 | 0.507 | 21.75 | | 0.787 | 0.041 |
 
 Of each strap's wiring in run layout-compact, 10 to 14 fF lie in the rows, the feeds and the risers (run layout-compact-rows) and the rest, 6.6 to 8.0 fF, inside the sensor blocks. Most of a strap's coupling to the ring is between the inverter gate and the starving gates beside it in the same diffusion, 0.02 to 0.04 fF for each pair.
-| sweep-ratio-4 | `make -j3 sweep-slew SWEEP_SLEW_JOBS=2 SWEEP_SLEW_NAME=sweep-ratio-4` at commit d62133d (compact ring, stage 1 below its pairs, the dither on bit 3, trimmed matched straps) | doc/sweep_slew.txt: widest tread 0 % at tt (ratio 0.5821 at 86 % to 0.6413 at 114 %, 0.0022 for each 1 %), 5 % at ss_cold (0.2679 from 102 to 107 %; 0.0009 for each 1 %; frozen at 86 %, counts 44 to 47 from 90 to 114 %) and 0 % at ff_hot (0.8204 to 0.9113, 0.0034 for each 1 %); 1926, 1976 and 2068 CPU s |
-| core-cost | `signoff sim signoff/core.toml core --corner tt -j 1` at commit d62133d, and in a scratch copy whose core bench has the first flip-flop alone and the dither held off | 258 cycles in 60 CPU s with bits 0 to 3 and the dither, 264 in 42 CPU s without; the ground-mode benches (pulses, bounce, trip, the model's ground deck) therefore run with the first flip-flop alone |
-| core-rc-compact | `make core-rc` at commit d62133d | ring cycles at ss_cold on the core extracted with resistance and capacitance: 149, against 168 with capacitance alone (run layout-stage1); 167 CPU s |
-| fine-corners | `signoff sim signoff/suislew.toml fine --corner C -j 1` at ss_cold, ff_hot and tt at commit d62133d | fine_step 0 at ss_cold (35, 35 and 35 at 95, 100 and 105 % slew), 2 at ff_hot (112, 114, 116) and 1 to 2 at tt (79, 81, 82); 452 CPU s for the three |
-| slew-ss-mm | `signoff sim signoff/suislew.toml slew --corner ss_cold -j 1` at commit d62133d, the nominal part and the five fixed seeds | nominal: idle 167, counts 56, 58 and 59 at 90, 100 and 110 %, steps 2 and 1, spread 3. Seeds 1 to 5: (50, 48, 47), (0, 55, 57), (49, 48, 47), (0, 53, 53), (50, 52, 53), idle 164 to 167; seeds 2 and 4 stay frozen at 90 % (the pad no longer crosses VT+ within its half period); 1861 CPU s for the six runs |
-| slew-tt-mm | `signoff sim signoff/suislew.toml slew --corner tt -j 3` at commit d62133d | nominal: idle 260, counts 129, 134 and 138, steps 5 and 4, spread 9. Seeds 1 to 5: steps 3 to 6, spreads 8 and 9; 1937 CPU s for the six runs |
-| slew-ff | `signoff sim signoff/suislew.toml slew --corner ff_hot -j 1` at commit d62133d, the nominal part (the seeds, which no row reads at ff_hot, were stopped after the first) | idle 343, counts 183, 190 and 196, steps 7 and 6, spread 13; seed 1 steps 8 and 6 |
-| dither-size | `make layout`, `signoff run signoff/core.toml --only drc,lvs,pex -j 2` and `python3 benches/wiring.py` on the extracted core with the dither capacitor at 1.0/1.0 (commit d62133d), 1.4/0.7, 1.6/0.6 and 2.0/0.5 um | n8 wiring 1.55, 1.52 and 1.50 fF; 2.0/0.5 fails DRC in the dither cell; 1.6/0.6 kept (commit after d62133d), every other stage output at most 1.26 fF, straps 20.6 (vsn) and 21.8 fF (vsp) with the matched drivers' larger sensor |
+
+The core as it is signed off (run dither-size, commit d717931: stage 1 below its pairs, the dither cell after stage 8, the matched strap drivers) carries 0.69 to 1.50 fF on its stage outputs (mean 0.89; n8 with the dither 1.50, n1 1.00, n15 1.26), 0.31 to 0.35 fF on pv and 0.31 to 0.34 fF on nv, and 20.6, 21.8, 17.1 and 22.1 fF on vsn, vsp, vgn and vgp, of which 1.53, 1.46, 0.70 and 0.77 fF reach the ring nodes (at most 0.068 fF to one). Its ring counts 168 and 262 cycles at ss_cold and tt against 211 and 324 on its schematic, 0.80 and 0.81 (run layout-stage1), and 149 at ss_cold with resistance extracted as well (run core-rc-compact). The phase response of its schematic ring spreads over 14.6, 12.3 and 12.2 ps at ss_cold, tt and ff_hot (run phase-2), against 22.0, 12.3 and 10.6 ps for the landed ring (run phase-base); its pv holds 0.94 and its nv 0.65 times the output's device capacitance, against 1.64 and 1.16 (run stack-caps).
 
 ## Model bench
 
