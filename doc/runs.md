@@ -173,7 +173,7 @@ Wiring capacitance of the extracted core in fF, by benches/wiring.py: every capa
 
 Of each strap's wiring in run layout-compact, 10 to 14 fF lie in the rows, the feeds and the risers (run layout-compact-rows) and the rest, 6.6 to 8.0 fF, inside the sensor blocks. Most of a strap's coupling to the ring is between the inverter gate and the starving gates beside it in the same diffusion, 0.02 to 0.04 fF for each pair.
 
-The core as it is signed off (run dither-size, commit d717931: stage 1 below its pairs, the dither cell after stage 8, the matched strap drivers) carries 0.69 to 1.50 fF on its stage outputs (mean 0.89; n8 with the dither 1.50, n1 1.00, n15 1.26), 0.31 to 0.35 fF on pv and 0.31 to 0.34 fF on nv, and 20.6, 21.8, 17.1 and 22.1 fF on vsn, vsp, vgn and vgp, of which 1.53, 1.46, 0.70 and 0.77 fF reach the ring nodes (at most 0.068 fF to one). Its ring counts 168 and 262 cycles at ss_cold and tt against 211 and 324 on its schematic, 0.80 and 0.81 (run layout-stage1), and 149 at ss_cold with resistance extracted as well (run core-rc-compact). The phase response of its schematic ring spreads over 14.6, 12.3 and 12.2 ps at ss_cold, tt and ff_hot (run phase-2), against 22.0, 12.3 and 10.6 ps for the landed ring (run phase-base); its pv holds 0.94 and its nv 0.65 times the output's device capacitance, against 1.64 and 1.16 (run stack-caps).
+The core as it is signed off (run dither-size, commit d717931: stage 1 below its pairs, the dither cell after stage 8, the matched strap drivers) carries 0.69 to 1.50 fF on its stage outputs (mean 0.89; n8 with the dither 1.50, n1 1.00, n15 1.26), 0.31 to 0.35 fF on pv and 0.31 to 0.34 fF on nv, and 20.6, 21.8, 17.1 and 22.1 fF on vsn, vsp, vgn and vgp, of which 1.53, 1.46, 0.70 and 0.77 fF reach the ring nodes (at most 0.068 fF to one). Its ring counts 168 and 262 cycles at ss_cold and tt against 211 and 324 on its schematic, 0.80 and 0.81 (run layout-stage1), and 149 at ss_cold with resistance extracted as well (run core-rc-compact). The phase response of its ring's schematic, without the dither, spreads over 14.6, 12.3 and 12.2 ps at ss_cold, tt and ff_hot (run phase-2), against 22.0, 12.3 and 10.6 ps for the landed ring (run phase-base); its pv holds 0.94 and its nv 0.65 times the output's device capacitance, against 1.64 and 1.16 (run stack-caps).
 
 ## Model bench
 
