@@ -1,17 +1,11 @@
 import os
-import subprocess
-import sys
 import unittest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SCRIPT = os.path.join(ROOT, "benches", "model.py")
-CASES = os.path.join(ROOT, "tests", "cases")
+from common import CASES, figures, run_script
 
 
 def run_model(*arguments, environment=None):
-    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    env.update(environment or {})
-    return subprocess.run([sys.executable, SCRIPT, *arguments], capture_output=True, text=True, env=env, cwd=ROOT)
+    return run_script("model.py", list(arguments), environment)
 
 
 def fit(case, v_trip="0.7"):
@@ -21,15 +15,6 @@ def fit(case, v_trip="0.7"):
 
 def compare(model, transistor):
     return run_model("compare", "--model", str(model), "--transistor", str(transistor))
-
-
-def figures(result):
-    values = {}
-    for line in result.stdout.splitlines():
-        name, separator, value = line.partition(" = ")
-        if separator:
-            values[name] = float(value)
-    return values
 
 
 # KNOWN ANSWERS

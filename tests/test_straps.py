@@ -1,27 +1,11 @@
-import os
-import subprocess
-import sys
 import unittest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SCRIPT = os.path.join(ROOT, "benches", "straps.py")
-CASES = os.path.join(ROOT, "tests", "cases")
+from common import CASES, figures, run_script
 
 
 def run_straps(name, start="0.5n", stop="5.5n", windows=4):
-    command = [sys.executable, SCRIPT, "--dir", CASES, "--name", name,
-               "--from", start, "--to", stop, "--windows", str(windows)]
-    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    return subprocess.run(command, capture_output=True, text=True, env=env, cwd=ROOT)
-
-
-def figures(result):
-    values = {}
-    for line in result.stdout.splitlines():
-        name, separator, value = line.partition(" = ")
-        if separator:
-            values[name] = float(value)
-    return values
+    return run_script("straps.py", ["--dir", CASES, "--name", name, "--from", start, "--to", stop,
+                                    "--windows", str(windows)])
 
 
 # KNOWN ANSWERS
@@ -96,12 +80,9 @@ class Failures(unittest.TestCase):
         self.assertFails(run_straps("straps_known", stop="8n"), "not the span")
 
     def test_no_folder(self):
-        command = [sys.executable, SCRIPT, "--name", "straps_known", "--from", "0.5n",
-                   "--to", "5.5n", "--windows", "4"]
-        env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-        result = subprocess.run(command, capture_output=True, text=True, env=env, cwd=ROOT)
+        result = run_script("straps.py", ["--name", "straps_known", "--from", "0.5n", "--to", "5.5n",
+                                          "--windows", "4"])
         self.assertFails(result, "SIGNOFF_DIR")
-
 
 if __name__ == "__main__":
     unittest.main()
