@@ -8,15 +8,15 @@ module sequencer_cosim #(
     // PROGRAMMED LIMITS
     // Each can be overridden from the deck's sim_args (+slew_max=300).
     // The wide slew range holds the nominal drop less the offset at every
-    // corner on the extracted core: 290 of 1024 at tt, 418 at ss_cold and
-    // 295 at ff_hot (slew bench, runs slew_mm_b, slew_ss_b and slew_ff_b), with
-    // about a fifth of margin above ss_cold. The ground range admits one count
-    // of quantisation at ss_cold.
+    // corner on the extracted core: 433 of 1024 at tt, 568 at ss_cold and
+    // 409 at ff_hot (slew bench, runs slew-tt-mm, slew-ss-mm and slew-ff), with
+    // about an eighth of margin above ss_cold. The ground range admits one
+    // count of quantisation at ss_cold.
     parameter int WINDOW_CYCLES = 50,
     parameter int IDLE_MIN      = 120,
     parameter int IDLE_MAX      = 700,
     parameter int SLEW_MIN      = 120,    // 1/1024 of the idle count
-    parameter int SLEW_MAX      = 520,
+    parameter int SLEW_MAX      = 640,
     parameter int GROUND_MIN    = -16,
     parameter int GROUND_MAX    = 16,
     parameter int SLEW_OFFSET   = 16,     // counts, the sensor's fixed delay

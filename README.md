@@ -54,7 +54,7 @@ The sequencer (rtl/sequencer.sv) runs from a 100 MHz clock. A rising start runs 
 |---|---|---|---|
 | window_cycles | 7 | run length in 10 ns cycles, clamped to 1 to 73 | 50 |
 | idle_min, idle_max | 10 each | valid idle counts; outside them invalid and both fails are raised | 120, 700 |
-| slew_min, slew_max | 12, signed | range of (idle − slew − slew_offset) · 1024 / idle | 120, 520 (nominal part at tt: 277, 306) |
+| slew_min, slew_max | 12, signed | range of (idle − slew − slew_offset) · 1024 / idle | 120, 640 (nominal part at tt: 425, 443) |
 | ground_min, ground_max | 12, signed | range of (idle − ground) · 1024 / idle | −16, 16 |
 | slew_offset | 8 | counts taken off the slew difference for the sensor's fixed delay | 16 |
 | slew_only | 1 | runs the idle and slew windows only and judges no ground range | 0 (1 in the slow-edge case) |

@@ -162,12 +162,12 @@ At ss_cold the loss per edge is convex in the pad travel, so the fitted line is 
 
 ## Choosing the settings
 
-The counts scale with the window and with the ring's speed, so the settings follow from a characterisation of the product's nominal part. The figures below are those of the extracted core at tt, idle 194 and counts 117, 123 and 128 at 90, 100 and 110 % slew (run slew_tt_b).
+The counts scale with the window and with the ring's speed, so the settings follow from a characterisation of the product's nominal part. The figures below are those of the extracted core at tt, idle 260 and counts 129, 134 and 138 at 90, 100 and 110 % slew (run slew-tt-mm).
 
-- window_cycles. The count moves by about half a count for each 1 % of slew in 500 ns at tt, and by less at ss_cold, where the ring is slowest (idle 125, steps of 3 and 6 counts for 10 %, run slew_tt_b). A longer window adds counts in proportion. 50 cycles (500 ns) is the characterised window. The sequencer clamps the setting to 73 cycles, so that 700 counts in 500 ns, the top of the idle range, cannot wrap the ten-bit counter.
+- window_cycles. The count moves by about half a count for each 1 % of slew in 500 ns at tt, and by less at ss_cold, where the ring is slowest and the long freeze window hardly shortens above nominal slew (idle 167, steps of 2 and 1 counts for 10 %, run slew-ss-mm). A longer window adds counts in proportion. 50 cycles (500 ns) is the characterised window. The sequencer clamps the setting to 73 cycles, so that 700 counts in 500 ns, the top of the idle range, cannot wrap the ten-bit counter.
 - slew_offset. Every monitored edge costs the sensor's fixed delay, which lowers the slew count even for an ideal edge. Taking counts off before the ratio makes the ratio follow the pad's travel time more closely. The fixed part of the freeze at tt is worth about 30 counts in 500 ns (T_FIXED_NS of 0.18 ns on each of 435 edges at 388 MHz, run model-tt). The benches use 16 counts, and the slew range must be computed with the same offset that the test programs.
-- slew_min and slew_max. Compute (idle − slew − slew_offset) · 1024 / idle for the nominal part at 90, 100 and 110 % slew: 322, 290 and 264 at tt. Setting each limit midway between the nominal value and its neighbour, 277 and 306, flags a 10 % slower or faster edge on that part. The ratio still changes with the corner (418 for the nominal edge at ss_cold), so a product that is tested over temperature or supply takes its range at the test condition, or uses a wide range (120 to 520) that holds the nominal edge at every corner and catches gross slips only.
-- ground_min and ground_max. Ground bounce below the trip moves no count, so the range is set by quantisation: −16 to 16 admits one count at an idle count of 125.
+- slew_min and slew_max. Compute (idle − slew − slew_offset) · 1024 / idle for the nominal part at 90, 100 and 110 % slew: 453, 433 and 418 at tt. Setting each limit midway between the nominal value and its neighbour, 425 and 443, flags a 10 % slower or faster edge on that part. The ratio still changes with the corner (568 for the nominal edge at ss_cold and 409 at ff_hot, runs slew-ss-mm and slew-ff), so a product that is tested over temperature or supply takes its range at the test condition, or uses a wide range (120 to 640) that holds the nominal edge at every corner and catches gross slips only.
+- ground_min and ground_max. Ground bounce below the trip moves no count, so the range is set by quantisation: −16 to 16 admits two counts at an idle count of 167.
 - idle_min and idle_max. 120 to 700, the range in which the idle count lies at every corner. A dead ring, an empty window or a stuck counter falls outside it and raises invalid.
 
 ## Curves
