@@ -62,6 +62,8 @@ clean:
 # is the drawn core's own (signoff/core.toml); the others are the monitor's.
 # crossings-record copies the figures from the runs' post-script logs (cycles.py, ring cycles at
 # the first flip-flop's clock pin) into doc/crossings.txt, with the core that each run simulated.
+# A bench also runs the points of rows held at one corner (the trip centre), so the record reads
+# the corner's own point alone.
 CROSSINGS := ss_cold:1.98 ff_hot:1.62
 CROSSING_BENCHES := pulses slew trip
 CROSSINGS_NAME := crossings-extracted
@@ -98,8 +100,9 @@ crossings-record:
 	  for point in $(crossing_points); do \
 	    for bench in $(CROSSING_BENCHES); do \
 	      set -- $$(echo $$point | tr - ' '); corner=$$1; volts=$$2; run=build/crossings/$$bench-$$point; \
-	      logs=$$(ls $$run/spec/$$bench/*/post.log 2>/dev/null); \
-	      cells=$$(ls $$run/spec/$$bench/*/cells.spice 2>/dev/null); \
+	      point_dir=$$(ls -d $$run/spec/$$bench/$${corner}_vdd_$$volts $$run/spec/$$bench/$${corner}_vdd_$${volts}_vddb_$$volts 2>/dev/null); \
+	      logs=$$(for dir in $$point_dir; do ls $$dir/post.log; done 2>/dev/null); \
+	      cells=$$(for dir in $$point_dir; do ls $$dir/cells.spice; done 2>/dev/null); \
 	      [ $$(echo $$logs | wc -w) = 1 ] && [ $$(echo $$cells | wc -w) = 1 ] \
 	        && [ -s $$run.cpu ] && [ -s $$run.commit ] && [ -s $$run.command ] \
 	        || { echo "crossings: no single post log, cells, CPU time or commit in $$run" >&2; exit 1; }; \
@@ -107,9 +110,9 @@ crossings-record:
 	      echo; \
 	      echo "## $$bench at $$corner with every supply at $$volts V"; \
 	      echo "# $$(cat $$run.command)"; \
-	      echo "# commit $$(cat $$run.commit), $$(awk '{ printf "%.0f", $$1 + $$2 }' $$run.cpu) s CPU"; \
+	      echo "# commit $$(cat $$run.commit), $$(awk 'END { printf "%.0f", $$1 + $$2 }' $$run.cpu) s CPU"; \
 	      echo "# $${core:-core schematic}"; \
-	      grep '^row ' $$run.log | sed 's/^/# /'; \
+	      grep '^row ' $$run.log | grep -F " at $$corner vdd=$$volts" | sed 's/^/# /'; \
 	      grep -h -E '^(count_[a-z0-9]+|idle|drop|step|spread|shift_low|shift_high) = ' $$logs \
 	        || { echo "crossings: no figures in $$logs" >&2; exit 1; }; \
 	    done; \

@@ -6,7 +6,6 @@ Bounce bench: ground-mode count with ten drivers switching together
 .include ../circuits/vco.spice
 .include ../circuits/core.spice
 .include ../circuits/dff.spice
-.include ../circuits/counter.spice
 .include ../circuits/monitor_wires.spice
 .include testchip.spice
 .option klu

@@ -6,7 +6,7 @@ Core bench: ring cycles of the core alone in slew mode, with the counter's low b
 .include ../circuits/vco.spice
 .include ../circuits/core.spice
 .include ../circuits/dff.spice
-.include ../circuits/counter.spice
+.include ../circuits/counter_low.spice
 .include ../circuits/monitor_wires.spice
 .option klu
 

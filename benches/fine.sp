@@ -6,7 +6,7 @@ Fine bench: counts at 95, 100 and 105 percent slew in 300 ns windows
 .include ../circuits/vco.spice
 .include ../circuits/core.spice
 .include ../circuits/dff.spice
-.include ../circuits/counter.spice
+.include ../circuits/counter_low.spice
 .include ../circuits/monitor_wires.spice
 .include package.spice
 .include ../circuits/io_driver.spice

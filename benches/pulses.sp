@@ -6,7 +6,6 @@ Pulses bench: ground-mode counts under 200 ps pulses of 0.3 V and 0.9 V on gndi
 .include ../circuits/vco.spice
 .include ../circuits/core.spice
 .include ../circuits/dff.spice
-.include ../circuits/counter.spice
 .include ../circuits/monitor_wires.spice
 .include package.spice
 .include solver.spice

@@ -6,7 +6,7 @@ Slew bench: idle count and counts at 90, 100 and 110 percent slew
 .include ../circuits/vco.spice
 .include ../circuits/core.spice
 .include ../circuits/dff.spice
-.include ../circuits/counter.spice
+.include ../circuits/counter_low.spice
 .include ../circuits/monitor_wires.spice
 .include package.spice
 .include ../circuits/io_driver.spice

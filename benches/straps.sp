@@ -6,7 +6,7 @@ Straps bench: vsn and vsp across the freeze windows of a nominal slew, with the 
 .include ../circuits/vco.spice
 .include ../circuits/core.spice
 .include ../circuits/dff.spice
-.include ../circuits/counter.spice
+.include ../circuits/counter_low.spice
 .include ../circuits/monitor_wires.spice
 .include package.spice
 .include ../circuits/io_driver.spice

@@ -6,7 +6,7 @@ Pulse sweep: core counts under 200 ps ground pulses from 0.2 to 1.0 V in 0.05 V 
 .include ../circuits/vco.spice
 .include ../circuits/core.spice
 .include ../circuits/dff.spice
-.include ../circuits/counter.spice
+.include ../circuits/counter_low.spice
 .include ../circuits/monitor_wires.spice
 .include package.spice
 

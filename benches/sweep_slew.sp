@@ -6,7 +6,7 @@ Slew sweep point: core clock over one 400 ns window at one slew, from 86 to 114 
 .include ../circuits/vco.spice
 .include ../circuits/core.spice
 .include ../circuits/dff.spice
-.include ../circuits/counter.spice
+.include ../circuits/counter_low.spice
 .include ../circuits/monitor_wires.spice
 .include package.spice
 .include ../circuits/io_driver.spice

@@ -1,6 +1,7 @@
 Model bench: driver, core and the counter's low bits, as in the slew bench
 .include "@HEADER@"
 .include "@NETLIST@"
+.include "@ROOT@/circuits/counter_low.spice"
 .include "@ROOT@/circuits/monitor_wires.spice"
 .include "@BENCHES@/package.spice"
 .include "@BENCHES@/solver.spice"

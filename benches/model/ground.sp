@@ -1,4 +1,4 @@
-Model bench: core and the counter's low bits in ground mode under isolated ground pulses
+Model bench: core and first counter flip-flop in ground mode under isolated ground pulses
 .include "@HEADER@"
 .include "@NETLIST@"
 .include "@ROOT@/circuits/monitor_wires.spice"

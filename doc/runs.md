@@ -151,6 +151,8 @@ Every figure quoted in the documents names one of these runs. Their folders unde
 | slew-tt-mm | `signoff sim signoff/suislew.toml slew --corner tt -j 3` at commit d62133d | nominal: idle 260, counts 129, 134 and 138, steps 5 and 4, spread 9. Seeds 1 to 5: steps 3 to 6, spreads 8 and 9; 1937 CPU s for the six runs |
 | slew-ff | `signoff sim signoff/suislew.toml slew --corner ff_hot -j 1` at commit d62133d, the nominal part (the seeds, which no row reads at ff_hot, were stopped after the first) | idle 343, counts 183, 190 and 196, steps 7 and 6, spread 13; seed 1 steps 8 and 6 |
 | dither-size | `make layout`, `signoff run signoff/core.toml --only drc,lvs,pex -j 2` and `python3 benches/wiring.py` on the extracted core with the dither capacitor at 1.0/1.0 (commit d62133d), 1.4/0.7, 1.6/0.6 and 2.0/0.5 um | n8 wiring 1.55, 1.52 and 1.50 fF; 2.0/0.5 fails DRC in the dither cell; 1.6/0.6 kept (commit after d62133d), every other stage output at most 1.26 fF, straps 20.6 (vsn) and 21.8 fF (vsp) with the matched drivers' larger sensor |
+| crossings-compact | `make -j6 crossings CROSSINGS_NAME=crossings-compact` at commit 5511896, the slew run at ff_hot again at commit 876b96f after it was stopped by mistake | doc/crossings.txt: every row met at ss_cold with 1.98 V and ff_hot with 1.62 V; slew idle 264 and 260, drop 113 and 149, steps 5 and 4, 6 and 5; pulses shift the count by 0 below the trip and stop the ring above it; the trip's own idle 54 at both |
+| function-compact | `signoff sim signoff/suislew.toml function --corner C` at one point each at commit 5511896: ss_cold on 0.2 nH, tt on 1.0 nH, and tt's slow-edge case (`--at slew_scale=0.9 --at slew_range=1 --at slew_only=1`) | ss_cold: idle 166, slew 58, ground 166, fail_slew raised on the nominal part, because its ratio, 568 of 1024, lay above the wide range's 520 (now 640); tt on 1.0 nH: idle 259, slew 134, ground 0, fail_ground raised, correct; slow edge: idle 259, slew 129, fail_slew raised, correct (with the nominal range of 277 to 306 then set, which the nominal part would also have left; now 425 to 443) |
 
 ### Wiring by net class
 
