@@ -77,6 +77,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **1.0 nH bounce not flagged on the extracted core.** In the sign-off run of commit 1c28b91 the function bench at tt on 1.0 nH counted idle 217, slew 145 and ground 217: the ten drivers' bounce raised no fail_ground, and function_typical was missed, while the bounce bench on the same extracted core moved the count by 68 (run bounce_tt1n). A scratch deck of the function bench's test chip, stimulus gates and extracted core, without the sequencer, showed the cause (run gndi-drive): the function bench's stimulus gives one bounce spike of 0.91 V per period, about 60 ps above 0.6 V, against 1.03 V from the bounce bench's stimulus. The sensor's sense node fell only to 0.88 V under the 0.91 V spike, just above the restoring stage's threshold (0.89 V at tt), so the ring never froze; under 1.03 V spikes sense fell to 0.15 V. The extracted core's trip for 200 ps pulses lay between 0.7 and 0.8 V at tt, above the plan's 0.62 V. Widening the gndi nMOS alone (10 to 16 um) or raising the restoring stage's threshold alone (pMOS 0.84 to 4.0 um, nMOS length 0.15 to 0.3 um, which puts it at 0.98 V at tt) left the function stimulus's count unchanged; both together froze the ring (41 against 52 rising edges in 120 ns, run gndi-drive). With both, the whole function bench at tt on 1.0 nH counts idle 217, slew 145 and ground 163 and raises fail_ground (run fnx_tt). 0.3 V pulses and the 0.2 nH bounce still move no count at any corner, and 0.9 V pulses now stop the ring for the whole window at tt and ss_cold (runs b_pulses_*, b_bounce_*). With the weak pull-up of commit 6b9fe94, which lowered the trip to about 0.6 V at tt, the function bench at tt on 1.0 nH counts idle 217, slew 145 and ground 0 and raises fail_ground (run fn_tt1n).
 
+- **Nominal part outside the wide slew range at ss_cold, again.** With the compact ring and the matched straps the function bench at ss_cold counted idle 166 and slew 58 and raised fail_slew on nominal buffers (run function-compact): the ratio less the offset, 568 of 1024, lay above the wide range's 520. The wide range now reaches 640, and the nominal range at tt moved with the new counts to 425 to 443.
+
 ## Model
 
 - **Model count above the transistors' at ss_cold.** The first model bench fitted the slew freeze to six isolated pad edges at 5 pF / 0.9 and 5 pF / 1.1 and counted 126, 62 and 168 against the transistors' 123, 58 and 167 at tt, ss_cold and ff_hot, an error ratio of 2.0 at ss_cold (run model-single). An isolated edge loses less ring time than an edge of the 2.3 ns train: at ss_cold a rise and the fall 1.15 ns after it lose 1.28 ns together, against 0.79 and 0.34 ns apart, because the second freeze begins before the sensor has recovered from the first (run model-bursts-probe). The transistor count at ss_cold also lies in the ring's 4/15 lock, which the model does not have.
@@ -89,6 +91,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Post command broken by a parenthesis.** `abs(low-idle)` in a bench's `post` line is a syntax error for bash, so the pulses bench gave no figures. The expression is quoted.
 - **Layout key appeared in the middle of a queue of runs.** The core's layout key was added to signoff/suislew.toml while a queue of bench runs was going, so the runs before it simulated the schematic and those after it the extracted core, and their counts could not be compared. Runs now name their core in the record (`* core, extracted by Magic` in cells.spice), and comparisons are made only within one netlist.
 - **Bypass compared against the wrong baseline.** The first comparison of `bypass=1` against no bypass on the sensitivity benches set runs of two different core netlists side by side. Repeated on one netlist, bypass moved one pulses count by 1, so the sensitivity benches run KLU without bypass.
+- **Model bench without the counter's low bits.** The model bench simulates the netlist that signoff writes for its listed cells, which held the counter but not the low-bit subcircuit beside it in the same file, so every model run stopped on an unknown subcircuit. The low bits have a file of their own, which the model's decks include.
+- **Crossing record read two points.** At a crossing the trip bench also runs the trip centre's point, a row held at tt, so the record found two post logs and stopped (run crossings-compact). It reads the corner's own point alone, and the CPU time from the last line of the time file, which starts with an exit note when a row is missed.
 - **Current bench lost its windows.** The current bench kept each window's average in a `let` vector, and `reset` before the next window cleared it. The averages are now kept in shell variables (`set`), which survive `reset`.
 - **First sensor fault not caught.** The first planted ground-sensor fault, the gndi nMOS at a tenth of its width, still froze the ring under 0.9 V pulses and passed pulses_high, because the trip only moved up and stayed below 0.9 V at tt. A slip that the pulses bench must catch was chosen instead: the gndi nMOS's gate typed as gnd.
 
