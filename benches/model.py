@@ -272,9 +272,9 @@ def bench(options):
 
     # Every run goes on 1 ns past the last time it is read at, so that the last sample is not
     # short of it by a rounding error.
-    def chip(name, stimulus, scale, stop):
+    def chip(name, stimulus, scale, stop, dither="count3"):
         values = dict(common, NAME=name, STIMULUS=stimulus, SCALE=scale, WINDOW=seconds(WINDOW),
-                      STOP=seconds(stop + 1e-9))
+                      STOP=seconds(stop + 1e-9), DITHER=dither)
         spice(folder, name, fill("chip.sp", values))
 
     # FREE RING
@@ -282,9 +282,11 @@ def bench(options):
     burst_spacing, pulse_spacing = spacings(free_rate(read_waveform(os.path.join(folder, "free_clk.txt")), vdd))
 
     # PAD EDGE BURSTS
+    # The dither is held off here. Its steps of the ring rate between bursts would pass for lost
+    # time in the fit, while the free ring's rate, with the dither running, already carries its mean.
     stop = BURST_FIRST + BURST_COUNT * burst_spacing - 1e-9
     for scale in LOADS:
-        chip(f"load{round(scale * 100):03d}", burst_stimulus(vddb, burst_spacing), scale, stop)
+        chip(f"load{round(scale * 100):03d}", burst_stimulus(vddb, burst_spacing), scale, stop, dither="gndc")
 
     # GROUND TRIP
     loads = wire_loads(netlist)

@@ -38,7 +38,7 @@ rrun run_src run 100
 
 * CORE AND LOW COUNTER BITS
 * Bits 0 to 3 of the counter load clk, and bit 3 switches the ring's dither load.
-xcore pad gndi slew_en ground_en run clk count3 vddc gndc core
+xcore pad gndi slew_en ground_en run clk @DITHER@ vddc gndc core
 xlow clk preset count0 count1 count2 count3 vddc gndc counter_low
 xwires clk preset count0 count1 count2 count3 gndc low_wires
 xnext_p next count3 vddc vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
