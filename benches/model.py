@@ -30,12 +30,13 @@ FREE_STOP = 150e-9
 FREE_FIT_FROM = 30e-9
 
 # PAD EDGE BURSTS
-# Bursts of four edges at the stimulus half-period, so that the fit sees how a freeze follows
-# the one before it; each burst is lost time against the free ring before and after it.
+# Bursts of eight edges at the stimulus half-period, so that the fit sees how a freeze follows
+# the ones before it; each burst is lost time against the free ring before and after it. At
+# ss_cold a freeze still differs from the steady train's after four edges (run model-compact).
 # The freeze is convex in the pad travel at ss_cold, where a line through 90 and 110 % lies
 # 0.03 ns an edge above the nominal point, so the line is anchored at the nominal load.
 LOADS = (0.9, 1.0, 1.1)
-BURST_EDGES = 4
+BURST_EDGES = 8
 BURST_FIRST = 35e-9
 BURST_SPACING = 25e-9     # at least; four free periods after the guard on a slow ring
 BURST_COUNT = 6
@@ -70,10 +71,10 @@ def free_rate(clk, vdd, start=FREE_FIT_FROM, stop=FREE_STOP):
     return fitted_rate(edges)
 
 
-def spacings(rate):
+def spacings(rate, size=BURST_EDGES):
     """Burst and pulse spacing for a ring of this free rate, so that every span holds edges to fit."""
     free_period = 1 / rate
-    bursts = max(BURST_SPACING, (BURST_EDGES - 1) * PERIOD / 2 + BURST_GUARD + 4 * free_period)
+    bursts = max(BURST_SPACING, (size - 1) * PERIOD / 2 + BURST_GUARD + 4 * free_period)
     pulses = max(PULSE_SPACING, PULSE_RECOVERY + 5 * free_period)
     return bursts, pulses
 
@@ -341,20 +342,21 @@ def bench(options):
 
 # FIT OF A RUN FOLDER
 
-def fit_folder(folder, vdd, vddb, trip):
+def fit_folder(folder, vdd, vddb, trip, size=BURST_EDGES):
     """Model parameters from the waveforms that the bench's runs leave in folder."""
 
     def wave(name):
         return read_waveform(os.path.join(folder, f"{name}.txt"))
 
     fitted = {"f0": free_rate(wave("free_clk"), vdd)}
-    burst_spacing, pulse_spacing = spacings(fitted["f0"])
+    burst_spacing, pulse_spacing = spacings(fitted["f0"], size)
 
     stop = BURST_FIRST + BURST_COUNT * burst_spacing - 1e-9
     points = []
     for scale in LOADS:
         name = f"load{round(scale * 100):03d}"
-        freezes = burst_freezes(wave(f"{name}_clk"), wave(f"{name}_pad"), vdd, vddb, RUN_FROM + 5e-9, stop)
+        freezes = burst_freezes(wave(f"{name}_clk"), wave(f"{name}_pad"), vdd, vddb, RUN_FROM + 5e-9, stop,
+                                size=size)
         points.append((sum(travel for travel, _ in freezes) / len(freezes),
                        sum(loss for _, loss in freezes) / len(freezes)))
     fitted["fixed"], fitted["slope"] = anchored_line(*points)
@@ -368,7 +370,8 @@ def fit_folder(folder, vdd, vddb, trip):
 
 
 def fit(options):
-    fitted = fit_folder(options.dir, supply(options.vdd), supply(options.vddb), options.v_trip)
+    fitted = fit_folder(options.dir, supply(options.vdd), supply(options.vddb), options.v_trip,
+                        options.burst_edges)
     return [f"f0_mhz = {fitted['f0'] * 1e-6:.3f}", f"t_fixed_ns = {fitted['fixed'] * 1e9:.4f}",
             f"k_travel = {fitted['slope']:.4f}", f"t_ground_ns = {fitted['ground'] * 1e9:.4f}"]
 
@@ -392,6 +395,8 @@ def main(argv=None):
     fit_parser.add_argument("--vddb", required=True, help="driver supply in volts")
     fit_parser.add_argument("--v-trip", dest="v_trip", type=float, required=True,
                             help="ground sensor trip in volts")
+    fit_parser.add_argument("--burst-edges", dest="burst_edges", type=int, default=BURST_EDGES,
+                            help="pad edges in each burst of the load runs")
     fit_parser.set_defaults(run=fit)
 
     compare_parser = commands.add_parser("compare", help="error ratio of a model count to a transistor count")

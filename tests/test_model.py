@@ -9,8 +9,8 @@ def run_model(*arguments, environment=None):
 
 
 def fit(case, v_trip="0.7"):
-    return run_model("fit", "--dir", os.path.join(CASES, case), "--vdd", "1.8", "--vddb", "1.8",
-                     "--v-trip", v_trip)
+    return run_model("fit", "--dir", os.path.join(CASES, case), "--burst-edges", "4", "--vdd", "1.8",
+                     "--vddb", "1.8", "--v-trip", v_trip)
 
 
 def compare(model, transistor):

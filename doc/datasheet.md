@@ -139,7 +139,7 @@ The real-number model runs its ring at F0_MHZ and stops it for every freeze. Eac
 The model bench (benches/model.py, bench `model`) fits the parameters at each corner, then runs one nominal slew window of the model in Icarus and of the transistors, timed as in the slew bench, and judges the two counts by model_agreement:
 
 - F0_MHZ from the clock edges of the quiet ring between 30 and 150 ns.
-- T_FIXED_NS and K_TRAVEL from six bursts of four pad edges at the stimulus half-period, at 5 pF / 0.9, 5 pF and 5 pF / 1.1, each burst's ring time lost against the free ring. The line passes through the nominal load's loss per edge and takes its slope from the other two loads.
+- T_FIXED_NS and K_TRAVEL from six bursts of eight pad edges at the stimulus half-period, at 5 pF / 0.9, 5 pF and 5 pF / 1.1, each burst's ring time lost against the free ring, with the dither held off so that its rate steps do not pass for lost time. The line passes through the nominal load's loss per edge and takes its slope from the other two loads.
 - V_TRIP by bisection, to 5 mV, of the amplitude at which one 200 ps pulse first drives vgn below VDD/2 on the ground sensor alone, loaded by the fifteen ground-pair gates and by the drawn wiring of vgn, vgp and sense.
 - T_GROUND_NS from four isolated 0.9 V pulses on the core in ground mode, each pulse's lost time less its time above V_TRIP.
 

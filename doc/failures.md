@@ -82,6 +82,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 ## Model
 
 - **Model count above the transistors' at ss_cold.** The first model bench fitted the slew freeze to six isolated pad edges at 5 pF / 0.9 and 5 pF / 1.1 and counted 126, 62 and 168 against the transistors' 123, 58 and 167 at tt, ss_cold and ff_hot, an error ratio of 2.0 at ss_cold (run model-single). An isolated edge loses less ring time than an edge of the 2.3 ns train: at ss_cold a rise and the fall 1.15 ns after it lose 1.28 ns together, against 0.79 and 0.34 ns apart, because the second freeze begins before the sensor has recovered from the first (run model-bursts-probe). The transistor count at ss_cold also lies in the ring's 4/15 lock, which the model does not have.
+- **Model off the transistors after the compact ring.** With the compact ring, the matched straps and the dither, model_agreement was missed at ss_cold and ff_hot, error ratios 2.0 and 2.6 (run model-compact). The dither's rate steps between the bursts passed for lost time in the fit, so the burst decks hold the dither off (0.25, 1.5 and 0.18), and at ss_cold a freeze still differed from the steady train's after four edges, so each burst has eight (0.25, 0.5 and 0.18, run model-bursts8).
   - Attempt 1 (run model-burst): the freeze fitted to bursts of four edges at the stimulus half-period. tt and ff_hot agreed within one count, but ss_cold counted 53 against 58. The loss per edge is convex in the pad travel there (0.766, 0.621 and 0.572 ns at 90, 100 and 110 % slew), so the line through 90 and 110 % lies 0.035 ns above the nominal point.
   - Attempt 2 (run model-anchored): the line passes through the nominal load's loss and takes its slope from 90 and 110 %. Counts 123, 57 and 167 against 123, 58 and 167, every error ratio within 0.5.
   - Attempt 3 (run model-park): the model's idle counts were one short of the transistors' (193, 124 and 256 against 194, 125 and 257, runs slew_tt_b and pulses_b), because it counted whole cycles of its phase while the run gate lets the cycle under way finish. It now parks at the next whole cycle, and its idle counts equal the transistors'. Counts 124, 58 and 168, error ratios 0.27, 0 and 0.20. This is the committed bench (runs model-tt, model-ss_cold, model-ff_hot).

@@ -191,6 +191,7 @@ These runs fit the real-number model at each corner from short runs of the extra
 | model-tt, model-ss_cold, model-ff_hot | `signoff sim signoff/suislew.toml model --corner C -j 1 --out build/model-C` at commit d46c276, one corner or two at a time | model_agreement met: error ratio 0.27, 0 and 0.20 at tt, ss_cold and ff_hot, model and transistor counts 124 and 123, 58 and 58, 168 and 167; model_idle 194, 125 and 257. Fitted: f0 387.76, 249.26 and 513.01 MHz; t_fixed 0.1804, −0.3385 and 0.1024 ns; k 0.4509, 1.3892 and 0.5986; v_trip 0.7014, 0.7958 and 0.5743 V (ground sensor's schematic with the extracted wiring as load); t_ground 9.105, 16.10 and 6.795 ns; pad 10 to 90 % time in the window 0.528, 0.691 and 0.499 ns. 102, 91 and 108 CPU s |
 | model-fault-tt, model-fault-ss_cold, model-fault-ff_hot | the same in a copy of commit d46c276 with tests/faults/vco_inverter_long.patch applied and `make layout` run again | f0 100.68, 76.77 and 115.66 MHz at tt, ss_cold and ff_hot against 387.76, 249.26 and 513.01 without the fault; model_idle missed with 51, 39 and 58 counts, so the fault is caught at every corner. The model still agrees with the slowed ring: model and transistor counts 36 and 36, 21 and 21, 43 and 43. 112, 121 and 117 CPU s |
 | model-compact | `signoff sim signoff/suislew.toml model --corner C -j 1` at tt, ss_cold and ff_hot, at commit 014d2a1 and again with the dither held off in the burst decks (next commit) | with the dither running in every deck: error ratio 0.995, 2.0 and 2.63 (model 130, 54 and 205 against 134, 58 and 190 transistor counts), so model_agreement missed at ss_cold and ff_hot; with it held off in the burst decks: 0.25, 1.5 and 0.18 (135, 55 and 191 against 134, 58 and 190), t_fixed 0.349, 0.170 and 0.268 ns, k 0.390, 0.873 and 0.486, f0 519.8, 332.8 and 685.2 MHz |
+| model-bursts8 | the model bench at tt, ss_cold and ff_hot (`signoff sim signoff/suislew.toml model --corner C -j 1`) in a scratch copy of commit 94314ff (dither held off in the burst decks) with eight pad edges in each burst in place of four (kept) | model_agreement met at every corner: error ratio 0.25, 0.5 and 0.18 (model 135, 57 and 191 against 134, 58 and 190); t_fixed 0.339, 0.339 and 0.267 ns, k 0.410, 0.612 and 0.489 |
 
 ## Logic bench
 
