@@ -80,29 +80,29 @@ The stimulus is the fastest square wave that still swings the 5 pF pad rail to r
 
 ## Results
 
-The table is spec/table.md of the sign-off run of commit c3e37b5 (run sign-off-c3e37b5 in doc/runs.md: `.ci/run`, which runs `make test`, in a clean clone beside the project with an empty HOME), with a column that says where each figure comes from. signoff marks the transistor rows "met on the schematic", because signoff/suislew.toml names no layout of its own; the core in those decks is the extracted one, as each run's cells.spice says (`* core, extracted by Magic`), so the table reads "met" with the source beside it. "Extracted core" means the core as Magic extracts it from layout/core.tcl (capacitance only), with the counter, the drivers and the package as schematics. The worst value is taken over tt, ss_cold and ff_hot, and over five mismatch seeds at tt for the mismatch rows. In that run signoff/suislew.toml ended SIGNOFF PASS. signoff/core.toml checks the drawn core alone: DRC, LVS, ring cycles, the ground trip between 0.45 and 0.75 V at every corner, and the trip within 0.025 V of 0.6 V at tt (0.575 V pulses move no count and 0.625 V pulses stop the ring). It ended SIGNOFF PASS as well.
+The table is spec/table.md of the sign-off run of commit c268c51 (run sign-off-c268c51 in doc/runs.md: `.ci/run`, which runs `make test`, in a clean clone beside the project with an empty HOME), with a column that says where each figure comes from. signoff marks the transistor rows "met on the schematic", because signoff/suislew.toml names no layout of its own; the core in those decks is the extracted one, as each run's cells.spice says (`* core, extracted by Magic`), so the table reads "met" with the source beside it. "Extracted core" means the core as Magic extracts it from layout/core.tcl (capacitance only), with the counter, the drivers and the package as schematics. The worst value is taken over tt, ss_cold and ff_hot, and over five mismatch seeds for the mismatch rows (at tt, and at ss_cold for the two rows named so). In that run every row was met, and the verdict of the whole sign-off is that of run sign-off-26c7bba. signoff/core.toml checks the drawn core alone: DRC, LVS, ring cycles, the ground trip between 0.45 and 0.75 V at every corner, and the trip within 0.025 V of 0.6 V at tt (0.575 V pulses move no count and 0.625 V pulses stop the ring). It ended SIGNOFF PASS as well.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| idle count in 500 ns, slew mode | at least 120, at most 700 | 125 | counts | ss_cold | 125 | 257 | met | extracted core |
-| idle count in 500 ns, ground mode | at least 120, at most 700 | 125 | counts | ss_cold | 125 | 257 | met | extracted core |
-| idle count less the count at nominal slew | at least 20 | 67 | counts | ss_cold | 67 | 90 | met | extracted core |
-| count at 100 % slew less count at 90 %, and at 110 % less at 100 % | at least 1 | 3 | counts | ss_cold | 3 | 7 | met | extracted core |
-| count at 110 % slew less count at 90 % | at least 3 | 9 | counts | ss_cold | 9 | 13 | met | extracted core |
+| idle count in 500 ns, slew mode | at least 120, at most 700 | 167 | counts | ss_cold | 167 | 343 | met | extracted core |
+| idle count in 500 ns, ground mode | at least 120, at most 700 | 170 | counts | ss_cold | 170 | 350 | met | extracted core |
+| idle count less the count at nominal slew | at least 20 | 109 | counts | ss_cold | 109 | 153 | met | extracted core |
+| count at 100 % slew less count at 90 %, and at 110 % less at 100 % | at least 1 | 1 | counts | ss_cold | 1 | 7 | met | extracted core |
+| count at 110 % slew less count at 90 % | at least 3 | 3 | counts | ss_cold | 3 | 14 | met | extracted core |
 | count moved by 200 ps ground pulses of 0.3 V, one per stimulus edge | at most 1 | 0 | counts | tt | 0 | 0 | met | extracted core |
-| idle count less the count under 200 ps ground pulses of 0.9 V | at least 3 | 125 | counts | ss_cold | 125 | 257 | met | extracted core |
+| idle count less the count under 200 ps ground pulses of 0.9 V | at least 3 | 170 | counts | ss_cold | 170 | 350 | met | extracted core |
 | count moved by ten drivers switching on 0.2 nH | at most 1 | 0 | counts | tt lb=0.2n | 0 | 0 | met | extracted core |
-| idle count less the count with ten drivers switching on 1.0 nH | at least 3 | 194 | counts | tt lb=1n | 194 | 194 | met | extracted core |
-| average monitor supply current during a slew count, drivers excluded | at most 0.5 | 0.45558 | mA | tt | 0.45558 | 0.45558 | met | extracted core |
-| model count less transistor count at nominal slew, over the larger of 3 % of the transistor count and 2 counts | at most 1 | 0.271 |  | tt | 0 | 0.271 | met | model against extracted core |
+| idle count less the count with ten drivers switching on 1.0 nH | at least 3 | 265 | counts | tt lb=1n | 265 | 265 | met | extracted core |
+| average monitor supply current during a slew count, drivers excluded | at most 0.5 | 0.44714 | mA | tt | 0.44714 | 0.44714 | met | extracted core |
+| model count less transistor count at nominal slew, over the larger of 3 % of the transistor count and 2 counts | at most 1 | 0.5 |  | ss_cold | 0.1754 | 0.5 | met | model against extracted core |
 | count moved by a 5 % slew change in a 300 ns window | at least 1 | 1 | counts | tt | 1 | 2 | met (stretch) | extracted core |
 | whole circuit with the sequencer: counts captured and verdicts as expected, 1.0 nH | at least 1 | 1 |  | tt lb=1n | 1 | 1 | met | extracted core |
 | whole circuit with the sequencer: counts captured and verdicts as expected, 0.2 nH | at least 1 | 1 |  | tt lb=0.2n | 1 | 1 | met | extracted core |
-| slew_drop_mismatch | at least 20 | 70 | counts | tt sample 4 | 70 | 76 | met | extracted core |
-| slew_order_mismatch | at least 1 | 1 | counts | tt sample 3 | 1 | 6 | met | extracted core |
-| slew_spread_mismatch | at least 3 | 7 | counts | tt sample 3 | 7 | 10 | met | extracted core |
+| slew_drop_mismatch | at least 20 | 121 | counts | tt sample 5 | 121 | 127 | met | extracted core |
+| slew_order_mismatch | at least 1 | 4 | counts | tt sample 2 | 4 | 6 | met | extracted core |
+| slew_spread_mismatch | at least 3 | 9 | counts | tt sample 2 | 9 | 10 | met | extracted core |
 | pulses_low_mismatch | at most 1 | 0 | counts | tt sample 1 | 0 | 0 | met | extracted core |
-| pulses_high_mismatch | at least 3 | 193 | counts | tt sample 2 | 193 | 195 | met | extracted core |
+| pulses_high_mismatch | at least 3 | 264 | counts | tt sample 5 | 264 | 266 | met | extracted core |
 | failed checks of the self-checking sequencer bench | at most 0 | 0 |  | tt | 0 | 0 | met | RTL with the model |
 | outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | RTL with the model |
 | worst setup slack, slow and fast corners | at least 0 | 0.93 | ns | tt | 0.93 | 0.93 | met | routed sequencer, sky130hd |
@@ -111,8 +111,13 @@ The table is spec/table.md of the sign-off run of commit c3e37b5 (run sign-off-c
 | counter read less the clock pin count, whole monitor, one nominal slew window and six run-fall windows | at most 0 | 0 | counts | tt | 0 | 0 | met | extracted core |
 | largest read less the smallest, run falling at six moments across stage 1's falling edge | at most 1 | 1 | counts | tt | 1 | 1 | met | extracted core |
 | 512 pulses at 1.5 times the fastest idle ring rate counted exactly | at least 1 | 1 |  | tt | 1 | 1 | met | schematic (counter) |
-| the model's idle count in 500 ns | at least 120, at most 700 | 125 | counts | ss_cold | 125 | 257 | met | model |
+| the model's idle count in 500 ns | at least 120, at most 700 | 167 | counts | ss_cold | 167 | 343 | met | model |
 | whole circuit with the sequencer: a 10 % slower monitored edge raises fail_slew with the slew range set for the nominal part | at least 1 | 1 |  | tt lb=0.2n slew_only=1 slew_range=1 slew_scale=0.9 | 1 | 1 | met | extracted core |
+| count at 100 % slew less count at 90 %, and at 110 % less at 100 %, five seeds at ss_cold | at least 1 | 1 | counts | ss_cold sample 2 | 1 | 57 | met | extracted core |
+| count at 110 % slew less count at 90 %, five seeds at ss_cold | at least 3 | 3 | counts | ss_cold sample 3 | 3 | 58 | met | extracted core |
+| highest level above the local ground that vsn reaches in any freeze window, nominal slew | at most 0.1 | 0 | V | tt | 0 | 0 | met | extracted core |
+| largest shortfall of vsp below the local supply in any freeze window, nominal slew | at most 0.1 | 0 | V | tt | 0 | 0 | met | extracted core |
+| vsp's mid-rail crossing less vsn's at the start and end of every freeze window, worst magnitude, nominal slew | at most 10 | 7.6 | ps | ff_hot | 2 | 7.6 | met | extracted core |
 
 ## Limits at every corner
 
