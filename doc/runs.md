@@ -224,7 +224,7 @@ These runs take rtl/sequencer.sv through OpenROAD-flow-scripts on sky130hd with 
 | xfreeze-ss | scratch decks outside the repository at ss_cold on the extracted core netlist of run core-signoff-7 (commit 7451a67), 402 ns at a 10 ps step, freeze of 620 ps times s for s from 0.90 to 1.10 in steps of 0.01, two freezes per 2.3 ns period, 20 ps edges, the ring's rate fitted by `benches/ratio.py sweep` from 100 to 400 ns: (a) the straps cut from their drivers and driven by ideal complementary pulses, as extracted, with vsp 12 ps late, with every wiring capacitance on pv and nv removed, and with their junctions removed as well; (b) the merge gate cut off and an ideal freeze pulse into the strap drivers as drawn, then freeze and freezeb both ideal, at 0 and with freezeb 30 ps early; (c) deck (b) at s = 1 for 40 ns at a 2 ps step, writing vsn and vsp | (a) widest tread 1 % (7/23 at 93 and 94 %) as extracted and with vsp 12 ps late, none without the stack nodes' wiring, none without wiring and junctions; the ratio at 100 % is 0.283. (b) widest tread 3 % (2/9 from 95 to 98 %), with treads at 1/4, 4/17, 1/5 and 2/11, ratio 0.207 at 100 %; freeze and freezeb both ideal 3 %, freezeb 30 ps early 2 %. (c) vsn crosses mid-rail 104 ps after freeze at the start of a freeze and 183 ps after it at the end, vsp 194 and 79 ps, so the pMOS-led edge of each strap is 90 to 100 ps slower than its nMOS-led edge; vsn falls to −0.04 V and vsp rises to 1.66 V. (d) deck (b) with both straps' driver nMOS narrowed (vsn 1.5 to 0.95 um, vsp 2.0 to 0.9 um), which brings vsp within 6 ps of vsn at the start and 10 ps at the end: widest tread 2 % (2/11 from 99 to 101 %). (e) deck (a) with edges of 80, 160 and 300 ps: widest tread 1 % each. (f) deck (a) with the two freezes of a period unequal, as the sensor makes them at ss_cold (400 and 680 ps times s, starting 969 ps apart): widest tread 2 % (1/3 from 95 to 97 %) |
 | sensor-feedback | the deck of run sweep-ratio-2-ss_cold at 100 % slew (commit 7451a67) for 120 ns at a 5 ps step, once as it is and once with run held low so that the ring stays parked, writing freeze, vsn and vsp; each crossing of mid-rail from 30 ns on, taken modulo the 2.3 ns period | with the ring parked every crossing repeats exactly. With the ring running, freeze's crossings move by at most 0.4 ps from period to period and vsn's by at most 2.6 ps, and the monitor's local supply swings between 1.6187 and 1.6215 V against 1.6188 and 1.6214 V parked, so the ring hardly acts back on the sensor. vsn is low from 1031 to 1430 ps and from 2000 to 2680 ps of the period, vsp high from about 1262 to 1460 ps and 2242 to 2766 ps: the pMOS pair is off for 198 ps in the short window against 399 ps for the nMOS pair |
 | sign-off-c3e37b5 | `.ci/run` (`make test`) in a clean clone of commit c3e37b5 beside the project (so that signoff compares the locked limits) with an empty HOME | exit 0. signoff/core.toml: SIGNOFF PASS, DRC clean, LVS matched, ring_cycles, trip_low, trip_high, trip_centre_low and trip_centre_high met, 6 of 6 faults caught (both ground sensor size slips by trip_centre_high). signoff/suislew.toml: SIGNOFF PASS, lock compared, 28 of 28 spec items met with the figures of run sign-off-e2414e3, both faults caught. 143 CPU minutes (137 and 6), 1525 s of sign-off, 1573 s for the whole `.ci/run` (doc/runtime.md) |
-| sign-off-c268c51 | `.ci/run` (`make test`) in a clean clone of commit c268c51 beside the project with an empty HOME | exit 2. signoff/core.toml: SIGNOFF PASS, DRC clean, LVS matched, ring_cycles, trip and trip-centre rows met, every fault caught. signoff/suislew.toml: lock compared, 33 of 35 spec items passed; every row met, and the two items that failed were the pending rows slew_order_mismatch_ss and slew_spread_mismatch_ss, under which nothing failed (seeds 1 to 5 at ss_cold counted 65, 67 and 70; 0, 57 and 58; 60, 62 and 63; 58, 63 and 65; 61, 64 and 66 at 90, 100 and 110 %, against the other counts of run slew-ss-mm on the core of commit d62133d); both faults caught. README table; 230 CPU minutes (219 and 11), 2236 s of sign-off (doc/runtime.md) |
+| sign-off-c268c51 | `.ci/run` (`make test`) in a clean clone of commit c268c51 beside the project with an empty HOME | exit 2. signoff/core.toml: SIGNOFF PASS, DRC clean, LVS matched, ring_cycles, trip and trip-centre rows met, every fault caught. signoff/suislew.toml: lock compared, 33 of 35 spec items passed; every row met, and the two items that failed were the pending rows slew_order_mismatch_ss and slew_spread_mismatch_ss, under which nothing failed (seeds 1 to 5 at ss_cold counted 65, 67 and 70; 0, 57 and 58; 60, 62 and 63; 58, 63 and 65; 61, 64 and 66 at 90, 100 and 110 %, against the other counts of run slew-ss-mm on the core of commit d62133d); both faults caught. 230 CPU minutes (219 and 11), 2236 s of sign-off (doc/runtime.md) |
 | a6-replay | scratch decks outside the repository at ss_cold. First the deck of run sweep-ratio-2-ss_cold with the extracted core of commit 2e3e5ed (attempt 6) and run held low, 30 ns at a 2 ps step, at s from 0.90 to 1.10 in steps of 0.01, writing vsn and vsp; then one period of those straps (from 20.7 ns, every 4 ps) repeated as voltage sources onto the straps of the extracted ring of run xfreeze-ss (deck (a)), fitted by `benches/ratio.py sweep` from 100 to 400 ns: as recorded, with vsp replaced by VDD less vsn, with both replaced by 20 ps complementary pulses at vsn's mid-rail crossings, and with vsn averaged over 100 ps and vsp its complement | as recorded: 4/15 from 92 to 97 % and 3/11 from 99 to 107 %, widest tread 8 %, the treads of run sweep-ratio-3-ss_cold (4/15 from 92 to 98 %, 3/11 from 100 to 107 %), so the lock of attempt 6 follows from its strap pulses alone. vsp as VDD less vsn: widest 3 % (3/11 from 92 to 95 %). Sharp pulses at vsn's crossings: 1/3 from 99 to 110 %, 11 %. vsn averaged over 100 ps: widest 7 % (3/11 from 95 to 102 %), the ratio moving 0.0012 per point between treads against 0.0023 as recorded. About 10 CPU s for each sensor run and 30 to 60 for each replay |
 
 ## Strap drivers
