@@ -125,17 +125,17 @@ These limits hold at tt (1.8 V, 27 °C), ss_cold (1.62 V, −40 °C) and ff_hot 
 
 | Quantity | Limit | Worst corner |
 |---|---|---|
-| Idle count in 500 ns | 120 to 700 | ss_cold, 125 |
-| Drop of the count at nominal slew | at least 20 | ss_cold, 67 |
-| Count step from 90 to 100 % and from 100 to 110 % slew | at least 1 | ss_cold, 3 |
-| Count spread from 90 to 110 % slew | at least 3 | ss_cold, 9 |
+| Idle count in 500 ns | 120 to 700 | ss_cold, 167 |
+| Drop of the count at nominal slew | at least 20 | ss_cold, 109 |
+| Count step from 90 to 100 % and from 100 to 110 % slew | at least 1 | ss_cold, 1 |
+| Count spread from 90 to 110 % slew | at least 3 | ss_cold, 3 |
 | Count moved by 0.3 V ground pulses | at most 1 | 0 at every corner |
-| Count moved by 0.9 V ground pulses | at least 3 | ss_cold, 125 |
+| Count moved by 0.9 V ground pulses | at least 3 | ss_cold, 170 |
 | Trip of 200 ps ground pulse trains | 0.45 to 0.75 V | 0.70 V at ss_cold, 0.50 V at ff_hot |
 | Count moved by ten drivers on 0.2 nH | at most 1 | 0 at every corner |
-| Model count against transistors at nominal slew | within 3 % or 2 counts | tt, 0.27 of the allowance |
+| Model count against transistors at nominal slew | within 3 % or 2 counts | ss_cold, 0.5 of the allowance |
 
-The monitor's current (0.456 mA against at most 0.5 mA), the 1.0 nH bounce, the trip's centre (between 0.575 and 0.625 V) and the 5 % step in 300 ns are specified at tt only.
+The monitor's current (0.447 mA against at most 0.5 mA), the 1.0 nH bounce, the trip's centre (between 0.575 and 0.625 V) and the 5 % step in 300 ns are specified at tt only.
 
 ## Model
 
@@ -148,22 +148,22 @@ The model bench (benches/model.py, bench `model`) fits the parameters at each co
 - V_TRIP by bisection, to 5 mV, of the amplitude at which one 200 ps pulse first drives vgn below VDD/2 on the ground sensor alone, loaded by the fifteen ground-pair gates and by the drawn wiring of vgn, vgp and sense.
 - T_GROUND_NS from four isolated 0.9 V pulses on the core in ground mode, each pulse's lost time less its time above V_TRIP.
 
-The figures are those of the model bench in the sign-off run of the Results table (run sign-off-c3e37b5), equal to those of the bench's own runs model-tt, model-ss_cold and model-ff_hot. The transistor figures are from the extracted core, with the driver, the first counter flip-flop and the package as schematics. V_TRIP is from the ground sensor's schematic with the extracted wiring as load.
+The figures are those of the model bench in the sign-off run of the Results table (run sign-off-c268c51), equal to those of run model-bursts8. The transistor figures are from the extracted core, with the driver, the first counter flip-flop and the package as schematics. V_TRIP is from the ground sensor's schematic with the extracted wiring as load.
 
 | Figure | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| F0_MHZ | 387.76 | 249.26 | 513.01 | MHz |
-| T_FIXED_NS | 0.180 | −0.339 | 0.102 | ns |
-| K_TRAVEL | 0.451 | 1.389 | 0.599 | |
-| V_TRIP | 0.701 | 0.796 | 0.574 | V |
-| T_GROUND_NS | 9.10 | 16.10 | 6.80 | ns |
-| pad 10 to 90 % time, nominal slew window | 0.528 | 0.691 | 0.499 | ns |
-| idle count, model | 194 | 125 | 257 | counts |
-| count at nominal slew, model | 124 | 58 | 168 | counts |
-| count at nominal slew, transistors | 123 | 58 | 167 | counts |
-| model_agreement (error ratio, at most 1) | 0.27 | 0 | 0.20 | |
+| F0_MHZ | 519.80 | 332.81 | 685.15 | MHz |
+| T_FIXED_NS | 0.339 | 0.339 | 0.267 | ns |
+| K_TRAVEL | 0.410 | 0.612 | 0.489 | |
+| V_TRIP | 0.701 | 0.796 | 0.570 | V |
+| T_GROUND_NS | 9.12 | 16.03 | 6.80 | ns |
+| pad 10 to 90 % time, nominal slew window | 0.529 | 0.692 | 0.499 | ns |
+| idle count, model | 260 | 167 | 343 | counts |
+| count at nominal slew, model | 135 | 57 | 191 | counts |
+| count at nominal slew, transistors | 134 | 58 | 190 | counts |
+| model_agreement (error ratio, at most 1) | 0.25 | 0.50 | 0.18 | |
 
-At ss_cold the loss per edge is convex in the pad travel, so the fitted line is a secant through the nominal point and its negative T_FIXED_NS means nothing on its own. The transistor count at ss_cold also lies in the ring's 4/15 lock to the stimulus, which the model does not reproduce. The model's defaults in model/monitor_model.sv are the fit at tt, and the logic bench drives the sequencer against instances of it at several ring rates. With the ring slip of tests/faults/vco_inverter_long.patch the fitted F0_MHZ falls to 100.7, 76.8 and 115.7 MHz and the model's idle count to 51, 39 and 58, below the idle range, so the own row model_idle catches the slip at every corner (runs model-fault-tt, model-fault-ss_cold and model-fault-ff_hot).
+At ss_cold the loss per edge is convex in the pad travel, so the fitted line is a secant through the nominal point, and the transistor count there lies where the long freeze window hardly shortens above nominal slew (run straps-scale), which the model's straight line does not follow. The model's defaults in model/monitor_model.sv are the fit at tt of an earlier core (run model-tt), and the logic bench drives the sequencer against instances of it at several ring rates. With the ring slip of tests/faults/vco_inverter_long.patch the fitted F0_MHZ falls to 100.7, 76.8 and 115.7 MHz and the model's idle count to 51, 39 and 58, below the idle range, so the own row model_idle catches the slip at every corner (runs model-fault-tt, model-fault-ss_cold and model-fault-ff_hot).
 
 ## Choosing the settings
 
