@@ -32,7 +32,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   - 7o, inverter nMOS 0.8 um: −3 and −21, −6 and −23 ps; landed −2 and −17, +5 and −32 ps.
   - 7p, inverter nMOS 0.96 um: −3 and −1, −7 and +7, −12 and +4 ps; landed −3 and +5, +3 and −2 ps at tt and ss_cold. Attempt 7 then raises the inverter pMOS to 3.8 um.
 - **Lock measured by the fitted rate.** On the extracted core of commit 37496d5 the ring runs at exactly 2/3 of the stimulus rate from 94 to 108 % slew at tt and at 1/3 from 104 to 114 % at ss_cold, widest treads of 14 and 10 % against at most 2 % (runs sweep-ratio-tt and sweep-ratio-ss_cold). With attempt 4 the ring steps through locks of small width across the sweep instead: widest treads of 5 % at tt (87 to 92 %, 3 % nearer nominal) and 10 % at ss_cold (91 to 101 %), still against at most 2 % (run sweep-ratio-2). After the attempts recorded above the lock stays open in signoff/pending. Diagnostics at ss_cold (runs freeze-ss, freeze-ss-edge, freeze-ss-skew, xfreeze-ss, sensor-feedback and a6-replay): the ring, schematic or drawn, keeps its phase under ideal straps (widest tread 1 %), but vsp lagging vsn by 25 ps gives 5 %. The ring does not act back on the sensor, and attempt 6's strap pulses replayed onto the ring give its treads again, so the lock follows from the strap pulses alone. Their mid-rail timing does not settle it: the exact complement of vsn as vsp gives 3 %, and sharp pulses at the same crossings 11 %. No rule for a strap pulse that keeps the tread within 2 % has been found.
-- **Lock after the compact ring (attempt 8, open at the goal).** Commit d62133d: the ring redrawn compactly (0.80 of its schematic's count at ss_cold and 0.81 at tt, run layout-stage1), pairs at the inverter widths, stage 1's run nMOS below its pairs (runs phase-1, phase-stage1), matched straps (runs straps-compact, strap-trim) and the dither on bit 3 (run dither-sch-ss). Widest tread 0 % at tt, 5 % at ss_cold (102 to 107 %, ratio 0.2679) and 0 % at ff_hot (run sweep-ratio-4), so no tread exceeds the 5 % between neighbouring slew points, but ss_cold misses the 2 % goal; 0.446 mA in the slew window at tt (run current-compact). At ss_cold the ratio moves only 0.0009 for each 1 % of slew against 0.0022 at tt, because the long freeze window hardly shortens above nominal slew (760, 759 and 757 ps at 90, 100 and 110 %, run straps-scale), so the flat stretch there is the sensor's, not only the ring's. A stronger vsn-path inverter nMOS shortened both windows by 75 ps without changing that, and left vsp 84 ps late at the end of each freeze (run straps-scale).
+- **Lock after the compact ring (attempt 8, open at the goal).** Commit d62133d: the ring redrawn compactly (0.80 of its schematic's count at ss_cold and 0.81 at tt, run layout-stage1), pairs at the inverter widths, stage 1's run nMOS below its pairs (runs phase-1, phase-stage1), matched straps (runs straps-compact, strap-trim) and the dither on bit 3 (run dither-sch-ss; on the drawn core without it the widest tread at ss_cold is 9 %, run sweep-nodither-ss). Widest tread 0 % at tt, 5 % at ss_cold (102 to 107 %, ratio 0.2679) and 0 % at ff_hot (run sweep-ratio-4), so no tread exceeds the 5 % between neighbouring slew points, but ss_cold misses the 2 % goal; 0.446 mA in the slew window at tt (run current-compact). At ss_cold the ratio moves only 0.0009 for each 1 % of slew against 0.0022 at tt, because the long freeze window hardly shortens above nominal slew (760, 759 and 757 ps at 90, 100 and 110 %, run straps-scale), so the flat stretch there is the sensor's, not only the ring's. A stronger vsn-path inverter nMOS shortened both windows by 75 ps without changing that, and left vsp 84 ps late at the end of each freeze (run straps-scale).
 - **Freeze-path changes on the schematic ring alone (attempts, not landed).** Under ideal freeze pulses the committed ring holds 4/3 over 3.25 % of freeze length (runs freeze and freeze-fine). The keeper in series with a run-gated pMOS cuts that to 1.25 %, a minimum inverter before the tap Schmitt leaves 3/2 over 1.75 %, and both together 3/2 over 1.5 % (runs freeze-keeper, freeze-buffer, freeze-both, freeze-fine). None was tried with the real sensor or on the drawn core.
 - **Slew step lost in mismatch samples.** In run sign-off-354099e three of the five tt seeds left one slew step at 0 (seed 2 at 90 and 100 %, seeds 3 and 4 at 100 and 110 %), while the nominal part stepped by 6 and 5. The cause is the lock above, whose edge a seed's mismatch moves across 90 or 110 %. The solver setting is not the cause (run bs_samples). With the ring and straps of attempt 4 the five seeds step by 3 to 8 (run slew_mm_b), and the row is met.
 - **Monitor current over its limit on the extracted core.** 0.507 mA in the slew window at tt against at most 0.5, with 0.157 mA idle and 0.248 mA in the ground window (run current_tt). The straps vsn and vsp, each with fifteen starving-pair gates and its met2 track, switch at every monitored edge and take more than the 0.15 mA first budgeted. Pairs at twice the inverter devices and an empty slot beside each strap took each slew strap's wiring from 42 to 37 fF and the slew window to 0.456 mA (attempt 4, run current_b), within the limit but above the plan's 0.45 mA. Drivers at the middle of the folded row were not tried.

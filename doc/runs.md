@@ -153,6 +153,7 @@ Every figure quoted in the documents names one of these runs. Their folders unde
 | dither-size | `make layout`, `signoff run signoff/core.toml --only drc,lvs,pex -j 2` and `python3 benches/wiring.py` on the extracted core with the dither capacitor at 1.0/1.0 (commit d62133d), 1.4/0.7, 1.6/0.6 and 2.0/0.5 um | n8 wiring 1.55, 1.52 and 1.50 fF; 2.0/0.5 fails DRC in the dither cell; 1.6/0.6 kept (commit after d62133d), every other stage output at most 1.26 fF, straps 20.6 (vsn) and 21.8 fF (vsp) with the matched drivers' larger sensor |
 | crossings-compact | `make -j6 crossings CROSSINGS_NAME=crossings-compact` at commit 5511896, the slew run at ff_hot again at commit 876b96f after it was stopped by mistake | doc/crossings.txt: every row met at ss_cold with 1.98 V and ff_hot with 1.62 V; slew idle 264 and 260, drop 113 and 149, steps 5 and 4, 6 and 5; pulses shift the count by 0 below the trip and stop the ring above it; the trip's own idle 54 at both |
 | function-compact | `signoff sim signoff/suislew.toml function --corner C` at one point each at commit 5511896: ss_cold on 0.2 nH, tt on 1.0 nH, and tt's slow-edge case (`--at slew_scale=0.9 --at slew_range=1 --at slew_only=1`) | ss_cold: idle 166, slew 58, ground 166, fail_slew raised on the nominal part, because its ratio, 568 of 1024, lay above the wide range's 520 (now 640); tt on 1.0 nH: idle 259, slew 134, ground 0, fail_ground raised, correct; slow edge: idle 259, slew 129, fail_slew raised, correct (with the nominal range of 277 to 306 then set, which the nominal part would also have left; now 425 to 443) |
+| sweep-nodither-ss | the slew sweep at ss_cold on the extracted core (`signoff sim signoff/suislew.toml sweep_slew --corner ss_cold -j 2 --at scale=0.86,...,1.14`) in a scratch copy of commit 26c7bba whose sweep deck ties the core's dither pin to gndc, the counter's low bits still in place; fitted as `make sweep-slew-record` does | widest tread 9 %, 3/11 from 97 to 106 %, and 7 % at 4/15 from 88 to 95 %; counts 46 to 48 from 88 to 114 %; against 5 % with the dither running (run sweep-ratio-4), so the dither is kept; 2057 CPU s |
 
 ### Wiring by net class
 
