@@ -68,7 +68,7 @@ The sequencer (rtl/sequencer.sv) runs from a 100 MHz clock. A rising start runs 
 
 ## Results
 
-The datasheet (doc/datasheet.md) describes the monitor for its users: operation, pins, operating conditions, the model, how to choose the sequencer's settings, and the curves. The table below is spec/table.md of the sign-off run of commit c268c51 (run sign-off-c268c51 in doc/runs.md: `.ci/run`, which runs `make test`, in a clean clone beside the project with an empty HOME), with a column that says where each figure comes from. signoff marks the transistor rows "met on the schematic", because signoff/suislew.toml names no layout of its own; the core in those decks is the extracted one, as each run's cells.spice says (`* core, extracted by Magic`), so the table reads "met" with the source beside it. "Extracted core" means the core as Magic extracts it from layout/core.tcl (capacitance only), with the counter, the drivers and the package as schematics. The worst value is taken over tt, ss_cold and ff_hot, and over five mismatch seeds for the mismatch rows (at tt, and at ss_cold for the two rows named so). In that run signoff/core.toml ended SIGNOFF PASS and every row of signoff/suislew.toml was met, including the two mismatch rows at ss_cold, which still stood in signoff/pending from run slew-ss-mm on the core of commit d62133d, whose seeds drew other counts, so signoff failed the stale list. Commit 26c7bba removed them, and its run (run sign-off-26c7bba) gives the verdict. signoff/core.toml holds the ground trip between 0.45 and 0.75 V at every corner and within 0.025 V of 0.6 V at tt (rows trip_centre_low and trip_centre_high, 0.575 and 0.625 V pulses), which catches both planted size slips of the ground sensor. What is open is listed in signoff/pending: the goal for the ring's lock to the stimulus, whose widest tread is 0 % at tt, 5 % at ss_cold and 0 % at ff_hot by the fitted ratio (run sweep-ratio-4) against at most 2 %.
+The datasheet (doc/datasheet.md) describes the monitor for its users: operation, pins, operating conditions, the model, how to choose the sequencer's settings, and the curves. The table below is spec/table.md of the sign-off run of commit c268c51 (run sign-off-c268c51 in doc/runs.md: `.ci/run`, which runs `make test`, in a clean clone beside the project with an empty HOME), with a column that says where each figure comes from. signoff marks the transistor rows "met on the schematic", because signoff/suislew.toml names no layout of its own; the core in those decks is the extracted one, as each run's cells.spice says (`* core, extracted by Magic`), so the table reads "met" with the source beside it. "Extracted core" means the core as Magic extracts it from layout/core.tcl (capacitance only), with the counter, the drivers and the package as schematics. The worst value is taken over tt, ss_cold and ff_hot, and over five mismatch seeds for the mismatch rows (at tt, and at ss_cold for the two rows named so). In that run signoff/core.toml ended SIGNOFF PASS and every row of signoff/suislew.toml was met, including the two mismatch rows at ss_cold, which still stood in signoff/pending from run slew-ss-mm on the core of commit d62133d, whose seeds drew other counts, so signoff failed the stale list. Commit 26c7bba removed them, and its run (run sign-off-26c7bba) ended SIGNOFF PASS for both configurations. signoff/core.toml holds the ground trip between 0.45 and 0.75 V at every corner and within 0.025 V of 0.6 V at tt (rows trip_centre_low and trip_centre_high, 0.575 and 0.625 V pulses), which catches both planted size slips of the ground sensor. What is open is listed in signoff/pending: the goal for the ring's lock to the stimulus, whose widest tread is 0 % at tt, 5 % at ss_cold and 0 % at ff_hot by the fitted ratio (run sweep-ratio-4) against at most 2 %.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|

@@ -80,7 +80,7 @@ The stimulus is the fastest square wave that still swings the 5 pF pad rail to r
 
 ## Results
 
-The table is spec/table.md of the sign-off run of commit c268c51 (run sign-off-c268c51 in doc/runs.md: `.ci/run`, which runs `make test`, in a clean clone beside the project with an empty HOME), with a column that says where each figure comes from. signoff marks the transistor rows "met on the schematic", because signoff/suislew.toml names no layout of its own; the core in those decks is the extracted one, as each run's cells.spice says (`* core, extracted by Magic`), so the table reads "met" with the source beside it. "Extracted core" means the core as Magic extracts it from layout/core.tcl (capacitance only), with the counter, the drivers and the package as schematics. The worst value is taken over tt, ss_cold and ff_hot, and over five mismatch seeds for the mismatch rows (at tt, and at ss_cold for the two rows named so). In that run every row was met, and the verdict of the whole sign-off is that of run sign-off-26c7bba. signoff/core.toml checks the drawn core alone: DRC, LVS, ring cycles, the ground trip between 0.45 and 0.75 V at every corner, and the trip within 0.025 V of 0.6 V at tt (0.575 V pulses move no count and 0.625 V pulses stop the ring). It ended SIGNOFF PASS as well.
+The table is spec/table.md of the sign-off run of commit c268c51 (run sign-off-c268c51 in doc/runs.md: `.ci/run`, which runs `make test`, in a clean clone beside the project with an empty HOME), with a column that says where each figure comes from. signoff marks the transistor rows "met on the schematic", because signoff/suislew.toml names no layout of its own; the core in those decks is the extracted one, as each run's cells.spice says (`* core, extracted by Magic`), so the table reads "met" with the source beside it. "Extracted core" means the core as Magic extracts it from layout/core.tcl (capacitance only), with the counter, the drivers and the package as schematics. The worst value is taken over tt, ss_cold and ff_hot, and over five mismatch seeds for the mismatch rows (at tt, and at ss_cold for the two rows named so). In that run every row was met, and the next run, with the list of open items brought up to date, ended SIGNOFF PASS (run sign-off-26c7bba). signoff/core.toml checks the drawn core alone: DRC, LVS, ring cycles, the ground trip between 0.45 and 0.75 V at every corner, and the trip within 0.025 V of 0.6 V at tt (0.575 V pulses move no count and 0.625 V pulses stop the ring). It ended SIGNOFF PASS as well.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|

@@ -226,6 +226,7 @@ These runs take rtl/sequencer.sv through OpenROAD-flow-scripts on sky130hd with 
 | sensor-feedback | the deck of run sweep-ratio-2-ss_cold at 100 % slew (commit 7451a67) for 120 ns at a 5 ps step, once as it is and once with run held low so that the ring stays parked, writing freeze, vsn and vsp; each crossing of mid-rail from 30 ns on, taken modulo the 2.3 ns period | with the ring parked every crossing repeats exactly. With the ring running, freeze's crossings move by at most 0.4 ps from period to period and vsn's by at most 2.6 ps, and the monitor's local supply swings between 1.6187 and 1.6215 V against 1.6188 and 1.6214 V parked, so the ring hardly acts back on the sensor. vsn is low from 1031 to 1430 ps and from 2000 to 2680 ps of the period, vsp high from about 1262 to 1460 ps and 2242 to 2766 ps: the pMOS pair is off for 198 ps in the short window against 399 ps for the nMOS pair |
 | sign-off-c3e37b5 | `.ci/run` (`make test`) in a clean clone of commit c3e37b5 beside the project (so that signoff compares the locked limits) with an empty HOME | exit 0. signoff/core.toml: SIGNOFF PASS, DRC clean, LVS matched, ring_cycles, trip_low, trip_high, trip_centre_low and trip_centre_high met, 6 of 6 faults caught (both ground sensor size slips by trip_centre_high). signoff/suislew.toml: SIGNOFF PASS, lock compared, 28 of 28 spec items met with the figures of run sign-off-e2414e3, both faults caught. 143 CPU minutes (137 and 6), 1525 s of sign-off, 1573 s for the whole `.ci/run` (doc/runtime.md) |
 | sign-off-c268c51 | `.ci/run` (`make test`) in a clean clone of commit c268c51 beside the project with an empty HOME | exit 2. signoff/core.toml: SIGNOFF PASS, DRC clean, LVS matched, ring_cycles, trip and trip-centre rows met, every fault caught. signoff/suislew.toml: lock compared, 33 of 35 spec items passed; every row met, and the two items that failed were the pending rows slew_order_mismatch_ss and slew_spread_mismatch_ss, under which nothing failed (seeds 1 to 5 at ss_cold counted 65, 67 and 70; 0, 57 and 58; 60, 62 and 63; 58, 63 and 65; 61, 64 and 66 at 90, 100 and 110 %, against the other counts of run slew-ss-mm on the core of commit d62133d); both faults caught. 230 CPU minutes (219 and 11), 2236 s of sign-off (doc/runtime.md) |
+| sign-off-26c7bba | `.ci/run` (`make test`) in a clean clone of commit 26c7bba beside the project with an empty HOME, with the 2-job sweep of run sweep-nodither-ss sharing the machine for its first 20 minutes | exit 0. signoff/core.toml: SIGNOFF PASS, 6 of 6 spec items, 6 of 6 faults. signoff/suislew.toml: SIGNOFF PASS, lock compared, 33 of 33 spec items, both faults caught; signoff/pending holds the item sweep_slew alone. 228 CPU minutes (217 and 11), 2378 s of sign-off |
 | a6-replay | scratch decks outside the repository at ss_cold. First the deck of run sweep-ratio-2-ss_cold with the extracted core of commit 2e3e5ed (attempt 6) and run held low, 30 ns at a 2 ps step, at s from 0.90 to 1.10 in steps of 0.01, writing vsn and vsp; then one period of those straps (from 20.7 ns, every 4 ps) repeated as voltage sources onto the straps of the extracted ring of run xfreeze-ss (deck (a)), fitted by `benches/ratio.py sweep` from 100 to 400 ns: as recorded, with vsp replaced by VDD less vsn, with both replaced by 20 ps complementary pulses at vsn's mid-rail crossings, and with vsn averaged over 100 ps and vsp its complement | as recorded: 4/15 from 92 to 97 % and 3/11 from 99 to 107 %, widest tread 8 %, the treads of run sweep-ratio-3-ss_cold (4/15 from 92 to 98 %, 3/11 from 100 to 107 %), so the lock of attempt 6 follows from its strap pulses alone. vsp as VDD less vsn: widest 3 % (3/11 from 92 to 95 %). Sharp pulses at vsn's crossings: 1/3 from 99 to 110 %, 11 %. vsn averaged over 100 ps: widest 7 % (3/11 from 95 to 102 %), the ratio moving 0.0012 per point between treads against 0.0023 as recorded. About 10 CPU s for each sensor run and 30 to 60 for each replay |
 
 ## Strap drivers

@@ -85,4 +85,5 @@ Longest run: 12.1 CPU min. Other processes (Magic, Netgen): 0.0 CPU min. Sum: 21
 
 - The sum is 230 CPU minutes (219 for signoff/suislew.toml and 11 for signoff/core.toml) against the 200 of the budget, and `make test` took 2236 s of sign-off (37 minutes) against 30. Both are missed. The landed design took 143 CPU minutes and 1525 s (run sign-off-c3e37b5).
 - Of the 87 CPU minutes added, the rows new in this round cost 30: the slew bench's five seeds at ss_cold (28 minutes) and the straps bench (1.8 minutes). The rest is the cost per window. A slew run now takes 5.3 to 5.9 CPU minutes against 2.6 to 3.2: the compact ring runs 35 % faster, so every window holds 35 % more edges, and the counter's bits 1 to 3, which the dither needs wherever the lock is judged, add about 40 % (run core-cost). The ground-mode benches keep the first flip-flop alone and rose by the ring's speed only (pulses 3.2 against 2.1 minutes a run). The model bench doubled with its bursts of eight edges (3.1 to 4.2 minutes a run).
+- The sign-off run of commit 26c7bba, which differs in signoff/pending alone, took 228 CPU minutes (217 and 11) and 2378 s, with two runs of another sweep sharing the machine for its first 20 minutes (run sign-off-26c7bba).
 - The longest run is a function run of 12.1 CPU minutes, so on two cores the sign-off would take about 115 minutes, at the edge of the 120 that CI allows there.
