@@ -6,7 +6,6 @@ Pulse sweep: core counts under 200 ps ground pulses from 0.2 to 1.0 V in 0.05 V 
 .include ../circuits/vco.spice
 .include ../circuits/core.spice
 .include ../circuits/dff.spice
-.include ../circuits/counter_low.spice
 .include ../circuits/monitor_wires.spice
 .include package.spice
 
@@ -39,17 +38,16 @@ rpreset preset_src preset 100
 vrun run_src 0 pwl(0 0 {trun} 0 {trun+100p} {vdd} {trun+window} {vdd} {trun+window+100p} 0)
 rrun run_src run 100
 
-* CORE AND LOW COUNTER BITS
-* Bits 0 to 3 of the counter load clk, and bit 3 switches the ring's dither load.
-xcore pad gndi slew_en ground_en run clk count3 vddc gndc core
-xlow clk preset count0 count1 count2 count3 vddc gndc counter_low
-xwires clk preset count0 count1 count2 count3 gndc low_wires
-xnext_p next count3 vddc vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnext_n next count3 gndc gndc sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* CORE AND FIRST COUNTER STAGE
+* The counter's first flip-flop is the clock load, and its q sees the next stage's clock
+* inverter and a capture flop. The dither is held off: the ground rows compare counts within
+* this bench and the pulses bench, and bits 1 to 3 would add about 40 % to every run (run core-cost).
+xcore pad gndi slew_en ground_en run clk gndc vddc gndc core
+xbit0 clk bit0n preset count0 bit0n vddc gndc dff
+xwires clk preset count0 gndc bit0_wires
+xnext_p next count0 vddc vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnext_n next count0 gndc gndc sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cq0 count0 0 2f
-cq1 count1 0 2f
-cq2 count2 0 2f
-cq3 count3 0 2f
 
 .control
 set num_threads=1
