@@ -40,8 +40,9 @@ rrun run_src run 100
 
 * CORE AND FIRST COUNTER STAGE
 * The counter's first flip-flop is the clock load, and its q sees the next stage's clock
-* inverter and a capture flop. The dither is held off: the ground rows compare counts within
-* this bench and the pulses bench, and bits 1 to 3 would add about 40 % to every run (run core-cost).
+* inverter and a capture flop. The dither is held off, as in the pulses bench: the ground rows
+* compare counts within one bench, and bits 1 to 3 would add about 40 % to every run (run
+* core-cost).
 xcore pad gndi slew_en ground_en run clk gndc vddc gndc core
 xbit0 clk bit0n preset count0 bit0n vddc gndc dff
 xwires clk preset count0 gndc bit0_wires

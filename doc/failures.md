@@ -32,6 +32,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   - 7o, inverter nMOS 0.8 um: −3 and −21, −6 and −23 ps; landed −2 and −17, +5 and −32 ps.
   - 7p, inverter nMOS 0.96 um: −3 and −1, −7 and +7, −12 and +4 ps; landed −3 and +5, +3 and −2 ps at tt and ss_cold. Attempt 7 then raises the inverter pMOS to 3.8 um.
 - **Lock measured by the fitted rate.** On the extracted core of commit 37496d5 the ring runs at exactly 2/3 of the stimulus rate from 94 to 108 % slew at tt and at 1/3 from 104 to 114 % at ss_cold, widest treads of 14 and 10 % against at most 2 % (runs sweep-ratio-tt and sweep-ratio-ss_cold). With attempt 4 the ring steps through locks of small width across the sweep instead: widest treads of 5 % at tt (87 to 92 %, 3 % nearer nominal) and 10 % at ss_cold (91 to 101 %), still against at most 2 % (run sweep-ratio-2). After the attempts recorded above the lock stays open in signoff/pending. Diagnostics at ss_cold (runs freeze-ss, freeze-ss-edge, freeze-ss-skew, xfreeze-ss, sensor-feedback and a6-replay): the ring, schematic or drawn, keeps its phase under ideal straps (widest tread 1 %), but vsp lagging vsn by 25 ps gives 5 %. The ring does not act back on the sensor, and attempt 6's strap pulses replayed onto the ring give its treads again, so the lock follows from the strap pulses alone. Their mid-rail timing does not settle it: the exact complement of vsn as vsp gives 3 %, and sharp pulses at the same crossings 11 %. No rule for a strap pulse that keeps the tread within 2 % has been found.
+- **Stage 1 ran on into a freeze further than the others.** With the pairs at the inverter widths the phase response at ss_cold spread over 24.1 ps, with a dip to 3.4 ps and a peak of 27.5 ps near phase 0.9 (run phase-1). The run nMOS between stage 1's inverter and its pairs left a stack node of its own there; shorting it gave 13.0 ps (run phase-stage1). The run nMOS now stands below the pairs, between their sources and gnd, and the keeper's series pMOS at n1, which gives 14.6, 12.3 and 12.2 ps at ss_cold, tt and ff_hot (run phase-2).
 - **Lock after the compact ring (attempt 8, open at the goal).** Commit d62133d: the ring redrawn compactly (0.80 of its schematic's count at ss_cold and 0.81 at tt, run layout-stage1), pairs at the inverter widths, stage 1's run nMOS below its pairs (runs phase-1, phase-stage1), matched straps (runs straps-compact, strap-trim) and the dither on bit 3 (run dither-sch-ss; on the drawn core without it the widest tread at ss_cold is 9 %, run sweep-nodither-ss). Widest tread 0 % at tt, 5 % at ss_cold (102 to 107 %, ratio 0.2679) and 0 % at ff_hot (run sweep-ratio-4), so no tread exceeds the 5 % between neighbouring slew points, but ss_cold misses the 2 % goal; 0.446 mA in the slew window at tt (run current-compact). At ss_cold the ratio moves only 0.0009 for each 1 % of slew against 0.0022 at tt, because the long freeze window hardly shortens above nominal slew (760, 759 and 757 ps at 90, 100 and 110 %, run straps-scale), so the flat stretch there is the sensor's, not only the ring's. A stronger vsn-path inverter nMOS shortened both windows by 75 ps without changing that, and left vsp 84 ps late at the end of each freeze (run straps-scale).
 - **Freeze-path changes on the schematic ring alone (attempts, not landed).** Under ideal freeze pulses the committed ring holds 4/3 over 3.25 % of freeze length (runs freeze and freeze-fine). The keeper in series with a run-gated pMOS cuts that to 1.25 %, a minimum inverter before the tap Schmitt leaves 3/2 over 1.75 %, and both together 3/2 over 1.5 % (runs freeze-keeper, freeze-buffer, freeze-both, freeze-fine). None was tried with the real sensor or on the drawn core.
 - **Slew step lost in mismatch samples.** In run sign-off-354099e three of the five tt seeds left one slew step at 0 (seed 2 at 90 and 100 %, seeds 3 and 4 at 100 and 110 %), while the nominal part stepped by 6 and 5. The cause is the lock above, whose edge a seed's mismatch moves across 90 or 110 %. The solver setting is not the cause (run bs_samples). With the ring and straps of attempt 4 the five seeds step by 3 to 8 (run slew_mm_b), and the row is met.
@@ -123,6 +124,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Input jog of stage 1 too close to its slew pad (poly.2).** Without the run nMOS between them, the poly jog of the n15 band pad came within 0.16 um of stage 1's slew pad. The first nv region of stage 1 is 0.1 um wider.
 - **Keeper fault patch lost its context.** The first gr link was drawn between the keeper link and the fold, the trailing context of tests/faults/core_keeper_link.patch. The gr link now follows the crossings.
 - **Ring fault broke the dither cell.** With tests/faults/vco_inverter_long.patch the wider stages put stage 8 in the top row, where the first dither cell could not stand, so the fault's build failed instead of ring_cycles (run core-signoff-stage1). The cell now follows stage 8 in either row.
+
+- **Dither capacitor broke the dither cell, then lengthened n8.** Drawn at 2.0/0.5 um the capacitor failed DRC in the dither cell (varactor and licon spacing), and at 1.0/1.0 um it put 1.55 fF on n8 against at most 1.5 (run dither-size). It is drawn at 1.6/0.6 um, nearly the same gate area, with n8 at 1.50 fF.
 
 ## Run time
 
