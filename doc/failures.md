@@ -124,7 +124,6 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Input jog of stage 1 too close to its slew pad (poly.2).** Without the run nMOS between them, the poly jog of the n15 band pad came within 0.16 um of stage 1's slew pad. The first nv region of stage 1 is 0.1 um wider.
 - **Keeper fault patch lost its context.** The first gr link was drawn between the keeper link and the fold, the trailing context of tests/faults/core_keeper_link.patch. The gr link now follows the crossings.
 - **Ring fault broke the dither cell.** With tests/faults/vco_inverter_long.patch the wider stages put stage 8 in the top row, where the first dither cell could not stand, so the fault's build failed instead of ring_cycles (run core-signoff-stage1). The cell now follows stage 8 in either row.
-
 - **Dither capacitor broke the dither cell, then lengthened n8.** Drawn at 2.0/0.5 um the capacitor failed DRC in the dither cell (varactor and licon spacing), and at 1.0/1.0 um it put 1.55 fF on n8 against at most 1.5 (run dither-size). It is drawn at 1.6/0.6 um, nearly the same gate area, with n8 at 1.50 fF.
 
 ## Run time
