@@ -78,6 +78,8 @@ The sequencer runs from a 100 MHz clock. A rising start runs one test, and done 
 
 The stimulus is the fastest square wave that still swings the 5 pF pad rail to rail at the slow corner. Every figure below was taken at that one period, because the ring's count under a periodic stimulus depends on it.
 
+Every driver input is driven by one square-wave source through 50 Ω, with 50 ps edges and 1.150 ns high in each 2.3 ns period. In the ground window the ten driver inputs switch together. The whole-circuit bench gives its source 100 ps edges and gates it with transmission gates, which keep the 1.150 ns high half. The slow corner's slew counts, the model's agreement, the slew settings below and the 1.0 nH bounce hold for that drive only. A stretched high half, or skew between the driver inputs, moves them, and the model does not follow the duty cycle.
+
 ## Results
 
 The table is spec/table.md of the sign-off run of commit c268c51 (run sign-off-c268c51 in doc/runs.md: `.ci/run`, which runs `make test`, in a clean clone beside the project with an empty HOME), with a column that says where each figure comes from. signoff marks the transistor rows "met on the schematic", because signoff/suislew.toml names no layout of its own; the core in those decks is the extracted one, as each run's cells.spice says (`* core, extracted by Magic`), so the table reads "met" with the source beside it. "Extracted core" means the core as Magic extracts it from layout/core.tcl (capacitance only), with the counter, the drivers and the package as schematics. The worst value is taken over tt, ss_cold and ff_hot, and over five mismatch seeds for the mismatch rows (at tt, and at ss_cold for the two rows named so). In that run every row was met, and the next run, with the list of open items brought up to date, ended SIGNOFF PASS (run sign-off-26c7bba). signoff/core.toml checks the drawn core alone: DRC, LVS, ring cycles, the ground trip between 0.45 and 0.75 V at every corner, and the trip within 0.025 V of 0.6 V at tt (0.575 V pulses move no count and 0.625 V pulses stop the ring). It ended SIGNOFF PASS as well.
@@ -171,7 +173,7 @@ The counts scale with the window and with the ring's speed, so the settings foll
 
 - window_cycles. The count moves by about half a count for each 1 % of slew in 500 ns at tt, and by less at ss_cold, where the ring is slowest and the long freeze window hardly shortens above nominal slew (idle 167, steps of 2 and 1 counts for 10 %, run slew-ss-mm). A longer window adds counts in proportion. 50 cycles (500 ns) is the characterised window. The sequencer clamps the setting to 73 cycles, so that 700 counts in 500 ns, the top of the idle range, cannot wrap the ten-bit counter.
 - slew_offset. Every monitored edge costs the sensor's fixed delay, which lowers the slew count even for an ideal edge. Taking counts off before the ratio makes the ratio follow the pad's travel time more closely. The fixed part of the freeze at tt is worth about 30 counts in 500 ns (T_FIXED_NS of 0.18 ns on each of 435 edges at 388 MHz, run model-tt). The benches use 16 counts, and the slew range must be computed with the same offset that the test programs.
-- slew_min and slew_max. Compute (idle − slew − slew_offset) · 1024 / idle for the nominal part at 90, 100 and 110 % slew: 453, 433 and 418 at tt. Setting each limit midway between the nominal value and its neighbour, 425 and 443, flags a 10 % slower or faster edge on that part. The ratio still changes with the corner (568 for the nominal edge at ss_cold and 409 at ff_hot, runs slew-ss-mm and slew-ff), so a product that is tested over temperature or supply takes its range at the test condition, or uses a wide range (120 to 640) that holds the nominal edge at every corner and catches gross slips only.
+- slew_min and slew_max. Compute (idle − slew − slew_offset) · 1024 / idle for the nominal part at 90, 100 and 110 % slew: 453, 433 and 418 at tt. Setting each limit midway between the nominal value and its neighbour, 425 and 443, flags a 10 % slower or faster edge on that part. The ratio still changes with the corner (568 for the nominal edge at ss_cold and 409 at ff_hot, runs slew-ss-mm and slew-ff), so a product that is tested over temperature or supply takes its range at the test condition, or uses a wide range (120 to 640) that holds the nominal edge at tt, ss_cold and ff_hot with the drive of the operating conditions and catches gross slips only.
 - ground_min and ground_max. Ground bounce below the trip moves no count, so the range is set by quantisation: −16 to 16 admits two counts at an idle count of 167.
 - idle_min and idle_max. 120 to 700, the range in which the idle count lies at every corner. A dead ring, an empty window or a stuck counter falls outside it and raises invalid.
 
