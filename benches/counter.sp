@@ -11,9 +11,9 @@ Counter bench: 512 clock pulses at 1.5 times the fastest idle ring rate, counted
 
 * BUFFERS
 * minimum inverter, the drive of the clock and preset stimulus and the load of a read-out pin
-.subckt bench_inverter a y vdd gnd
+.subckt bench_inverter a y vdd vss
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn y a gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends bench_inverter
 
 * SUPPLIES

@@ -85,12 +85,12 @@ xpreset_buffer preset_flop 0 0 vdd vdd preset sky130_fd_sc_hd__buf_2
 * 1.0 nH bounce swings from 0.53 V to 1.58 V as the duty cycle moves by 50 ps,
 * and a kit AND gate stretched the high phase by 35 ps. Kit cells drive the
 * gates' controls.
-.subckt stimulus_gate in out on onb vdd gnd
+.subckt stimulus_gate in out on onb vdd vss
 * 200 ohm or less, so nine driver inputs see the source's own edge
-xpass_n in on out gnd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpass_n in on out vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpass_p in onb out vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * holds the driver inputs low while the gate is off
-xhold out onb gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold out onb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends stimulus_gate
 
 vstimulus stimulus_source 0 pulse(0 {vdd} 0 100p 100p {period/2-100p} {period})

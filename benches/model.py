@@ -196,7 +196,7 @@ def sensor_copy(folder, loads):
     end = re.search(r"^\.ends\b.*$", text, re.M | re.I)
     if not end:
         raise ReadoutError(f"{SENSOR} has no .ends")
-    wire = f"cwire_sense sense gnd {loads['xground_sense']:.6g}\n"
+    wire = f"cwire_sense sense vss {loads['xground_sense']:.6g}\n"
     path = os.path.join(folder, "ground_sensor.spice")
     with open(path, "w", encoding="utf-8") as handle:
         handle.write(text[:end.start()] + wire + text[end.start():])

@@ -1,11 +1,11 @@
 * Slew sensor: Schmitt window with NAND and NOR edge gates
-.subckt slew_sensor pad slew_en vsn vsp vdd gnd
-xschmitt pad sch vdd gnd schmitt
+.subckt slew_sensor pad slew_en vsn vsp vdd vss
+xschmitt pad sch vdd vss schmitt
 
 * RISE WINDOW, NAND low while pad is between 0.35 VDD and VT+
 * wide series nMOS against a narrow pMOS pulls the threshold down to 0.35 VDD
-xmna1 rise pad na gnd sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmna2 na sch gnd gnd sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmna1 rise pad na vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmna2 na sch vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmpa1 rise pad vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * the Schmitt-side devices end each window and do not set a threshold, so they are strong
 xmpa2 rise sch vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -14,20 +14,20 @@ xmpa2 rise sch vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2
 * wide series pMOS against a narrow nMOS lifts the threshold to 0.65 VDD
 xmpo1 no pad vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmpo2 fall sch no vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmno1 fall pad gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmno2 fall sch gnd gnd sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmno1 fall pad vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmno2 fall sch vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * falling window inverted
 xmpf fallb fall vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmnf fallb fall gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmnf fallb fall vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * MERGE, freeze high in either window or when disabled
 xmpm1 freeze slew_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmpm2 freeze rise vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmpm3 freeze fallb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmnm1 freeze slew_en m1 gnd sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xmnm2 m1 rise m2 gnd sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xmnm3 m2 fallb gnd gnd sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xmnm1 freeze slew_en m1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xmnm2 m1 rise m2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xmnm3 m2 fallb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 
 * STRAP DRIVERS
 * Each strap passes one pMOS-led and one nMOS-led stage after freezeb on every edge, vsn
@@ -37,17 +37,17 @@ xmnm3 m2 fallb gnd gnd sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=
 * compact ring's 17 to 19 fF (Runs, Strap drivers).
 * buffer, the only load on freeze, so its slow swing is common to both straps
 xmpb freezeb freeze vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmnb freezeb freeze gnd gnd sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmnb freezeb freeze vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * vsn path
 xmpi vsn_in freezeb vdd vdd sky130_fd_pr__pfet_01v8 w=3.8 l=0.15 ad=1.102 as=1.102 pd=8.18 ps=8.18
-xmni vsn_in freezeb gnd gnd sky130_fd_pr__nfet_01v8 w=0.96 l=0.15 ad=0.278 as=0.278 pd=2.5 ps=2.5
+xmni vsn_in freezeb vss vss sky130_fd_pr__nfet_01v8 w=0.96 l=0.15 ad=0.278 as=0.278 pd=2.5 ps=2.5
 * vsp path, a slow rising pass at ss_cold unless the pMOS is wide
-xmnt vsp_in vdd freezeb gnd sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.08 ps=3.08
-xmpt vsp_in gnd freezeb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnt vsp_in vdd freezeb vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.08 ps=3.08
+xmpt vsp_in vss freezeb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * final drivers: the vsn nMOS is as strong as the vsp pMOS, and the vsn pMOS as the vsp nMOS,
 * so a change of strap wiring moves both crossings alike
 xmpn vsn vsn_in vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
-xmnn vsn vsn_in gnd gnd sky130_fd_pr__nfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18
+xmnn vsn vsn_in vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18
 xmpp vsp vsp_in vdd vdd sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 ad=1.914 as=1.914 pd=13.78 ps=13.78
-xmnp vsp vsp_in gnd gnd sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.363 as=0.363 pd=3.08 ps=3.08
+xmnp vsp vsp_in vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.363 as=0.363 pd=3.08 ps=3.08
 .ends slew_sensor

@@ -20,7 +20,7 @@ set gap 0.48        ;# between device boxes, keeps guard-ring taps 0.31 um apart
 set jumper_w 0.4
 set track_w 0.28    ;# as tall as a via2 pad, so pads leave no notch
 set rail_w 0.9
-# The folded rows share the gnd rail, so each row lands its gnd vias on its own half
+# The folded rows share the vss rail, so each row lands its vss vias on its own half
 # of it, to keep the met1 pads of the two rows apart.
 set gnd_via_y 0.23
 
@@ -241,7 +241,7 @@ proc block {name spec} {
         if {[dict get $spec vdd_y] < $vdd_y} {error "$name needs vdd at $vdd_y or above"}
         set vdd_y [dict get $spec vdd_y]
     }
-    dict set tracks bottom gnd $gnd_via_y
+    dict set tracks bottom vss $gnd_via_y
     dict set tracks top vdd $vdd_y
 
     load $name
@@ -374,7 +374,7 @@ proc block {name spec} {
     }
     dict for {key points} $reach {
         lassign [split $key ,] channel net
-        if {($channel eq "bottom" && $net eq "gnd") || ($channel eq "top" && $net eq "vdd")} continue
+        if {($channel eq "bottom" && $net eq "vss") || ($channel eq "top" && $net eq "vdd")} continue
         set ty [dict get $tracks $channel $net]
         set x1 $width
         set x2 0.0
@@ -412,22 +412,22 @@ proc block {name spec} {
 # Inner nodes are brought into the gate channel past the gate contacts, like the ring, and
 # each jumper stands beside the device that drives its net, to keep the nodes short.
 set slew_pmos {
-    {schmitt xmp1 1 vdd pad y} {schmitt xmp2 1 y pad sch 1} {schmitt xmp3 1 y sch gnd}
+    {schmitt xmp1 1 vdd pad y} {schmitt xmp2 1 y pad sch 1} {schmitt xmp3 1 y sch vss}
     {slew_sensor xmpa1 1 vdd pad rise 1} {slew_sensor xmpa2 1 vdd sch rise 1}
     {slew_sensor xmpo1 2 vdd pad no} {slew_sensor xmpo2 2 no sch fall 1}
     {slew_sensor xmpf 1 vdd fall fallb 1}
     {slew_sensor xmpm1 1 vdd slew_en freeze 1} {slew_sensor xmpm2 1 vdd rise freeze 1} {slew_sensor xmpm3 1 vdd fallb freeze 1}
-    {slew_sensor xmpb 1 vdd freeze freezeb 1} {slew_sensor xmpi 1 vdd freezeb vsn_in 1} {slew_sensor xmpt 1 freezeb gnd vsp_in 1}
+    {slew_sensor xmpb 1 vdd freeze freezeb 1} {slew_sensor xmpi 1 vdd freezeb vsn_in 1} {slew_sensor xmpt 1 freezeb vss vsp_in 1}
     {slew_sensor xmpn 2 vdd vsn_in vsn} {slew_sensor xmpp 2 vdd vsp_in vsp}
 }
 set slew_nmos {
-    {schmitt xmn1 1 gnd pad x} {schmitt xmn2 1 x pad sch 1} {schmitt xmn3 1 x sch vdd}
-    {slew_sensor xmna1 1 na pad rise 1} {slew_sensor xmna2 1 gnd sch na}
-    {slew_sensor xmno1 1 gnd pad fall 1} {slew_sensor xmno2 1 gnd sch fall 1}
-    {slew_sensor xmnf 1 gnd fall fallb 1}
-    {slew_sensor xmnm1 1 m1 slew_en freeze 1} {slew_sensor xmnm2 1 m2 rise m1} {slew_sensor xmnm3 1 gnd fallb m2}
-    {slew_sensor xmnb 1 gnd freeze freezeb 1} {slew_sensor xmni 1 gnd freezeb vsn_in 1} {slew_sensor xmnt 1 freezeb vdd vsp_in 1}
-    {slew_sensor xmnn 1 gnd vsn_in vsn} {slew_sensor xmnp 1 gnd vsp_in vsp}
+    {schmitt xmn1 1 vss pad x} {schmitt xmn2 1 x pad sch 1} {schmitt xmn3 1 x sch vdd}
+    {slew_sensor xmna1 1 na pad rise 1} {slew_sensor xmna2 1 vss sch na}
+    {slew_sensor xmno1 1 vss pad fall 1} {slew_sensor xmno2 1 vss sch fall 1}
+    {slew_sensor xmnf 1 vss fall fallb 1}
+    {slew_sensor xmnm1 1 m1 slew_en freeze 1} {slew_sensor xmnm2 1 m2 rise m1} {slew_sensor xmnm3 1 vss fallb m2}
+    {slew_sensor xmnb 1 vss freeze freezeb 1} {slew_sensor xmni 1 vss freezeb vsn_in 1} {slew_sensor xmnt 1 freezeb vdd vsp_in 1}
+    {slew_sensor xmnn 1 vss vsn_in vsn} {slew_sensor xmnp 1 vss vsp_in vsp}
 }
 set slew_gates {pad sch slew_en rise fall fallb freeze freezeb}
 set ground_pmos {
@@ -436,14 +436,14 @@ set ground_pmos {
     {ground_sensor xmpn 1 vdd vgnb vgn} {ground_sensor xmpp 2 vdd tripb vgp}
 }
 set ground_nmos {
-    {ground_sensor xmne 1 gnd ground_en enb 1} {ground_sensor xmn1 4 gnd gndi sense 1} {ground_sensor xmn2 1 gnd enb sense 1}
-    {ground_sensor xmnr 1 gnd sense trip 1} {ground_sensor xmnd1 1 gnd trip tripb 1} {ground_sensor xmnd2 1 gnd tripb vgnb 1}
-    {ground_sensor xmnn 1 gnd vgnb vgn} {ground_sensor xmnp 1 gnd tripb vgp}
+    {ground_sensor xmne 1 vss ground_en enb 1} {ground_sensor xmn1 4 vss gndi sense 1} {ground_sensor xmn2 1 vss enb sense 1}
+    {ground_sensor xmnr 1 vss sense trip 1} {ground_sensor xmnd1 1 vss trip tripb 1} {ground_sensor xmnd2 1 vss tripb vgnb 1}
+    {ground_sensor xmnn 1 vss vgnb vgn} {ground_sensor xmnp 1 vss tripb vgp}
 }
 set ground_gates {ground_en gndi enb sense trip tripb vgnb}
 
 set slew_jumpers {
-    {vdd schmitt xmn1} {sch schmitt xmn2} {gnd schmitt xmp3} {pad slew_sensor xmpa1}
+    {vdd schmitt xmn1} {sch schmitt xmn2} {vss schmitt xmp3} {pad slew_sensor xmpa1}
     {rise slew_sensor xmpa2} {fall slew_sensor xmno2} {fallb slew_sensor xmnf}
     {slew_en slew_sensor xmnm1} {freeze slew_sensor xmnm3} {vsn slew_sensor xmnn}
     {vsp slew_sensor xmnp} {freezeb slew_sensor xmpb} {vsn_in slew_sensor xmni} {vsp_in slew_sensor xmnt}
@@ -457,8 +457,8 @@ set ground_jumpers {
 set slew_spec [dict create \
     pmos $slew_pmos nmos $slew_nmos \
     bottom {{x freezeb} vdd na m1 m2 vsn vsp} \
-    gate_n [concat $slew_gates vsn_in vsp_in vdd] gate_p [concat $slew_gates vsn_in vsp_in gnd] \
-    top {{y freezeb} gnd no vsn vsp} \
+    gate_n [concat $slew_gates vsn_in vsp_in vdd] gate_p [concat $slew_gates vsn_in vsp_in vss] \
+    top {{y freezeb} vss no vsn vsp} \
     jumpers $slew_jumpers \
     edges {{pad gate_n left} {slew_en gate_n left} {vsn bottom right} {vsp bottom right}}]
 set ground_spec [dict create \
@@ -480,7 +480,7 @@ block ground_sensor [dict merge $ground_spec [dict create vdd_y $sensor_vdd]]
 
 
 # RING GEOMETRY
-# The ring is painted device by device in two rows that share the gnd rail at y = 0. Every
+# The ring is painted device by device in two rows that share the vss rail at y = 0. Every
 # row is drawn in the frame of the top row (nMOS next to the rail, pMOS above it) and is
 # mirrored into place by the frame. Heights are fixed by the straps: between the rail and its
 # nMOS each row has a band for the gate pads of its slew and ground pairs and the slew strap's
@@ -762,14 +762,14 @@ proc ring_track {x1 x2} {
 proc stage {subckt names} {
     lassign $names pv nv
     set n [chain n 0 [list {r out 1 {} inner} [list g in $subckt xmni] {r nv 1 {} outer} \
-        [list g vsn $subckt xmns] {r gnd 1 {} outer} [list g vgn $subckt xmng] {r nv 1 {} outer}]]
+        [list g vsn $subckt xmns] {r vss 1 {} outer} [list g vgn $subckt xmng] {r nv 1 {} outer}]]
     set p [chain p 0 [list {r out 1 {} inner} [list g in $subckt xmpi] {r pv 1 {} outer} \
         [list g vsp $subckt xmps] {r vdd 1 {} outer} [list g vgp $subckt xmpg] {r pv 1 {} outer}]]
     output_column [item $n out] [item $p out]
     gate_bridge [item $n in g] [item $p in g]
     stack_link [item $n nv] [item $n nv r 1]
     stack_link [item $p pv] [item $p pv r 1]
-    rail_column [item $n gnd] 0.0
+    rail_column [item $n vss] 0.0
     rail_column [item $p vdd] $::vdd_y
     return [list $n $p]
 }
@@ -777,7 +777,7 @@ proc stage {subckt names} {
 # strap pads of a stage: slew pair beside its rail column on the stack node side, ground pair
 # on the far side. The slew pads stand high in their band, so their li can reach up and down
 # rather than sideways, which moves them 0.08 um further from the inverter gate.
-proc stage_straps {n p {source gnd}} {
+proc stage_straps {n p {source vss}} {
     set pads {}
     lassign [lindex [item $n $source] 6] gx1 gy1 gx2 gy2
     set x [expr {$gx1 - 0.255}]
@@ -826,7 +826,7 @@ proc first_stage {} {
 # underneath on its way from stage 1 to stage 2. Both gate pads stand above the narrow devices,
 # and kx is widened to keep the run pad off the keeper gate. The n2 link crosses the vdd
 # column, so vdd climbs to its rail on met1.
-# The run nMOS of stage 1 takes the free nMOS row below, in two fingers that share a gnd
+# The run nMOS of stage 1 takes the free nMOS row below, in two fingers that share a vss
 # column, gr at both ends. Their gate pad sits below them on the run track.
 proc keeper {} {
     set p [chain p 0 {{r vdd 1 {} outer} {g n2 vco xmk} {r kx 0 0.5} {g run vco xmkr} {r n1 1 {} inner}}]
@@ -852,10 +852,10 @@ proc keeper {} {
     # RUN NMOS
     lassign [device_size vco xmnr 2] w l
     set x0 [expr {[chain_end $p] - 3 * $::contact_width - 2 * $l}]
-    set n [chain n $x0 {{r gr 1 {} outer} {g run vco xmnr 2} {r gnd 1 {} outer} {g run vco xmnr 2}
+    set n [chain n $x0 {{r gr 1 {} outer} {g run vco xmnr 2} {r vss 1 {} outer} {g run vco xmnr 2}
         {r gr 1 {} outer}}]
     stack_link [item $n gr] [item $n gr r 1]
-    rail_column [item $n gnd] 0.0
+    rail_column [item $n vss] 0.0
     set first [item $n run g]
     set second [item $n run g 1]
     set pad_x [contact_x [item $n gr]]
@@ -919,17 +919,17 @@ proc dither {} {
 
 # CLOCK TAP
 # The inverter stands first, like a stage; the Schmitt follows with its input pair in one
-# column and its feedback pair in another. The feedback nMOS drain (vdd) and pMOS drain (gnd)
+# column and its feedback pair in another. The feedback nMOS drain (vdd) and pMOS drain (vss)
 # share a column, each on a wide region whose licon sits on the opposite side, so their li
 # columns pass each other.
 proc clock_tap {} {
-    set n [chain n 0 {{r tapin 1 {} inner} {g n15 vco xmtn} {r gnd 1 {} outer} {g tapin schmitt xmn1}
+    set n [chain n 0 {{r tapin 1 {} inner} {g n15 vco xmtn} {r vss 1 {} outer} {g tapin schmitt xmn1}
         {r x 1 {} outer} {g tapin schmitt xmn2} {r clk 1 {} inner}}]
     set p [chain p 0 {{r tapin 1 {} inner} {g n15 vco xmtp} {r vdd 1 {} outer} {g tapin schmitt xmp1}
         {r y 1 {} outer} {g tapin schmitt xmp2} {r clk 1 {} inner}}]
     set x0 [expr {max([chain_end $n], [chain_end $p]) + $::diff_gap}]
     set n2 [chain n $x0 {{r x 1 {} outer} {g clk schmitt xmn3} {r vdd left 0.65 inner}}]
-    set p2 [chain p $x0 {{r y 1 {} outer} {g clk schmitt xmp3} {r gnd right 0.65 inner}}]
+    set p2 [chain p $x0 {{r y 1 {} outer} {g clk schmitt xmp3} {r vss right 0.65 inner}}]
 
     output_column [item $n tapin] [item $p tapin]
     output_column [item $n clk] [item $p clk]
@@ -938,10 +938,10 @@ proc clock_tap {} {
     }
     gate_bridge [item $n n15 g] [item $p n15 g]
     gate_bridge [item $n2 clk g] [item $p2 clk g]
-    rail_column [item $n gnd] 0.0
+    rail_column [item $n vss] 0.0
     rail_column [item $p vdd] $::vdd_y
     rail_column [item $n2 vdd] $::vdd_y
-    rail_column [item $p2 gnd] 0.0
+    rail_column [item $p2 vss] 0.0
     stack_link [item $n x] [item $n2 x]
     stack_link [item $p y] [item $p2 y]
 
@@ -975,7 +975,7 @@ proc dry {script} {
 # TOP CELL
 # Top row, signal running left: stage 1 at the right end, the keeper left of it, then stages
 # 2 onward, each drawn mirrored. The fold drops from the last of them at the left end to the
-# bottom row, which runs right, mirrored about the gnd rail, up to stage 14. Stage 15 is
+# bottom row, which runs right, mirrored about the vss rail, up to stage 14. Stage 15 is
 # turned round at the right end, so n15 leaves its output column straight down through the
 # band and under the rail to the input pads of stage 1 and the tap, which sit in the bands
 # where no strap track runs. Both ring crossings pass the rail on li under its met1, which is
@@ -1109,7 +1109,7 @@ rect locali [expr {$n15_x - 0.085}] [expr {-$tap_pad_y - 0.085}] [expr {$tap_x -
 rect locali [expr {$gr_x - 0.085}] [expr {$gr_y - 0.085}] [expr {$gr_column + 0.085}] [expr {$gr_y + 0.085}]
 
 # RAILS
-# gnd: met1 over li over a ptap strip, shared by both rows; vdd likewise over an ntap strip
+# vss: met1 over li over a ptap strip, shared by both rows; vdd likewise over an ntap strip
 # along the outer edge of each row. The li and the tap stop short of the two ring crossings.
 set row_left [snap5 [expr {$fold_x - 0.6}]]
 set row_right [snap5 [expr {max($tap_x + $tap_width, $first_x + 0.5) + 1.2}]]
@@ -1154,16 +1154,16 @@ via1 $vdd_riser [expr {-$vdd_y}]
 vline metal2 $vdd_riser [expr {-$vdd_y}] $vdd_y 0.3
 
 # RUN
-# met3 along the gnd rail, which shields it from the rows, from the keeper to the right end,
+# met3 along the vss rail, which shields it from the rows, from the keeper to the right end,
 # clear of the vgn track below
 vline metal3 $keeper_run_x 0.15 [expr {$keeper_y + 0.2}] 0.3
 hline metal3 0.15 [expr {$run_pad_x - 0.2}] $row_right 0.3
 
 # STRAP TRACKS
 # The slew straps run on met2 along the band of each row, the ground straps on met2 over the
-# rails: vgn over the shared gnd rail, one track for both rows, and vgp over each vdd rail,
+# rails: vgn over the shared vss rail, one track for both rows, and vgp over each vdd rail,
 # each pad reaching its track by a met2 stub. The two straps of a band then lie 0.6 um or more
-# apart rather than side by side. At the left end the vsn tracks drop onto the gnd rail on met3
+# apart rather than side by side. At the left end the vsn tracks drop onto the vss rail on met3
 # and run beside vgn past the fold, which crosses below on li. The vsp and vgp tracks stay
 # outside the ring and meet their other row on met4 risers.
 set rail_track 0.1 ;# ground strap tracks sit this far off the rail centre, away from the band
@@ -1220,7 +1220,7 @@ foreach net {vsp vgp} y [list [dict get $strap_y vsp] [dict get $track_at vgp]] 
 
 # SENSORS
 # Both blocks stand left of the rows with their right edges in line: the slew sensor upright
-# above the gnd rail, the ground sensor turned upside down below it, so their nMOS rows and
+# above the vss rail, the ground sensor turned upside down below it, so their nMOS rows and
 # strap outputs lie next to the rail and the ring.
 load core
 set slew_x [expr {$sensor_edge - $block_width(slew_sensor)}]
@@ -1230,7 +1230,7 @@ getcell slew_sensor child 0 0 parent [snap5 $slew_x] 0
 box values 0 0 0 0
 getcell ground_sensor v child 0 0 parent [snap5 $ground_x] 0
 
-# gnd and vdd from the sensors to the rows
+# vss and vdd from the sensors to the rows
 hline metal1 0.0 [expr {$sensor_edge - 0.8}] $row_left 0.48
 via1 [expr {$sensor_edge - 0.4}] 0.0
 set x [dict get $feed vdd]
@@ -1283,7 +1283,7 @@ port_label clk metal1 [expr {$clk_x - 0.145}] [expr {-$ring_y - 0.145}] [expr {$
 set y1 [expr {min($dither_y, $dither_y - $dither_side * 0.4)}]
 port_label dither metal3 [expr {$dither_x - 0.15}] $y1 [expr {$dither_x + 0.15}] [expr {$y1 + 0.4}] 7
 port_label vdd metal1 [expr {$row_right - 0.6}] [expr {$vdd_y - 0.2}] [expr {$row_right - 0.2}] [expr {$vdd_y + 0.2}] 8
-port_label gnd metal1 [expr {$row_right - 0.6}] -0.2 [expr {$row_right - 0.2}] 0.2 9
+port_label vss metal1 [expr {$row_right - 0.6}] -0.2 [expr {$row_right - 0.2}] 0.2 9
 
 # OUTPUT
 cellname delete devices
