@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of suislew was reviewed before any design work by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases through it by hand and reported only faults they could show, each with its failing case. The plan was fixed as the table says. A second reading of the plan and the specification, also by hand, added the cases S1 to S3. After the first landing the revised bench plan, layout, model and CPU budget were read the same way, which gave R11 to R14. Once the core was drawn, the landed project was read again as a design review, and the lock was probed on the schematic ring with ideal freeze pulses, which gave R15 to R24. Nothing in either review was simulated. The last column names the run or test that covers each finding. Runs are listed by name in doc/runs.md; the sign-off run is the one that the README's results table comes from.
+The plan of suislew was reviewed before any design work by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases through it by hand and reported only faults they could show, each with its failing case. The plan was fixed as the table says. A second reading of the plan and the specification, also by hand, added the cases S1 to S3. After the first landing the revised bench plan, layout, model and CPU budget were read the same way, which gave R11 to R14. Once the core was drawn, the landed project was read again as a design review, and the lock was probed on the schematic ring with ideal freeze pulses, which gave R15 to R24. A later reading of the landed benches gave R25. Nothing in these reviews was simulated. The last column names the run or test that covers each finding. Runs are listed by name in doc/runs.md; the sign-off run is the one that the README's results table comes from.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,8 @@ The plan of suislew was reviewed before any design work by reviewers who had no 
      - low
      - The ring cells' devices painted directly, pv and nv one branched diffusion each.
      - not done: the ring cells still use the generated devices; the extracted stack-node wiring is 3.0 to 3.2 fF on pv and 2.8 to 3.4 fF on nv (run freeze-2, doc/freeze.txt).
+   * - R25
+     - The ground port was named gnd, which ngspice makes global, so no bench put the monitor's ground on its package.
+     - high
+     - Port renamed vss in every subcircuit and the drawn label.
+     - run sign-off-7e2ab0b; pulses_low_monitor; run pulses-step.

@@ -26,7 +26,7 @@ The datasheet, doc/datasheet.md, is the document for the monitor's users. This p
 | ground_sensor | circuits/ground_sensor.spice | ratioed NOR on gndi, restoring inverter, strap drivers |
 | vco_stage | circuits/vco_stage.spice | starved inverter with a slew pair and a ground pair, each at the inverter's widths |
 | vco | circuits/vco.spice | first stage with its run nMOS below the pairs and a keeper that acts only while the ring is parked, 14 stages, a dither load on n8 switched by bit 3 of the counter, clock tap (inverter and Schmitt) |
-| core | circuits/core.spice, layout/core.tcl | sensors and VCO; drawn in Magic by layout/core.tcl (ring painted device by device in two rows on a shared gnd rail, straps in their own bands and over the rails), checked by signoff/core.toml and simulated extracted in every sensitivity bench |
+| core | circuits/core.spice, layout/core.tcl | sensors and VCO; drawn in Magic by layout/core.tcl (ring painted device by device in two rows on a shared vss rail, straps in their own bands and over the rails), checked by signoff/core.toml and simulated extracted in every sensitivity bench |
 | dff, counter | circuits/dff.spice, circuits/counter.spice | ten-bit ripple down counter, preset to all ones |
 | monitor | circuits/monitor.spice | the IP: core and counter |
 | io_driver | circuits/io_driver.spice | 16 mA output driver for the test chip |
@@ -68,7 +68,7 @@ The sequencer (rtl/sequencer.sv) runs from a 100 MHz clock. A rising start runs 
 
 ## Results
 
-The datasheet (doc/datasheet.md) describes the monitor for its users: operation, pins, operating conditions, the model, how to choose the sequencer's settings, and the curves. The table below is spec/table.md of the sign-off run of commit c268c51 (run sign-off-c268c51 in doc/runs.md: `.ci/run`, which runs `make test`, in a clean clone beside the project with an empty HOME), with a column that says where each figure comes from. signoff marks the transistor rows "met on the schematic", because signoff/suislew.toml names no layout of its own; the core in those decks is the extracted one, as each run's cells.spice says (`* core, extracted by Magic`), so the table reads "met" with the source beside it. "Extracted core" means the core as Magic extracts it from layout/core.tcl (capacitance only), with the counter, the drivers and the package as schematics. The worst value is taken over tt, ss_cold and ff_hot, and over five mismatch seeds for the mismatch rows (at tt, and at ss_cold for the two rows named so). In that run signoff/core.toml ended SIGNOFF PASS and every row of signoff/suislew.toml was met, including the two mismatch rows at ss_cold, which still stood in signoff/pending from run slew-ss-mm on the core of commit d62133d, whose seeds drew other counts, so signoff failed the stale list. Commit 26c7bba removed them, and its run (run sign-off-26c7bba) ended SIGNOFF PASS for both configurations. signoff/core.toml holds the ground trip between 0.45 and 0.75 V at every corner and within 0.025 V of 0.6 V at tt (rows trip_centre_low and trip_centre_high, 0.575 and 0.625 V pulses), which catches both planted size slips of the ground sensor. What is open is listed in signoff/pending: the goal for the ring's lock to the stimulus, whose widest tread is 0 % at tt, 5 % at ss_cold and 0 % at ff_hot by the fitted ratio (run sweep-ratio-4) against at most 2 %.
+The datasheet (doc/datasheet.md) describes the monitor for its users: operation, pins, operating conditions, the model, how to choose the sequencer's settings, and the curves. The table below is spec/table.md of the sign-off run of commit 7e2ab0b (run sign-off-7e2ab0b in doc/runs.md: `.ci/run`, which runs `make test`, in a clean clone beside the project with an empty HOME), with a column that says where each figure comes from. signoff marks the transistor rows "met on the schematic", because signoff/suislew.toml names no layout of its own; the core in those decks is the extracted one, as each run's cells.spice says (`* core, extracted by Magic`), so the table reads "met" with the source beside it. "Extracted core" means the core as Magic extracts it from layout/core.tcl (capacitance only), with the counter, the drivers and the package as schematics. In every bench the monitor's ground, like its supply, is on its own package pin. The worst value is taken over tt, ss_cold and ff_hot, and over five mismatch seeds for the mismatch rows (at tt, and at ss_cold for the two rows named so). The run ended SIGNOFF PASS for both configurations. signoff/core.toml holds the ground trip between 0.45 and 0.75 V at every corner and within 0.025 V of 0.6 V at tt (rows trip_centre_low and trip_centre_high, 0.575 and 0.625 V pulses), which catches both planted size slips of the ground sensor. What is open is listed in signoff/pending: the goal for the ring's lock to the stimulus, whose widest tread is 0 % at tt, 5 % at ss_cold and 0 % at ff_hot by the fitted ratio (run sweep-ratio-4) against at most 2 %.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -77,11 +77,11 @@ The datasheet (doc/datasheet.md) describes the monitor for its users: operation,
 | idle count less the count at nominal slew | at least 20 | 109 | counts | ss_cold | 109 | 153 | met | extracted core |
 | count at 100 % slew less count at 90 %, and at 110 % less at 100 % | at least 1 | 1 | counts | ss_cold | 1 | 7 | met | extracted core |
 | count at 110 % slew less count at 90 % | at least 3 | 3 | counts | ss_cold | 3 | 14 | met | extracted core |
-| count moved by 200 ps ground pulses of 0.3 V, one per stimulus edge | at most 1 | 0 | counts | tt | 0 | 0 | met | extracted core |
+| count moved by 200 ps ground pulses of 0.3 V, one per stimulus edge | at most 1 | 1 | counts | ff_hot | 0 | 1 | met | extracted core |
 | idle count less the count under 200 ps ground pulses of 0.9 V | at least 3 | 170 | counts | ss_cold | 170 | 350 | met | extracted core |
-| count moved by ten drivers switching on 0.2 nH | at most 1 | 0 | counts | tt lb=0.2n | 0 | 0 | met | extracted core |
+| count moved by ten drivers switching on 0.2 nH | at most 1 | 1 | counts | ff_hot lb=0.2n | 0 | 1 | met | extracted core |
 | idle count less the count with ten drivers switching on 1.0 nH | at least 3 | 265 | counts | tt lb=1n | 265 | 265 | met | extracted core |
-| average monitor supply current during a slew count, drivers excluded | at most 0.5 | 0.44714 | mA | tt | 0.44714 | 0.44714 | met | extracted core |
+| average monitor supply current during a slew count, drivers excluded | at most 0.5 | 0.44707 | mA | tt | 0.44707 | 0.44707 | met | extracted core |
 | model count less transistor count at nominal slew, over the larger of 3 % of the transistor count and 2 counts | at most 1 | 0.5 |  | ss_cold | 0.1754 | 0.5 | met | model against extracted core |
 | count moved by a 5 % slew change in a 300 ns window | at least 1 | 1 | counts | tt | 1 | 2 | met (stretch) | extracted core |
 | whole circuit with the sequencer: counts captured and verdicts as expected, 1.0 nH | at least 1 | 1 |  | tt lb=1n | 1 | 1 | met | extracted core |
@@ -96,6 +96,7 @@ The datasheet (doc/datasheet.md) describes the monitor for its users: operation,
 | worst setup slack, slow and fast corners | at least 0 | 0.93 | ns | tt | 0.93 | 0.93 | met | routed sequencer, sky130hd |
 | worst hold slack, slow and fast corners | at least 0 | 0.136 | ns | tt | 0.136 | 0.136 | met | routed sequencer, sky130hd |
 | routing violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met | routed sequencer, sky130hd |
+| count moved by 200 ps ground pulses of 0.3 V, whole monitor with kit cells at its pins and its ground on its package pin | at most 1 | 1 | counts | ff_hot | 0 | 1 | met | extracted core |
 | counter read less the clock pin count, whole monitor, one nominal slew window and six run-fall windows | at most 0 | 0 | counts | tt | 0 | 0 | met | extracted core |
 | largest read less the smallest, run falling at six moments across stage 1's falling edge | at most 1 | 1 | counts | tt | 1 | 1 | met | extracted core |
 | 512 pulses at 1.5 times the fastest idle ring rate counted exactly | at least 1 | 1 |  | tt | 1 | 1 | met | schematic (counter) |

@@ -82,7 +82,7 @@ Every driver input is driven by one square-wave source through 50 Ω, with 50 ps
 
 ## Results
 
-The table is spec/table.md of the sign-off run of commit c268c51 (run sign-off-c268c51 in doc/runs.md: `.ci/run`, which runs `make test`, in a clean clone beside the project with an empty HOME), with a column that says where each figure comes from. signoff marks the transistor rows "met on the schematic", because signoff/suislew.toml names no layout of its own; the core in those decks is the extracted one, as each run's cells.spice says (`* core, extracted by Magic`), so the table reads "met" with the source beside it. "Extracted core" means the core as Magic extracts it from layout/core.tcl (capacitance only), with the counter, the drivers and the package as schematics. The worst value is taken over tt, ss_cold and ff_hot, and over five mismatch seeds for the mismatch rows (at tt, and at ss_cold for the two rows named so). In that run every row was met, and the next run, with the list of open items brought up to date, ended SIGNOFF PASS (run sign-off-26c7bba). signoff/core.toml checks the drawn core alone: DRC, LVS, ring cycles, the ground trip between 0.45 and 0.75 V at every corner, and the trip within 0.025 V of 0.6 V at tt (0.575 V pulses move no count and 0.625 V pulses stop the ring). It ended SIGNOFF PASS as well.
+The table is spec/table.md of the sign-off run of commit 7e2ab0b (run sign-off-7e2ab0b in doc/runs.md: `.ci/run`, which runs `make test`, in a clean clone beside the project with an empty HOME), with a column that says where each figure comes from. signoff marks the transistor rows "met on the schematic", because signoff/suislew.toml names no layout of its own; the core in those decks is the extracted one, as each run's cells.spice says (`* core, extracted by Magic`), so the table reads "met" with the source beside it. "Extracted core" means the core as Magic extracts it from layout/core.tcl (capacitance only), with the counter, the drivers and the package as schematics. The monitor's ground, like its supply, is on its own package pin. The worst value is taken over tt, ss_cold and ff_hot, and over five mismatch seeds for the mismatch rows (at tt, and at ss_cold for the two rows named so). The run ended SIGNOFF PASS. signoff/core.toml checks the drawn core alone: DRC, LVS, ring cycles, the ground trip between 0.45 and 0.75 V at every corner, and the trip within 0.025 V of 0.6 V at tt (0.575 V pulses move no count and 0.625 V pulses stop the ring). It ended SIGNOFF PASS as well.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -91,11 +91,11 @@ The table is spec/table.md of the sign-off run of commit c268c51 (run sign-off-c
 | idle count less the count at nominal slew | at least 20 | 109 | counts | ss_cold | 109 | 153 | met | extracted core |
 | count at 100 % slew less count at 90 %, and at 110 % less at 100 % | at least 1 | 1 | counts | ss_cold | 1 | 7 | met | extracted core |
 | count at 110 % slew less count at 90 % | at least 3 | 3 | counts | ss_cold | 3 | 14 | met | extracted core |
-| count moved by 200 ps ground pulses of 0.3 V, one per stimulus edge | at most 1 | 0 | counts | tt | 0 | 0 | met | extracted core |
+| count moved by 200 ps ground pulses of 0.3 V, one per stimulus edge | at most 1 | 1 | counts | ff_hot | 0 | 1 | met | extracted core |
 | idle count less the count under 200 ps ground pulses of 0.9 V | at least 3 | 170 | counts | ss_cold | 170 | 350 | met | extracted core |
-| count moved by ten drivers switching on 0.2 nH | at most 1 | 0 | counts | tt lb=0.2n | 0 | 0 | met | extracted core |
+| count moved by ten drivers switching on 0.2 nH | at most 1 | 1 | counts | ff_hot lb=0.2n | 0 | 1 | met | extracted core |
 | idle count less the count with ten drivers switching on 1.0 nH | at least 3 | 265 | counts | tt lb=1n | 265 | 265 | met | extracted core |
-| average monitor supply current during a slew count, drivers excluded | at most 0.5 | 0.44714 | mA | tt | 0.44714 | 0.44714 | met | extracted core |
+| average monitor supply current during a slew count, drivers excluded | at most 0.5 | 0.44707 | mA | tt | 0.44707 | 0.44707 | met | extracted core |
 | model count less transistor count at nominal slew, over the larger of 3 % of the transistor count and 2 counts | at most 1 | 0.5 |  | ss_cold | 0.1754 | 0.5 | met | model against extracted core |
 | count moved by a 5 % slew change in a 300 ns window | at least 1 | 1 | counts | tt | 1 | 2 | met (stretch) | extracted core |
 | whole circuit with the sequencer: counts captured and verdicts as expected, 1.0 nH | at least 1 | 1 |  | tt lb=1n | 1 | 1 | met | extracted core |
@@ -110,6 +110,7 @@ The table is spec/table.md of the sign-off run of commit c268c51 (run sign-off-c
 | worst setup slack, slow and fast corners | at least 0 | 0.93 | ns | tt | 0.93 | 0.93 | met | routed sequencer, sky130hd |
 | worst hold slack, slow and fast corners | at least 0 | 0.136 | ns | tt | 0.136 | 0.136 | met | routed sequencer, sky130hd |
 | routing violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met | routed sequencer, sky130hd |
+| count moved by 200 ps ground pulses of 0.3 V, whole monitor with kit cells at its pins and its ground on its package pin | at most 1 | 1 | counts | ff_hot | 0 | 1 | met | extracted core |
 | counter read less the clock pin count, whole monitor, one nominal slew window and six run-fall windows | at most 0 | 0 | counts | tt | 0 | 0 | met | extracted core |
 | largest read less the smallest, run falling at six moments across stage 1's falling edge | at most 1 | 1 | counts | tt | 1 | 1 | met | extracted core |
 | 512 pulses at 1.5 times the fastest idle ring rate counted exactly | at least 1 | 1 |  | tt | 1 | 1 | met | schematic (counter) |
@@ -131,13 +132,13 @@ These limits hold at tt (1.8 V, 27 °C), ss_cold (1.62 V, −40 °C) and ff_hot 
 | Drop of the count at nominal slew | at least 20 | ss_cold, 109 |
 | Count step from 90 to 100 % and from 100 to 110 % slew | at least 1 | ss_cold, 1 |
 | Count spread from 90 to 110 % slew | at least 3 | ss_cold, 3 |
-| Count moved by 0.3 V ground pulses | at most 1 | 0 at every corner |
+| Count moved by 0.3 V ground pulses | at most 1 | ff_hot, 1 |
 | Count moved by 0.9 V ground pulses | at least 3 | ss_cold, 170 |
 | Trip of 200 ps ground pulse trains | 0.45 to 0.75 V | 0.70 V at ss_cold, 0.50 V at ff_hot |
-| Count moved by ten drivers on 0.2 nH | at most 1 | 0 at every corner |
+| Count moved by ten drivers on 0.2 nH | at most 1 | ff_hot, 1 |
 | Model count against transistors at nominal slew | within 3 % or 2 counts | ss_cold, 0.5 of the allowance |
 
-The monitor's current (0.447 mA against at most 0.5 mA), the 1.0 nH bounce, the trip's centre (between 0.575 and 0.625 V) and the 5 % step in 300 ns are specified at tt only.
+The monitor's current (0.447 mA against at most 0.5 mA, run sign-off-7e2ab0b), the 1.0 nH bounce, the trip's centre (between 0.575 and 0.625 V) and the 5 % step in 300 ns are specified at tt only.
 
 ## Model
 
@@ -150,15 +151,15 @@ The model bench (benches/model.py, bench `model`) fits the parameters at each co
 - V_TRIP by bisection, to 5 mV, of the amplitude at which one 200 ps pulse first drives vgn below VDD/2 on the ground sensor alone, loaded by the fifteen ground-pair gates and by the drawn wiring of vgn, vgp and sense.
 - T_GROUND_NS from four isolated 0.9 V pulses on the core in ground mode, each pulse's lost time less its time above V_TRIP.
 
-The figures are those of the model bench in the sign-off run of the Results table (run sign-off-c268c51), equal to those of run model-bursts8. The transistor figures are from the extracted core, with the driver, the first counter flip-flop and the package as schematics. V_TRIP is from the ground sensor's schematic with the extracted wiring as load.
+The figures are those of the model bench in the sign-off run of the Results table (run sign-off-7e2ab0b), with the monitor's ground on its package pin. The transistor figures are from the extracted core, with the driver, the first counter flip-flop and the package as schematics. V_TRIP is from the ground sensor's schematic with the extracted wiring as load.
 
 | Figure | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| F0_MHZ | 519.80 | 332.81 | 685.15 | MHz |
-| T_FIXED_NS | 0.339 | 0.339 | 0.267 | ns |
-| K_TRAVEL | 0.410 | 0.612 | 0.489 | |
+| F0_MHZ | 519.64 | 332.79 | 685.19 | MHz |
+| T_FIXED_NS | 0.342 | 0.339 | 0.268 | ns |
+| K_TRAVEL | 0.405 | 0.611 | 0.488 | |
 | V_TRIP | 0.701 | 0.796 | 0.570 | V |
-| T_GROUND_NS | 9.12 | 16.03 | 6.80 | ns |
+| T_GROUND_NS | 9.12 | 16.03 | 6.83 | ns |
 | pad 10 to 90 % time, nominal slew window | 0.529 | 0.692 | 0.499 | ns |
 | idle count, model | 260 | 167 | 343 | counts |
 | count at nominal slew, model | 135 | 57 | 191 | counts |
@@ -193,4 +194,4 @@ Pulse trains below the trip leave the count at its idle value. Above the trip th
 
 ![Layout of the core](core_layout.png)
 
-The core is drawn in Magic by layout/core.tcl (`make layout`, picture by `make layout-png`): the two sensors on the left, and the ring in two rows on a shared gnd rail, its devices painted without guard rings and its control straps in bands of their own beside and over the rails, with the clock tap at the right end.
+The core is drawn in Magic by layout/core.tcl (`make layout`, picture by `make layout-png`): the two sensors on the left, and the ring in two rows on a shared vss rail, its devices painted without guard rings and its control straps in bands of their own beside and over the rails, with the clock tap at the right end.

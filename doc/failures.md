@@ -32,7 +32,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   - 7o, inverter nMOS 0.8 um: −3 and −21, −6 and −23 ps; landed −2 and −17, +5 and −32 ps.
   - 7p, inverter nMOS 0.96 um: −3 and −1, −7 and +7, −12 and +4 ps; landed −3 and +5, +3 and −2 ps at tt and ss_cold. Attempt 7 then raises the inverter pMOS to 3.8 um.
 - **Lock measured by the fitted rate.** On the extracted core of commit 37496d5 the ring runs at exactly 2/3 of the stimulus rate from 94 to 108 % slew at tt and at 1/3 from 104 to 114 % at ss_cold, widest treads of 14 and 10 % against at most 2 % (runs sweep-ratio-tt and sweep-ratio-ss_cold). With attempt 4 the ring steps through locks of small width across the sweep instead: widest treads of 5 % at tt (87 to 92 %, 3 % nearer nominal) and 10 % at ss_cold (91 to 101 %), still against at most 2 % (run sweep-ratio-2). After the attempts recorded above the lock stays open in signoff/pending. Diagnostics at ss_cold (runs freeze-ss, freeze-ss-edge, freeze-ss-skew, xfreeze-ss, sensor-feedback and a6-replay): the ring, schematic or drawn, keeps its phase under ideal straps (widest tread 1 %), but vsp lagging vsn by 25 ps gives 5 %. The ring does not act back on the sensor, and attempt 6's strap pulses replayed onto the ring give its treads again, so the lock follows from the strap pulses alone. Their mid-rail timing does not settle it: the exact complement of vsn as vsp gives 3 %, and sharp pulses at the same crossings 11 %. No rule for a strap pulse that keeps the tread within 2 % has been found.
-- **Stage 1 ran on into a freeze further than the others.** With the pairs at the inverter widths the phase response at ss_cold spread over 24.1 ps, with a dip to 3.4 ps and a peak of 27.5 ps near phase 0.9 (run phase-1). The run nMOS between stage 1's inverter and its pairs left a stack node of its own there; shorting it gave 13.0 ps (run phase-stage1). The run nMOS now stands below the pairs, between their sources and gnd, and the keeper's series pMOS at n1, which gives 14.6, 12.3 and 12.2 ps at ss_cold, tt and ff_hot (run phase-2).
+- **Stage 1 ran on into a freeze further than the others.** With the pairs at the inverter widths the phase response at ss_cold spread over 24.1 ps, with a dip to 3.4 ps and a peak of 27.5 ps near phase 0.9 (run phase-1). The run nMOS between stage 1's inverter and its pairs left a stack node of its own there; shorting it gave 13.0 ps (run phase-stage1). The run nMOS now stands below the pairs, between their sources and vss, and the keeper's series pMOS at n1, which gives 14.6, 12.3 and 12.2 ps at ss_cold, tt and ff_hot (run phase-2).
 - **Lock after the compact ring (attempt 8, open at the goal).** Commit d62133d: the ring redrawn compactly (0.80 of its schematic's count at ss_cold and 0.81 at tt, run layout-stage1), pairs at the inverter widths, stage 1's run nMOS below its pairs (runs phase-1, phase-stage1), matched straps (runs straps-compact, strap-trim) and the dither on bit 3 (run dither-sch-ss; on the drawn core without it the widest tread at ss_cold is 9 %, run sweep-nodither-ss). Widest tread 0 % at tt, 5 % at ss_cold (102 to 107 %, ratio 0.2679) and 0 % at ff_hot (run sweep-ratio-4), so no tread exceeds the 5 % between neighbouring slew points, but ss_cold misses the 2 % goal; 0.446 mA in the slew window at tt (run current-compact). At ss_cold the ratio moves only 0.0009 for each 1 % of slew against 0.0022 at tt, because the long freeze window hardly shortens above nominal slew (760, 759 and 757 ps at 90, 100 and 110 %, run straps-scale), so the flat stretch there is the sensor's, not only the ring's. A stronger vsn-path inverter nMOS shortened both windows by 75 ps without changing that, and left vsp 84 ps late at the end of each freeze (run straps-scale).
 - **Freeze-path changes on the schematic ring alone (attempts, not landed).** Under ideal freeze pulses the committed ring holds 4/3 over 3.25 % of freeze length (runs freeze and freeze-fine). The keeper in series with a run-gated pMOS cuts that to 1.25 %, a minimum inverter before the tap Schmitt leaves 3/2 over 1.75 %, and both together 3/2 over 1.5 % (runs freeze-keeper, freeze-buffer, freeze-both, freeze-fine). None was tried with the real sensor or on the drawn core.
 - **Slew step lost in mismatch samples.** In run sign-off-354099e three of the five tt seeds left one slew step at 0 (seed 2 at 90 and 100 %, seeds 3 and 4 at 100 and 110 %), while the nominal part stepped by 6 and 5. The cause is the lock above, whose edge a seed's mismatch moves across 90 or 110 %. The solver setting is not the cause (run bs_samples). With the ring and straps of attempt 4 the five seeds step by 3 to 8 (run slew_mm_b), and the row is met.
@@ -107,6 +107,11 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Sensor faults not caught by the trip rows.** With the weak pull-up of commit 6b9fe94 both planted size slips were moved from the monitor's pulses_high to the core's short trip rows, and the patches were written again for the new lines: ground_nor_pullup_wide is now the upper pull-up typed w=4.2 in place of 0.42. Neither is caught (run core-signoff-4): 0.75 V pulses still stop the ring for the whole 100 ns window at every corner (shift 44, 29 and 57 at tt, ss_cold and ff_hot) and 0.45 V pulses move no count. Against a weak pull-up the trip follows the gndi nMOS only weakly, so a tenfold weaker nMOS raises it by 0.05 to 0.15 V, and a tenfold wider upper pull-up, still in series with the narrow gndi pMOS, by 0.025 to 0.05 V (sensor deck of run trip-sizing). Both stay in as listed misses in signoff/pending; a slip that moves the trip past 0.45 or 0.75 V has not been found. The rows trip_centre_low and trip_centre_high, which hold the trip at tt between 0.55 and 0.65 V as the plan centres it at 0.6 V, catch the gndi nMOS slip (0.65 V pulses move 1 count of 39, against 39 without it, run trip-centre), and it is now aimed at trip_centre_high (run core-signoff-6). The pull-up slip leaves the trip at tt below 0.65 V and stayed a listed miss. A 0.01 V sweep at tt then put the trip at 0.61 V and the pull-up slip's at 0.64 V (run trip-fine). The centre rows now hold the trip at tt within 0.025 V of 0.6 V (0.575 and 0.625 V), and both slips are caught by trip_centre_high (runs trip-fine and core-signoff-7).
 
 - **A sensor size slip that the trip rows catch.** Four size slips of circuits/ground_sensor.spice were tried on copies of commit ff8e5dc, each with the core drawn again (run restore-slips). The restoring nMOS (xmnr) at l=3.0 in place of 0.3 and the restoring pMOS (xmpr) at l=1.5 in place of 0.15 left both trip rows as without the slip. The gndi nMOS (xmn1) at w=240.0 in place of 24.0 failed trip_low at every corner, but it also froze the ring in part without any pulse (idle 30, 11 and 47 at tt, ss_cold and ff_hot against 44, 29 and 57), so it was not planted. The restoring pMOS at w=40.0 in place of 4.0 lets 0.45 V pulses take 5 of 58 counts at ff_hot and keeps DRC, LVS and ring_cycles (142 at ss_cold) as they were. It is planted as ground_restore_wide, aimed at trip_low, and run core-signoff-5 catches it.
+
+- **Monitor ground never on its package net.** Every subcircuit of the IP, the drawn core's label and the core's port list named the ground port gnd, which ngspice joins to its global ground inside a subcircuit as well. The monitor's gndc pin and its package therefore reached nothing inside the monitor, and every bench ran the monitor on an ideal ground. The port is vss now, with LVS and DRC of the core clean (run sign-off-7e2ab0b).
+- **0.3 V trains seemed to move the whole monitor's count at ff_hot.** With the ground on its package, the whole monitor with kit cells at its pins (benches/pulses_monitor.sp, 0.3 V trains through 1 Ω) counted 341 idle and 343 under the trains under the pure trapezoidal rule at 20 ps (run pulses-monitor-trap), and 343 and 344 with the counting benches' solver (run pulses-monitor-xmu). The trains ring the ground pin's package, the ringing holds the time step short, and shorter steps integrate the ring faster. With the step held at 5 ps both windows give the same ring rate within 0.001 % (run pulses-step), so the circuit was left as it is.
+  - Attempt 1 (not kept): 3 pF from vddc to gndc in the bench. The trains still raised the ring rate by 0.60 %, against 0.55 % without it (run pulses-step), as the move is not a supply effect.
+  - The bench uses the counting solver, whose bias in the same deck is 0.15 % of the ring rate, under half a count.
 
 ## Layout
 

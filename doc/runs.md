@@ -154,6 +154,10 @@ Every figure quoted in the documents names one of these runs. Their folders unde
 | crossings-compact | `make -j6 crossings CROSSINGS_NAME=crossings-compact` at commit 5511896, the slew run at ff_hot again at commit 876b96f after it was stopped by mistake | doc/crossings.txt: every row met at ss_cold with 1.98 V and ff_hot with 1.62 V; slew idle 264 and 260, drop 113 and 149, steps 5 and 4, 6 and 5; pulses shift the count by 0 below the trip and stop the ring above it; the trip's own idle 54 at both |
 | function-compact | `signoff sim signoff/suislew.toml function --corner C` at one point each at commit 5511896: ss_cold on 0.2 nH, tt on 1.0 nH, and tt's slow-edge case (`--at slew_scale=0.9 --at slew_range=1 --at slew_only=1`) | ss_cold: idle 166, slew 58, ground 166, fail_slew raised on the nominal part, because its ratio, 568 of 1024, lay above the wide range's 520 (now 640); tt on 1.0 nH: idle 259, slew 134, ground 0, fail_ground raised, correct; slow edge: idle 259, slew 129, fail_slew raised, correct (with the nominal range of 277 to 306 then set, which the nominal part would also have left; now 425 to 443) |
 | sweep-nodither-ss | the slew sweep at ss_cold on the extracted core (`signoff sim signoff/suislew.toml sweep_slew --corner ss_cold -j 2 --at scale=0.86,...,1.14`) in a scratch copy of commit 26c7bba whose sweep deck ties the core's dither pin to gndc, the counter's low bits still in place; fitted as `make sweep-slew-record` does | widest tread 9 %, 3/11 from 97 to 106 %, and 7 % at 4/15 from 88 to 95 %; counts 46 to 48 from 88 to 114 %; against 5 % with the dither running (run sweep-ratio-4), so the dither is kept; 2057 CPU s |
+| pulses-monitor-trap | `signoff sim signoff/suislew.toml pulses_monitor --corner ff_hot -j 1` with the monitor's ground port renamed (commit 7e2ab0b), in a copy whose deck ran the pure trapezoidal rule (`.option klu` in place of benches/solver.spice) and a third window of 0.9 V trains | idle 341, 343 under 0.3 V trains, a move of 2 against at most 1; gndc peaks 1.8 and 8.5 mV; the idle window took 6 and the 0.3 V window 15 minutes of wall time while five other runs shared the machine; stopped in its 0.9 V window |
+| pulses-monitor-xmu | the same deck with benches/solver.spice | idle 343, 344 under 0.3 V trains; gndc peaks 1.7 and 6.8 mV |
+| pulses-step | the deck of run pulses-monitor-trap cut to one 240 ns window at ff_hot (run high from 20 ns), idle and under 0.3 V trains, plain ngspice on copies of its run folder; the ring's rate fitted from 40 to 239 ns by `ratio.py point`, in stimulus periods | idle and under the trains: pure trapezoidal rule at 20 ps 1.56604 and 1.57472 (+0.55 %); benches/solver.spice at 20 ps 1.57657 and 1.57889 (+0.15 %); pure rule at 5 ps 1.58280 and 1.58281 (+0.001 %), with reltol 1e-4 1.58282 and 1.58311 (+0.02 %); gear 2 at 5 ps 1.57946 and 1.57956 (+0.007 %), at 20 ps 1.54652 and 1.55398 (+0.48 %); solver.spice at 5 ps 1.58563 both. Pure rule at 20 ps, under the trains: 1.57404 with 3 pF from vddc to gndc (idle 1.56455, +0.60 %), 1.57920 with the control buffers on the monitor's supply, 1.57585 with the pad's 50 Ω to gndc, and 1.56613 with the monitor's ground pin at 1 pH (+0.006 %). vddc less gndc carries 0.01 to 0.08 mV at the trains' first five harmonics |
+| pulses-monitor-ffcold | `signoff sim signoff/suislew.toml pulses_monitor --corner ff_hot --at temp=-40 --samples 0 -j 1` at commit 7e2ab0b: ff, 1.98 V, −40 °C | idle 370, 370 under 0.3 V trains, pulses_low_monitor met; gndc peaks 2.4 and 7.0 mV; 1230 CPU s, part of it niced beside a sign-off run |
 
 ### Wiring by net class
 
@@ -227,6 +231,7 @@ These runs take rtl/sequencer.sv through OpenROAD-flow-scripts on sky130hd with 
 | sign-off-c3e37b5 | `.ci/run` (`make test`) in a clean clone of commit c3e37b5 beside the project (so that signoff compares the locked limits) with an empty HOME | exit 0. signoff/core.toml: SIGNOFF PASS, DRC clean, LVS matched, ring_cycles, trip_low, trip_high, trip_centre_low and trip_centre_high met, 6 of 6 faults caught (both ground sensor size slips by trip_centre_high). signoff/suislew.toml: SIGNOFF PASS, lock compared, 28 of 28 spec items met with the figures of run sign-off-e2414e3, both faults caught. 143 CPU minutes (137 and 6), 1525 s of sign-off, 1573 s for the whole `.ci/run` (doc/runtime.md) |
 | sign-off-c268c51 | `.ci/run` (`make test`) in a clean clone of commit c268c51 beside the project with an empty HOME | exit 2. signoff/core.toml: SIGNOFF PASS, DRC clean, LVS matched, ring_cycles, trip and trip-centre rows met, every fault caught. signoff/suislew.toml: lock compared, 33 of 35 spec items passed; every row met, and the two items that failed were the pending rows slew_order_mismatch_ss and slew_spread_mismatch_ss, under which nothing failed (seeds 1 to 5 at ss_cold counted 65, 67 and 70; 0, 57 and 58; 60, 62 and 63; 58, 63 and 65; 61, 64 and 66 at 90, 100 and 110 %, against the other counts of run slew-ss-mm on the core of commit d62133d); both faults caught. 230 CPU minutes (219 and 11), 2236 s of sign-off (doc/runtime.md) |
 | sign-off-26c7bba | `.ci/run` (`make test`) in a clean clone of commit 26c7bba beside the project with an empty HOME, with the 2-job sweep of run sweep-nodither-ss sharing the machine for its first 20 minutes | exit 0. signoff/core.toml: SIGNOFF PASS, 6 of 6 spec items, 6 of 6 faults. signoff/suislew.toml: SIGNOFF PASS, lock compared, 33 of 33 spec items, both faults caught; signoff/pending holds the item sweep_slew alone. 228 CPU minutes (217 and 11), 2378 s of sign-off |
+| sign-off-7e2ab0b | `.ci/run` (`make test`) in a clean clone of commit 7e2ab0b beside the project with an empty HOME, the monitor's ground port renamed vss | exit 0. signoff/core.toml: SIGNOFF PASS, DRC clean, LVS matched, every row met, every fault caught. signoff/suislew.toml: SIGNOFF PASS, 34 of 34 rows met, both faults caught, signoff/pending holding the lock goal alone. With the ground on its package, pulses_low moves by 1 at ff_hot (350 to 351) and bounce_short by 1 at ff_hot (348 to 349); pulses_low_monitor moves by 0, 0 and 1 at tt, ss_cold and ff_hot (260, 167 and 343 idle); the slew counts are those of run sign-off-c268c51; monitor_current 0.44707 mA. 626 CPU minutes and 6105 s of sign-off, with up to six other runs sharing the machine for most of its first 80 minutes (doc/runtime.md) |
 | a6-replay | scratch decks outside the repository at ss_cold. First the deck of run sweep-ratio-2-ss_cold with the extracted core of commit 2e3e5ed (attempt 6) and run held low, 30 ns at a 2 ps step, at s from 0.90 to 1.10 in steps of 0.01, writing vsn and vsp; then one period of those straps (from 20.7 ns, every 4 ps) repeated as voltage sources onto the straps of the extracted ring of run xfreeze-ss (deck (a)), fitted by `benches/ratio.py sweep` from 100 to 400 ns: as recorded, with vsp replaced by VDD less vsn, with both replaced by 20 ps complementary pulses at vsn's mid-rail crossings, and with vsn averaged over 100 ps and vsp its complement | as recorded: 4/15 from 92 to 97 % and 3/11 from 99 to 107 %, widest tread 8 %, the treads of run sweep-ratio-3-ss_cold (4/15 from 92 to 98 %, 3/11 from 100 to 107 %), so the lock of attempt 6 follows from its strap pulses alone. vsp as VDD less vsn: widest 3 % (3/11 from 92 to 95 %). Sharp pulses at vsn's crossings: 1/3 from 99 to 110 %, 11 %. vsn averaged over 100 ps: widest 7 % (3/11 from 95 to 102 %), the ratio moving 0.0012 per point between treads against 0.0023 as recorded. About 10 CPU s for each sensor run and 30 to 60 for each replay |
 
 ## Strap drivers
