@@ -37,8 +37,8 @@ xstart_buffer start_pin 0 0 vdd vdd start sky130_fd_sc_hd__buf_1
 * A static register setting: high selects the slew range set for the nominal part at tt
 * (the nominal_slew_min and nominal_slew_max arguments below), low the wide default range.
 * The nominal range lies midway between the nominal drop and the drops at 90 and 110 %
-* slew of the slew bench at tt on the extracted core (idle 260, counts 129, 134 and 138,
-* run slew-tt-mm), in 1/1024 of the idle count after the 16-count offset: 453, 433 and 418.
+* slew of the slew bench at tt on the extracted core (idle 260, counts 153, 157 and 160,
+* run slew-sensor-tt), in 1/1024 of the idle count after the 16-count offset: 358, 342 and 330.
 vrange nominal_range 0 {slew_range*vdd}
 
 * WINDOWS
@@ -57,7 +57,7 @@ acosim [clk_d rst_n_d start_d nominal_range_d slew_only_d q9_d q8_d q7_d q6_d q5
 + [slew_en_d ground_en_d run_d preset_d toggle_monitored_d toggle_all_d done_d invalid_d fail_slew_d fail_ground_d]
 + sequencer
 .model sequencer d_cosim simulation="ivlng" delay=352.5p
-+ sim_args=["$ROOT/build/cosim/sequencer_cosim.vvp" "+nominal_slew_min=425" "+nominal_slew_max=443"]
++ sim_args=["$ROOT/build/cosim/sequencer_cosim.vvp" "+nominal_slew_min=336" "+nominal_slew_max=350"]
 
 * BRIDGES
 * The adc bridges are bare thresholds at VDD/2. The dac bridges ramp in 60 ps,

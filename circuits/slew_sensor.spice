@@ -1,14 +1,37 @@
 * Slew sensor: Schmitt window with NAND and NOR edge gates
 .subckt slew_sensor pad slew_en vsn vsp vdd vss
-xschmitt pad sch vdd vss schmitt
+* SCHMITT TRIGGER, inverting
+* Input devices at twice the ring tap's Schmitt, so that at ss_cold it trips sooner in the flat
+* top and bottom of the slow pad edge (0.84 VDD rising, 0.04 VDD falling, run sensor-probe),
+* where the window's end still moves with slew. The feedback devices stay at the tap's widths:
+* their current flows through every pad edge, and at twice the width the slew window drew
+* 0.511 mA (run sensor-current).
+xmsn1 x pad vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmsn2 sco pad x vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* lifts x while sco is high, sets VT+ with xmsn1
+xmsn3 vdd sco x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmsp1 y pad vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xmsp2 sco pad y vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+* pulls y down while sco is low, sets VT- with xmsp1
+xmsp3 vss sco y vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* SCHMITT BUFFER
+* A minimum inverter is the Schmitt's only load, so it regenerates fast; the second inverter
+* drives the window gates' 11 um of gate and their wiring with sharp edges, so each window ends
+* soon after the Schmitt trips rather than after a slow sch swing.
+xmps1 scb sco vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmns1 scb sco vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmps2 sch scb vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmns2 sch scb vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * RISE WINDOW, NAND low while pad is between 0.35 VDD and VT+
-* wide series nMOS against a narrow pMOS pulls the threshold down to 0.35 VDD
-xmna1 rise pad na vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmna2 na sch vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* wide series nMOS against a narrow pMOS pulls the threshold down to 0.35 VDD; the pad's device
+* sits next to vss
+xmna1 rise sch na vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmna2 na pad vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmpa1 rise pad vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * the Schmitt-side devices end each window and do not set a threshold, so they are strong
-xmpa2 rise sch vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpa2 rise sch vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * FALL WINDOW, NOR high while pad is between 0.65 VDD and VT-
 * wide series pMOS against a narrow nMOS lifts the threshold to 0.65 VDD

@@ -152,3 +152,8 @@ The plan of suislew was reviewed before any design work by reviewers who had no 
      - high
      - Port renamed vss in every subcircuit and the drawn label.
      - run sign-off-7e2ab0b; pulses_low_monitor; run pulses-step.
+   * - R26
+     - At ss_cold a 10 % slew step moved the count by one or two, so the stimulus phase tied two counts.
+     - high
+     - Schmitt inputs widened, buffered into the window gates.
+     - phase rows at ss_cold; run sensor-f.

@@ -412,7 +412,8 @@ proc block {name spec} {
 # Inner nodes are brought into the gate channel past the gate contacts, like the ring, and
 # each jumper stands beside the device that drives its net, to keep the nodes short.
 set slew_pmos {
-    {schmitt xmp1 1 vdd pad y} {schmitt xmp2 1 y pad sch 1} {schmitt xmp3 1 y sch vss}
+    {slew_sensor xmsp1 1 vdd pad y} {slew_sensor xmsp2 1 y pad sco 1} {slew_sensor xmsp3 1 y sco vss}
+    {slew_sensor xmps1 1 vdd sco scb 1} {slew_sensor xmps2 1 vdd scb sch 1}
     {slew_sensor xmpa1 1 vdd pad rise 1} {slew_sensor xmpa2 1 vdd sch rise 1}
     {slew_sensor xmpo1 2 vdd pad no} {slew_sensor xmpo2 2 no sch fall 1}
     {slew_sensor xmpf 1 vdd fall fallb 1}
@@ -421,15 +422,16 @@ set slew_pmos {
     {slew_sensor xmpn 2 vdd vsn_in vsn} {slew_sensor xmpp 2 vdd vsp_in vsp}
 }
 set slew_nmos {
-    {schmitt xmn1 1 vss pad x} {schmitt xmn2 1 x pad sch 1} {schmitt xmn3 1 x sch vdd}
-    {slew_sensor xmna1 1 na pad rise 1} {slew_sensor xmna2 1 vss sch na}
+    {slew_sensor xmsn1 1 vss pad x} {slew_sensor xmsn2 1 x pad sco 1} {slew_sensor xmsn3 1 x sco vdd}
+    {slew_sensor xmns1 1 vss sco scb 1} {slew_sensor xmns2 1 vss scb sch 1}
+    {slew_sensor xmna1 1 na sch rise 1} {slew_sensor xmna2 1 vss pad na}
     {slew_sensor xmno1 1 vss pad fall 1} {slew_sensor xmno2 1 vss sch fall 1}
     {slew_sensor xmnf 1 vss fall fallb 1}
     {slew_sensor xmnm1 1 m1 slew_en freeze 1} {slew_sensor xmnm2 1 m2 rise m1} {slew_sensor xmnm3 1 vss fallb m2}
     {slew_sensor xmnb 1 vss freeze freezeb 1} {slew_sensor xmni 1 vss freezeb vsn_in 1} {slew_sensor xmnt 1 freezeb vdd vsp_in 1}
     {slew_sensor xmnn 1 vss vsn_in vsn} {slew_sensor xmnp 1 vss vsp_in vsp}
 }
-set slew_gates {pad sch slew_en rise fall fallb freeze freezeb}
+set slew_gates {pad sco scb sch slew_en rise fall fallb freeze freezeb}
 set ground_pmos {
     {ground_sensor xmpe 1 vdd ground_en enb 1} {ground_sensor xmp1 1 vdd enb p1} {ground_sensor xmp2 1 p1 gndi sense 1}
     {ground_sensor xmpr 1 vdd sense trip 1} {ground_sensor xmpd1 1 vdd trip tripb 1} {ground_sensor xmpd2 1 vdd tripb vgnb 1}
@@ -443,7 +445,7 @@ set ground_nmos {
 set ground_gates {ground_en gndi enb sense trip tripb vgnb}
 
 set slew_jumpers {
-    {vdd schmitt xmn1} {sch schmitt xmn2} {vss schmitt xmp3} {pad slew_sensor xmpa1}
+    {vdd slew_sensor xmsn1} {sco slew_sensor xmsn2} {scb slew_sensor xmns1} {sch slew_sensor xmns2} {vss slew_sensor xmsp3} {pad slew_sensor xmpa1}
     {rise slew_sensor xmpa2} {fall slew_sensor xmno2} {fallb slew_sensor xmnf}
     {slew_en slew_sensor xmnm1} {freeze slew_sensor xmnm3} {vsn slew_sensor xmnn}
     {vsp slew_sensor xmnp} {freezeb slew_sensor xmpb} {vsn_in slew_sensor xmni} {vsp_in slew_sensor xmnt}

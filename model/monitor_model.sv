@@ -1,12 +1,13 @@
 // Real-number model of the monitor: slew and ground sensors, ring VCO and counter.
+// The defaults are the model bench's fit at tt (run model-sensor-tt).
 `timescale 1ns / 1ps
 
 module monitor_model #(
-    parameter real F0_MHZ         = 387.8,  // ring frequency while its active pair conducts
-    parameter real T_FIXED_NS     = 0.180,  // slew freeze, fixed part
-    parameter real K_TRAVEL       = 0.451,  // slew freeze per ns of pad travel
+    parameter real F0_MHZ         = 519.5,  // ring frequency while its active pair conducts
+    parameter real T_FIXED_NS     = 0.295,  // slew freeze, fixed part
+    parameter real K_TRAVEL       = 0.300,  // slew freeze per ns of pad travel
     parameter real V_TRIP         = 0.701,  // ground sensor trip (V)
-    parameter real T_GROUND_NS    = 9.10,   // ground freeze beyond the time above V_TRIP
+    parameter real T_GROUND_NS    = 9.12,   // ground freeze beyond the time above V_TRIP
     parameter real PULSE_WIDTH_NS = 0.20,   // ground pulse width at half height
     parameter real PULSE_EDGE_NS  = 0.05,   // ground pulse rise and fall
     parameter real TICK_NS        = 0.05    // count output update

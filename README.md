@@ -22,7 +22,7 @@ The datasheet, doc/datasheet.md, is the document for the monitor's users. This p
 | Block | File | Contents |
 |---|---|---|
 | schmitt | circuits/schmitt.spice | inverting six-transistor Schmitt trigger, VT+ 0.73 VDD, VT− 0.26 VDD |
-| slew_sensor | circuits/slew_sensor.spice | Schmitt, rise-window NAND, fall-window NOR, merge gate, matched strap drivers (an inverter path for vsn, a transmission-gate path for vsp) |
+| slew_sensor | circuits/slew_sensor.spice | Schmitt with its input devices at twice the tap's (VT+ 0.60 VDD, VT− 0.38 VDD) and a two-inverter buffer, rise-window NAND, fall-window NOR, merge gate, matched strap drivers (an inverter path for vsn, a transmission-gate path for vsp) |
 | ground_sensor | circuits/ground_sensor.spice | ratioed NOR on gndi, restoring inverter, strap drivers |
 | vco_stage | circuits/vco_stage.spice | starved inverter with a slew pair and a ground pair, each at the inverter's widths |
 | vco | circuits/vco.spice | first stage with its run nMOS below the pairs and a keeper that acts only while the ring is parked, 14 stages, a dither load on n8 switched by bit 3 of the counter, clock tap (inverter and Schmitt) |
@@ -54,7 +54,7 @@ The sequencer (rtl/sequencer.sv) runs from a 100 MHz clock. A rising start runs 
 |---|---|---|---|
 | window_cycles | 7 | run length in 10 ns cycles, clamped to 1 to 73 | 50 |
 | idle_min, idle_max | 10 each | valid idle counts; outside them invalid and both fails are raised | 120, 700 |
-| slew_min, slew_max | 12, signed | range of (idle − slew − slew_offset) · 1024 / idle | 120, 640 (nominal part at tt: 425, 443) |
+| slew_min, slew_max | 12, signed | range of (idle − slew − slew_offset) · 1024 / idle | 120, 640 (nominal part at tt: 336, 350) |
 | ground_min, ground_max | 12, signed | range of (idle − ground) · 1024 / idle | −16, 16 |
 | slew_offset | 8 | counts taken off the slew difference for the sensor's fixed delay | 16 |
 | slew_only | 1 | runs the idle and slew windows only and judges no ground range | 0 (1 in the slow-edge case) |

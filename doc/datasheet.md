@@ -8,7 +8,7 @@ The method follows "Verification of I/O Buffers Using a Modified Oscillation Tec
 
 Two digital sensors steer a 15-stage current-starved ring oscillator. Every stage is an inverter whose pull-up runs through two parallel pMOS and whose pull-down runs through two parallel nMOS. One pair of each stage is gated by the slew sensor and the other by the ground sensor, and only the pair of the selected mode conducts. A ten-bit ripple down counter, preset to all ones, counts the ring's cycles while run is high.
 
-- Slew mode. A Schmitt trigger, a NAND and a NOR on the pad open a window while the pad travels between about 0.35 VDD and VT+ on a rising edge, and between about 0.65 VDD and VT− on a falling edge. For that time the slew pair is turned off and the ring freezes. A slower edge freezes the ring for longer, so it lowers the count.
+- Slew mode. A Schmitt trigger, a NAND and a NOR on the pad open a window while the pad travels between about 0.35 VDD and the Schmitt's VT+ on a rising edge, and between about 0.65 VDD and its VT− on a falling edge (VT+ 0.60 VDD and VT− 0.38 VDD at tt, static, run sensor-vt). For that time the slew pair is turned off and the ring freezes. A slower edge freezes the ring for longer, so it lowers the count.
 - Ground mode. A ratioed NOR compares gndi with its trip and freezes the ring through the ground pair while gndi stays above it. Bounce below the trip leaves the count alone.
 - Neither mode. Both pairs are off and the ring rests.
 
@@ -166,15 +166,15 @@ The figures are those of the model bench in the sign-off run of the Results tabl
 | count at nominal slew, transistors | 134 | 58 | 190 | counts |
 | model_agreement (error ratio, at most 1) | 0.25 | 0.50 | 0.18 | |
 
-At ss_cold the loss per edge is convex in the pad travel, so the fitted line is a secant through the nominal point, and the transistor count there lies where the long freeze window hardly shortens above nominal slew (run straps-scale), which the model's straight line does not follow. The model's defaults in model/monitor_model.sv are the fit at tt of an earlier core (run model-tt), and the logic bench drives the sequencer against instances of it at several ring rates. With the ring slip of tests/faults/vco_inverter_long.patch the fitted F0_MHZ falls to 100.7, 76.8 and 115.7 MHz and the model's idle count to 51, 39 and 58, below the idle range, so the own row model_idle catches the slip at every corner (runs model-fault-tt, model-fault-ss_cold and model-fault-ff_hot).
+The loss per edge is close to a line in the pad travel: at ss_cold 0.721, 0.678 and 0.637 ns at 0.772, 0.693 and 0.631 ns of travel, and the model counts 69 against the transistors' 68 (run model-sensor-corners). The model's defaults in model/monitor_model.sv are its fit at tt (run model-sensor-tt), and the logic bench drives the sequencer against instances of it at several ring rates. With the ring slip of tests/faults/vco_inverter_long.patch the fitted F0_MHZ falls to 100.7, 76.8 and 115.7 MHz and the model's idle count to 51, 39 and 58, below the idle range, so the own row model_idle catches the slip at every corner (runs model-fault-tt, model-fault-ss_cold and model-fault-ff_hot).
 
 ## Choosing the settings
 
-The counts scale with the window and with the ring's speed, so the settings follow from a characterisation of the product's nominal part. The figures below are those of the extracted core at tt, idle 260 and counts 129, 134 and 138 at 90, 100 and 110 % slew (run slew-tt-mm).
+The counts scale with the window and with the ring's speed, so the settings follow from a characterisation of the product's nominal part. The figures below are those of the extracted core at tt, idle 260 and counts 153, 157 and 160 at 90, 100 and 110 % slew (run slew-sensor-tt).
 
-- window_cycles. The count moves by about half a count for each 1 % of slew in 500 ns at tt, and by less at ss_cold, where the ring is slowest and the long freeze window hardly shortens above nominal slew (idle 167, steps of 2 and 1 counts for 10 %, run slew-ss-mm). A longer window adds counts in proportion. 50 cycles (500 ns) is the characterised window. The sequencer clamps the setting to 73 cycles, so that 700 counts in 500 ns, the top of the idle range, cannot wrap the ten-bit counter.
-- slew_offset. Every monitored edge costs the sensor's fixed delay, which lowers the slew count even for an ideal edge. Taking counts off before the ratio makes the ratio follow the pad's travel time more closely. The fixed part of the freeze at tt is worth about 30 counts in 500 ns (T_FIXED_NS of 0.18 ns on each of 435 edges at 388 MHz, run model-tt). The benches use 16 counts, and the slew range must be computed with the same offset that the test programs.
-- slew_min and slew_max. Compute (idle − slew − slew_offset) · 1024 / idle for the nominal part at 90, 100 and 110 % slew: 453, 433 and 418 at tt. Setting each limit midway between the nominal value and its neighbour, 425 and 443, flags a 10 % slower or faster edge on that part. The ratio still changes with the corner (568 for the nominal edge at ss_cold and 409 at ff_hot, runs slew-ss-mm and slew-ff), so a product that is tested over temperature or supply takes its range at the test condition, or uses a wide range (120 to 640) that holds the nominal edge at tt, ss_cold and ff_hot with the drive of the operating conditions and catches gross slips only.
+- window_cycles. The count moves by about a third of a count for each 1 % of slew in 500 ns at tt (steps of 4 and 3 counts for 10 %), and by about 0.6 at ss_cold, where the ring is slowest but each window is longest (idle 167, counts 62, 68 and 74, run slew-sensor-ss). A longer window adds counts in proportion. 50 cycles (500 ns) is the characterised window. The sequencer clamps the setting to 73 cycles, so that 700 counts in 500 ns, the top of the idle range, cannot wrap the ten-bit counter.
+- slew_offset. Every monitored edge costs the sensor's fixed delay, which lowers the slew count even for an ideal edge. Taking counts off before the ratio makes the ratio follow the pad's travel time more closely. The fixed part of the freeze at tt is worth about 67 counts in 500 ns (T_FIXED_NS of 0.295 ns on each of 435 edges at 519.5 MHz, run model-sensor-tt). The benches use 16 counts, and the slew range must be computed with the same offset that the test programs.
+- slew_min and slew_max. Compute (idle − slew − slew_offset) · 1024 / idle for the nominal part at 90, 100 and 110 % slew: 358, 342 and 330 at tt. Setting each limit midway between the nominal value and its neighbour, 336 and 350, flags a 10 % slower or faster edge on that part (run function-slow-sensor). The ratio still changes with the corner (508 for the nominal edge at ss_cold and 304 at ff_hot, runs slew-sensor-ss and model-sensor-corners), so a product that is tested over temperature or supply takes its range at the test condition, or uses a wide range (120 to 640) that holds the nominal edge at tt, ss_cold and ff_hot with the drive of the operating conditions and catches gross slips only.
 - ground_min and ground_max. Ground bounce below the trip moves no count, so the range is set by quantisation: −16 to 16 admits two counts at an idle count of 167.
 - idle_min and idle_max. 120 to 700, the range in which the idle count lies at every corner. A dead ring, an empty window or a stuck counter falls outside it and raises invalid.
 

@@ -41,6 +41,13 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   - Attempt 1, sensor alone: a weaker upper pull-up alone (0.42/0.5) lowered the trip by 0.025 to 0.05 V, a restoring stage of 8/0.15 and 0.42/1.0 by 0 to 0.025 V (run trip-sizing). Not kept.
   - Attempt 2, extracted: both pull-up devices 0.42/1.0, the gndi nMOS 32 um and that restoring stage put the trip between 0.55 and 0.6 V at tt and 0.45 and 0.5 V at ff_hot, too close to the 0.45 V of trip_low (run trip-sizing). Not kept.
   - Attempt 3, extracted: the same pull-up with a 24 um gndi nMOS and the restoring stage as before: 0.45 and 0.475 V move no count at ff_hot, and 0.5 V takes 23 of 58 counts in 100 ns (run trip-sizing). Kept.
+- **Slew counts tied at ss_cold once the stimulus phase moved.** With the stimulus delayed against run the slew bench at ss_cold counted 56, 58 and 59 at 90, 100 and 110 % with 0 and 0.575 ns, but 56, 59 and 59 with 1.15 and 1.725 ns, a step of 0 (run slew-phase-before). The frozen time per period fell only 28 and 13 ps per 10 % of slew (1315, 1287 and 1274 ps, run sensor-probe): the Schmitt, loaded by the window gates' 11 um of gate and 12 fF of wiring, swung sch slowly, and the rise window ended about 345 ps after sch crossed mid-rail, once the next falling edge had begun. The sensor's Schmitt is now drawn in the sensor with input devices at twice the tap's and drives the window gates through two inverters, so the window ends move with the pad's slow top and bottom. Attempts, all on the extracted core at ss_cold (run sensor-attempts):
+  - A: window-ending devices, fallb inverter and merge gate two to three times wider: 1173, 1162 and 1155 ps frozen, counts 67, 69 and 69. Not kept.
+  - B: rise NAND at 6 um with the pad's device next to vss, fall NOR pMOS at 10 um: the two windows of a period merged at 100 %. Not kept.
+  - C: the two-inverter buffer after a tap-sized Schmitt, the rise NAND's pad device next to vss and its Schmitt-side pMOS at 2.0 um (kept in D and E): 52 and 54 ps per 10 %, but counts 38, 38 and 42 at every phase. Not kept.
+  - D: Schmitt at 2.5 times driving sch directly: the fall window's freeze no longer formed. Not kept.
+  - E: Schmitt at twice the tap's with the buffer: 70, 77 and 89 at four phases, but 0.511 mA in the slew window at tt (run sensor-current). Not kept.
+  - F: as E with the Schmitt's feedback devices at the tap's widths, a minimum first inverter and the rise NAND's Schmitt-side pMOS back at 1.0 um: 62, 68 and 74 at 0 and 1.15 ns, 0.483 mA (run sensor-f). Kept.
 
 ## Counter
 

@@ -182,6 +182,27 @@ Of each strap's wiring in run layout-compact, 10 to 14 fF lie in the rows, the f
 
 The core as it is signed off (run dither-size, commit d717931: stage 1 below its pairs, the dither cell after stage 8, the matched strap drivers) carries 0.69 to 1.50 fF on its stage outputs (mean 0.89; n8 with the dither 1.50, n1 1.00, n15 1.26), 0.31 to 0.35 fF on pv and 0.31 to 0.34 fF on nv, and 20.6, 21.8, 17.1 and 22.1 fF on vsn, vsp, vgn and vgp, of which 1.53, 1.46, 0.70 and 0.77 fF reach the ring nodes (at most 0.068 fF to one). Its ring counts 168 and 262 cycles at ss_cold and tt against 211 and 324 on its schematic, 0.80 and 0.81 (run layout-stage1), and 149 at ss_cold with resistance extracted as well (run core-rc-compact). The phase response of its ring's schematic, without the dither, spreads over 14.6, 12.3 and 12.2 ps at ss_cold, tt and ff_hot (run phase-2), against 22.0, 12.3 and 10.6 ps for the landed ring (run phase-base); its pv holds 0.94 and its nv 0.65 times the output's device capacitance, against 1.64 and 1.16 (run stack-caps).
 
+## Slew sensor against the stimulus phase
+
+These runs find why the slew counts at ss_cold tie when the stimulus moves against run, and size the sensor's Schmitt and its buffer on the extracted core. Times are wall seconds of runs of one thread each, at most eight at once on eight cores. The phase bench (benches/slew_phase.sp) runs the slew bench's circuit (benches/slew_circuit.spice) at 90, 100 and 110 % slew without the idle window, with the stimulus delayed by `delay`. The probe is a scratch copy of the straps bench at a 5 ps step that writes pad, sch, rise, fall, freeze, freezeb, vsn and vsp from 24 to 50 ns; frozen time is vsn below mid-rail in one 2.3 ns period. Each attempt was drawn, checked for DRC and LVS and run in a scratch copy of the project.
+
+| Run | Command | Result |
+|---|---|---|
+| slew-phase-before | `signoff sim signoff/suislew.toml slew_phase --corner ss_cold --at delay=0.575n,1.15n,1.725n -j 3` on commit f8c2eec with the phase bench added; the undelayed phase is run sign-off-7e2ab0b | counts at 90, 100 and 110 %: 56, 58 and 59 at 0 and 0.575 ns; 56, 59 and 59 at 1.15 and 1.725 ns, so slew_order_phase_1150 and slew_order_phase_1725 miss with a step of 0 |
+| sensor-probe | the probe at ss_cold with `--at scale=0.9,1.0,1.1` on commit f8c2eec and on each attempt | commit f8c2eec: frozen 1315, 1287 and 1274 ps a period; sch crosses mid-rail with the pad at 1.50 V of its 1.54 V top at 100 %, and rise recovers about 345 ps later, 33 ps after the next falling edge has passed 0.75 VDD. Attempt F (kept): 1236, 1169 and 1105 ps; the Schmitt's output crosses mid-rail with the pad at 0.84 VDD rising and 0.04 VDD falling at 100 %; with the tap-sized Schmitt and the buffer (attempt C) at 0.93 and 0.01 VDD |
+| sensor-attempts | the phase bench at ss_cold (`--at delay=...`) and at tt and ff_hot on attempts A to F of doc/failures.md (Sensors and ring) | counts at 90, 100 and 110 % at ss_cold: A 67, 69 and 69; C 38, 38 and 42 at 0, 0.575, 1.15 and 1.725 ns; E 70, 77 and 89 at all four phases, tt 154, 159 and 163, ff_hot 214, 220 and 225. Probe only: B merges the two windows of a period at 100 % (vsn low 1659 ps); D leaves the fall window's freeze under 175 ps |
+| sensor-current | `signoff sim signoff/suislew.toml current --corner tt -j 1` on attempt E; a scratch deck at tt with the slew sensor's schematic alone, driven by the io_driver into 5 pF at 2.3 ns, its straps loaded by 35 and 42 fF, average supply current from 27.6 to 50.6 ns | attempt E: 0.511 mA in the slew window (0.139 idle, 0.280 ground window), monitor_current missed. Sensor alone: 270.9 uA on commit f8c2eec, 309.9 uA for E; E with the feedback devices at the tap's 291.9, with the Schmitt at 1.5 times 298.7, with a minimum first inverter 307.8, with the tap-sized Schmitt 287.7; F 288.7 uA |
+| sensor-f | on attempt F: the phase bench at ss_cold with delays 0 and 1.15 ns, at tt and at ff_hot; `signoff sim signoff/suislew.toml current --corner tt -j 1`; the straps bench at tt, ss_cold and ff_hot | ss_cold 62, 68 and 74 at both phases; tt 153, 157 and 160; ff_hot 220, 225 and 229. 0.483 mA in the slew window (0.139 idle, 0.256 ground window). Straps: skew 2.4, 6.2 and 7.7 ps, vsp short by 0, 0.004 and 0 V, vsn above ground by 0 V; windows at vsn's mid-rail 341 and 481 ps at tt, 440 and 729 ps at ss_cold, 346 and 399 ps at ff_hot |
+| sensor-phase | `signoff sim signoff/suislew.toml slew_phase --corner ss_cold --at delay=1.15n -j 1` on attempt F as committed | 62, 68 and 74: steps 6 and 6, spread 12; 329 s |
+| sensor-buf8 | the same at `--at delay=0,0.575n,1.15n,1.725n -j 3` in a scratch copy whose stimulus drives the io_driver through a kit sky130_fd_sc_hd__buf_8 on the driver's supply in place of the 50 Ω source | 63, 70 and 77 at all four delays (the clock edges differ between delays, the counts do not): steps 7 and 7, spread 14; 348 to 389 s a run |
+| sensor-vt | a scratch deck of the slew sensor alone, pad swept up and down by a DC source, slew_en low, VT+ and VT− where sco crosses mid-rail | VT+ and VT− 0.60 and 0.38 VDD at tt, 0.61 and 0.35 VDD at ss (−40 °C, 1.62 V), 0.59 and 0.43 VDD at ff (125 °C, 1.98 V) |
+| slew-sensor-tt | `signoff sim signoff/suislew.toml slew --corner tt --samples 5 -j 2` on attempt F as committed, the nominal part and the five fixed seeds | nominal: idle 260, counts 153, 157 and 160, steps 4 and 3, spread 7, drop 103. Seeds 1 to 5: idle 259 to 264; (152, 155, 159), (153, 157, 160), (152, 156, 159), (159, 164, 169), (157, 162, 167); steps 3 to 5, spreads 7 to 10; 357 to 390 s a run |
+| slew-sensor-ss | the same at ss_cold | nominal: idle 167, counts 62, 68 and 74, steps 6 and 6, spread 12, drop 99. Seeds 1 to 5: idle 166 to 170; (61, 68, 77), (60, 65, 70), (59, 66, 72), (74, 103, 109), (73, 103, 108); steps 5 to 30, spreads 10 to 35, drops 65 to 105. Seeds 4 and 5 count 103 at 100 %, about 35 above the others, so the freeze of a window in every period is shorter on those draws; every row is met on them; 372 to 406 s a run |
+| function-slow-sensor | `signoff sim signoff/suislew.toml function --corner tt --at lb=0.2n --at slew_scale=0.9 --at slew_range=1 --at slew_only=1 -j 1` on attempt F as committed, with the slew range 336 to 350 | idle 259, slew 152, fail_slew 1, invalid 0, correct 1: function_slow_edge met; 807 s |
+| model-sensor-tt | `signoff sim signoff/suislew.toml model --corner tt -j 1` on attempt F | f0 519.5 MHz, t_fixed 0.295 ns, k 0.2995, v_trip 0.7014 V, t_ground 9.1206 ns; model 158 against transistors 157, idle 260, error ratio 0.21; 493 CPU s. The model's defaults are these figures |
+| model-sensor-corners | `signoff sim signoff/suislew.toml model --corner ss_cold,ff_hot -j 2` on attempt F as committed | ss_cold: f0 332.83 MHz, t_fixed 0.263 ns, k 0.600, t_ground 16.03 ns; loss per edge 0.721, 0.678 and 0.637 ns at travel 0.772, 0.693 and 0.631 ns; model 69 against transistors 68, idle 167, error ratio 0.49. ff_hot: f0 685.18 MHz, t_fixed 0.245 ns, k 0.301, t_ground 6.83 ns; model and transistors 225, idle 343, error ratio 0; 267 and 280 CPU s |
+| logic-sensor | `make logic` with the model's defaults of run model-sensor-tt | 1517 checks: failures 0, unknown_outputs 0 |
+
 ## Model bench
 
 These runs fit the real-number model at each corner from short runs of the extracted core, the driver, the first flip-flop and the package, and compare it with the transistors over one window at nominal slew.
