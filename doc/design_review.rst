@@ -101,7 +101,7 @@ The plan of suislew was reviewed before any design work by reviewers who had no 
      - The freeze does not keep the ring's phase: the switching stage runs on into every freeze on the charge of its pv or nv, the stage-1 keeper pulls n1 back, and the drawn slew sensor turns the pMOS pair off 70 to 100 ps after the nMOS pair. The extracted core counted 145 from 95 to 109 % slew at tt, and three of five seeds left a slew step at 0.
      - high
      - Keeper acting only while the ring is parked, the tap behind a minimum inverter, pairs at twice the inverter devices and straps spaced from their neighbours (kept); matched strap drivers were tried twice and not kept, because the drawn sensor's wiring stretched the windows or broke slew_order at ss_cold. Locks are judged by the fitted ring-to-stimulus ratio.
-     - the ratio slew sweep (run sweep-ratio-2, doc/sweep_slew.txt): widest tread 5 % (3 % from 93 to 108 %) at tt and 10 % at ss_cold against at most 2 %, missed and listed in signoff/pending; slew_order_mismatch met over five seeds (run slew_mm_b); the freeze bench (runs freeze and freeze-2, doc/freeze.txt); attempts in doc/failures.md, Sensors and ring.
+     - the ratio slew sweep (run sweep-sensor, doc/sweep_slew.txt): widest tread 0 % at tt and ss_cold and 1 % at ff_hot against at most 2 %, met once the slew sensor's Schmitt was buffered (R26); slew_order_mismatch met over five seeds (run slew_mm_b); the freeze bench (runs freeze and freeze-2, doc/freeze.txt); attempts in doc/failures.md, Sensors and ring.
    * - R16
      - The ground trip for 200 ps pulses lay between 0.8 and 0.9 V at ss_cold, less than 0.1 V below the 0.9 V pulse that must be caught.
      - medium

@@ -184,7 +184,7 @@ The curves are drawn by scripts/datasheet_plots.py (`make datasheet-plots`) from
 
 ![Count against slew](count_slew.png)
 
-The count in a 400 ns window of the slew sweep rises with the slew rate at tt and ss_cold. It does so in steps, because the ring locks to the periodic stimulus over bands of slew, which is the open row of the ring's lock. At 86 % slew and ss_cold the pad no longer reaches the Schmitt thresholds within a half period, the ring stays frozen and the count is 0, which flags the buffer as it should.
+The count in a 400 ns window of the slew sweep rises with the slew rate at tt and ss_cold by one count for every two to four percent of slew, from 86 to 114 %. The ring's rate, fitted as a ratio to the stimulus rate, holds still over no more than one percent of slew at any corner, so the ring does not lock to the stimulus over a band of slew (run sweep-sensor).
 
 ![Count against ground pulse amplitude](count_pulses.png)
 

@@ -7,7 +7,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Slew freeze far too long.** With a ramped pad at nominal slew the ring ran at 332 MHz against 656 MHz idle at tt, a drop of half the count (scratch run of the core with an ideal ramp). The Schmitt-side pMOS of the rise NAND and nMOS of the fall NOR had the same long, narrow sizes as the threshold-setting devices, so each window ended about 0.4 ns late. These devices are off while their window is open and set no threshold, so they were made strong (1.0/0.15). The drop fell to 18 % of idle, and the slew bench then gave steps of 6 to 10 counts at every corner.
 - **Ground trip above 0.9 V.** The first ratioed NOR (pull-up 2/0.15 in series with 2/0.15, pull-down 1/0.15) did not freeze the ring for 0.9 V pulses at tt or ff_hot. The pull-up was made weak (1.0/0.15 and 1.0/0.3) and the gndi nMOS wide (10/0.15), which puts the trip of 200 ps pulses near 0.70 V at tt, 0.62 V at ff_hot and 0.76 V at ss_cold.
 - **Ground sensor stuck at ss_cold.** With the gndi pMOS at 1.0/0.5 the sense node did not recover between pulses at ss_cold, so 0.9 V pulses froze the ring for the whole window and the count carried no information. The pMOS went back to 1.0/0.3.
-- **Ring locks to the stimulus (open).** The 1 % slew sweep on the extracted core counts 145 from 95 to 109 % slew at tt and 73 from 105 to 114 % at ss_cold (run sweep-slew, before the changes below), two thirds and one third of the 217.4 stimulus periods in the window, so a 10 % slew change near nominal moves no count on some dies. The freeze does not keep the ring's phase. The drawn slew sensor swings its merge node in 300 to 400 ps, so vsn falls only to 0.39 V in falling-edge windows and vsp crosses mid-rail 70 to 100 ps after vsn, a one-sided stall (run lock-waveforms). Even ideal complementary freezes leave treads of 2 to 4 % (runs ideal-straps, ring-freeze-schematic). The package is not the cause (run lock-diagnostics), and scaling the pv and nv capacitance to 30 % did not remove the tread (run pv-caps). At 86 % slew the pad no longer reaches the Schmitt thresholds within a period, the ring stays frozen and the count is 0, which flags the buffer as it should.
+- **Ring locks to the stimulus (met at the goal since the slew sensor's Schmitt was buffered, below).** The 1 % slew sweep on the extracted core counts 145 from 95 to 109 % slew at tt and 73 from 105 to 114 % at ss_cold (run sweep-slew, before the changes below), two thirds and one third of the 217.4 stimulus periods in the window, so a 10 % slew change near nominal moves no count on some dies. The freeze does not keep the ring's phase. The drawn slew sensor swings its merge node in 300 to 400 ps, so vsn falls only to 0.39 V in falling-edge windows and vsp crosses mid-rail 70 to 100 ps after vsn, a one-sided stall (run lock-waveforms). Even ideal complementary freezes leave treads of 2 to 4 % (runs ideal-straps, ring-freeze-schematic). The package is not the cause (run lock-diagnostics), and scaling the pv and nv capacitance to 30 % did not remove the tread (run pv-caps). At 86 % slew the pad no longer reaches the Schmitt thresholds within a period, the ring stays frozen and the count is 0, which flags the buffer as it should.
   - Attempt 1 (run sensor-candidate, not landed): matched strap drivers, a faster merge gate and pairs at twice the inverter devices. The pairs switched within 9 ps, the tread shrank to about 4 % at tt, and the core drew 0.66 mA against 0.50 mA in the same deck.
   - Attempt 2 (commit 9d48270, not kept): stage 1's keeper behind a run-gated pMOS, the clock tap behind a minimum inverter, pairs at twice the inverter devices, straps spaced from their neighbours, and a NAND2 merge with a transmission gate in the vsn path. Matched within 8 ps on the schematic, but the extracted sensor's wiring stretched the windows to 585 and 772 ps. Widest tread 6 % at tt, 0.455 mA, and at ss_cold the ring stopped (runs sensor-split, look-f1, tread-f1, tread-f1-ss, current_f1).
   - Attempt 3 (not committed): attempt 2 with stronger drivers. Widest tread 5 % at tt, 0.515 mA, over the limit (runs tread-h10, current_h10).
@@ -31,9 +31,9 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   - 7n, gate nMOS 1.1 um: −3 and +3, −7 and +12 ps; landed −3 and +9, +3 and +5 ps.
   - 7o, inverter nMOS 0.8 um: −3 and −21, −6 and −23 ps; landed −2 and −17, +5 and −32 ps.
   - 7p, inverter nMOS 0.96 um: −3 and −1, −7 and +7, −12 and +4 ps; landed −3 and +5, +3 and −2 ps at tt and ss_cold. Attempt 7 then raises the inverter pMOS to 3.8 um.
-- **Lock measured by the fitted rate.** On the extracted core of commit 37496d5 the ring runs at exactly 2/3 of the stimulus rate from 94 to 108 % slew at tt and at 1/3 from 104 to 114 % at ss_cold, widest treads of 14 and 10 % against at most 2 % (runs sweep-ratio-tt and sweep-ratio-ss_cold). With attempt 4 the ring steps through locks of small width across the sweep instead: widest treads of 5 % at tt (87 to 92 %, 3 % nearer nominal) and 10 % at ss_cold (91 to 101 %), still against at most 2 % (run sweep-ratio-2). After the attempts recorded above the lock stays open in signoff/pending. Diagnostics at ss_cold (runs freeze-ss, freeze-ss-edge, freeze-ss-skew, xfreeze-ss, sensor-feedback and a6-replay): the ring, schematic or drawn, keeps its phase under ideal straps (widest tread 1 %), but vsp lagging vsn by 25 ps gives 5 %. The ring does not act back on the sensor, and attempt 6's strap pulses replayed onto the ring give its treads again, so the lock follows from the strap pulses alone. Their mid-rail timing does not settle it: the exact complement of vsn as vsp gives 3 %, and sharp pulses at the same crossings 11 %. No rule for a strap pulse that keeps the tread within 2 % has been found.
+- **Lock measured by the fitted rate.** On the extracted core of commit 37496d5 the ring runs at exactly 2/3 of the stimulus rate from 94 to 108 % slew at tt and at 1/3 from 104 to 114 % at ss_cold, widest treads of 14 and 10 % against at most 2 % (runs sweep-ratio-tt and sweep-ratio-ss_cold). With attempt 4 the ring steps through locks of small width across the sweep instead: widest treads of 5 % at tt (87 to 92 %, 3 % nearer nominal) and 10 % at ss_cold (91 to 101 %), still against at most 2 % (run sweep-ratio-2). After the attempts recorded above the lock stayed open in signoff/pending. Diagnostics at ss_cold (runs freeze-ss, freeze-ss-edge, freeze-ss-skew, xfreeze-ss, sensor-feedback and a6-replay): the ring, schematic or drawn, keeps its phase under ideal straps (widest tread 1 %), but vsp lagging vsn by 25 ps gives 5 %. The ring does not act back on the sensor, and attempt 6's strap pulses replayed onto the ring give its treads again, so the lock follows from the strap pulses alone. Their mid-rail timing does not settle it: the exact complement of vsn as vsp gives 3 %, and sharp pulses at the same crossings 11 %. No rule for a strap pulse that keeps the tread within 2 % has been found.
 - **Stage 1 ran on into a freeze further than the others.** With the pairs at the inverter widths the phase response at ss_cold spread over 24.1 ps, with a dip to 3.4 ps and a peak of 27.5 ps near phase 0.9 (run phase-1). The run nMOS between stage 1's inverter and its pairs left a stack node of its own there; shorting it gave 13.0 ps (run phase-stage1). The run nMOS now stands below the pairs, between their sources and vss, and the keeper's series pMOS at n1, which gives 14.6, 12.3 and 12.2 ps at ss_cold, tt and ff_hot (run phase-2).
-- **Lock after the compact ring (attempt 8, open at the goal).** Commit d62133d: the ring redrawn compactly (0.80 of its schematic's count at ss_cold and 0.81 at tt, run layout-stage1), pairs at the inverter widths, stage 1's run nMOS below its pairs (runs phase-1, phase-stage1), matched straps (runs straps-compact, strap-trim) and the dither on bit 3 (run dither-sch-ss; on the drawn core without it the widest tread at ss_cold is 9 %, run sweep-nodither-ss). Widest tread 0 % at tt, 5 % at ss_cold (102 to 107 %, ratio 0.2679) and 0 % at ff_hot (run sweep-ratio-4), so no tread exceeds the 5 % between neighbouring slew points, but ss_cold misses the 2 % goal; 0.446 mA in the slew window at tt (run current-compact). At ss_cold the ratio moves only 0.0009 for each 1 % of slew against 0.0022 at tt, because the long freeze window hardly shortens above nominal slew (760, 759 and 757 ps at 90, 100 and 110 %, run straps-scale), so the flat stretch there is the sensor's, not only the ring's. A stronger vsn-path inverter nMOS shortened both windows by 75 ps without changing that, and left vsp 84 ps late at the end of each freeze (run straps-scale).
+- **Lock after the compact ring (attempt 8, missed at the goal).** Commit d62133d: the ring redrawn compactly (0.80 of its schematic's count at ss_cold and 0.81 at tt, run layout-stage1), pairs at the inverter widths, stage 1's run nMOS below its pairs (runs phase-1, phase-stage1), matched straps (runs straps-compact, strap-trim) and the dither on bit 3 (run dither-sch-ss; on the drawn core without it the widest tread at ss_cold is 9 %, run sweep-nodither-ss). Widest tread 0 % at tt, 5 % at ss_cold (102 to 107 %, ratio 0.2679) and 0 % at ff_hot (run sweep-ratio-4), so no tread exceeds the 5 % between neighbouring slew points, but ss_cold misses the 2 % goal; 0.446 mA in the slew window at tt (run current-compact). At ss_cold the ratio moves only 0.0009 for each 1 % of slew against 0.0022 at tt, because the long freeze window hardly shortens above nominal slew (760, 759 and 757 ps at 90, 100 and 110 %, run straps-scale), so the flat stretch there is the sensor's, not only the ring's. A stronger vsn-path inverter nMOS shortened both windows by 75 ps without changing that, and left vsp 84 ps late at the end of each freeze (run straps-scale).
 - **Freeze-path changes on the schematic ring alone (attempts, not landed).** Under ideal freeze pulses the committed ring holds 4/3 over 3.25 % of freeze length (runs freeze and freeze-fine). The keeper in series with a run-gated pMOS cuts that to 1.25 %, a minimum inverter before the tap Schmitt leaves 3/2 over 1.75 %, and both together 3/2 over 1.5 % (runs freeze-keeper, freeze-buffer, freeze-both, freeze-fine). None was tried with the real sensor or on the drawn core.
 - **Slew step lost in mismatch samples.** In run sign-off-354099e three of the five tt seeds left one slew step at 0 (seed 2 at 90 and 100 %, seeds 3 and 4 at 100 and 110 %), while the nominal part stepped by 6 and 5. The cause is the lock above, whose edge a seed's mismatch moves across 90 or 110 %. The solver setting is not the cause (run bs_samples). With the ring and straps of attempt 4 the five seeds step by 3 to 8 (run slew_mm_b), and the row is met.
 - **Monitor current over its limit on the extracted core.** 0.507 mA in the slew window at tt against at most 0.5, with 0.157 mA idle and 0.248 mA in the ground window (run current_tt). The straps vsn and vsp, each with fifteen starving-pair gates and its met2 track, switch at every monitored edge and take more than the 0.15 mA first budgeted. Pairs at twice the inverter devices and an empty slot beside each strap took each slew strap's wiring from 42 to 37 fF and the slew window to 0.456 mA (attempt 4, run current_b), within the limit but above the plan's 0.45 mA. Drivers at the middle of the folded row were not tried.
@@ -47,7 +47,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   - C: the two-inverter buffer after a tap-sized Schmitt, the rise NAND's pad device next to vss and its Schmitt-side pMOS at 2.0 um (kept in D and E): 52 and 54 ps per 10 %, but counts 38, 38 and 42 at every phase. Not kept.
   - D: Schmitt at 2.5 times driving sch directly: the fall window's freeze no longer formed. Not kept.
   - E: Schmitt at twice the tap's with the buffer: 70, 77 and 89 at four phases, but 0.511 mA in the slew window at tt (run sensor-current). Not kept.
-  - F: as E with the Schmitt's feedback devices at the tap's widths, a minimum first inverter and the rise NAND's Schmitt-side pMOS back at 1.0 um: 62, 68 and 74 at 0 and 1.15 ns, 0.483 mA (run sensor-f). Kept.
+  - F: as E with the Schmitt's feedback devices at the tap's widths, a minimum first inverter and the rise NAND's Schmitt-side pMOS back at 1.0 um: 62, 68 and 74 at 0 and 1.15 ns, 0.483 mA (run sensor-f). Kept. The window's end now moves with slew, and with it the ring's lock to the stimulus is within the goal: widest tread 0 % at tt and ss_cold and 1 % at ff_hot against at most 2 % (run sweep-sensor).
 
 ## Counter
 

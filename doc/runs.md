@@ -202,6 +202,7 @@ These runs find why the slew counts at ss_cold tie when the stimulus moves again
 | model-sensor-tt | `signoff sim signoff/suislew.toml model --corner tt -j 1` on attempt F | f0 519.5 MHz, t_fixed 0.295 ns, k 0.2995, v_trip 0.7014 V, t_ground 9.1206 ns; model 158 against transistors 157, idle 260, error ratio 0.21; 493 CPU s. The model's defaults are these figures |
 | model-sensor-corners | `signoff sim signoff/suislew.toml model --corner ss_cold,ff_hot -j 2` on attempt F as committed | ss_cold: f0 332.83 MHz, t_fixed 0.263 ns, k 0.600, t_ground 16.03 ns; loss per edge 0.721, 0.678 and 0.637 ns at travel 0.772, 0.693 and 0.631 ns; model 69 against transistors 68, idle 167, error ratio 0.49. ff_hot: f0 685.18 MHz, t_fixed 0.245 ns, k 0.301, t_ground 6.83 ns; model and transistors 225, idle 343, error ratio 0; 267 and 280 CPU s |
 | logic-sensor | `make logic` with the model's defaults of run model-sensor-tt | 1517 checks: failures 0, unknown_outputs 0 |
+| sweep-sensor | `make -j3 sweep-slew SWEEP_SLEW_JOBS=3 SWEEP_SLEW_NAME=sweep-sensor` at commit 2ed8bbb (record doc/sweep_slew.txt, runs sweep-sensor-tt, sweep-sensor-ss_cold and sweep-sensor-ff_hot) | widest tread 0 % at tt and ss_cold and 1 % at ff_hot (25/24 from 100 to 101 %, 23/22 from 107 to 108 %, 21/20 from 110 to 111 %), within the 2 % goal; counts in 400 ns 120 to 128 at tt, 47 to 61 at ss_cold and 173 to 183 at ff_hot from 86 to 114 %; ratio 0.696 to 0.741, 0.272 to 0.353 and 1.000 to 1.056; 2783, 2915 and 3090 CPU s |
 
 ## Model bench
 
