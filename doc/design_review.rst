@@ -156,4 +156,4 @@ The plan of suislew was reviewed before any design work by reviewers who had no 
      - At ss_cold a 10 % slew step moved the count by one or two, so the stimulus phase tied two counts.
      - high
      - Schmitt inputs widened, buffered into the window gates.
-     - phase rows at ss_cold; run sensor-f.
+     - phase rows at ss_cold (run sign-off-5be5b67); runs sensor-f and sweep-sensor.

@@ -68,29 +68,29 @@ The sequencer (rtl/sequencer.sv) runs from a 100 MHz clock. A rising start runs 
 
 ## Results
 
-The datasheet (doc/datasheet.md) describes the monitor for its users: operation, pins, operating conditions, the model, how to choose the sequencer's settings, and the curves. The table below is spec/table.md of the sign-off run of commit 7e2ab0b (run sign-off-7e2ab0b in doc/runs.md: `.ci/run`, which runs `make test`, in a clean clone beside the project with an empty HOME), with a column that says where each figure comes from. signoff marks the transistor rows "met on the schematic", because signoff/suislew.toml names no layout of its own; the core in those decks is the extracted one, as each run's cells.spice says (`* core, extracted by Magic`), so the table reads "met" with the source beside it. "Extracted core" means the core as Magic extracts it from layout/core.tcl (capacitance only), with the counter, the drivers and the package as schematics. In every bench the monitor's ground, like its supply, is on its own package pin. The worst value is taken over tt, ss_cold and ff_hot, and over five mismatch seeds for the mismatch rows (at tt, and at ss_cold for the two rows named so). The run ended SIGNOFF PASS for both configurations. signoff/core.toml holds the ground trip between 0.45 and 0.75 V at every corner and within 0.025 V of 0.6 V at tt (rows trip_centre_low and trip_centre_high, 0.575 and 0.625 V pulses), which catches both planted size slips of the ground sensor. What is open is listed in signoff/pending: the goal for the ring's lock to the stimulus, whose widest tread is 0 % at tt, 5 % at ss_cold and 0 % at ff_hot by the fitted ratio (run sweep-ratio-4) against at most 2 %.
+The datasheet (doc/datasheet.md) describes the monitor for its users: operation, pins, operating conditions, the model, how to choose the sequencer's settings, and the curves. The table below is spec/table.md of the sign-off run of commit 5be5b67 (run sign-off-5be5b67 in doc/runs.md: `.ci/run`, which runs `make test`, in a clean clone beside the project with an empty HOME), with a column that says where each figure comes from. signoff marks the transistor rows "met on the schematic", because signoff/suislew.toml names no layout of its own; the core in those decks is the extracted one, as each run's cells.spice says (`* core, extracted by Magic`), so the table reads "met" with the source beside it. "Extracted core" means the core as Magic extracts it from layout/core.tcl (capacitance only), with the counter, the drivers and the package as schematics. In every bench the monitor's ground, like its supply, is on its own package pin. The worst value is taken over tt, ss_cold and ff_hot, and over five mismatch seeds for the mismatch rows (at tt, and at ss_cold for the two rows named so). The run ended SIGNOFF PASS for both configurations. signoff/core.toml holds the ground trip between 0.45 and 0.75 V at every corner and within 0.025 V of 0.6 V at tt (rows trip_centre_low and trip_centre_high, 0.575 and 0.625 V pulses), which catches both planted size slips of the ground sensor. What is open is listed in signoff/pending: the sign-off's run time, 337 CPU minutes and 50 minutes on eight cores against 200 and 30 (doc/runtime.md).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
 | idle count in 500 ns, slew mode | at least 120, at most 700 | 167 | counts | ss_cold | 167 | 343 | met | extracted core |
 | idle count in 500 ns, ground mode | at least 120, at most 700 | 170 | counts | ss_cold | 170 | 350 | met | extracted core |
-| idle count less the count at nominal slew | at least 20 | 109 | counts | ss_cold | 109 | 153 | met | extracted core |
-| count at 100 % slew less count at 90 %, and at 110 % less at 100 % | at least 1 | 1 | counts | ss_cold | 1 | 7 | met | extracted core |
-| count at 110 % slew less count at 90 % | at least 3 | 3 | counts | ss_cold | 3 | 14 | met | extracted core |
+| idle count less the count at nominal slew | at least 20 | 99 | counts | ss_cold | 99 | 118 | met | extracted core |
+| count at 100 % slew less count at 90 %, and at 110 % less at 100 % | at least 1 | 3 | counts | tt | 3 | 6 | met | extracted core |
+| count at 110 % slew less count at 90 % | at least 3 | 7 | counts | tt | 7 | 12 | met | extracted core |
 | count moved by 200 ps ground pulses of 0.3 V, one per stimulus edge | at most 1 | 1 | counts | ff_hot | 0 | 1 | met | extracted core |
 | idle count less the count under 200 ps ground pulses of 0.9 V | at least 3 | 170 | counts | ss_cold | 170 | 350 | met | extracted core |
 | count moved by ten drivers switching on 0.2 nH | at most 1 | 1 | counts | ff_hot lb=0.2n | 0 | 1 | met | extracted core |
 | idle count less the count with ten drivers switching on 1.0 nH | at least 3 | 265 | counts | tt lb=1n | 265 | 265 | met | extracted core |
-| average monitor supply current during a slew count, drivers excluded | at most 0.5 | 0.44707 | mA | tt | 0.44707 | 0.44707 | met | extracted core |
-| model count less transistor count at nominal slew, over the larger of 3 % of the transistor count and 2 counts | at most 1 | 0.5 |  | ss_cold | 0.1754 | 0.5 | met | model against extracted core |
-| count moved by a 5 % slew change in a 300 ns window | at least 1 | 1 | counts | tt | 1 | 2 | met (stretch) | extracted core |
+| average monitor supply current during a slew count, drivers excluded | at most 0.5 | 0.48305 | mA | tt | 0.48305 | 0.48305 | met | extracted core |
+| model count less transistor count at nominal slew, over the larger of 3 % of the transistor count and 2 counts | at most 1 | 0.4902 |  | ss_cold | 0 | 0.4902 | met | model against extracted core |
+| count moved by a 5 % slew change in a 300 ns window | at least 1 | 1 | counts | tt | 1 | 1 | met (stretch) | extracted core |
 | whole circuit with the sequencer: counts captured and verdicts as expected, 1.0 nH | at least 1 | 1 |  | tt lb=1n | 1 | 1 | met | extracted core |
 | whole circuit with the sequencer: counts captured and verdicts as expected, 0.2 nH | at least 1 | 1 |  | tt lb=0.2n | 1 | 1 | met | extracted core |
-| slew_drop_mismatch | at least 20 | 121 | counts | tt sample 5 | 121 | 127 | met | extracted core |
-| slew_order_mismatch | at least 1 | 4 | counts | tt sample 2 | 4 | 6 | met | extracted core |
-| slew_spread_mismatch | at least 3 | 9 | counts | tt sample 2 | 9 | 10 | met | extracted core |
+| slew_drop_mismatch | at least 20 | 98 | counts | tt sample 4 | 98 | 107 | met | extracted core |
+| slew_order_mismatch | at least 1 | 3 | counts | tt sample 1 | 3 | 5 | met | extracted core |
+| slew_spread_mismatch | at least 3 | 7 | counts | tt sample 1 | 7 | 10 | met | extracted core |
 | pulses_low_mismatch | at most 1 | 0 | counts | tt sample 1 | 0 | 0 | met | extracted core |
-| pulses_high_mismatch | at least 3 | 264 | counts | tt sample 5 | 264 | 266 | met | extracted core |
+| pulses_high_mismatch | at least 3 | 264 | counts | tt sample 2 | 264 | 268 | met | extracted core |
 | failed checks of the self-checking sequencer bench | at most 0 | 0 |  | tt | 0 | 0 | met | RTL with the model |
 | outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | RTL with the model |
 | worst setup slack, slow and fast corners | at least 0 | 0.93 | ns | tt | 0.93 | 0.93 | met | routed sequencer, sky130hd |
@@ -102,11 +102,19 @@ The datasheet (doc/datasheet.md) describes the monitor for its users: operation,
 | 512 pulses at 1.5 times the fastest idle ring rate counted exactly | at least 1 | 1 |  | tt | 1 | 1 | met | schematic (counter) |
 | the model's idle count in 500 ns | at least 120, at most 700 | 167 | counts | ss_cold | 167 | 343 | met | model |
 | whole circuit with the sequencer: a 10 % slower monitored edge raises fail_slew with the slew range set for the nominal part | at least 1 | 1 |  | tt lb=0.2n slew_only=1 slew_range=1 slew_scale=0.9 | 1 | 1 | met | extracted core |
-| count at 100 % slew less count at 90 %, and at 110 % less at 100 %, five seeds at ss_cold | at least 1 | 1 | counts | ss_cold sample 2 | 1 | 57 | met | extracted core |
-| count at 110 % slew less count at 90 %, five seeds at ss_cold | at least 3 | 3 | counts | ss_cold sample 3 | 3 | 58 | met | extracted core |
+| count at 100 % slew less count at 90 %, and at 110 % less at 100 %, five seeds at ss_cold | at least 1 | 5 | counts | ss_cold sample 2 | 5 | 30 | met | extracted core |
+| count at 110 % slew less count at 90 %, five seeds at ss_cold | at least 3 | 10 | counts | ss_cold sample 2 | 10 | 35 | met | extracted core |
+| count at 100 % slew less count at 90 %, and at 110 % less at 100 %, stimulus undelayed against run | at least 1 | 6 | counts | ss_cold | 6 | 6 | met | extracted core |
+| count at 110 % slew less count at 90 %, stimulus undelayed against run | at least 3 | 12 | counts | ss_cold | 12 | 12 | met | extracted core |
+| count at 100 % slew less count at 90 %, and at 110 % less at 100 %, stimulus delayed by 0.575 ns against run | at least 1 | 6 | counts | ss_cold delay=0.575n | 6 | 6 | met | extracted core |
+| count at 110 % slew less count at 90 %, stimulus delayed by 0.575 ns against run | at least 3 | 12 | counts | ss_cold delay=0.575n | 12 | 12 | met | extracted core |
+| count at 100 % slew less count at 90 %, and at 110 % less at 100 %, stimulus delayed by 1.15 ns against run | at least 1 | 6 | counts | ss_cold delay=1.15n | 6 | 6 | met | extracted core |
+| count at 110 % slew less count at 90 %, stimulus delayed by 1.15 ns against run | at least 3 | 12 | counts | ss_cold delay=1.15n | 12 | 12 | met | extracted core |
+| count at 100 % slew less count at 90 %, and at 110 % less at 100 %, stimulus delayed by 1.725 ns against run | at least 1 | 6 | counts | ss_cold delay=1.725n | 6 | 6 | met | extracted core |
+| count at 110 % slew less count at 90 %, stimulus delayed by 1.725 ns against run | at least 3 | 12 | counts | ss_cold delay=1.725n | 12 | 12 | met | extracted core |
 | highest level above the local ground that vsn reaches in any freeze window, nominal slew | at most 0.1 | 0 | V | tt | 0 | 0 | met | extracted core |
-| largest shortfall of vsp below the local supply in any freeze window, nominal slew | at most 0.1 | 0 | V | tt | 0 | 0 | met | extracted core |
-| vsp's mid-rail crossing less vsn's at the start and end of every freeze window, worst magnitude, nominal slew | at most 10 | 7.6 | ps | ff_hot | 2 | 7.6 | met | extracted core |
+| largest shortfall of vsp below the local supply in any freeze window, nominal slew | at most 0.1 | 0.004 | V | ss_cold | 0 | 0.004 | met | extracted core |
+| vsp's mid-rail crossing less vsn's at the start and end of every freeze window, worst magnitude, nominal slew | at most 10 | 7.7 | ps | ff_hot | 2.4 | 7.7 | met | extracted core |
 
 ## Model
 

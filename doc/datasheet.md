@@ -82,29 +82,29 @@ Every driver input is driven by one square-wave source through 50 Ω, with 50 ps
 
 ## Results
 
-The table is spec/table.md of the sign-off run of commit 7e2ab0b (run sign-off-7e2ab0b in doc/runs.md: `.ci/run`, which runs `make test`, in a clean clone beside the project with an empty HOME), with a column that says where each figure comes from. signoff marks the transistor rows "met on the schematic", because signoff/suislew.toml names no layout of its own; the core in those decks is the extracted one, as each run's cells.spice says (`* core, extracted by Magic`), so the table reads "met" with the source beside it. "Extracted core" means the core as Magic extracts it from layout/core.tcl (capacitance only), with the counter, the drivers and the package as schematics. The monitor's ground, like its supply, is on its own package pin. The worst value is taken over tt, ss_cold and ff_hot, and over five mismatch seeds for the mismatch rows (at tt, and at ss_cold for the two rows named so). The run ended SIGNOFF PASS. signoff/core.toml checks the drawn core alone: DRC, LVS, ring cycles, the ground trip between 0.45 and 0.75 V at every corner, and the trip within 0.025 V of 0.6 V at tt (0.575 V pulses move no count and 0.625 V pulses stop the ring). It ended SIGNOFF PASS as well.
+The table is spec/table.md of the sign-off run of commit 5be5b67 (run sign-off-5be5b67 in doc/runs.md: `.ci/run`, which runs `make test`, in a clean clone beside the project with an empty HOME), with a column that says where each figure comes from. signoff marks the transistor rows "met on the schematic", because signoff/suislew.toml names no layout of its own; the core in those decks is the extracted one, as each run's cells.spice says (`* core, extracted by Magic`), so the table reads "met" with the source beside it. "Extracted core" means the core as Magic extracts it from layout/core.tcl (capacitance only), with the counter, the drivers and the package as schematics. The monitor's ground, like its supply, is on its own package pin. The worst value is taken over tt, ss_cold and ff_hot, and over five mismatch seeds for the mismatch rows (at tt, and at ss_cold for the two rows named so). The run ended SIGNOFF PASS. signoff/core.toml checks the drawn core alone: DRC, LVS, ring cycles, the ground trip between 0.45 and 0.75 V at every corner, and the trip within 0.025 V of 0.6 V at tt (0.575 V pulses move no count and 0.625 V pulses stop the ring). It ended SIGNOFF PASS as well.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
 | idle count in 500 ns, slew mode | at least 120, at most 700 | 167 | counts | ss_cold | 167 | 343 | met | extracted core |
 | idle count in 500 ns, ground mode | at least 120, at most 700 | 170 | counts | ss_cold | 170 | 350 | met | extracted core |
-| idle count less the count at nominal slew | at least 20 | 109 | counts | ss_cold | 109 | 153 | met | extracted core |
-| count at 100 % slew less count at 90 %, and at 110 % less at 100 % | at least 1 | 1 | counts | ss_cold | 1 | 7 | met | extracted core |
-| count at 110 % slew less count at 90 % | at least 3 | 3 | counts | ss_cold | 3 | 14 | met | extracted core |
+| idle count less the count at nominal slew | at least 20 | 99 | counts | ss_cold | 99 | 118 | met | extracted core |
+| count at 100 % slew less count at 90 %, and at 110 % less at 100 % | at least 1 | 3 | counts | tt | 3 | 6 | met | extracted core |
+| count at 110 % slew less count at 90 % | at least 3 | 7 | counts | tt | 7 | 12 | met | extracted core |
 | count moved by 200 ps ground pulses of 0.3 V, one per stimulus edge | at most 1 | 1 | counts | ff_hot | 0 | 1 | met | extracted core |
 | idle count less the count under 200 ps ground pulses of 0.9 V | at least 3 | 170 | counts | ss_cold | 170 | 350 | met | extracted core |
 | count moved by ten drivers switching on 0.2 nH | at most 1 | 1 | counts | ff_hot lb=0.2n | 0 | 1 | met | extracted core |
 | idle count less the count with ten drivers switching on 1.0 nH | at least 3 | 265 | counts | tt lb=1n | 265 | 265 | met | extracted core |
-| average monitor supply current during a slew count, drivers excluded | at most 0.5 | 0.44707 | mA | tt | 0.44707 | 0.44707 | met | extracted core |
-| model count less transistor count at nominal slew, over the larger of 3 % of the transistor count and 2 counts | at most 1 | 0.5 |  | ss_cold | 0.1754 | 0.5 | met | model against extracted core |
-| count moved by a 5 % slew change in a 300 ns window | at least 1 | 1 | counts | tt | 1 | 2 | met (stretch) | extracted core |
+| average monitor supply current during a slew count, drivers excluded | at most 0.5 | 0.48305 | mA | tt | 0.48305 | 0.48305 | met | extracted core |
+| model count less transistor count at nominal slew, over the larger of 3 % of the transistor count and 2 counts | at most 1 | 0.4902 |  | ss_cold | 0 | 0.4902 | met | model against extracted core |
+| count moved by a 5 % slew change in a 300 ns window | at least 1 | 1 | counts | tt | 1 | 1 | met (stretch) | extracted core |
 | whole circuit with the sequencer: counts captured and verdicts as expected, 1.0 nH | at least 1 | 1 |  | tt lb=1n | 1 | 1 | met | extracted core |
 | whole circuit with the sequencer: counts captured and verdicts as expected, 0.2 nH | at least 1 | 1 |  | tt lb=0.2n | 1 | 1 | met | extracted core |
-| slew_drop_mismatch | at least 20 | 121 | counts | tt sample 5 | 121 | 127 | met | extracted core |
-| slew_order_mismatch | at least 1 | 4 | counts | tt sample 2 | 4 | 6 | met | extracted core |
-| slew_spread_mismatch | at least 3 | 9 | counts | tt sample 2 | 9 | 10 | met | extracted core |
+| slew_drop_mismatch | at least 20 | 98 | counts | tt sample 4 | 98 | 107 | met | extracted core |
+| slew_order_mismatch | at least 1 | 3 | counts | tt sample 1 | 3 | 5 | met | extracted core |
+| slew_spread_mismatch | at least 3 | 7 | counts | tt sample 1 | 7 | 10 | met | extracted core |
 | pulses_low_mismatch | at most 1 | 0 | counts | tt sample 1 | 0 | 0 | met | extracted core |
-| pulses_high_mismatch | at least 3 | 264 | counts | tt sample 5 | 264 | 266 | met | extracted core |
+| pulses_high_mismatch | at least 3 | 264 | counts | tt sample 2 | 264 | 268 | met | extracted core |
 | failed checks of the self-checking sequencer bench | at most 0 | 0 |  | tt | 0 | 0 | met | RTL with the model |
 | outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | RTL with the model |
 | worst setup slack, slow and fast corners | at least 0 | 0.93 | ns | tt | 0.93 | 0.93 | met | routed sequencer, sky130hd |
@@ -116,11 +116,19 @@ The table is spec/table.md of the sign-off run of commit 7e2ab0b (run sign-off-7
 | 512 pulses at 1.5 times the fastest idle ring rate counted exactly | at least 1 | 1 |  | tt | 1 | 1 | met | schematic (counter) |
 | the model's idle count in 500 ns | at least 120, at most 700 | 167 | counts | ss_cold | 167 | 343 | met | model |
 | whole circuit with the sequencer: a 10 % slower monitored edge raises fail_slew with the slew range set for the nominal part | at least 1 | 1 |  | tt lb=0.2n slew_only=1 slew_range=1 slew_scale=0.9 | 1 | 1 | met | extracted core |
-| count at 100 % slew less count at 90 %, and at 110 % less at 100 %, five seeds at ss_cold | at least 1 | 1 | counts | ss_cold sample 2 | 1 | 57 | met | extracted core |
-| count at 110 % slew less count at 90 %, five seeds at ss_cold | at least 3 | 3 | counts | ss_cold sample 3 | 3 | 58 | met | extracted core |
+| count at 100 % slew less count at 90 %, and at 110 % less at 100 %, five seeds at ss_cold | at least 1 | 5 | counts | ss_cold sample 2 | 5 | 30 | met | extracted core |
+| count at 110 % slew less count at 90 %, five seeds at ss_cold | at least 3 | 10 | counts | ss_cold sample 2 | 10 | 35 | met | extracted core |
+| count at 100 % slew less count at 90 %, and at 110 % less at 100 %, stimulus undelayed against run | at least 1 | 6 | counts | ss_cold | 6 | 6 | met | extracted core |
+| count at 110 % slew less count at 90 %, stimulus undelayed against run | at least 3 | 12 | counts | ss_cold | 12 | 12 | met | extracted core |
+| count at 100 % slew less count at 90 %, and at 110 % less at 100 %, stimulus delayed by 0.575 ns against run | at least 1 | 6 | counts | ss_cold delay=0.575n | 6 | 6 | met | extracted core |
+| count at 110 % slew less count at 90 %, stimulus delayed by 0.575 ns against run | at least 3 | 12 | counts | ss_cold delay=0.575n | 12 | 12 | met | extracted core |
+| count at 100 % slew less count at 90 %, and at 110 % less at 100 %, stimulus delayed by 1.15 ns against run | at least 1 | 6 | counts | ss_cold delay=1.15n | 6 | 6 | met | extracted core |
+| count at 110 % slew less count at 90 %, stimulus delayed by 1.15 ns against run | at least 3 | 12 | counts | ss_cold delay=1.15n | 12 | 12 | met | extracted core |
+| count at 100 % slew less count at 90 %, and at 110 % less at 100 %, stimulus delayed by 1.725 ns against run | at least 1 | 6 | counts | ss_cold delay=1.725n | 6 | 6 | met | extracted core |
+| count at 110 % slew less count at 90 %, stimulus delayed by 1.725 ns against run | at least 3 | 12 | counts | ss_cold delay=1.725n | 12 | 12 | met | extracted core |
 | highest level above the local ground that vsn reaches in any freeze window, nominal slew | at most 0.1 | 0 | V | tt | 0 | 0 | met | extracted core |
-| largest shortfall of vsp below the local supply in any freeze window, nominal slew | at most 0.1 | 0 | V | tt | 0 | 0 | met | extracted core |
-| vsp's mid-rail crossing less vsn's at the start and end of every freeze window, worst magnitude, nominal slew | at most 10 | 7.6 | ps | ff_hot | 2 | 7.6 | met | extracted core |
+| largest shortfall of vsp below the local supply in any freeze window, nominal slew | at most 0.1 | 0.004 | V | ss_cold | 0 | 0.004 | met | extracted core |
+| vsp's mid-rail crossing less vsn's at the start and end of every freeze window, worst magnitude, nominal slew | at most 10 | 7.7 | ps | ff_hot | 2.4 | 7.7 | met | extracted core |
 
 ## Limits at every corner
 
@@ -129,16 +137,16 @@ These limits hold at tt (1.8 V, 27 °C), ss_cold (1.62 V, −40 °C) and ff_hot 
 | Quantity | Limit | Worst corner |
 |---|---|---|
 | Idle count in 500 ns | 120 to 700 | ss_cold, 167 |
-| Drop of the count at nominal slew | at least 20 | ss_cold, 109 |
-| Count step from 90 to 100 % and from 100 to 110 % slew | at least 1 | ss_cold, 1 |
-| Count spread from 90 to 110 % slew | at least 3 | ss_cold, 3 |
+| Drop of the count at nominal slew | at least 20 | ss_cold, 99 |
+| Count step from 90 to 100 % and from 100 to 110 % slew | at least 1 | tt, 3 |
+| Count spread from 90 to 110 % slew | at least 3 | tt, 7 |
 | Count moved by 0.3 V ground pulses | at most 1 | ff_hot, 1 |
 | Count moved by 0.9 V ground pulses | at least 3 | ss_cold, 170 |
 | Trip of 200 ps ground pulse trains | 0.45 to 0.75 V | 0.70 V at ss_cold, 0.50 V at ff_hot |
 | Count moved by ten drivers on 0.2 nH | at most 1 | ff_hot, 1 |
-| Model count against transistors at nominal slew | within 3 % or 2 counts | ss_cold, 0.5 of the allowance |
+| Model count against transistors at nominal slew | within 3 % or 2 counts | ss_cold, 0.49 of the allowance |
 
-The monitor's current (0.447 mA against at most 0.5 mA, run sign-off-7e2ab0b), the 1.0 nH bounce, the trip's centre (between 0.575 and 0.625 V) and the 5 % step in 300 ns are specified at tt only.
+The monitor's current (0.483 mA against at most 0.5 mA, run sign-off-5be5b67), the 1.0 nH bounce, the trip's centre (between 0.575 and 0.625 V) and the 5 % step in 300 ns are specified at tt only.
 
 ## Model
 
@@ -151,22 +159,22 @@ The model bench (benches/model.py, bench `model`) fits the parameters at each co
 - V_TRIP by bisection, to 5 mV, of the amplitude at which one 200 ps pulse first drives vgn below VDD/2 on the ground sensor alone, loaded by the fifteen ground-pair gates and by the drawn wiring of vgn, vgp and sense.
 - T_GROUND_NS from four isolated 0.9 V pulses on the core in ground mode, each pulse's lost time less its time above V_TRIP.
 
-The figures are those of the model bench in the sign-off run of the Results table (run sign-off-7e2ab0b), with the monitor's ground on its package pin. The transistor figures are from the extracted core, with the driver, the first counter flip-flop and the package as schematics. V_TRIP is from the ground sensor's schematic with the extracted wiring as load.
+The figures are those of the model bench in the sign-off run of the Results table (run sign-off-5be5b67), with the monitor's ground on its package pin. The transistor figures are from the extracted core, with the driver, the first counter flip-flop and the package as schematics. V_TRIP is from the ground sensor's schematic with the extracted wiring as load.
 
 | Figure | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| F0_MHZ | 519.64 | 332.79 | 685.19 | MHz |
-| T_FIXED_NS | 0.342 | 0.339 | 0.268 | ns |
-| K_TRAVEL | 0.405 | 0.611 | 0.488 | |
+| F0_MHZ | 519.50 | 332.83 | 685.18 | MHz |
+| T_FIXED_NS | 0.295 | 0.263 | 0.245 | ns |
+| K_TRAVEL | 0.300 | 0.600 | 0.301 | |
 | V_TRIP | 0.701 | 0.796 | 0.570 | V |
 | T_GROUND_NS | 9.12 | 16.03 | 6.83 | ns |
-| pad 10 to 90 % time, nominal slew window | 0.529 | 0.692 | 0.499 | ns |
+| pad 10 to 90 % time, nominal slew window | 0.530 | 0.693 | 0.501 | ns |
 | idle count, model | 260 | 167 | 343 | counts |
-| count at nominal slew, model | 135 | 57 | 191 | counts |
-| count at nominal slew, transistors | 134 | 58 | 190 | counts |
-| model_agreement (error ratio, at most 1) | 0.25 | 0.50 | 0.18 | |
+| count at nominal slew, model | 158 | 69 | 225 | counts |
+| count at nominal slew, transistors | 157 | 68 | 225 | counts |
+| model_agreement (error ratio, at most 1) | 0.21 | 0.49 | 0 | |
 
-The loss per edge is close to a line in the pad travel: at ss_cold 0.721, 0.678 and 0.637 ns at 0.772, 0.693 and 0.631 ns of travel, and the model counts 69 against the transistors' 68 (run model-sensor-corners). The model's defaults in model/monitor_model.sv are its fit at tt (run model-sensor-tt), and the logic bench drives the sequencer against instances of it at several ring rates. With the ring slip of tests/faults/vco_inverter_long.patch the fitted F0_MHZ falls to 100.7, 76.8 and 115.7 MHz and the model's idle count to 51, 39 and 58, below the idle range, so the own row model_idle catches the slip at every corner (runs model-fault-tt, model-fault-ss_cold and model-fault-ff_hot).
+The loss per edge is close to a line in the pad travel: at ss_cold 0.721, 0.678 and 0.637 ns at 0.772, 0.693 and 0.631 ns of travel, and the model counts 69 against the transistors' 68. The model's defaults in model/monitor_model.sv are its fit at tt (run model-sensor-tt), and the logic bench drives the sequencer against instances of it at several ring rates. With the ring slip of tests/faults/vco_inverter_long.patch the fitted F0_MHZ falls to 100.7, 76.8 and 115.7 MHz and the model's idle count to 51, 39 and 58, below the idle range, so the own row model_idle catches the slip at every corner (runs model-fault-tt, model-fault-ss_cold and model-fault-ff_hot).
 
 ## Choosing the settings
 
@@ -174,7 +182,7 @@ The counts scale with the window and with the ring's speed, so the settings foll
 
 - window_cycles. The count moves by about a third of a count for each 1 % of slew in 500 ns at tt (steps of 4 and 3 counts for 10 %), and by about 0.6 at ss_cold, where the ring is slowest but each window is longest (idle 167, counts 62, 68 and 74, run slew-sensor-ss). A longer window adds counts in proportion. 50 cycles (500 ns) is the characterised window. The sequencer clamps the setting to 73 cycles, so that 700 counts in 500 ns, the top of the idle range, cannot wrap the ten-bit counter.
 - slew_offset. Every monitored edge costs the sensor's fixed delay, which lowers the slew count even for an ideal edge. Taking counts off before the ratio makes the ratio follow the pad's travel time more closely. The fixed part of the freeze at tt is worth about 67 counts in 500 ns (T_FIXED_NS of 0.295 ns on each of 435 edges at 519.5 MHz, run model-sensor-tt). The benches use 16 counts, and the slew range must be computed with the same offset that the test programs.
-- slew_min and slew_max. Compute (idle − slew − slew_offset) · 1024 / idle for the nominal part at 90, 100 and 110 % slew: 358, 342 and 330 at tt. Setting each limit midway between the nominal value and its neighbour, 336 and 350, flags a 10 % slower or faster edge on that part (run function-slow-sensor). The ratio still changes with the corner (508 for the nominal edge at ss_cold and 304 at ff_hot, runs slew-sensor-ss and model-sensor-corners), so a product that is tested over temperature or supply takes its range at the test condition, or uses a wide range (120 to 640) that holds the nominal edge at tt, ss_cold and ff_hot with the drive of the operating conditions and catches gross slips only.
+- slew_min and slew_max. Compute (idle − slew − slew_offset) · 1024 / idle for the nominal part at 90, 100 and 110 % slew: 358, 342 and 330 at tt. Setting each limit midway between the nominal value and its neighbour, 336 and 350, flags a 10 % slower or faster edge on that part (run function-slow-sensor). The ratio still changes with the corner (508 for the nominal edge at ss_cold and 304 at ff_hot, run sign-off-5be5b67), so a product that is tested over temperature or supply takes its range at the test condition, or uses a wide range (120 to 640) that holds the nominal edge at tt, ss_cold and ff_hot with the drive of the operating conditions and catches gross slips only.
 - ground_min and ground_max. Ground bounce below the trip moves no count, so the range is set by quantisation: −16 to 16 admits two counts at an idle count of 167.
 - idle_min and idle_max. 120 to 700, the range in which the idle count lies at every corner. A dead ring, an empty window or a stuck counter falls outside it and raises invalid.
 

@@ -254,6 +254,7 @@ These runs take rtl/sequencer.sv through OpenROAD-flow-scripts on sky130hd with 
 | sign-off-c268c51 | `.ci/run` (`make test`) in a clean clone of commit c268c51 beside the project with an empty HOME | exit 2. signoff/core.toml: SIGNOFF PASS, DRC clean, LVS matched, ring_cycles, trip and trip-centre rows met, every fault caught. signoff/suislew.toml: lock compared, 33 of 35 spec items passed; every row met, and the two items that failed were the pending rows slew_order_mismatch_ss and slew_spread_mismatch_ss, under which nothing failed (seeds 1 to 5 at ss_cold counted 65, 67 and 70; 0, 57 and 58; 60, 62 and 63; 58, 63 and 65; 61, 64 and 66 at 90, 100 and 110 %, against the other counts of run slew-ss-mm on the core of commit d62133d); both faults caught. 230 CPU minutes (219 and 11), 2236 s of sign-off (doc/runtime.md) |
 | sign-off-26c7bba | `.ci/run` (`make test`) in a clean clone of commit 26c7bba beside the project with an empty HOME, with the 2-job sweep of run sweep-nodither-ss sharing the machine for its first 20 minutes | exit 0. signoff/core.toml: SIGNOFF PASS, 6 of 6 spec items, 6 of 6 faults. signoff/suislew.toml: SIGNOFF PASS, lock compared, 33 of 33 spec items, both faults caught; signoff/pending holds the item sweep_slew alone. 228 CPU minutes (217 and 11), 2378 s of sign-off |
 | sign-off-7e2ab0b | `.ci/run` (`make test`) in a clean clone of commit 7e2ab0b beside the project with an empty HOME, the monitor's ground port renamed vss | exit 0. signoff/core.toml: SIGNOFF PASS, DRC clean, LVS matched, every row met, every fault caught. signoff/suislew.toml: SIGNOFF PASS, 34 of 34 rows met, both faults caught, signoff/pending holding the lock goal alone. With the ground on its package, pulses_low moves by 1 at ff_hot (350 to 351) and bounce_short by 1 at ff_hot (348 to 349); pulses_low_monitor moves by 0, 0 and 1 at tt, ss_cold and ff_hot (260, 167 and 343 idle); the slew counts are those of run sign-off-c268c51; monitor_current 0.44707 mA. 626 CPU minutes and 6105 s of sign-off, with up to six other runs sharing the machine for most of its first 80 minutes (doc/runtime.md) |
+| sign-off-5be5b67 | `.ci/run` (`make test`) in a clean clone of commit 5be5b67 beside the project with an empty HOME, the slew sensor's Schmitt widened and buffered, with the stimulus phase rows | exit 0. signoff/core.toml: SIGNOFF PASS, DRC clean, LVS matched, every row met, 6 of 6 fault items caught. signoff/suislew.toml: SIGNOFF PASS, 42 of 42 rows met, both faults caught, signoff/pending empty during the run. Slew counts at 90, 100 and 110 %: tt 153, 157 and 160 (idle 260); ss_cold 62, 68 and 74 (idle 167) at all four stimulus phases; ff_hot 220, 225 and 229 (idle 343). Worst step 3 and spread 7 at tt; five ss_cold seeds steps 5 to 30, spreads 10 to 35. Model error ratio 0.21, 0.49 and 0. monitor_current 0.48305 mA; strap skew 7.7 ps at ff_hot, vsp short 0.004 V at ss_cold. 337 CPU minutes and 2993 s of sign-off, nothing else running (doc/runtime.md) |
 | a6-replay | scratch decks outside the repository at ss_cold. First the deck of run sweep-ratio-2-ss_cold with the extracted core of commit 2e3e5ed (attempt 6) and run held low, 30 ns at a 2 ps step, at s from 0.90 to 1.10 in steps of 0.01, writing vsn and vsp; then one period of those straps (from 20.7 ns, every 4 ps) repeated as voltage sources onto the straps of the extracted ring of run xfreeze-ss (deck (a)), fitted by `benches/ratio.py sweep` from 100 to 400 ns: as recorded, with vsp replaced by VDD less vsn, with both replaced by 20 ps complementary pulses at vsn's mid-rail crossings, and with vsn averaged over 100 ps and vsp its complement | as recorded: 4/15 from 92 to 97 % and 3/11 from 99 to 107 %, widest tread 8 %, the treads of run sweep-ratio-3-ss_cold (4/15 from 92 to 98 %, 3/11 from 100 to 107 %), so the lock of attempt 6 follows from its strap pulses alone. vsp as VDD less vsn: widest 3 % (3/11 from 92 to 95 %). Sharp pulses at vsn's crossings: 1/3 from 99 to 110 %, 11 %. vsn averaged over 100 ps: widest 7 % (3/11 from 95 to 102 %), the ratio moving 0.0012 per point between treads against 0.0023 as recorded. About 10 CPU s for each sensor run and 30 to 60 for each replay |
 
 ## Strap drivers

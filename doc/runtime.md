@@ -1,92 +1,95 @@
 # Run time
 
-The tables are build/runtime.md of the sign-off run of commit 7e2ab0b (run sign-off-7e2ab0b in doc/runs.md: `.ci/run` in a clean clone beside the project with an empty HOME on this 8-core machine), written by `make test` with scripts/runtime.py, which samples the user and system time of every process of each run twice a second. Deck runs are known by their folder, and command benches (model, logic, flow) by the run folder that signoff gives them in SIGNOFF_DIR, so a post script's or a command's children count with their run. signoff ran eight runs at a time. For most of its first 80 minutes one to six other ngspice runs of the same change shared the machine, three of them niced.
+The tables are build/runtime.md of the sign-off run of commit 5be5b67 (run sign-off-5be5b67 in doc/runs.md: `.ci/run` in a clean clone beside the project with an empty HOME on this 8-core machine), written by `make test` with scripts/runtime.py, which samples the user and system time of every process of each run twice a second. Deck runs are known by their folder, and command benches (model, logic, flow) by the run folder that signoff gives them in SIGNOFF_DIR, so a post script's or a command's children count with their run. signoff ran eight runs at a time, and nothing else ran on the machine.
 
 ### core
 
 | Bench | Point | CPU time (min) |
 |---|---|---|
-| core | ff_hot | 2.2 |
-| core | ss_cold | 2.0 |
-| core | tt | 2.1 |
-| trip | ff_hot | 1.0 |
-| trip | ss_cold | 0.8 |
-| trip | tt | 0.9 |
-| trip | tt_high_0.625_low_0.575 | 0.9 |
-| trip, fault ground_nor_pullup_wide | tt_high_0.625_low_0.575 | 1.2 |
-| trip, fault ground_restore_wide | ff_hot | 1.1 |
-| trip, fault ground_restore_wide | ss_cold | 0.9 |
-| trip, fault ground_restore_wide | tt | 1.0 |
-| trip, fault ground_sense_long | tt_high_0.625_low_0.575 | 1.1 |
-| core, fault vco_inverter_long | ff_hot | 1.7 |
-| core, fault vco_inverter_long | ss_cold | 1.9 |
-| core, fault vco_inverter_long | tt | 1.8 |
+| core | ff_hot | 1.3 |
+| core | ss_cold | 1.1 |
+| core | tt | 1.2 |
+| trip | ff_hot | 0.6 |
+| trip | ss_cold | 0.5 |
+| trip | tt | 0.6 |
+| trip | tt_high_0.625_low_0.575 | 0.5 |
+| trip, fault ground_nor_pullup_wide | tt_high_0.625_low_0.575 | 0.6 |
+| trip, fault ground_restore_wide | ff_hot | 0.6 |
+| trip, fault ground_restore_wide | ss_cold | 0.5 |
+| trip, fault ground_restore_wide | tt | 0.5 |
+| trip, fault ground_sense_long | tt_high_0.625_low_0.575 | 0.6 |
+| core, fault vco_inverter_long | ff_hot | 0.8 |
+| core, fault vco_inverter_long | ss_cold | 0.9 |
+| core, fault vco_inverter_long | tt | 1.0 |
 
-Longest run: 2.2 CPU min. Other processes (Magic, Netgen): 0.2 CPU min. Sum: 21 CPU min over 15 runs.
+Longest run: 1.3 CPU min. Other processes (Magic, Netgen): 0.1 CPU min. Sum: 11 CPU min over 15 runs.
 
 ### suislew
 
 | Bench | Point | CPU time (min) |
 |---|---|---|
-| bounce | ff_hot_lb_0.2n | 9.0 |
-| bounce | ss_cold_lb_0.2n | 8.7 |
-| bounce | tt_lb_0.2n | 8.3 |
-| bounce | tt_lb_1n | 11.0 |
-| counter | ff_hot | 2.7 |
-| counter | ss_cold | 2.8 |
-| counter | tt | 2.6 |
-| current | tt | 7.3 |
-| fine | tt | 5.2 |
-| function | ff_hot_lb_0.2n | 31.2 |
-| function | ss_cold_lb_0.2n | 32.5 |
-| function | tt_lb_0.2n | 29.7 |
-| function | tt_lb_0.2n_slew_only_1_slew_range_1_slew_scale_0.9 | 18.9 |
-| function | tt_lb_1n | 36.4 |
-| pulses | ff_hot | 9.7 |
-| pulses | ss_cold | 10.2 |
-| pulses | tt | 10.3 |
-| pulses | tt_sample_1 | 9.2 |
-| pulses | tt_sample_2 | 9.2 |
-| pulses | tt_sample_3 | 9.2 |
-| pulses | tt_sample_4 | 11.1 |
-| pulses | tt_sample_5 | 11.4 |
-| pulses_monitor | ff_hot | 17.7 |
-| pulses_monitor | ss_cold | 18.9 |
-| pulses_monitor | tt | 20.7 |
-| readout | ff_hot | 9.2 |
-| readout | ss_cold | 9.9 |
-| readout | tt | 9.4 |
-| slew | ff_hot | 14.4 |
-| slew | ss_cold | 14.6 |
-| slew | ss_cold_sample_1 | 12.4 |
-| slew | ss_cold_sample_2 | 11.9 |
-| slew | ss_cold_sample_3 | 11.8 |
-| slew | ss_cold_sample_4 | 12.0 |
-| slew | ss_cold_sample_5 | 11.8 |
-| slew | tt | 14.0 |
-| slew | tt_sample_1 | 10.6 |
-| slew | tt_sample_2 | 10.5 |
-| slew | tt_sample_3 | 10.5 |
-| slew | tt_sample_4 | 10.7 |
-| slew | tt_sample_5 | 12.0 |
-| straps | ff_hot | 1.4 |
-| straps | ss_cold | 1.5 |
-| straps | tt | 1.4 |
-| flow | tt | 12.9 |
-| logic | tt | 1.6 |
-| model | ff_hot | 7.1 |
-| model | ss_cold | 8.4 |
-| model | tt | 8.1 |
-| logic, fault sequencer_idle_unsigned | tt | 1.6 |
-| model, fault vco_inverter_long | ff_hot | 10.0 |
-| model, fault vco_inverter_long | ss_cold | 11.1 |
-| model, fault vco_inverter_long | tt | 10.1 |
+| bounce | ff_hot_lb_0.2n | 4.2 |
+| bounce | ss_cold_lb_0.2n | 4.0 |
+| bounce | tt_lb_0.2n | 3.9 |
+| bounce | tt_lb_1n | 5.5 |
+| counter | ff_hot | 1.3 |
+| counter | ss_cold | 1.1 |
+| counter | tt | 1.4 |
+| current | tt | 4.1 |
+| fine | tt | 3.2 |
+| function | ff_hot_lb_0.2n | 20.3 |
+| function | ss_cold_lb_0.2n | 18.6 |
+| function | tt_lb_0.2n | 19.7 |
+| function | tt_lb_0.2n_slew_only_1_slew_range_1_slew_scale_0.9 | 9.9 |
+| function | tt_lb_1n | 23.0 |
+| pulses | ff_hot | 4.5 |
+| pulses | ss_cold | 4.7 |
+| pulses | tt | 4.6 |
+| pulses | tt_sample_1 | 4.6 |
+| pulses | tt_sample_2 | 4.6 |
+| pulses | tt_sample_3 | 4.5 |
+| pulses | tt_sample_4 | 4.9 |
+| pulses | tt_sample_5 | 4.9 |
+| pulses_monitor | ff_hot | 9.7 |
+| pulses_monitor | ss_cold | 9.3 |
+| pulses_monitor | tt | 9.3 |
+| readout | ff_hot | 4.6 |
+| readout | ss_cold | 4.3 |
+| readout | tt | 4.4 |
+| slew | ff_hot | 6.8 |
+| slew | ss_cold | 6.3 |
+| slew | ss_cold_sample_1 | 5.8 |
+| slew | ss_cold_sample_2 | 6.4 |
+| slew | ss_cold_sample_3 | 5.9 |
+| slew | ss_cold_sample_4 | 5.9 |
+| slew | ss_cold_sample_5 | 6.2 |
+| slew | tt | 6.1 |
+| slew | tt_sample_1 | 6.5 |
+| slew | tt_sample_2 | 6.4 |
+| slew | tt_sample_3 | 6.5 |
+| slew | tt_sample_4 | 6.2 |
+| slew | tt_sample_5 | 5.7 |
+| slew_phase | ss_cold_delay_0.575n | 4.3 |
+| slew_phase | ss_cold_delay_1.15n | 4.4 |
+| slew_phase | ss_cold_delay_1.725n | 4.4 |
+| straps | ff_hot | 0.8 |
+| straps | ss_cold | 0.7 |
+| straps | tt | 0.7 |
+| flow | tt | 5.8 |
+| logic | tt | 0.7 |
+| model | ff_hot | 4.4 |
+| model | ss_cold | 3.9 |
+| model | tt | 3.9 |
+| logic, fault sequencer_idle_unsigned | tt | 0.6 |
+| model, fault vco_inverter_long | ff_hot | 3.6 |
+| model, fault vco_inverter_long | ss_cold | 3.8 |
+| model, fault vco_inverter_long | tt | 3.5 |
 
-Longest run: 36.4 CPU min. Other processes (Magic, Netgen): 0.0 CPU min. Sum: 605 CPU min over 53 runs.
+Longest run: 23.0 CPU min. Other processes (Magic, Netgen): 0.0 CPU min. Sum: 326 CPU min over 56 runs.
 
 ## Against the budget
 
-- The sum is 626 CPU minutes (605 for signoff/suislew.toml and 21 for signoff/core.toml) against the 200 of the budget, and `make test` took 6105 s of sign-off (102 minutes) against 30. Both are missed, by far more than in run sign-off-c268c51 (230 CPU minutes, 2236 s).
-- Most of the growth is the machine. The flow and logic benches, which this change does not touch, took 12.9 and 1.6 CPU minutes against 5.1 and 0.8 in run sign-off-c268c51, so this run saw a machine about 2.5 times slower. At that factor the sum corresponds to about 250 CPU minutes on the earlier machine.
-- The new whole-monitor pulse bench costs 57 CPU minutes over its three corners (17.7 to 20.7 a run). The other ground-mode and function runs grew by about 10 to 30 % beyond the machine's factor, because the monitor's ground now rings on its own package (pulses at ff_hot 9.7 against 3.3 minutes, the function run on 1.0 nH 36.4 against 12.1).
-- The longest run is a function run of 36.4 CPU minutes. On two cores the sign-off would take about 313 minutes at this machine's speed and about 125 at the earlier one's, over the 120 that CI allows there.
+- The sum is 337 CPU minutes (326 for signoff/suislew.toml and 11 for signoff/core.toml) against the 200 of the budget, and `make test` took 2993 s of sign-off (50 minutes) against 30. Both are missed. The row stands in signoff/pending.
+- The machine was about 2.2 times faster than in run sign-off-7e2ab0b (626 CPU minutes, 6105 s): the flow and logic benches, unchanged since, took 5.8 and 0.7 CPU minutes against 12.9 and 1.6. The slew runs, on the changed sensor, took 5.7 to 6.8 against 10.5 to 14.6, and the function runs 1.5 to 1.9 times less than there.
+- The stimulus phase bench adds 13.1 CPU minutes, three runs of 4.3 to 4.4 at ss_cold.
+- The five function runs take 91.5 CPU minutes, 28 % of the sum, and the longest of them, 23.0 CPU minutes on 1.0 nH, is the tail of the run. On two cores the sign-off would take about 170 minutes at this machine's speed, over the 120 that CI allows there.
