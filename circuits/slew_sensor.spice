@@ -1,9 +1,11 @@
 * Slew sensor: Schmitt window with NAND and NOR edge gates
 .subckt slew_sensor pad slew_en vsn vsp vdd vss
 * SCHMITT TRIGGER, inverting
-* Input devices at twice the ring tap's Schmitt, so that at ss_cold it trips sooner in the flat
-* top and bottom of the slow pad edge (0.84 VDD rising, 0.04 VDD falling, run sensor-probe),
-* where the window's end still moves with slew. The feedback devices stay at the tap's widths:
+* Drawn here rather than as the tap's schmitt cell, because its input devices are twice as wide
+* (VT+ 0.60 VDD, VT- 0.38 VDD at tt, run sensor-vt). At ss_cold it then trips earlier in the flat
+* top and bottom of the slow pad edge, where the window's end still moves with slew: its output
+* crosses mid-rail with the pad at 0.84 VDD rising and 0.04 VDD falling, against 0.93 and
+* 0.01 VDD at the tap's widths (run sensor-probe). The feedback devices stay at the tap's widths:
 * their current flows through every pad edge, and at twice the width the slew window drew
 * 0.511 mA (run sensor-current).
 xmsn1 x pad vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -31,7 +33,7 @@ xmna1 rise sch na vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.
 xmna2 na pad vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmpa1 rise pad vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * the Schmitt-side devices end each window and do not set a threshold, so they are strong
-xmpa2 rise sch vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpa2 rise sch vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * FALL WINDOW, NOR high while pad is between 0.65 VDD and VT-
 * wide series pMOS against a narrow nMOS lifts the threshold to 0.65 VDD

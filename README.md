@@ -22,7 +22,7 @@ The datasheet, doc/datasheet.md, is the document for the monitor's users. This p
 | Block | File | Contents |
 |---|---|---|
 | schmitt | circuits/schmitt.spice | inverting six-transistor Schmitt trigger, VT+ 0.73 VDD, VT− 0.26 VDD |
-| slew_sensor | circuits/slew_sensor.spice | Schmitt with its input devices at twice the tap's (VT+ 0.60 VDD, VT− 0.38 VDD) and a two-inverter buffer, rise-window NAND, fall-window NOR, merge gate, matched strap drivers (an inverter path for vsn, a transmission-gate path for vsp) |
+| slew_sensor | circuits/slew_sensor.spice | Schmitt with its input devices at twice the tap's (VT+ 0.60 VDD, VT− 0.38 VDD at tt, run sensor-vt) and a two-inverter buffer, rise-window NAND, fall-window NOR, merge gate, matched strap drivers (an inverter path for vsn, a transmission-gate path for vsp) |
 | ground_sensor | circuits/ground_sensor.spice | ratioed NOR on gndi, restoring inverter, strap drivers |
 | vco_stage | circuits/vco_stage.spice | starved inverter with a slew pair and a ground pair, each at the inverter's widths |
 | vco | circuits/vco.spice | first stage with its run nMOS below the pairs and a keeper that acts only while the ring is parked, 14 stages, a dither load on n8 switched by bit 3 of the counter, clock tap (inverter and Schmitt) |
@@ -54,7 +54,7 @@ The sequencer (rtl/sequencer.sv) runs from a 100 MHz clock. A rising start runs 
 |---|---|---|---|
 | window_cycles | 7 | run length in 10 ns cycles, clamped to 1 to 73 | 50 |
 | idle_min, idle_max | 10 each | valid idle counts; outside them invalid and both fails are raised | 120, 700 |
-| slew_min, slew_max | 12, signed | range of (idle − slew − slew_offset) · 1024 / idle | 120, 640 (nominal part at tt: 336, 350) |
+| slew_min, slew_max | 12, signed | range of (idle − slew − slew_offset) · 1024 / idle | 120, 640 (nominal part at tt: 336, 350, run slew-sensor-tt) |
 | ground_min, ground_max | 12, signed | range of (idle − ground) · 1024 / idle | −16, 16 |
 | slew_offset | 8 | counts taken off the slew difference for the sensor's fixed delay | 16 |
 | slew_only | 1 | runs the idle and slew windows only and judges no ground range | 0 (1 in the slow-edge case) |
@@ -68,7 +68,7 @@ The sequencer (rtl/sequencer.sv) runs from a 100 MHz clock. A rising start runs 
 
 ## Results
 
-The datasheet (doc/datasheet.md) describes the monitor for its users: operation, pins, operating conditions, the model, how to choose the sequencer's settings, and the curves. The table below is spec/table.md of the sign-off run of commit 5be5b67 (run sign-off-5be5b67 in doc/runs.md: `.ci/run`, which runs `make test`, in a clean clone beside the project with an empty HOME), with a column that says where each figure comes from. signoff marks the transistor rows "met on the schematic", because signoff/suislew.toml names no layout of its own; the core in those decks is the extracted one, as each run's cells.spice says (`* core, extracted by Magic`), so the table reads "met" with the source beside it. "Extracted core" means the core as Magic extracts it from layout/core.tcl (capacitance only), with the counter, the drivers and the package as schematics. In every bench the monitor's ground, like its supply, is on its own package pin. The worst value is taken over tt, ss_cold and ff_hot, and over five mismatch seeds for the mismatch rows (at tt, and at ss_cold for the two rows named so). The run ended SIGNOFF PASS for both configurations. signoff/core.toml holds the ground trip between 0.45 and 0.75 V at every corner and within 0.025 V of 0.6 V at tt (rows trip_centre_low and trip_centre_high, 0.575 and 0.625 V pulses), which catches both planted size slips of the ground sensor. What is open is listed in signoff/pending: the sign-off's run time, 337 CPU minutes and 50 minutes on eight cores against 200 and 30 (doc/runtime.md).
+The datasheet (doc/datasheet.md) describes the monitor for its users: operation, pins, operating conditions, the model, how to choose the sequencer's settings, and the curves. The table below is spec/table.md of the sign-off run of commit 5be5b67 (run sign-off-5be5b67 in doc/runs.md: `.ci/run`, which runs `make test`, in a clean clone beside the project with an empty HOME), with a column that says where each figure comes from. signoff marks the transistor rows "met on the schematic", because signoff/suislew.toml names no layout of its own; the core in those decks is the extracted one, as each run's cells.spice says (`* core, extracted by Magic`), so the table reads "met" with the source beside it. "Extracted core" means the core as Magic extracts it from layout/core.tcl (capacitance only), with the counter, the drivers and the package as schematics. In every bench the monitor's ground, like its supply, is on its own package pin. The worst value is taken over tt, ss_cold and ff_hot, and over five mismatch seeds for the mismatch rows (at tt, and at ss_cold for the two rows named so). The run ended SIGNOFF PASS for both configurations. signoff/core.toml holds the ground trip between 0.45 and 0.75 V at every corner and within 0.025 V of 0.6 V at tt (rows trip_centre_low and trip_centre_high, 0.575 and 0.625 V pulses), which catches both planted size slips of the ground sensor. What is open is listed in signoff/pending: the sign-off's run time, 337 CPU minutes and 50 minutes on eight cores against 200 and 30 (run sign-off-5be5b67, doc/runtime.md).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
